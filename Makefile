@@ -1,0 +1,48 @@
+# kemrak build
+
+.DELETE_ON_ERROR:
+.SUFFIXES:
+.SECONDARY:
+SHELL := bash
+
+PRIMITIVES := $(shell echo 'source cells/primitives.tcl; puts [dict keys $$primitives]' | tclsh)
+ifeq ($(strip $(PRIMITIVES)),)
+$(error cells/primitives.tcl lists no cell)
+endif
+
+SOURCES := $(wildcard lib/*.tcl lib/*.sh tech/*.tcl cells/*.tcl)
+LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag)
+NETLISTS := $(PRIMITIVES:%=build/spice/%.spice)
+
+.PHONY: all test tests signoff clean
+all: $(LAYOUTS) $(NETLISTS)
+
+# Draw one cell and its symbol and schematic
+# Old views go first, so a refused parameter leaves none behind.
+build/mag/%.mag build/xschem/%.sym build/xschem/%.sch &: $(SOURCES)
+	@mkdir -p build/logs
+	@rm -f build/mag/$*.mag build/xschem/$*.sym build/xschem/$*.sch
+	@echo "magic: $*"
+	@lib/magic.sh cells/build.tcl build $* >build/logs/$*.magic.log 2>&1 \
+	    || { grep -A8 '^error' build/logs/$*.magic.log >&2; exit 1; }
+
+# Netlist one schematic
+build/spice/%.spice: build/xschem/%.sch build/xschem/%.sym lib/netlist.sh
+	@lib/netlist.sh $< $@
+
+# Project tests, then every sign-off
+test: all
+	@status=0; \
+	tclsh tests/run.tcl || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+tests: all
+	@tclsh tests/run.tcl
+
+signoff: all
+	@signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build

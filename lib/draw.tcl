@@ -1,0 +1,74 @@
+# Shared drawing
+
+namespace eval kemrak::draw {
+    variable ports {}
+}
+
+# Microns from nm
+proc kemrak::draw::um {nm} {
+    return [format %.3fum [expr {$nm / 1000.0}]]
+}
+
+# Start an empty cell
+proc kemrak::draw::start {cell} {
+    variable ports
+    set ports {}
+    if {[lsearch [cellname list allcells] $cell] >= 0} {
+        error "draw: cell $cell is already loaded"
+    }
+    load $cell -silent
+    snap internal
+    box values 0 0 0 0
+}
+
+# Paint one rectangle
+proc kemrak::draw::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "draw: empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Label a port on metal
+proc kemrak::draw::port {name layer x1 y1 x2 y2} {
+    variable ports
+    if {$name in $ports} {
+        error "draw: port $name labelled twice"
+    }
+    lappend ports $name
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+
+    # Magic's port command fails when called from inside a namespace
+    uplevel #0 [list port make [llength $ports]]
+}
+
+# Contact with its lower and upper layers grown around the cut
+proc kemrak::draw::contact {type x1 y1 x2 y2 {lower {}} {lower_grow {0 0}} {upper {}} {upper_grow {0 0}}} {
+    if {$lower ne {}} {
+        lassign $lower_grow gx gy
+        rect $lower [expr {$x1 - $gx}] [expr {$y1 - $gy}] [expr {$x2 + $gx}] [expr {$y2 + $gy}]
+    }
+    if {$upper ne {}} {
+        lassign $upper_grow gx gy
+        rect $upper [expr {$x1 - $gx}] [expr {$y1 - $gy}] [expr {$x2 + $gx}] [expr {$y2 + $gy}]
+    }
+    rect $type $x1 $y1 $x2 $y2
+}
+
+# Bounding box of everything drawn
+proc kemrak::draw::bbox {} {
+    select top cell
+    set box [box values]
+    return [lmap value $box {expr {round($value * 5)}}]
+}
+
+# Write the cell to a file
+proc kemrak::draw::save_to {cell path} {
+    select top cell
+    save $path
+    if {![file exists $path]} {
+        error "draw: Magic wrote no $path"
+    }
+}

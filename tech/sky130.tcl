@@ -1,0 +1,70 @@
+# SKY130 kit data
+
+namespace eval kemrak::tech {
+    variable kit sky130
+
+    # Magic technology
+    variable magic_tech sky130A
+
+    # Drawing grid, nm
+    variable grid 5
+
+    # MOS devices
+    variable devices {
+        nfet_01v8     {diff ndiff contact ndc gate nfet    well {}    tap psd tap_contact psc wmin 420 lmin 150}
+        nfet_01v8_lvt {diff ndiff contact ndc gate nfetlvt well {}    tap psd tap_contact psc wmin 420 lmin 150}
+        pfet_01v8     {diff pdiff contact pdc gate pfet    well nwell tap nsd tap_contact nsc wmin 420 lmin 150}
+        pfet_01v8_lvt {diff pdiff contact pdc gate pfetlvt well nwell tap nsd tap_contact nsc wmin 420 lmin 350}
+    }
+
+    # Ring kinds
+    variable rings {
+        p {tap psd tap_contact psc well {}}
+        n {tap nsd tap_contact nsc well nwell}
+    }
+
+    # Rule values, nm
+    variable rules {
+        licon              170
+        licon_gate_space    60
+        diff_licon_end      60
+        diff_licon_side     40
+        poly_endcap        130
+        poly_space         210
+        poly_licon_side     50
+        poly_licon_end      80
+        polycont_diff_space 190
+        li_width           170
+        li_space           170
+        li_licon_end        80
+        mcon               170
+        m1_mcon_side        30
+        m1_mcon_end         60
+        m1_space           140
+        via1               260
+        m1_via1_end         30
+        m2_via1_end         30
+        m2_space           140
+        tap_licon_end      120
+        diff_tap_space     270
+        nwell_enclosure    180
+    }
+}
+
+# Rule value by name
+proc kemrak::tech::rule {name} {
+    variable rules
+    if {![dict exists $rules $name]} {
+        error "tech: no rule named $name"
+    }
+    return [dict get $rules $name]
+}
+
+# Device entry by model name
+proc kemrak::tech::device {model} {
+    variable devices
+    if {![dict exists $devices $model]} {
+        error "tech: no device named $model"
+    }
+    return [dict get $devices $model]
+}

@@ -1,0 +1,44 @@
+# Refused parameter cases
+
+# Each case is: label, family, parameters, and the words its message must hold.
+set good_row {name case_row device nfet_01v8 w 1 l 0.5 devices {{name a drain x gate g source s fingers 2}}}
+set good_mirror {name case_mirror device nfet_01v8 w 1 l 0.5 fingers 4 ratios 3}
+set good_ring {name case_ring kind p width 4 height 4}
+
+set refusals [list \
+    row_missing_key      row    [dict remove $good_row l]                      {missing parameter l} \
+    row_unknown_key      row    [dict replace $good_row colour red]            {unknown parameter colour} \
+    row_text_width       row    [dict replace $good_row w wide]                {parameter w} \
+    row_negative_length  row    [dict replace $good_row l -0.5]                {parameter l} \
+    row_narrow_width     row    [dict replace $good_row w 0.415]               {parameter w} \
+    row_short_length     row    [dict replace $good_row l 0.145]               {parameter l} \
+    row_half_finger      row    [dict replace $good_row devices {{name a drain x gate g source s fingers 2.5}}] {a fingers} \
+    row_zero_fingers     row    [dict replace $good_row devices {{name a drain x gate g source s fingers 0}}] {a fingers} \
+    row_wrong_kit        row    [dict replace $good_row device nokit_fet]      {parameter device} \
+    row_unshared         row    [dict replace $good_row devices {{name a drain x gate g source s fingers 1} {name b drain y gate g source t fingers 1}}] {parameter order} \
+    row_body_net         row    [dict replace $good_row devices {{name a drain x gate g source body fingers 2}}] {parameter devices} \
+    mirror_missing_key   mirror [dict remove $good_mirror ratios]              {missing parameter ratios} \
+    mirror_unknown_key   mirror [dict replace $good_mirror cascode 1]          {unknown parameter cascode} \
+    mirror_text_length   mirror [dict replace $good_mirror l long]             {parameter l} \
+    mirror_negative_width mirror [dict replace $good_mirror w -1]              {parameter w} \
+    mirror_short_length  mirror [dict replace $good_mirror l 0.1]              {parameter l} \
+    mirror_half_finger   mirror [dict replace $good_mirror fingers 3.5]        {parameter fingers} \
+    mirror_odd_fingers   mirror [dict replace $good_mirror fingers 3]          {parameter fingers} \
+    mirror_no_centroid   mirror [dict replace $good_mirror fingers 2]          {parameter fingers} \
+    mirror_k_half        mirror [dict replace $good_mirror ratios 0.5]         {parameter ratios} \
+    mirror_k_zero        mirror [dict replace $good_mirror ratios {3 0}]       {parameter ratios} \
+    mirror_k_fraction    mirror [dict replace $good_mirror ratios 2.5]         {parameter ratios} \
+    ring_missing_key     ring   [dict remove $good_ring height]                {missing parameter height} \
+    ring_unknown_key     ring   [dict replace $good_ring layer m1]             {unknown parameter layer} \
+    ring_text_width      ring   [dict replace $good_ring width wide]           {parameter width} \
+    ring_negative_height ring   [dict replace $good_ring height -4]            {parameter height} \
+    ring_small_box       ring   [dict replace $good_ring width 0.5]            {parameter width} \
+    ring_wrong_kind      ring   [dict replace $good_ring kind q]               {parameter kind} \
+]
+
+# Cases that must build
+set controls [list \
+    row_control    row    $good_row \
+    mirror_control mirror $good_mirror \
+    ring_control   ring   $good_ring \
+]

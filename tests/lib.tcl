@@ -1,0 +1,93 @@
+# Test helpers
+
+namespace eval test {
+    variable passed 0
+    variable failed 0
+    variable missed 0
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable misses {}
+}
+
+# Read the listed misses, cases known to fail that do not fail the run
+proc test::load_misses {} {
+    variable root
+    variable misses
+    set path [file join $root tests misses.txt]
+    if {![file exists $path]} {
+        return
+    }
+    set channel [open $path]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+        lappend misses [lindex $line 0]
+    }
+    close $channel
+}
+test::load_misses
+
+# Record one case
+proc test::check {name ok {detail {}}} {
+    variable passed
+    variable failed
+    variable missed
+    variable misses
+    if {$ok} {
+        incr passed
+        puts "  pass $name"
+        if {$name in $misses} {
+            puts "  note $name is listed as a miss and now passes"
+        }
+    } elseif {$name in $misses} {
+        incr missed
+        puts "  miss $name (listed): $detail"
+    } else {
+        incr failed
+        puts "  FAIL $name: $detail"
+    }
+}
+
+# Run a command, returning its status and output
+proc test::run {args} {
+    variable root
+    set status 0
+    if {[catch {exec -ignorestderr {*}$args 2>@1} output options]} {
+        set status 1
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        }
+    }
+    return [list $status $output]
+}
+
+# Read a whole file
+proc test::slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Fresh scratch folder
+proc test::scratch {name} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set path [file join $base kemrak-[pid]-$name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+# Print the closing line and exit
+proc test::summary {} {
+    variable passed
+    variable failed
+    variable missed
+    if {$missed} {
+        puts "$missed listed misses"
+    }
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}
