@@ -5,14 +5,14 @@
 .SECONDARY:
 SHELL := bash
 
-PRIMITIVES := $(shell echo 'source cells/primitives.tcl; puts [dict keys $$primitives]' | tclsh)
-ifeq ($(strip $(PRIMITIVES)),)
-$(error cells/primitives.tcl lists no cell)
+CELLS := $(shell echo 'source cells/primitives.tcl; source cells/extremes.tcl; puts "[dict keys $$primitives] [dict keys $$extremes]"' | tclsh)
+ifeq ($(strip $(CELLS)),)
+$(error cells/ lists no cell)
 endif
 
 SOURCES := $(wildcard lib/*.tcl lib/*.sh tech/*.tcl cells/*.tcl)
-LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag)
-NETLISTS := $(PRIMITIVES:%=build/spice/%.spice)
+LAYOUTS := $(CELLS:%=build/mag/%.mag)
+NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 .PHONY: all test tests signoff clean
 all: $(LAYOUTS) $(NETLISTS)

@@ -1,15 +1,17 @@
 # Build showcase cells
 
 source [file join $kemrak::root cells primitives.tcl]
+source [file join $kemrak::root cells extremes.tcl]
+set table [dict merge $primitives $extremes]
 lassign $::argv outdir
 if {$outdir eq {}} {
     error "build: usage: build.tcl OUTDIR CELL ..."
 }
 foreach cell [lrange $::argv 1 end] {
-    if {![dict exists $primitives $cell]} {
-        error "build: no showcase cell named $cell"
+    if {![dict exists $table $cell]} {
+        error "build: no cell named $cell in cells/"
     }
-    lassign [dict get $primitives $cell] family params
+    lassign [dict get $table $cell] family params
     puts "build: $cell ($family)"
     kemrak::build $family $params $outdir
 }

@@ -96,6 +96,8 @@ The showcase cells are listed in `cells/primitives.tcl`.
 
 All three mirrors have K = 3 and four fingers for each unit. The rings enclose boxes of 4 x 4, 10 x 10 and 40 x 40 um, in both kinds.
 
+The cells in `cells/extremes.tcl` are signed off beside the showcase cells, so that every change to the generators is also drawn at their limits: the kit's shortest gate (0.15 um, where the gate contacts are staggered), the narrowest finger (0.42 um), a low-threshold pfet, a PMOS cascode pair, a mirror with two outputs and one with an external gate.
+
 ## Folders
 
 | Folder | Contents |
