@@ -57,13 +57,6 @@ proc kemrak::draw::contact {type x1 y1 x2 y2 {lower {}} {lower_grow {0 0}} {uppe
     rect $type $x1 $y1 $x2 $y2
 }
 
-# Bounding box of everything drawn
-proc kemrak::draw::bbox {} {
-    select top cell
-    set box [box values]
-    return [lmap value $box {expr {round($value * 5)}}]
-}
-
 # Write the cell to a file
 proc kemrak::draw::save_to {cell path} {
     select top cell

@@ -217,8 +217,8 @@ proc kemrak::row::draw {plan entry} {
         lset levels end [expr {1 - [lindex $levels end-1]}]
     }
     set pad_reach [expr {$half + [$rule poly_licon_end]}]
-    set level_pitch [expr {2 * $pad_reach + [$rule poly_space] + 60}]
-    set first_pad [expr {-([$rule polycont_diff_space] + $half + 125)}]
+    set level_pitch [expr {2 * $pad_reach + [$rule poly_space] + [$rule gate_level_extra]}]
+    set first_pad [expr {-([$rule polycont_diff_space] + $half + [$rule gate_contact_drop])}]
 
     # Diffusion strip and channels
     kemrak::draw::rect [dict get $entry diff] 0 0 $length $w
@@ -284,8 +284,8 @@ proc kemrak::row::draw {plan entry} {
         }
     }
     set lowest_pad [expr {min(0, [tcl::mathfunc::min {*}[lmap pad $pads {lindex $pad 0}]])}]
-    set top_first [expr {$w + [$rule poly_endcap] + 300 + $track / 2}]
-    set bottom_first [expr {min($lowest_pad, $low_poly) - 300 - $track / 2}]
+    set top_first [expr {$w + [$rule poly_endcap] + [$rule track_clearance] + $track / 2}]
+    set bottom_first [expr {min($lowest_pad, $low_poly) - [$rule track_clearance] - $track / 2}]
     set strip_left [expr {[lindex $contacts 0] - $column_half}]
     set strip_right [expr {[lindex $contacts end] + $column_half}]
 

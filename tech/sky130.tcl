@@ -49,15 +49,27 @@ namespace eval kemrak::tech {
         diff_tap_space     270
         nwell_enclosure    180
     }
+
+    # Row layout choices, nm
+    # The first gate contact sits lower than the poly contact rule needs, so
+    # its li1 and metal1 pads stay clear of the diffusion contacts' own.
+    variable layout {
+        gate_contact_drop  125
+        gate_level_extra    60
+        track_clearance    300
+    }
 }
 
-# Rule value by name
+# Rule or layout value by name
 proc kemrak::tech::rule {name} {
     variable rules
-    if {![dict exists $rules $name]} {
-        error "tech: no rule named $name"
+    variable layout
+    foreach table [list $rules $layout] {
+        if {[dict exists $table $name]} {
+            return [dict get $table $name]
+        }
     }
-    return [dict get $rules $name]
+    error "tech: no rule named $name"
 }
 
 # Device entry by model name
