@@ -44,19 +44,6 @@ proc kemrak::draw::port {name layer x1 y1 x2 y2} {
     uplevel #0 [list port make [llength $ports]]
 }
 
-# Contact with its lower and upper layers grown around the cut
-proc kemrak::draw::contact {type x1 y1 x2 y2 {lower {}} {lower_grow {0 0}} {upper {}} {upper_grow {0 0}}} {
-    if {$lower ne {}} {
-        lassign $lower_grow gx gy
-        rect $lower [expr {$x1 - $gx}] [expr {$y1 - $gy}] [expr {$x2 + $gx}] [expr {$y2 + $gy}]
-    }
-    if {$upper ne {}} {
-        lassign $upper_grow gx gy
-        rect $upper [expr {$x1 - $gx}] [expr {$y1 - $gy}] [expr {$x2 + $gx}] [expr {$y2 + $gy}]
-    }
-    rect $type $x1 $y1 $x2 $y2
-}
-
 # Write the cell to a file
 proc kemrak::draw::save_to {cell path} {
     select top cell
