@@ -26,4 +26,4 @@ Seconds that signoff gives for each check in `report.json` of the same run. The 
 | pex | 2.4 | 15 cells, capacitance only |
 | spec | 3.5 | `mirror` bench, 21 corners, one ngspice run each |
 
-The mirror bench took 3.5 s for 21 corner runs, about 0.17 s a run, which is far below the plan's estimate of 5 s of model parsing for each ngspice run. Later estimates should start from this figure.
+The mirror bench took 3.5 s for 21 corner runs, about 0.17 s a run, which is far below the design review's estimate of 5 s of model parsing for each ngspice run. Later estimates should start from this figure.

@@ -1,8 +1,8 @@
 # Design review table
 
-The plan of kemrak was reviewed before any design work, and a second set of cases was raised later from the plan and the specification. This table lists every finding, the test or run that must show it, and where it stands. A finding is done only when that test or run exists and passes in `make test`.
+The findings below come from the design review held before any design work, and from a second set of cases raised later from the architecture and the specification. This table lists every finding, the test or run that must show it, and where it stands. A finding is done only when that test or run exists and passes in `make test`.
 
-## Plan review
+## Design review
 
 | ID | Finding | Test or run that shows it | Status |
 | --- | --- | --- | --- |
@@ -15,11 +15,11 @@ The plan of kemrak was reviewed before any design work, and a second set of case
 | L4 | Magic in batch mode exits 0 after a refused parameter | `tests/refusal_test.tcl`: 28 refused cases (missing and unknown keys, non-numeric, negative and below-minimum sizes, fractional and zero finger counts, K below 1, a wrong kit name, an order that can't share diffusions, and a mirror that can't be placed in common centroid), each with a non-zero status, the parameter named and no view written, and three cases that must build | Done |
 | L5 | One voided Monte Carlo sample erases a whole row | A test patch that breaks one sample and checks that `pass` is 0, not void | Comes with the `yield` bench |
 | B2 | The CI run count leaves no room | `docs/budget.md`, renewed when a bench is added, and CI under 60 minutes | Started. The budget holds the primitive run |
-| B5 | Each step of the order of work is several items | The issues as filed | Done in the order of work |
+| B5 | Each step of the order of work is several items | The issues as filed | Done. The order of work has about twenty items |
 
 ## Second review
 
-These cases were found by reading the plan and the specification. No part that they name is built yet, so each rule below is written into the part's open row in `signoff/pending` and must hold when the part is built.
+These cases were found by reading the architecture and the specification. No part that they name is built yet, so each rule below is written into the part's open row in `signoff/pending` and must hold when the part is built.
 
 | Case | Failing case | Rule for the part | Status |
 | --- | --- | --- | --- |
