@@ -9,6 +9,6 @@ The model has gm1 = 100 uS, gm2 = 37.5 uS, gm3 = 1.5 mS, CL = 20 pF, Cm1 = 5.3 p
 | 1 pF | 3.44 | 51.0 | 0.3 uV | 0 |
 | 0.25 pF | 3.66, 7.29, 9.34 | 79.0, 48.2, -7.4 | 9.6 mV | 19 V |
 
-As a check of the model's scale, the clean model's crossing of 3.44 MHz lies 15% above the hand figure gm1/(2 pi Cm1) = 3.00 MHz, the difference coming from the second-stage load and the finite stage gains.
+As a check of the model's scale, the clean model's crossing of 3.44 MHz lies 15% above the hand figure gm1/(2 pi Cm1) = 3.00 MHz.
 
 With Cm2 at a quarter, the loop gain falls through unity at 3.66 MHz with 79 deg of margin, rises above unity again on the complex pole pair, and last crosses at 9.34 MHz with a negative margin. The closed loop grows without bound. A measure that reads only the first crossing would print 79 deg. The case holds, so the `loop` bench, the `yield` bench and the sizing script must take the least margin over every unity crossing up to 1 GHz, and the crossing figure at the first one.
