@@ -15,6 +15,7 @@ You need the tools below on your `PATH` and the SKY130 PDK under `$PDK_ROOT` (as
 | ngspice | 45 | 45 |
 | KLayout | 0.30 | 0.30.8 |
 | Tcl | 8.6 | 8.6.16 |
+| OpenVAF | any | OpenVAF-reloaded, which prints no version (not used yet) |
 
 Two commands do everything on a fresh machine:
 
