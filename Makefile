@@ -31,11 +31,13 @@ build/spice/%.spice: build/xschem/%.sch build/xschem/%.sym lib/netlist.sh
 	@lib/netlist.sh $< $@
 
 # Project tests, then every sign-off
+# The tests' closing line is repeated last, where CI reads it.
 test: all
-	@status=0; \
-	tclsh tests/run.tcl || status=1; \
+	@set -o pipefail; status=0; mkdir -p build/logs; \
+	tclsh tests/run.tcl | tee build/logs/tests.txt || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
+	echo "--- tests"; tail -n 1 build/logs/tests.txt; \
 	exit $$status
 
 tests: all
