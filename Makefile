@@ -5,7 +5,7 @@
 .SECONDARY:
 SHELL := bash
 
-CELLS := $(shell echo 'source cells/primitives.tcl; source cells/extremes.tcl; puts "[dict keys $$primitives] [dict keys $$extremes]"' | tclsh)
+CELLS := $(shell tclsh cells/table.tcl)
 ifeq ($(strip $(CELLS)),)
 $(error cells/ lists no cell)
 endif

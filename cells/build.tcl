@@ -1,8 +1,6 @@
 # Build showcase cells
 
-source [file join $kemrak::root cells primitives.tcl]
-source [file join $kemrak::root cells extremes.tcl]
-set table [dict merge $primitives $extremes]
+source [file join $kemrak::root cells table.tcl]
 lassign $::argv outdir
 if {$outdir eq {}} {
     error "build: usage: build.tcl OUTDIR CELL ..."

@@ -39,7 +39,7 @@ proc spice_ports {path cell} {
     return {}
 }
 
-set cells [exec tclsh << {source cells/primitives.tcl; source cells/extremes.tcl; puts "[dict keys $primitives] [dict keys $extremes]"}]
+set cells [exec tclsh cells/table.tcl]
 puts "ports: [llength $cells] cells from build/"
 foreach cell $cells {
     set paths [list build/mag/$cell.mag build/xschem/$cell.sym build/spice/$cell.spice]
