@@ -1,6 +1,10 @@
 # Parameter checks
 
-namespace eval kemrak::check {}
+namespace eval kemrak::check {
+    # Largest length in um and largest count that a generator takes
+    variable longest 10000
+    variable most 10000
+}
 
 # Refuse missing and unknown keys
 proc kemrak::check::keys {family params required optional} {
@@ -27,16 +31,28 @@ proc kemrak::check::name {family key value} {
     return $value
 }
 
-# Length in um, returned in nm on the drawing grid
-proc kemrak::check::length {family key value minimum_nm} {
-    if {![string is double -strict $value]} {
-        error "$family: parameter $key: '$value' is not a number"
+# Decimal number
+# Tcl reads NaN, Inf, 0x10, 0b11 and 010 as numbers, and octal at that, so a
+# value must be written in plain decimal notation before it is read.
+proc kemrak::check::number {family key value} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]{1,3})?$} $value]} {
+        error "$family: parameter $key: '$value' is not a decimal number"
     }
-    if {$value < 0} {
+    scan $value %f number
+    if {$number < 0} {
         error "$family: parameter $key: $value is negative"
     }
-    set nm [expr {round($value * 1000.0)}]
-    if {abs($nm - $value * 1000.0) > 1e-6 || $nm % $kemrak::tech::grid != 0} {
+    return $number
+}
+
+# Length in um, returned in nm on the drawing grid
+proc kemrak::check::length {family key value minimum_nm} {
+    set number [number $family $key $value]
+    if {$number > $kemrak::check::longest} {
+        error "$family: parameter $key: $value um is above the library's largest length $kemrak::check::longest um"
+    }
+    set nm [expr {round($number * 1000.0)}]
+    if {abs($nm - $number * 1000.0) > 1e-6 || $nm % $kemrak::tech::grid != 0} {
         error "$family: parameter $key: $value um is off the $kemrak::tech::grid nm grid"
     }
     if {$nm < $minimum_nm} {
@@ -47,19 +63,17 @@ proc kemrak::check::length {family key value minimum_nm} {
 
 # Whole count
 proc kemrak::check::count {family key value minimum} {
-    if {![string is double -strict $value]} {
-        error "$family: parameter $key: '$value' is not a number"
-    }
-    if {$value < 0} {
-        error "$family: parameter $key: $value is negative"
-    }
-    if {![string is integer -strict $value] || $value != round($value)} {
+    set number [number $family $key $value]
+    if {![regexp {^[-+]?[0-9]+$} $value]} {
         error "$family: parameter $key: $value is not a whole number"
     }
-    if {$value < $minimum} {
+    if {$number > $kemrak::check::most} {
+        error "$family: parameter $key: $value is above the library's largest count $kemrak::check::most"
+    }
+    if {$number < $minimum} {
         error "$family: parameter $key: $value is below $minimum"
     }
-    return [expr {int($value)}]
+    return [expr {int($number)}]
 }
 
 # Known MOS model

@@ -16,13 +16,16 @@ proc kemrak::mirror::row_params {params} {
         error "$family: parameter ratios: no output given"
     }
     set index 0
+    set checked {}
     foreach ratio $ratios {
         incr index
-        if {[string is double -strict $ratio] && $ratio < 1} {
+        set key "ratios (output $index)"
+        if {[kemrak::check::number $family $key $ratio] < 1} {
             error "$family: parameter ratios: K = $ratio of output $index is below 1"
         }
-        kemrak::check::count $family "ratios (output $index)" $ratio 1
+        lappend checked [kemrak::check::count $family $key $ratio 1]
     }
+    set ratios $checked
     set external 0
     if {[dict exists $params gate]} {
         set external [dict get $params gate]

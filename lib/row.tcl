@@ -137,25 +137,30 @@ proc kemrak::row::build {params outdir} {
     kemrak::write_views $cell $outdir [dict get $plan ports] [schematic_devices $plan]
 }
 
-# Schematic devices, dummies last
+# Schematic devices, one for each finger in strip order, dummies last
+# Each finger is its own instance of nf = 1, as Magic extracts it, because the
+# kit's continuous models scale the corner shift of an instance by its total
+# width, and one wide instance would simulate unlike its fingers.
 proc kemrak::row::schematic_devices {plan} {
     set model [dict get $plan device]
-    set w [dict get $plan w]
+    set w [expr {[dict get $plan w] / 1000.0}]
     set l [expr {[dict get $plan l] / 1000.0}]
     set body [dict get $plan body]
+    set devices [dict get $plan devices]
     set result {}
-    set index 0
-    dict for {name device} [dict get $plan devices] {
-        set fingers [dict get $device fingers]
-        lappend result [dict create name M[incr index] model $model \
+    set counts [dict create]
+    foreach name [dict get $plan order] {
+        dict incr counts $name
+        set device [dict get $devices $name]
+        lappend result [dict create name M${name}_[dict get $counts $name] model $model \
             d [dict get $device drain] g [dict get $device gate] s [dict get $device source] b $body \
-            w [expr {$w * $fingers / 1000.0}] l $l nf $fingers]
+            w $w l $l nf 1]
     }
     set diffusion [dict get $plan diffusion]
     set index 0
     foreach net [list [lindex $diffusion 0] [lindex $diffusion end]] {
         lappend result [dict create name D[incr index] model $model d $net g $net s $net b $body \
-            w [expr {$w / 1000.0}] l $l nf 1]
+            w $w l $l nf 1]
     }
     return $result
 }

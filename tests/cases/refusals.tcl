@@ -17,6 +17,15 @@ set refusals [list \
     row_wrong_kit        row    [dict replace $good_row device nokit_fet]      {parameter device} \
     row_unshared         row    [dict replace $good_row devices {{name a drain x gate g source s fingers 1} {name b drain y gate g source t fingers 1}}] {parameter order} \
     row_body_net         row    [dict replace $good_row devices {{name a drain x gate g source body fingers 2}}] {parameter devices} \
+    row_nan_width        row    [dict replace $good_row w NaN]                 {parameter w} \
+    row_inf_length       row    [dict replace $good_row l Inf]                 {parameter l} \
+    row_minus_inf_width  row    [dict replace $good_row w -Inf]                {parameter w} \
+    row_hex_length       row    [dict replace $good_row l 0x10]                {parameter l} \
+    row_binary_width     row    [dict replace $good_row w 0b11]                {parameter w} \
+    row_long_length      row    [dict replace $good_row l 10000.005]           {parameter l} \
+    row_hex_fingers      row    [dict replace $good_row devices {{name a drain x gate g source s fingers 0x2}}] {a fingers} \
+    row_nan_fingers      row    [dict replace $good_row devices {{name a drain x gate g source s fingers NaN}}] {a fingers} \
+    row_many_fingers     row    [dict replace $good_row devices {{name a drain x gate g source s fingers 10001}}] {a fingers} \
     mirror_missing_key   mirror [dict remove $good_mirror ratios]              {missing parameter ratios} \
     mirror_unknown_key   mirror [dict replace $good_mirror cascode 1]          {unknown parameter cascode} \
     mirror_text_length   mirror [dict replace $good_mirror l long]             {parameter l} \
@@ -28,12 +37,21 @@ set refusals [list \
     mirror_k_half        mirror [dict replace $good_mirror ratios 0.5]         {parameter ratios} \
     mirror_k_zero        mirror [dict replace $good_mirror ratios {3 0}]       {parameter ratios} \
     mirror_k_fraction    mirror [dict replace $good_mirror ratios 2.5]         {parameter ratios} \
+    mirror_nan_k         mirror [dict replace $good_mirror ratios NaN]         {parameter ratios} \
+    mirror_inf_k         mirror [dict replace $good_mirror ratios Inf]         {parameter ratios} \
+    mirror_minus_inf_k   mirror [dict replace $good_mirror ratios -Inf]        {parameter ratios} \
+    mirror_hex_k         mirror [dict replace $good_mirror ratios 0x3]         {parameter ratios} \
+    mirror_inf_fingers   mirror [dict replace $good_mirror fingers Inf]        {parameter fingers} \
+    mirror_hex_width     mirror [dict replace $good_mirror w 0x1]              {parameter w} \
     ring_missing_key     ring   [dict remove $good_ring height]                {missing parameter height} \
     ring_unknown_key     ring   [dict replace $good_ring layer m1]             {unknown parameter layer} \
     ring_text_width      ring   [dict replace $good_ring width wide]           {parameter width} \
     ring_negative_height ring   [dict replace $good_ring height -4]            {parameter height} \
     ring_small_box       ring   [dict replace $good_ring width 0.5]            {parameter width} \
     ring_wrong_kind      ring   [dict replace $good_ring kind q]               {parameter kind} \
+    ring_nan_width       ring   [dict replace $good_ring width NaN]            {parameter width} \
+    ring_inf_height      ring   [dict replace $good_ring height Inf]           {parameter height} \
+    ring_hex_height      ring   [dict replace $good_ring height 0x10]          {parameter height} \
 ]
 
 # Cases that must build
@@ -41,4 +59,5 @@ set controls [list \
     row_control    row    $good_row \
     mirror_control mirror $good_mirror \
     ring_control   ring   $good_ring \
+    ring_longest   ring   [dict replace $good_ring width 10000] \
 ]
