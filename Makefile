@@ -14,7 +14,7 @@ SOURCES := $(wildcard lib/*.tcl lib/*.sh tech/*.tcl cells/*.tcl)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all test tests signoff clean
+.PHONY: all test tests signoff figures clean
 all: $(LAYOUTS) $(NETLISTS)
 
 # Draw one cell and its symbol and schematic
@@ -45,6 +45,12 @@ tests: all
 
 signoff: all
 	@signoff run signoff/primitives.toml
+
+# Pictures for the user guide
+PYTHON_EXE ?= python3
+figures: build/mag/mirror_medium.mag
+	@lib/magic.sh doc/figures/write_gds.tcl build/mag/mirror_medium.mag build/figures/mirror_medium.gds
+	@$(PYTHON_EXE) doc/figures/render_cell.py build/figures/mirror_medium.gds doc/figures/mirror_medium.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,124 @@
+CI time budget
+==============
+
+CI must end within 60 minutes on a machine of two cores. The budget is kept in three terms, each measured with ``.ci/run`` held to two cores by ``taskset -c 0,1``: the build and the project's tests, the main sign-off checks, and the fault tail. The fault tail is a term of its own because signoff plants the faults only after every other check has ended, and gives each planted copy its share of the cores.
+
+Renew this page whenever a bench, a row, a cell or a fault is added.
+
+Two-core run
+------------
+
+The figures below come from commit 188890b, cloned afresh with the shared folder beside it, and run as ``CI=true taskset -c 0,1 bash .ci/run`` on this 8-core machine while other work ran on its remaining cores. The whole run took 60.1 s of wall time and 90.1 s of CPU time (74.7 s user, 15.4 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Term
+     - Command
+     - Wall (s)
+     - CPU (s)
+   * - Build
+     - ``make -j2``, 15 cells with their symbols, schematics and netlists
+     - 3.2
+     - 6.2
+   * - Tests
+     - ``tclsh tests/run.tcl``, 344 cases
+     - 29.1
+     - 32.7
+   * - Main sign-off checks
+     - ``signoff run signoff/primitives.toml --only lock,drc,lvs,pex,spec``
+     - 17.1
+     - 33.1
+   * - Fault tail
+     - ``signoff run signoff/primitives.toml --only faults``, the ``wide_schematic`` fault
+     - 16.3
+     - 21.7
+
+The tests spend their time in Magic and in one sign-off simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Test
+     - Wall (s)
+     - CPU (s)
+   * - ``tests/refusal_test.tcl`` (one Magic run for each case)
+     - 21.2
+     - 21.2
+   * - ``tests/schematic_test.tcl`` (the mirror bench on the schematics at 21 corners)
+     - 5.5
+     - 9.7
+   * - ``tests/ring_nets_test.tcl``
+     - 4.4
+     - 4.5
+   * - ``tests/repeat_test.tcl``
+     - 0.8
+     - 0.8
+   * - ``tests/views_test.tcl``, ``tests/ports_test.tcl``, ``tests/check_test.tcl``
+     - 0.3
+     - 0.3
+
+In the ``report.json`` of the whole run, signoff gives these seconds for each check. The checks overlap, so their sum is more than the wall time of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Check
+     - Seconds
+     - Items
+   * - lock
+     - 0.1
+     - 3 locked files
+   * - drc
+     - 13.7
+     - 15 cells, KLayout and Magic
+   * - lvs
+     - 8.6
+     - 15 cells, of which the 6 rings stand open as a ``tool:`` row
+   * - pex
+     - 11.1
+     - 15 cells, rc
+   * - spec
+     - 15.7
+     - the ``mirror`` bench at 21 corners
+   * - faults
+     - 15.1
+     - ``wide_schematic``: a copy, ``make`` and the schematic test
+
+Cost of one ngspice run
+-----------------------
+
+The amplifier's Monte Carlo rows will load its extracted netlist about 2,000 times, so its share of the budget is set by the cost of one run against the netlist's MOS instance count. The study in `the run cost report <reports/run_cost.rst>`__ measured it on rows of 50, 200 and 400 instances extracted with rc, on one core, running an operating point and an AC sweep of 10 points a decade from 0.1 Hz to 1 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - MOS instances
+     - Sparse solver (s)
+     - KLU solver (s)
+     - Capacitance only, Sparse (s)
+   * - 50
+     - 0.45
+     - 0.44
+     -
+   * - 200
+     - 1.65
+     - 1.34
+     -
+   * - 400
+     - 3.76
+     - 2.41
+     - 1.18
+
+These are CPU seconds of one run, means of 10, made by ``benches/studies/run_cost.sh`` at commit 188890b. Read them as good to about 15%, because three whole runs of the study on this shared machine gave means up to 24% apart. Setup grows by about 4 ms an instance with either solver. The analysis with the default Sparse solver grows faster than the instance count, so use the measured point nearest the amplifier's size rather than a straight line (a fit over the three rc points gives 9.5 ms an instance with the Sparse solver and 0.18 s plus 5.6 ms an instance with KLU).
+
+Outlook for the amplifier
+-------------------------
+
+This outlook is an estimate from the figures above, not a measurement. At 200 MOS instances and 1.65 s a run, the amplifier's 2,070 or so runs need about 57 minutes of one core, or 28 minutes of two. The ``mirror_ratio_offset`` fault runs its 630 offset samples one after another at the end, which adds about 17 minutes, and the sensor and the primitives add a few more. That is close to the architecture's estimate of 47 minutes for the whole of CI, and leaves little margin.
+
+Two findings of the study bear on it. Wire resistance costs far more than the quarter that the architecture allows: at 400 instances the rc netlist runs 3.2 times as long as the capacitance-only one, and most of its resistors lie on the guard ring's body strap. The KLU solver takes 19% off a run at 200 instances and 36% at 400, and printed the same figures to every digit. The amplifier's configuration should therefore be timed with both solvers once it is extracted, and the MOS instance ceiling of the sizing script renewed from that two-core run, as finding R1 of the design review asks.

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The kemrak architecture went through a design review before any design work began. Each finding comes with a concrete case worked through the architecture at a real load, corner or budget, and the architecture was corrected for every one of them without easing a requirement or a limit of the specification. Findings are lettered by the kind of fault that was hunted: O in ordinary operation, L at limits, errors and mode changes, and B against the budgets. An ID that lists several letters covers one fault that was found from several sides. Its later changes went through the same review (R). The cases S1 to S4 were raised afterwards by reading the architecture against the specification.
+
+A finding is closed only when the test or run in its row exists and passes in ``make test``. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
+
+Review of the architecture
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 7 27 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - O1
+     - No primitive can draw the amplifier's PMOS cascodes M11 and M12, its output transistor and bias devices, or the sensor's PMOS sources and start-up devices, because the mirror has no gate port and the pair ties every source to ``tail``.
+     - High
+     - ``kemrak::row`` places any list of devices of one type, each with its own drain, gate and source nets and finger count, on one strip with end dummies and a guard ring. The mirror is built on it and takes an optional external gate and a list of output ratios.
+     - ``row_small``, ``row_medium`` and ``row_large`` in ``signoff/primitives.toml``, and amplifier and sensor layouts with no device outside a library cell.
+     - Started. ``kemrak::row`` exists and the mirrors are built on it. The row showcase cells come with the split pair item.
+   * - O2, L2, B4
+     - With a fixed bias, gm1 falls to about 0.75 of its typical value at 125 C while the ss corners use the high MiM capacitance (2.231 against 2.00 fF/um2), so an amplifier sized for 2 MHz at tt crosses at 1.4 to 1.8 MHz at ss_1v62_125. At ff and -40 C with low MiM capacitance, the phase margin falls towards 54 deg before any further pole is counted.
+     - High
+     - gm/Id tables are made at tt, ss, ff, sf and fs and at -40, 27 and 125 C. The sizing script predicts gm1/Cm1 (with Cm1 at its cap corner plus a wiring allowance) and the phase margin at every corner, prints them and stops on a predicted miss.
+     - The sizing test, which compares the predicted crossing at tt and at ss_1v62_125 with ngspice on the schematic and fails beyond 15%.
+     - Comes with the sizing script.
+   * - O3, L1, B1
+     - A follower stepped from 0.56 to 1.06 V at 1.62 V starves the input pair's tail below about 0.7 V at -40 C (0.8 of its 20 uA at ss). With standard devices the diode side of the recycling mirrors drops 1.2 V at ss and sf, -40 C, which leaves an input window of only about 0.8 to 1.0 V.
+     - High
+     - The sizing script computes the input window at all 21 corners and stops when a bench level lies within 50 mV of its edge. Slew and the model comparison are measured in an inverting unity-gain stage whose inputs stay at mid-supply, and the ``dc`` bench measures the follower's window as figures of its own.
+     - The sizing test on the window, and ``dc.cm_low_v`` and ``dc.cm_high_v`` printed at every corner.
+     - Comes with the sizing script, and the window figures with the ``dc`` bench.
+   * - O4, L1
+     - The sensor holds the amplifier's inputs at the VBE of the single pnp, 0.50 to 0.52 V at 2 uA and 125 C, where an nfet_01v8 input needs 0.48 to 0.52 V of VGS. The tail is left 0 to 30 mV, so the loop can neither start nor regulate.
+     - High
+     - Both sense nodes are lifted into the amplifier's window at every corner (by one common base resistor, see S3). The ``ptat`` bench prints the sense-node level and the tail headroom.
+     - The ``startup`` row at every corner, and the corner crossing study of the sensor at 125 C.
+     - Comes with the sensor.
+   * - O5
+     - Both end dummies tie their gates to the source rail, so read through metal they share one net and a clean cell fails the dummy rule. When active fingers are joined in li1, every finger's poly stands alone and a deleted dummy goes unseen, and dummy MiM units and resistor segments are not checked at all.
+     - High
+     - A dummy is found from KLayout's netlist extraction: the end gate of each strip must be an off device that shares diffusion with the first active finger. The MiM dummy units must form a complete ring with both plates of each unit on one net, and every resistor run must begin and end with a dummy segment.
+     - Planted copies with one ring side, one end dummy, one dummy MiM unit and one dummy resistor segment deleted, each of which must fail, and every clean showcase cell, which must pass.
+     - Comes with the structure check. The row already draws each end dummy with gate, source and drain on one net.
+   * - L3, B3
+     - Cutting Cm2 to a quarter doubles the frequency of the complex pole pair and halves its damping, which raises the phase margin at the first crossing from 55 to 81 deg in a three-node model. Halving an output device or one mirror unit moves the DC gain by 1 to 3 dB against a design margin of 10 to 30 dB.
+     - High
+     - Every fault patch changes the sizing table, so the schematic and the layout agree and only the benches can catch it. A fault's effect is predicted with the sizing model and one schematic run before it is written. Every required entry is kept, and one that misses stays listed with that analysis beside a second entry aimed at a figure that does move (phase margin for the halved output device, offset for K).
+     - The prediction beside each patch in ``tests/faults/``, and signoff's faults check.
+     - Comes with the amplifier faults.
+   * - L4
+     - A generator that stops with a Tcl ``error`` prints its message, but Magic in batch mode then exits 0. Make carries on, and a fault copy whose generator refused the patch is judged on the clean layout.
+     - High
+     - Every Magic script runs through ``lib/run.tcl``, which catches the error and exits 1. Views are written under temporary names and renamed only when all three are complete, and the Makefile has ``.DELETE_ON_ERROR``.
+     - ``tests/refusal_test.tcl`` runs refused cases (missing and unknown keys, non-numeric, NaN, infinite, hexadecimal, negative and below-minimum sizes, fractional and zero finger counts, K below 1, a wrong kit name, an order that can't share diffusions, and a mirror that can't be placed in common centroid). Each must end with a non-zero status, name the parameter and write no view. Cases that must build run beside them.
+     - Done.
+   * - L5
+     - A Monte Carlo sample whose loop gain never crosses 0 dB fails its crossing measure, signoff voids the run and the row gets no value. One operating point that does not converge turns ``input_offset`` into an error, and an error is no evidence that the ``mirror_ratio_offset`` fault was caught.
+     - High
+     - The ``yield`` deck lists its measures under ``may_fail``, presets each to a failing value and prints ``pass = 0`` when any is missing. The ``offset`` and ``yield`` decks carry convergence settings tried over all 30 seeds at their corners, and ``make mc-full`` counts a voided sample as a failure.
+     - A test patch that breaks one sample and checks that ``pass`` is 0, not void.
+     - Comes with the ``yield`` bench.
+   * - B2
+     - At the 5 s of model parsing first assumed for each ngspice run, about 616 runs need 26 minutes of two cores before any simulation. A whole CI run was estimated at 50 minutes, and the NMC variant would add 20.
+     - Medium
+     - Measured seconds for each step go into ``doc/budget.rst`` from the first whole run. The configurations run under ``make -j2``, AC sweeps use about 10 points a decade, and the NMC variant joins CI only when the measured total shows that it fits.
+     - ``doc/budget.rst``, renewed when a bench is added, and CI within 60 minutes.
+     - Done for what is built. ``doc/budget.rst`` holds the two-core measurement and is renewed when a bench is added.
+   * - B5
+     - The first step of the order of work alone holds the skeleton, CI, the kit data, the drawing layer, the mirror and both rings at three sizes, the view writers and a 21-corner bench, which is several three-hour items.
+     - Low
+     - The order of work is split into about twenty items, each with one deliverable and its sign-off or test.
+     - The issues as filed.
+     - Done. The order of work has about twenty items, each filed as an issue.
+
+Review of the architecture's later changes
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 7 27 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The 0.17 s a run behind the restored Monte Carlo corners came from eight parallel runs of a 54-instance deck on eight cores, whereas a run costs about 0.25 s plus 7.5 ms for each MOS instance. About 2,070 of the 2,130 runs load the whole amplifier, so at 250 instances ngspice alone needs 41 minutes of two cores and CI lands near 61 minutes (timings on the shared machine vary by up to three times).
+     - Medium
+     - The budget is kept in CPU seconds on two cores, in three terms: build and tests, main checks and fault tail. The sizing script counts MOS instances and stops above a ceiling, 200 to begin with, which is renewed from the measured budget once the amplifier is extracted. The ``offset`` deck is one operating point.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone after the amplifier is extracted and again after its faults land, with each term in ``doc/budget.rst``, and a sizing test one instance past the ceiling, which must stop.
+     - Started. ``doc/budget.rst`` gives the three two-core terms, and `the run cost report <reports/run_cost.rst>`__ gives the cost of one ngspice run against its MOS instance count. The instance ceiling comes with the sizing script, and the two-core run after extraction with the amplifier layout.
+   * - R2
+     - ``signoff`` starts the faults after every other check and gives each copy at least one core, so on two cores the ``mirror_ratio_offset`` copy runs its 630 offset samples in series at the end. That is about 22 minutes at 2.1 s a run, plus a rebuild and an rc extraction.
+     - Medium
+     - The fault tail is a term of its own in the budget, and the instance ceiling is set so that the main checks and the fault tail together fit with margin.
+     - The fault's seconds from ``report.json`` of the two-core run, on a line of their own in ``doc/budget.rst``.
+     - Comes with the amplifier faults. The fault tail is already its own term in ``doc/budget.rst``, where it holds only the primitives' ``wide_schematic`` fault (16 s on two cores).
+
+Cases from the architecture and the specification
+-------------------------------------------------
+
+No part that these cases name is built yet. Each fix is written into that part's open row in ``signoff/pending`` and must hold when the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 7 27 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - A phase margin read at the first unity crossing passes a nested Miller loop whose gain rises above unity again. With Cm2 cut to a quarter, a small-signal model reads 79 deg at the first crossing (3.66 MHz) and -7.4 deg at the last (9.34 MHz), and its closed loop oscillates.
+     - High
+     - ``pm_deg`` is the least margin over every unity crossing up to 1 GHz and ``ugf_mhz`` is the first crossing, in the ``loop`` and ``yield`` benches and in the sizing script, which also counts the second-stage load capacitance.
+     - The ``cm2_quarter`` fault, which must fail ``spec:phase_margin``.
+     - Not built yet. `The crossing study <reports/nmc_crossings.rst>`__ shows the case on a small-signal model.
+   * - S2
+     - A sensor that comes up with a supply ramp can still rest at zero current when it starts from that state, so a ramp alone does not prove that the start-up path works.
+     - High
+     - ``started`` is 1 only when the loop starts from a forced zero-current state (full supply, mirror gate at ``vdd``, sense nodes at 0 V, then released) and from both a fast and a slow ramp.
+     - The ``startup`` row at every corner.
+     - Not built yet.
+   * - S3
+     - Separate lift resistors in the two sensor branches multiply the mirror mismatch into the PTAT current.
+     - Medium
+     - The pnp array's shared base is lifted by one common resistor that carries a mirrored current, with no series lift resistors. The spread budget counts mirror mismatch beside the amplifier's offset.
+     - The ``ptat_spread`` row at the ten 1.62 V corners.
+     - Not built yet.
+   * - S4
+     - Source and drain are interchangeable in an extracted netlist, so the structure check takes a diode-connected end finger for an off device with its gate on its source. A mirror whose input-side dummy is deleted then passes.
+     - High
+     - An end finger counts as a dummy only when its gate is on the body net, or when its gate, source and drain share one net.
+     - A 1:1 mirror with the input-side dummy deleted, as a planted case that must fail.
+     - Comes with the structure check. The row already draws each end dummy with gate, source and drain on one net.
+
+Changes already in place
+------------------------
+
+Three of the architecture's later changes are already in place. Schematic views list one device for each finger, and ``tests/schematic_test.tcl`` runs the mirror bench on the schematics alone at all 21 corners. Every sign-off configuration extracts with rc parasitics. The Monte Carlo rows are drawn at every corner that the specification names.
