@@ -32,7 +32,7 @@ make test     # make, then the project's tests and every sign-off
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet. A release is cut only when that list is empty.
 
-A guard ring alone holds no device, and signoff's LVS stops on such a cell with "the schematic holds no device". Those six items stay open in `signoff/pending` as a `tool:` row, and `check/ring_nets.tcl` extracts each ring with Magic in their place. It passes a ring only when it extracts as one net, the port `tap`, with no device.
+The guard rings' LVS items stay open as a `tool:` row, because signoff's LVS stops on a cell without a device, and `check/ring_nets.tcl` stands in for them (see the guard ring section of `doc/primitives.rst`).
 
 ## Using the library
 
