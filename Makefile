@@ -48,9 +48,12 @@ signoff: all
 
 # Pictures for the user guide
 PYTHON_EXE ?= python3
-figures: build/mag/mirror_medium.mag
-	@lib/magic.sh doc/figures/write_gds.tcl build/mag/mirror_medium.mag build/figures/mirror_medium.gds
-	@$(PYTHON_EXE) doc/figures/render_cell.py build/figures/mirror_medium.gds doc/figures/mirror_medium.png
+FIGURES := mirror_medium pair_medium row_large
+figures: $(FIGURES:%=build/mag/%.mag)
+	@for cell in $(FIGURES); do \
+	    lib/magic.sh doc/figures/write_gds.tcl build/mag/$$cell.mag build/figures/$$cell.gds || exit 1; \
+	    $(PYTHON_EXE) doc/figures/render_cell.py build/figures/$$cell.gds doc/figures/$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

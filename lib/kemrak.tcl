@@ -6,7 +6,7 @@ namespace eval kemrak {
 
 # Load kit data and the library
 source [file join $kemrak::root tech sky130.tcl]
-foreach part {check views draw ring row mirror} {
+foreach part {check views draw ring row mirror pair} {
     source [file join $kemrak::root lib $part.tcl]
 }
 package provide kemrak 0.1
@@ -39,7 +39,7 @@ proc kemrak::write_views {cell outdir ports devices} {
 
 # Build one cell from its family and parameters
 proc kemrak::build {family params outdir} {
-    if {$family ni {row mirror ring}} {
+    if {$family ni {row mirror pair ring}} {
         error "kemrak: no primitive family $family"
     }
     kemrak::${family}::build $params $outdir

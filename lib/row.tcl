@@ -165,8 +165,31 @@ proc kemrak::row::schematic_devices {plan} {
     return $result
 }
 
-# Geometry of the strip, its contacts and tracks, then the ring
+# Strip, its ring and its ports
 proc kemrak::row::draw {plan entry} {
+    set strip [draw_strip $plan $entry]
+
+    # Ring around everything
+    set clearance [kemrak::tech::rule diff_tap_space]
+    lassign [dict get $strip box] x1 y1 x2 y2
+    set kind [expr {[dict get $entry tap] eq "psd" ? "p" : "n"}]
+    set ring [kemrak::ring::draw $kind [expr {$x1 - $clearance}] [expr {$y1 - $clearance}] \
+        [expr {$x2 + $clearance}] [expr {$y2 + $clearance}]]
+
+    # Ports
+    foreach net [dict get $plan ports] {
+        if {$net eq [dict get $plan body]} {
+            kemrak::draw::port $net metal1 {*}[dict get $ring label]
+        } else {
+            kemrak::draw::port $net metal2 {*}[dict get $strip labels $net]
+        }
+    }
+}
+
+# Geometry of the strip, its contacts and tracks
+# Returns the box that a ring must enclose, the metal2 track of each net
+# (labels: the top one where a net has two) and each track's centre line.
+proc kemrak::row::draw_strip {plan entry} {
     set rule kemrak::tech::rule
     set w [dict get $plan w]
     set l [dict get $plan l]
@@ -366,7 +389,7 @@ proc kemrak::row::draw {plan entry} {
         kemrak::draw::rect via1 [expr {$centre - $via_half}] [expr {$y - $via_half}] [expr {$centre + $via_half}] [expr {$y + $via_half}]
     }
 
-    # Ring around everything
+    # Box that a ring must enclose
     set left $strip_left
     set right $strip_right
     dict for {net span} $connectors {
@@ -379,17 +402,6 @@ proc kemrak::row::draw {plan entry} {
         set bottom [expr {min($lowest_pad, $low_poly)}]
     }
     set top [expr {$top_first + ([llength $top_nets] - 1) * $track_pitch + $track / 2}]
-    set clearance [$rule diff_tap_space]
-    set kind [expr {[dict get $entry tap] eq "psd" ? "p" : "n"}]
-    set ring [kemrak::ring::draw $kind [expr {min($left, 0) - $clearance}] [expr {$bottom - $clearance}] \
-        [expr {max($right, $length) + $clearance}] [expr {$top + $clearance}]]
-
-    # Ports
-    foreach net [dict get $plan ports] {
-        if {$net eq [dict get $plan body]} {
-            kemrak::draw::port $net metal1 {*}[dict get $ring label]
-        } else {
-            kemrak::draw::port $net metal2 {*}[dict get $labels $net]
-        }
-    }
+    return [dict create box [list [expr {min($left, 0)}] $bottom [expr {max($right, $length)}] $top] \
+        labels $labels tracks $track_y strip [list $strip_left $strip_right] track $track]
 }

@@ -4,6 +4,7 @@
 set good_row {name case_row device nfet_01v8 w 1 l 0.5 devices {{name a drain x gate g source s fingers 2}}}
 set good_mirror {name case_mirror device nfet_01v8 w 1 l 0.5 fingers 4 ratios 3}
 set good_ring {name case_ring kind p width 4 height 4}
+set good_pair {name case_pair device nfet_01v8_lvt w 1 l 0.5 fingers 4}
 
 set refusals [list \
     row_missing_key      row    [dict remove $good_row l]                      {missing parameter l} \
@@ -43,6 +44,19 @@ set refusals [list \
     mirror_hex_k         mirror [dict replace $good_mirror ratios 0x3]         {parameter ratios} \
     mirror_inf_fingers   mirror [dict replace $good_mirror fingers Inf]        {parameter fingers} \
     mirror_hex_width     mirror [dict replace $good_mirror w 0x1]              {parameter w} \
+    pair_missing_key     pair   [dict remove $good_pair fingers]               {missing parameter fingers} \
+    pair_unknown_key     pair   [dict replace $good_pair body vss]             {unknown parameter body} \
+    pair_text_width      pair   [dict replace $good_pair w wide]               {parameter w} \
+    pair_short_length    pair   [dict replace $good_pair l 0.145]              {parameter l} \
+    pair_wrong_kit       pair   [dict replace $good_pair device nokit_fet]     {parameter device} \
+    pair_odd_fingers     pair   [dict replace $good_pair fingers 5]            {parameter fingers} \
+    pair_six_fingers     pair   [dict replace $good_pair fingers 6]            {parameter fingers} \
+    pair_zero_fingers    pair   [dict replace $good_pair fingers 0]            {parameter fingers} \
+    pair_nan_fingers     pair   [dict replace $good_pair fingers NaN]          {parameter fingers} \
+    pair_hex_fingers     pair   [dict replace $good_pair fingers 0x4]          {parameter fingers} \
+    pair_unequal_halves  pair   [dict replace $good_pair fingers {4 8}]        {parameter fingers} \
+    pair_unequal_reversed pair  [dict replace $good_pair fingers {8 4}]        {parameter fingers} \
+    pair_three_counts    pair   [dict replace $good_pair fingers {4 4 4}]      {parameter fingers} \
     ring_missing_key     ring   [dict remove $good_ring height]                {missing parameter height} \
     ring_unknown_key     ring   [dict replace $good_ring layer m1]             {unknown parameter layer} \
     ring_text_width      ring   [dict replace $good_ring width wide]           {parameter width} \
@@ -59,5 +73,7 @@ set controls [list \
     row_control    row    $good_row \
     mirror_control mirror $good_mirror \
     ring_control   ring   $good_ring \
+    pair_control   pair   $good_pair \
+    pair_halves    pair   [dict replace $good_pair fingers {8 8}] \
     ring_longest   ring   [dict replace $good_ring width 10000] \
 ]
