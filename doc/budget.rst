@@ -8,7 +8,7 @@ Renew this page whenever a bench, a row, a cell or a fault is added.
 Two-core run
 ------------
 
-The figures below come from commit 188890b, cloned afresh with the shared folder beside it, and run as ``CI=true taskset -c 0,1 bash .ci/run`` on this 8-core machine while other work ran on its remaining cores. The whole run took 60.1 s of wall time and 90.1 s of CPU time (74.7 s user, 15.4 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``.
+The figures below come from commit 1ef4947, which added the split pair, the row showcase cells and the ``pair`` bench. It was cloned afresh with the shared folder beside it and run as ``CI=true taskset -c 0,1 bash .ci/run`` on this 8-core machine while other work ran on its remaining cores. The whole run took 89.3 s of wall time and 138.3 s of CPU time (117.9 s user, 20.5 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``, with ``HOME`` set to an empty folder as ``.ci/run`` sets it.
 
 .. list-table::
    :header-rows: 1
@@ -19,23 +19,23 @@ The figures below come from commit 188890b, cloned afresh with the shared folder
      - Wall (s)
      - CPU (s)
    * - Build
-     - ``make -j2``, 15 cells with their symbols, schematics and netlists
-     - 3.2
-     - 6.2
+     - ``make -j2``, 21 cells with their symbols, schematics and netlists
+     - 5.0
+     - 9.9
    * - Tests
-     - ``tclsh tests/run.tcl``, 344 cases
-     - 29.1
-     - 32.7
+     - each ``tests/*_test.tcl`` in turn, 488 cases
+     - 37.3
+     - 40.0
    * - Main sign-off checks
      - ``signoff run signoff/primitives.toml --only lock,drc,lvs,pex,spec``
-     - 17.1
-     - 33.1
+     - 28.8
+     - 55.8
    * - Fault tail
      - ``signoff run signoff/primitives.toml --only faults``, the ``wide_schematic`` fault
-     - 16.3
-     - 21.7
+     - 16.5
+     - 21.4
 
-The tests spend their time in Magic and in one sign-off simulation.
+Against commit 188890b, the six new cells and the ``pair`` bench's 21 runs added about 12 s of wall time to the main checks, and the tests grew by about 8 s, most of it in ``tests/pair_test.tcl``. The tests spend their time in Magic and in sign-off simulations.
 
 .. list-table::
    :header-rows: 1
@@ -44,21 +44,24 @@ The tests spend their time in Magic and in one sign-off simulation.
    * - Test
      - Wall (s)
      - CPU (s)
-   * - ``tests/refusal_test.tcl`` (one Magic run for each case)
+   * - ``tests/refusal_test.tcl`` (one Magic run for each of 65 cases)
+     - 21.1
      - 21.2
-     - 21.2
+   * - ``tests/pair_test.tcl`` (the ``pair`` bench extracted at tt, and four schematic simulations)
+     - 9.2
+     - 9.1
    * - ``tests/schematic_test.tcl`` (the mirror bench on the schematics at 21 corners)
-     - 5.5
-     - 9.7
+     - 3.5
+     - 6.2
    * - ``tests/ring_nets_test.tcl``
-     - 4.4
-     - 4.5
+     - 2.6
+     - 2.6
    * - ``tests/repeat_test.tcl``
-     - 0.8
-     - 0.8
-   * - ``tests/views_test.tcl``, ``tests/ports_test.tcl``, ``tests/check_test.tcl``
-     - 0.3
-     - 0.3
+     - 0.6
+     - 0.6
+   * - ``tests/views_test.tcl``, ``tests/ports_test.tcl``, ``tests/check_test.tcl``, ``tests/pair_plan_test.tcl``
+     - 0.2
+     - 0.2
 
 In the ``report.json`` of the whole run, signoff gives these seconds for each check. The checks overlap, so their sum is more than the wall time of the run.
 
@@ -70,22 +73,22 @@ In the ``report.json`` of the whole run, signoff gives these seconds for each ch
      - Seconds
      - Items
    * - lock
-     - 0.1
+     - 0.0
      - 3 locked files
    * - drc
-     - 13.7
-     - 15 cells, KLayout and Magic
+     - 18.6
+     - 21 cells, KLayout and Magic
    * - lvs
-     - 8.6
-     - 15 cells, of which the 6 rings stand open as a ``tool:`` row
+     - 13.1
+     - 21 cells, of which the 6 rings stand open as a ``tool:`` row
    * - pex
-     - 11.1
-     - 15 cells, rc
+     - 16.2
+     - 21 cells, rc
    * - spec
-     - 15.7
-     - the ``mirror`` bench at 21 corners
+     - 30.9
+     - the ``mirror`` and ``pair`` benches at 21 corners each
    * - faults
-     - 15.1
+     - 13.6
      - ``wide_schematic``: a copy, ``make`` and the schematic test
 
 Cost of one ngspice run

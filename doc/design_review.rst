@@ -23,7 +23,7 @@ Review of the architecture
      - High
      - ``kemrak::row`` places any list of devices of one type, each with its own drain, gate and source nets and finger count, on one strip with end dummies and a guard ring. The mirror is built on it and takes an optional external gate and a list of output ratios.
      - ``row_small``, ``row_medium`` and ``row_large`` in ``signoff/primitives.toml``, and amplifier and sensor layouts with no device outside a library cell.
-     - Started. ``kemrak::row`` exists and the mirrors are built on it. The row showcase cells come with the split pair item.
+     - Started. ``kemrak::row`` exists, and the mirrors and the split pair are built on it. ``row_small`` (an nfet source-follower pair), ``row_medium`` (a cascoded pfet current source) and ``row_large`` (a pfet cascode pair sharing its gate, fed by one source) pass DRC, LVS and extraction in ``signoff/primitives.toml`` since commit 1ef4947. The amplifier and sensor layouts are still to come.
    * - O2, L2, B4
      - With a fixed bias, gm1 falls to about 0.75 of its typical value at 125 C while the ss corners use the high MiM capacitance (2.231 against 2.00 fF/um2), so an amplifier sized for 2 MHz at tt crosses at 1.4 to 1.8 MHz at ss_1v62_125. At ff and -40 C with low MiM capacitance, the phase margin falls towards 54 deg before any further pole is counted.
      - High
@@ -103,7 +103,7 @@ Review of the architecture's later changes
      - Medium
      - The fault tail is a term of its own in the budget, and the instance ceiling is set so that the main checks and the fault tail together fit with margin.
      - The fault's seconds from ``report.json`` of the two-core run, on a line of their own in ``doc/budget.rst``.
-     - Comes with the amplifier faults. The fault tail is already its own term in ``doc/budget.rst``, where it holds only the primitives' ``wide_schematic`` fault (16 s on two cores).
+     - Comes with the amplifier faults. The fault tail is already its own term in ``doc/budget.rst``, where it holds only the primitives' ``wide_schematic`` fault (16.5 s on two cores at commit 1ef4947).
 
 Cases from the architecture and the specification
 -------------------------------------------------

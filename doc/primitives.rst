@@ -55,6 +55,54 @@ The ports are ``in``, then ``out`` (or ``out1``, ``out2`` and so on for several 
 
 A finger count that cannot be placed in common centroid is refused. With K = 3, for example, a unit needs four fingers.
 
+Split input pair
+----------------
+
+``kemrak::pair`` draws the four halves of the amplifier's two input transistors, M1 to M4 of the recycling first stage, on two diffusion strips inside one guard ring. The halves ``ap`` and ``bp`` take their gate from ``inp``, and ``an`` and ``bn`` from ``inn``. Every source is on ``tail``, and each half has a drain port of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Parameter
+     - Meaning
+   * - ``name``, ``device``, ``w``, ``l``
+     - as for the mirror
+   * - ``fingers``
+     - fingers of each half, a multiple of 4. You may also give two counts, for the a halves and the b halves, but they must be equal
+
+The ports are ``inp``, ``inn``, ``dap``, ``dan``, ``dbp``, ``dbn``, ``tail`` and ``body``, in that order. ``dap`` is the drain of the a half on ``inp``, ``dan`` that of the a half on ``inn``, and so on. The gate tracks, the drain tracks and ``tail`` are on metal2, and ``body`` is the guard ring's metal1.
+
+.. figure:: figures/pair_medium.png
+   :width: 100%
+
+   ``pair_medium`` as KLayout draws it. The first row is at the bottom, with its gate tracks below it and its drain and ``tail`` tracks above. The second row is the first turned by 180 degrees, so the two rows face each other with their drain tracks. The metal1 straps on the right join each net's two tracks. Made by ``make figures``.
+
+The arrangement
+~~~~~~~~~~~~~~~
+
+Each half is placed in units of two fingers around a drain of its own, with ``tail`` on both outer sides, so no two drains share a diffusion and the strip begins and ends on ``tail``. The dummy at each end has its gate, source and drain on ``tail``. With four fingers for each half, the units lie like this, left to right:
+
+.. code-block:: text
+
+   row 2:  an  bp  bn  ap
+   row 1:  ap  bn  bp  an
+
+With eight fingers for each half, row 1 is ``ap bn an bp bn ap bp an``, and row 2 is the same read from the right. The arrangement was chosen for three reasons:
+
+- The second row is the first turned by 180 degrees about the centre of the array, with its contacts and tracks. Only the metal1 straps that join the two rows lie on one side. Every finger therefore has a twin of the same half at the point mirrored through the centre, and all four halves have their centroid at that centre. A linear gradient in any direction moves each half by the same amount, so it cancels between ``ap`` and ``an``, between ``bp`` and ``bn``, and between the a and b halves.
+- Each row reads the same from the right as from the left once ``inp`` and ``inn`` are swapped. Partners therefore have the same neighbours and the same share of row ends, so edge effects fall on both sides of the pair alike.
+- A point-mirrored twin puts half of each half's fingers in each row, and units of two fingers around one drain need an even number of them in each row. Together these make the finger count a multiple of 4, which is why 5 and 6 are refused.
+
+The halves of one input must be equal, because the recycling stage's gm1 = gm1a(1 + K) takes them so, and two unequal counts are refused. ``tests/pair_plan_test.tcl`` computes every half's centroid from the planned order for 4 to 40 fingers, and checks that each row is its own mirror image with the inputs swapped.
+
+The ``pair`` bench
+~~~~~~~~~~~~~~~~~~
+
+``benches/primitives/pair.sp`` biases each pair size from an ideal tail current of 20 uA, holds the drains of the a halves at ``vdd`` - 0.6 V and those of the b halves at ``vdd`` - 0.3 V, and puts the inputs' common mode at half the supply. A DC sweep of the differential input ``v(inp) - v(inn)`` from -1 to 1 mV in steps of 20 uV finds the input at which the ``inp`` halves carry as much current as the ``inn`` halves. That input is ``offset_SIZE_uv``, without mismatch. An offset beyond 1 mV lies outside the sweep, so the measure fails, and sign-off then counts the row as failed.
+
+``tests/pair_test.tcl`` reads the bench twice over. At the typical corner it compares the bench's figure on the extracted pairs with a second simulation of each pair's schematic, ``tests/cases/pair_servo.sp``, in which a loop of high gain drives the differential input until the two sides balance. They must agree within 50 uV. It then puts a 0.61 mV source in series with the ``inp`` gates of each schematic, so the hand value of the offset is -610 uV, and both decks must read it within 5 uV. A swapped side, a sign error or a factor of two in the input drive would fail that case.
+
 MOS row
 -------
 
@@ -89,12 +137,14 @@ A ring alone holds no device, and sign-off's LVS stops on such a cell with "the 
 Schematic views
 ---------------
 
-The schematic lists one device for each finger (W is the finger width, nf = 1), in the order of the strip from left to right, so it looks to the simulator exactly as Magic's extraction does. A finger of device ``out`` is named ``Mout_1``, ``Mout_2`` and so on, and the two end dummies are ``D1`` and ``D2``. LVS merges the parallel fingers on both sides before it compares sizes. Each finger also gets its own mismatch draw in a Monte Carlo run, as it does in the extracted netlist.
+The schematic lists one device for each finger (W is the finger width, nf = 1), in the order of the strip from left to right, so it looks to the simulator exactly as Magic's extraction does. A finger of device ``out`` is named ``Mout_1``, ``Mout_2`` and so on, and the two end dummies are ``D1`` and ``D2``. The split pair lists its first row, then its second row from left to right, and then its four end dummies, ``D1`` to ``D4``. LVS merges the parallel fingers on both sides before it compares sizes. Each finger also gets its own mismatch draw in a Monte Carlo run, as it does in the extracted netlist.
 
 Showcase cells
 --------------
 
-The showcase cells are listed in ``cells/primitives.tcl``. All three mirrors have K = 3 and four fingers for each unit.
+The showcase cells are listed in ``cells/primitives.tcl``. The cell areas, worst figures and wiring figures in the tables below come from ``signoff run signoff/primitives.toml`` in the two-core CI run of commit 1ef4947 on a clean clone (``taskset -c 0,1 bash .ci/run``). The corners of the worst figures come from ``signoff sim signoff/primitives.toml mirror`` and ``... pair`` on the same sources. Worst means furthest from zero over the 21 corners, on the layout extracted with rc. The wiring figure is the ``wiring_fF`` figure that sign-off's pex check reports for the cell, in fF.
+
+All three mirrors have K = 3 and four fingers for each unit. The mirror error stays below 0.1% at every corner, against the specification's 1%.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +155,7 @@ The showcase cells are listed in ``cells/primitives.tcl``. All three mirrors hav
      - Finger W x L (um)
      - Input unit gate area (um2)
      - Cell area (um2)
-     - Worst ``mirror_error`` over 21 corners, extracted with rc (%)
+     - Worst ``mirror_error`` (%)
    * - ``mirror_small``
      - nfet_01v8
      - 1 x 0.5
@@ -125,11 +175,80 @@ The showcase cells are listed in ``cells/primitives.tcl``. All three mirrors hav
      - 368.8
      - 0.068 (ff_1v62_m40)
 
+The pairs use nfet_01v8_lvt, the device that the amplifier's input window asks for, and ``pair_medium`` has the 4 um by 0.5 um finger for which the architecture gives the input device's operating points. Their offsets stay below 4 uV at every corner, against the specification's 200 uV. On the schematics the same bench reads below 1e-6 uV at all 21 corners (``signoff sim signoff/primitives.toml pair --schematic``), and on the layouts extracted with capacitance only it reads 1.2e-12 uV (``signoff sim`` at tt, with ``parasitics = "c"`` in a copy of ``tests/cases/pair_check.toml``), so the few microvolts come from the wire resistance of the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 12 12 12 20
+
+   * - Cell
+     - Device
+     - Finger W x L (um)
+     - Fingers of each half
+     - Gate area of each half (um2)
+     - Cell area (um2)
+     - Worst ``pair_offset`` (uV)
+   * - ``pair_small``
+     - nfet_01v8_lvt
+     - 2 x 0.5
+     - 4
+     - 4
+     - 179.2
+     - -3.68 (ss_1v62_125)
+   * - ``pair_medium``
+     - nfet_01v8_lvt
+     - 4 x 0.5
+     - 4
+     - 8
+     - 229.6
+     - -3.58 (fs_1v62_125)
+   * - ``pair_large``
+     - nfet_01v8_lvt
+     - 4 x 1
+     - 8
+     - 32
+     - 508.7
+     - 0.40 (ff_1v62_m40)
+
+The rows show the general form with devices on different gate nets. No bench measures them. They are held to DRC, LVS with device sizes and extraction, like every cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 38 10 14
+
+   * - Cell
+     - Device
+     - Finger W x L (um)
+     - Devices, fingers left to right
+     - Gate area (um2)
+     - Cell area (um2), wiring (fF)
+   * - ``row_small``
+     - nfet_01v8
+     - 1 x 0.5
+     - a source-follower pair: ``f1`` and ``f2`` with gates ``in1`` and ``in2``, a common drain ``d`` and sources ``out1`` and ``out2``, placed ``f1 f2 f2 f1``
+     - 2
+     - 39.3, 6.9
+   * - ``row_medium``
+     - pfet_01v8
+     - 2 x 1
+     - a cascoded current source: ``src`` (gate ``vb``) and its cascode ``cas`` (gate ``vc``), four fingers each, joined at ``mid``
+     - 16
+     - 104.9, 32.0
+   * - ``row_large``
+     - pfet_01v8
+     - 4 x 1
+     - a cascode pair sharing the gate ``vc`` on the source ``x``, fed by ``t`` (gate ``vb``), placed ``c1 c1 t t t t c2 c2``
+     - 32
+     - 141.6, 42.5
+
+.. figure:: figures/row_large.png
+   :width: 100%
+
+   ``row_large`` as KLayout draws it: the cascodes ``c1`` and ``c2`` at the ends of the strip and ``t`` between them, with the end dummies on ``x``. Made by ``make figures``.
+
 The rings enclose boxes of 4 x 4, 10 x 10 and 40 x 40 um. The p-tap rings cover 25.7, 122.5 and 1686.7 um2, and the n-tap rings 26.8, 125.0 and 1695.8 um2.
 
 The cells in ``cells/extremes.tcl`` are signed off beside the showcase cells, so that every change to the generators is also drawn at their limits: the kit's shortest gate (0.15 um, where the gate contacts are staggered), the narrowest finger (0.42 um), a low-threshold pfet, a PMOS cascode pair, a mirror with two outputs and one with an external gate.
-
-The areas and errors above come from ``signoff run signoff/primitives.toml`` in the two-core CI run of commit 188890b (``taskset -c 0,1 bash .ci/run`` on a clean clone). The mirror error stays below 0.1% at every corner, against the specification's 1%.
 
 Kit notes
 ---------

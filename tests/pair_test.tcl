@@ -62,7 +62,12 @@ set expected -610.0
 set folder [test::scratch pair_skew]
 foreach size {small medium large} {
     set cell pair_$size
-    set text [test::slurp build/spice/$cell.spice]
+    set netlist build/spice/$cell.spice
+    if {![file isfile $netlist]} {
+        test::check "$size skew written" 0 "no $netlist; run make first"
+        continue
+    }
+    set text [test::slurp $netlist]
     set count [regsub -line "^\\.subckt $cell " $text ".subckt ${cell}_core " text]
     test::check "$size skew written" [expr {$count == 1}] "found $count subcircuit lines for $cell"
     append text "\n.subckt $cell inp inn dap dan dbp dbn tail body\n"
