@@ -133,10 +133,5 @@ proc kemrak::pair::schematic_devices {plan} {
 
 # Draw the pair and write its views
 proc kemrak::pair::build {params outdir} {
-    set plan [plan $params]
-    set cell [dict get $plan name]
-    set entry [kemrak::tech::device [dict get $plan device]]
-    kemrak::draw::start $cell
-    draw $plan $entry
-    kemrak::write_views $cell $outdir [dict get $plan ports] [schematic_devices $plan]
+    kemrak::row::make [plan $params] kemrak::pair::draw kemrak::pair::schematic_devices $outdir
 }

@@ -129,12 +129,16 @@ proc kemrak::row::orient_from {devices order index nets} {
 
 # Draw the row and write its views
 proc kemrak::row::build {params outdir} {
-    set plan [plan $params]
+    make [plan $params] kemrak::row::draw kemrak::row::schematic_devices $outdir
+}
+
+# Draw a planned cell with a drawing procedure and write its views
+proc kemrak::row::make {plan drawing listing outdir} {
     set cell [dict get $plan name]
     set entry [kemrak::tech::device [dict get $plan device]]
     kemrak::draw::start $cell
-    draw $plan $entry
-    kemrak::write_views $cell $outdir [dict get $plan ports] [schematic_devices $plan]
+    $drawing $plan $entry
+    kemrak::write_views $cell $outdir [dict get $plan ports] [$listing $plan]
 }
 
 # Schematic devices, one for each finger in strip order, dummies last
