@@ -96,5 +96,6 @@ proc kemrak::mirror::row_params {params} {
 
 # Draw the mirror and write its views
 proc kemrak::mirror::build {params outdir} {
-    kemrak::row::build [row_params $params] $outdir
+    kemrak::row::make [kemrak::row::plan [row_params $params] mirror] kemrak::row::draw \
+        kemrak::row::schematic_devices $outdir
 }

@@ -54,7 +54,7 @@ proc kemrak::pair::plan {params} {
             source tail fingers [expr {$fingers / 2}]]
     }
     return [kemrak::row::plan [dict create name $name device [dict get $params device] \
-        w [dict get $params w] l [dict get $params l] devices $devices order $order ports $ports]]
+        w [dict get $params w] l [dict get $params l] devices $devices order $order ports $ports] $family]
 }
 
 # Draw the two rows, join them, ring them

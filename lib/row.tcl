@@ -3,8 +3,8 @@
 namespace eval kemrak::row {}
 
 # Check the parameters and resolve the finger order
-proc kemrak::row::plan {params} {
-    set family row
+# A primitive built on the row passes its own name, so messages name it.
+proc kemrak::row::plan {params {family row}} {
     kemrak::check::keys $family $params {name device w l devices} {order ports body}
     set plan [dict create]
     dict set plan name [kemrak::check::name $family name [dict get $params name]]

@@ -29,9 +29,9 @@ set refusals [list \
     row_many_fingers     row    [dict replace $good_row devices {{name a drain x gate g source s fingers 10001}}] {a fingers} \
     mirror_missing_key   mirror [dict remove $good_mirror ratios]              {missing parameter ratios} \
     mirror_unknown_key   mirror [dict replace $good_mirror cascode 1]          {unknown parameter cascode} \
-    mirror_text_length   mirror [dict replace $good_mirror l long]             {parameter l} \
-    mirror_negative_width mirror [dict replace $good_mirror w -1]              {parameter w} \
-    mirror_short_length  mirror [dict replace $good_mirror l 0.1]              {parameter l} \
+    mirror_text_length   mirror [dict replace $good_mirror l long]             {mirror: parameter l} \
+    mirror_negative_width mirror [dict replace $good_mirror w -1]              {mirror: parameter w} \
+    mirror_short_length  mirror [dict replace $good_mirror l 0.1]              {mirror: parameter l} \
     mirror_half_finger   mirror [dict replace $good_mirror fingers 3.5]        {parameter fingers} \
     mirror_odd_fingers   mirror [dict replace $good_mirror fingers 3]          {parameter fingers} \
     mirror_no_centroid   mirror [dict replace $good_mirror fingers 2]          {parameter fingers} \
@@ -43,12 +43,12 @@ set refusals [list \
     mirror_minus_inf_k   mirror [dict replace $good_mirror ratios -Inf]        {parameter ratios} \
     mirror_hex_k         mirror [dict replace $good_mirror ratios 0x3]         {parameter ratios} \
     mirror_inf_fingers   mirror [dict replace $good_mirror fingers Inf]        {parameter fingers} \
-    mirror_hex_width     mirror [dict replace $good_mirror w 0x1]              {parameter w} \
+    mirror_hex_width     mirror [dict replace $good_mirror w 0x1]              {mirror: parameter w} \
     pair_missing_key     pair   [dict remove $good_pair fingers]               {missing parameter fingers} \
     pair_unknown_key     pair   [dict replace $good_pair body vss]             {unknown parameter body} \
-    pair_text_width      pair   [dict replace $good_pair w wide]               {parameter w} \
-    pair_short_length    pair   [dict replace $good_pair l 0.145]              {parameter l} \
-    pair_wrong_kit       pair   [dict replace $good_pair device nokit_fet]     {parameter device} \
+    pair_text_width      pair   [dict replace $good_pair w wide]               {pair: parameter w} \
+    pair_short_length    pair   [dict replace $good_pair l 0.145]              {pair: parameter l} \
+    pair_wrong_kit       pair   [dict replace $good_pair device nokit_fet]     {pair: parameter device} \
     pair_odd_fingers     pair   [dict replace $good_pair fingers 5]            {parameter fingers} \
     pair_six_fingers     pair   [dict replace $good_pair fingers 6]            {parameter fingers} \
     pair_zero_fingers    pair   [dict replace $good_pair fingers 0]            {parameter fingers} \
