@@ -63,6 +63,8 @@ Against commit 188890b, the six new cells and the ``pair`` bench's 21 runs added
      - 0.2
      - 0.2
 
+``tests/pair_layout_test.tcl`` came after that run. Timed alone under ``taskset -c 0,1`` at commit 1ef4947's layouts, it takes 1.7 s of wall time and 1.7 s of CPU time for three Magic extractions.
+
 In the ``report.json`` of the whole run, signoff gives these seconds for each check. The checks overlap, so their sum is more than the wall time of the run.
 
 .. list-table::
