@@ -94,7 +94,7 @@ With eight fingers for each half, row 1 is ``ap bn an bp bn ap bp an``, and row 
 - Each row reads the same from the right as from the left once ``inp`` and ``inn`` are swapped. Partners therefore have the same neighbours and the same share of row ends, so edge effects fall on both sides of the pair alike.
 - A point-mirrored twin puts half of each half's fingers in each row, and units of two fingers around one drain need an even number of them in each row. Together these make the finger count a multiple of 4, which is why 5 and 6 are refused.
 
-The halves of one input must be equal, because the recycling stage's gm1 = gm1a(1 + K) takes them so, and two unequal counts are refused. ``tests/pair_plan_test.tcl`` computes every half's centroid from the planned order for 4 to 40 fingers, and checks that each row is its own mirror image with the inputs swapped. ``tests/pair_layout_test.tcl`` extracts the three showcase pairs with Magic and checks the drawn layout itself: each half has its fingers, on its own input, with all four centroids at one point, and each row begins and ends with a dummy. Copies of the small pair's extraction with two fingers traded between ``ap`` and ``an``, or with one dummy deleted, must fail it.
+The halves of one input must be equal, because the recycling stage's gm1 = gm1a(1 + K) takes them so, and two unequal counts are refused. ``tests/pair_plan_test.tcl`` computes every half's centroid from the planned order for 4 to 40 fingers, and checks that each row is its own mirror image with the inputs swapped. ``tests/pair_layout_test.tcl`` extracts the three showcase pairs and the two extreme ones with Magic and checks the drawn layout itself: each half has its fingers, on its own input, with all four centroids at one point, and each row begins and ends with a dummy. Copies of the small pair's extraction with two fingers traded between ``ap`` and ``an``, or with one dummy deleted, must fail it.
 
 The ``pair`` bench
 ~~~~~~~~~~~~~~~~~~
@@ -248,7 +248,7 @@ The rows show the general form with devices on different gate nets. No bench mea
 
 The rings enclose boxes of 4 x 4, 10 x 10 and 40 x 40 um. The p-tap rings cover 25.7, 122.5 and 1686.7 um2, and the n-tap rings 26.8, 125.0 and 1695.8 um2.
 
-The cells in ``cells/extremes.tcl`` are signed off beside the showcase cells, so that every change to the generators is also drawn at their limits: the kit's shortest gate (0.15 um, where the gate contacts are staggered), the narrowest finger (0.42 um), a low-threshold pfet, a PMOS cascode pair, a mirror with two outputs and one with an external gate.
+The cells in ``cells/extremes.tcl`` are signed off beside the showcase cells, so that every change to the generators is also drawn at their limits: the kit's shortest gate (0.15 um, where the gate contacts are staggered), the narrowest finger (0.42 um), a low-threshold pfet, a PMOS cascode pair, a mirror with two outputs, one with an external gate, a pair at the shortest gate and the narrowest finger, and a low-threshold pfet pair with three units of each half in each row.
 
 Kit notes
 ---------

@@ -90,10 +90,10 @@ proc problems {list fingers} {
     return $found
 }
 
-# Extract each showcase pair and check it
+# Extract each showcase and extreme pair and check it
 set work [test::scratch pair_layout]
 set texts [dict create]
-foreach {cell fingers} {pair_small 4 pair_medium 4 pair_large 8} {
+foreach {cell fingers} {pair_small 4 pair_medium 4 pair_large 8 extreme_pair_min 4 extreme_pair_p 12} {
     puts "pair_layout: extracting $cell"
     lassign [test::run lib/magic.sh tests/cases/extract.tcl build/mag $work $cell] status output
     set path [file join $work $cell.ext]
