@@ -8,7 +8,7 @@ Renew this page whenever a bench, a row, a cell or a fault is added.
 Two-core run
 ------------
 
-The figures below come from commit 1ef4947, which added the split pair, the row showcase cells and the ``pair`` bench. It was cloned afresh with the shared folder beside it and run as ``CI=true taskset -c 0,1 bash .ci/run`` on this 8-core machine while other work ran on its remaining cores. The whole run took 89.3 s of wall time and 138.3 s of CPU time (117.9 s user, 20.5 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``, with ``HOME`` set to an empty folder as ``.ci/run`` sets it.
+The figures below come from commit 2ff02dc, which holds the split pair, the row showcase cells, two extreme pairs and the ``pair`` bench. It was cloned afresh with the shared folder beside it and run as ``CI=true taskset -c 0,1 bash .ci/run`` on this 8-core machine while other work ran on its remaining cores. The whole run took 86.4 s of wall time and 131.7 s of CPU time (111.4 s user, 20.3 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``, with ``HOME`` set to an empty folder as ``.ci/run`` sets it.
 
 .. list-table::
    :header-rows: 1
@@ -19,23 +19,23 @@ The figures below come from commit 1ef4947, which added the split pair, the row 
      - Wall (s)
      - CPU (s)
    * - Build
-     - ``make -j2``, 21 cells with their symbols, schematics and netlists
-     - 5.0
-     - 9.9
+     - ``make -j2``, 23 cells with their symbols, schematics and netlists
+     - 4.6
+     - 9.2
    * - Tests
-     - each ``tests/*_test.tcl`` in turn, 488 cases
-     - 37.3
-     - 40.0
+     - each ``tests/*_test.tcl`` in turn, 504 cases
+     - 35.1
+     - 37.9
    * - Main sign-off checks
      - ``signoff run signoff/primitives.toml --only lock,drc,lvs,pex,spec``
-     - 28.8
-     - 55.8
+     - 29.0
+     - 56.8
    * - Fault tail
      - ``signoff run signoff/primitives.toml --only faults``, the ``wide_schematic`` fault
-     - 16.5
+     - 16.9
      - 21.4
 
-Against commit 188890b, the six new cells and the ``pair`` bench's 21 runs added about 12 s of wall time to the main checks, and the tests grew by about 8 s, most of it in ``tests/pair_test.tcl``. The tests spend their time in Magic and in sign-off simulations.
+Against commit 188890b, the eight new cells and the ``pair`` bench's 21 runs added about 12 s of wall time to the main checks, and the tests grew by about 6 s, most of it in ``tests/pair_test.tcl``. The tests spend their time in Magic and in sign-off simulations.
 
 .. list-table::
    :header-rows: 1
@@ -45,25 +45,26 @@ Against commit 188890b, the six new cells and the ``pair`` bench's 21 runs added
      - Wall (s)
      - CPU (s)
    * - ``tests/refusal_test.tcl`` (one Magic run for each of 65 cases)
-     - 21.1
-     - 21.2
+     - 19.1
+     - 19.2
    * - ``tests/pair_test.tcl`` (the ``pair`` bench extracted at tt, and four schematic simulations)
-     - 9.2
-     - 9.1
+     - 7.3
+     - 7.3
    * - ``tests/schematic_test.tcl`` (the mirror bench on the schematics at 21 corners)
      - 3.5
-     - 6.2
+     - 6.1
    * - ``tests/ring_nets_test.tcl``
-     - 2.6
-     - 2.6
+     - 2.8
+     - 2.8
+   * - ``tests/pair_layout_test.tcl`` (five Magic extractions)
+     - 1.6
+     - 1.6
    * - ``tests/repeat_test.tcl``
-     - 0.6
-     - 0.6
+     - 0.7
+     - 0.7
    * - ``tests/views_test.tcl``, ``tests/ports_test.tcl``, ``tests/check_test.tcl``, ``tests/pair_plan_test.tcl``
      - 0.2
      - 0.2
-
-``tests/pair_layout_test.tcl`` came after that run. Timed alone under ``taskset -c 0,1`` at commit 1ef4947's layouts, it takes 1.7 s of wall time and 1.7 s of CPU time for three Magic extractions.
 
 In the ``report.json`` of the whole run, signoff gives these seconds for each check. The checks overlap, so their sum is more than the wall time of the run.
 
@@ -75,22 +76,22 @@ In the ``report.json`` of the whole run, signoff gives these seconds for each ch
      - Seconds
      - Items
    * - lock
-     - 0.0
+     - 0.1
      - 3 locked files
    * - drc
-     - 18.6
-     - 21 cells, KLayout and Magic
+     - 20.8
+     - 23 cells, KLayout and Magic
    * - lvs
-     - 13.1
-     - 21 cells, of which the 6 rings stand open as a ``tool:`` row
+     - 14.1
+     - 23 cells, of which the 6 rings stand open as a ``tool:`` row
    * - pex
-     - 16.2
-     - 21 cells, rc
+     - 17.5
+     - 23 cells, rc
    * - spec
-     - 30.9
+     - 29.3
      - the ``mirror`` and ``pair`` benches at 21 corners each
    * - faults
-     - 13.6
+     - 11.0
      - ``wide_schematic``: a copy, ``make`` and the schematic test
 
 Cost of one ngspice run

@@ -71,6 +71,12 @@ Split input pair
    * - ``fingers``
      - fingers of each half, a multiple of 4. You may also give two counts, for the a halves and the b halves, but they must be equal
 
+A pair of four halves of eight 4 um fingers each, for example, is built with
+
+.. code-block:: tcl
+
+   kemrak::build pair {name input_pair device nfet_01v8_lvt w 4 l 0.5 fingers 8} build
+
 The ports are ``inp``, ``inn``, ``dap``, ``dan``, ``dbp``, ``dbn``, ``tail`` and ``body``, in that order. ``dap`` is the drain of the a half on ``inp``, ``dan`` that of the a half on ``inn``, and so on. The gate tracks, the drain tracks and ``tail`` are on metal2, and ``body`` is the guard ring's metal1.
 
 .. figure:: figures/pair_medium.png
@@ -142,7 +148,7 @@ The schematic lists one device for each finger (W is the finger width, nf = 1), 
 Showcase cells
 --------------
 
-The showcase cells are listed in ``cells/primitives.tcl``. The cell areas, worst figures and wiring figures in the tables below come from ``signoff run signoff/primitives.toml`` in the two-core CI run of commit 1ef4947 on a clean clone (``taskset -c 0,1 bash .ci/run``). The corners of the worst figures come from ``signoff sim signoff/primitives.toml mirror`` and ``... pair`` on the same sources. Worst means furthest from zero over the 21 corners, on the layout extracted with rc. The wiring figure is the ``wiring_fF`` figure that sign-off's pex check reports for the cell, in fF.
+The showcase cells are listed in ``cells/primitives.tcl``. The cell areas, worst figures and wiring figures in the tables below come from ``signoff run signoff/primitives.toml`` in the two-core CI run of commit 2ff02dc on a clean clone (``taskset -c 0,1 bash .ci/run``). The corners of the worst figures come from ``signoff sim signoff/primitives.toml mirror`` and ``... pair`` on the same sources. Worst means furthest from zero over the 21 corners, on the layout extracted with rc. The wiring figure is the ``wiring_fF`` figure that sign-off's pex check reports for the cell, in fF.
 
 All three mirrors have K = 3 and four fingers for each unit. The mirror error stays below 0.1% at every corner, against the specification's 1%.
 
