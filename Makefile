@@ -48,7 +48,7 @@ signoff: all
 
 # Pictures for the user guide
 PYTHON_EXE ?= python3
-FIGURES := mirror_medium pair_medium row_large
+FIGURES := mirror_medium pair_medium row_large caps_medium
 figures: $(FIGURES:%=build/mag/%.mag)
 	@for cell in $(FIGURES); do \
 	    lib/magic.sh doc/figures/write_gds.tcl build/mag/$$cell.mag build/figures/$$cell.gds || exit 1; \

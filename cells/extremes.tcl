@@ -3,8 +3,10 @@
 # Cells at the edges of what the row, the mirror and the pair draw: the
 # kit's shortest gates (staggered gate contacts), the narrowest fingers,
 # low-threshold devices, a cascode, several outputs, an external gate, a
-# pair at the smallest finger, and a pfet pair with three units of each
-# half in a row. They are signed off with the showcase cells so a change to
+# pair at the smallest finger, a pfet pair with three units of each half in
+# a row, and MiM arrays of the kit's smallest and longest plates, one of them
+# with spare places and one whose first capacitor holds the centre alone.
+# They are signed off with the showcase cells so a change to
 # the generators is drawn at its limits too.
 set extremes {
     extreme_row_min     {row {name extreme_row_min device nfet_01v8 w 0.42 l 0.15 devices {{name a drain x gate g1 source s fingers 2} {name b drain y gate g2 source s fingers 2} {name c drain x gate g3 source s fingers 1}} order {a a b b c}}}
@@ -15,4 +17,7 @@ set extremes {
     extreme_mirror_two  {mirror {name extreme_mirror_two device pfet_01v8 w 1 l 0.5 fingers 4 ratios {2 2}}}
     extreme_pair_min    {pair {name extreme_pair_min device nfet_01v8 w 0.42 l 0.15 fingers 4}}
     extreme_pair_p      {pair {name extreme_pair_p device pfet_01v8_lvt w 1 l 0.35 fingers 12}}
+    extreme_caps_min    {caps {name extreme_caps_min w 2 l 2 units1 2 units2 1}}
+    extreme_caps_spare  {caps {name extreme_caps_spare w 2 l 30 units1 8 units2 2}}
+    extreme_caps_wide   {caps {name extreme_caps_wide w 30 l 2 units1 1 units2 4}}
 }

@@ -17,6 +17,9 @@ set primitives {
         {name c1 drain o1 gate vc source x fingers 2}
         {name t drain x gate vb source vs fingers 4}
         {name c2 drain o2 gate vc source x fingers 2}}}}
+    caps_small    {caps {name caps_small  w 3    l 4    units1 4  units2 1}}
+    caps_medium   {caps {name caps_medium w 5    l 5    units1 12 units2 4}}
+    caps_large    {caps {name caps_large  w 6.76 l 6.76 units1 53 units2 10}}
     ring_p_small  {ring {name ring_p_small  kind p width 4  height 4}}
     ring_p_medium {ring {name ring_p_medium kind p width 10 height 10}}
     ring_p_large  {ring {name ring_p_large  kind p width 40 height 40}}

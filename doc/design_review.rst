@@ -29,7 +29,7 @@ Review of the architecture
      - High
      - gm/Id tables are made at tt, ss, ff, sf and fs and at -40, 27 and 125 C. The sizing script predicts gm1/Cm1 (with Cm1 at its cap corner plus a wiring allowance) and the phase margin at every corner, prints them and stops on a predicted miss.
      - The sizing test, which compares the predicted crossing at tt and at ss_1v62_125 with ngspice on the schematic and fails beyond 15%.
-     - Comes with the sizing script.
+     - Comes with the sizing script. The MiM array is in place: ``caps_large`` holds Cm1 = 5.30 pF and Cm2 = 1.00 pF at tt, and the ``caps`` bench prints each plate's capacitance to ground for the wiring allowance (``c1top_large_ff`` = 35.5 fF at tt), in ``signoff/primitives.toml``.
    * - O3, L1, B1
      - A follower stepped from 0.56 to 1.06 V at 1.62 V starves the input pair's tail below about 0.7 V at -40 C (0.8 of its 20 uA at ss). With standard devices the diode side of the recycling mirrors drops 1.2 V at ss and sf, -40 C, which leaves an input window of only about 0.8 to 1.0 V.
      - High
@@ -58,7 +58,7 @@ Review of the architecture
      - A generator that stops with a Tcl ``error`` prints its message, but Magic in batch mode then exits 0. Make carries on, and a fault copy whose generator refused the patch is judged on the clean layout.
      - High
      - Every Magic script runs through ``lib/run.tcl``, which catches the error and exits 1. Views are written under temporary names and renamed only when all three are complete, and the Makefile has ``.DELETE_ON_ERROR``.
-     - ``tests/refusal_test.tcl`` runs refused cases (missing and unknown keys, non-numeric, NaN, infinite, hexadecimal, negative and below-minimum sizes, fractional and zero finger counts, K below 1, a wrong kit name, an order that can't share diffusions, and a mirror that can't be placed in common centroid). Each must end with a non-zero status, name the parameter and write no view. Cases that must build run beside them.
+     - ``tests/refusal_test.tcl`` runs refused cases (missing and unknown keys, non-numeric, NaN, infinite, hexadecimal, negative and below-minimum sizes, fractional and zero finger counts, K below 1, a wrong kit name, an order that can't share diffusions, a mirror that can't be placed in common centroid, MiM plates just outside the kit's 2 to 30 um, zero unit counts, and two odd unit counts that can't share a centroid). Each must end with a non-zero status, name the parameter and write no view. Cases that must build run beside them.
      - Done.
    * - L5
      - A Monte Carlo sample whose loop gain never crosses 0 dB fails its crossing measure, signoff voids the run and the row gets no value. One operating point that does not converge turns ``input_offset`` into an error, and an error is no evidence that the ``mirror_ratio_offset`` fault was caught.

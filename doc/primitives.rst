@@ -109,6 +109,80 @@ The ``pair`` bench
 
 ``tests/pair_test.tcl`` reads the bench twice over. At the typical corner it compares the bench's figure on the extracted pairs with a second simulation of each pair's schematic, ``tests/cases/pair_servo.sp``, in which a loop of high gain drives the differential input until the two sides balance. They must agree within 50 uV. It then puts a 0.61 mV source in series with the ``inp`` gates of each schematic, so the hand value of the offset is -610 uV, and both decks must read it within 5 uV. A swapped side, a sign error or a factor of two in the input drive would fail that case.
 
+MiM unit-capacitor array
+------------------------
+
+``kemrak::caps`` draws the amplifier's two compensation capacitors, Cm1 and Cm2, as one grid of equal cap_mim_m3_1 units. Each unit is a rectangle of the MiM layer on a metal3 bottom plate that extends 0.2 um beyond it, with a via3 contact array 0.2 um inside the MiM edge up to a metal4 pad. The units are split between the two capacitors by count, so the ratio Cm1/Cm2 is set by ``units1/units2`` and not by any drawn size. A complete ring of dummy units surrounds the active units, and both plates of every dummy unit are tied to the port ``dummy``, so no plate floats.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Parameter
+     - Meaning
+   * - ``name``
+     - cell name
+   * - ``w``, ``l``
+     - width and length of one unit's MiM layer, in um, from 2 to 30 um (the range of the kit's own MiM device generator)
+   * - ``units1``
+     - units of the first capacitor (Cm1), at least 1
+   * - ``units2``
+     - units of the second capacitor (Cm2), at least 1
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 50
+
+   * - Port
+     - Layer
+     - Net
+   * - ``c1top``
+     - metal4
+     - top plates of the first capacitor, on the bus at the left
+   * - ``c1bot``
+     - metal2
+     - bottom plates of the first capacitor, on the bus below
+   * - ``c2top``
+     - metal4
+     - top plates of the second capacitor, on the bus at the right
+   * - ``c2bot``
+     - metal2
+     - bottom plates of the second capacitor, on the bus above
+   * - ``dummy``
+     - metal3
+     - both plates of every dummy unit, on the ring of bottom plates
+
+The bottom plate carries more capacitance to ground than the top plate, up to three times as much in ``caps_large`` (see the table of showcase cells), so connect it to the node of lower impedance. In the amplifier, ``c1bot`` and ``c2bot`` both go to the output, ``c1top`` to the first-stage output and ``c2top`` to the second-stage output, and ``dummy`` goes to ground. To build the array that the amplifier needs:
+
+.. code-block:: tcl
+
+   kemrak::build caps {name irnmc_caps w 6.76 l 6.76 units1 53 units2 10} build
+
+.. figure:: figures/caps_medium.png
+   :width: 100%
+
+   ``caps_medium`` as KLayout draws it: 12 units of Cm1 and 4 of Cm2 on a 4 by 4 grid inside a ring of 20 dummy units, whose bottom plates are joined into one piece of metal3. Metal4 lanes run between the rows and metal2 lanes between the columns to the four buses at the sides. Made by ``make figures``.
+
+The arrangement
+~~~~~~~~~~~~~~~
+
+The active units fill the most nearly square grid that holds ``units1 + units2`` places. Every place is paired with the place that a half turn about the centre of the grid brings it to, and both places of a pair go to the same capacitor, so each capacitor has its centroid at the centre of the grid. When the grid has an odd number of places, the centre place goes to the capacitor with the odd count. Two odd counts would both need the centre, so they are refused. Places left over are filled with dummy units at the start of the bottom row and at the end of the top row, beside the ring, where their bottom plates join it.
+
+The units of the second capacitor are spread over the grid. Its first pair goes next to the centre, and each further pair goes to the free place farthest from the units already placed. On the 4 by 4 grid of ``caps_medium`` the second capacitor lies on a broken diagonal, and on the 9 by 7 grid of ``caps_large`` no two of its ten units touch.
+
+Every unit of one capacitor is wired alike. Its top plate runs up (Cm1) or down (Cm2) on a metal4 stub to a lane between the rows, and its bottom plate reaches a metal2 lane between the columns through a via2 on a metal3 tab at its left (Cm1) or right (Cm2) side. The lanes of the first capacitor leave the array at the left and at the bottom, and those of the second at the right and at the top. Each dummy unit joins its top plate to its own bottom plate through a via3 on a tab at its right side. The units are spaced 1.84 um apart: the kit's 1.34 um between the MiM layer and metal3 of another net, plus the 0.5 um tab.
+
+The ``caps`` bench
+~~~~~~~~~~~~~~~~~~
+
+``benches/primitives/caps.sp`` places each showcase array four times. In each copy one plate is driven with 1 V of AC at 1 MHz on half the supply, and every other port is held at ground by a 0 V source of its own. The imaginary part of the current into the partner plate gives the coupling capacitance of each capacitor alone, ``c1_SIZE_ff`` and ``c2_SIZE_ff``, which is what sets a Miller loop. The current that none of the other three signal ports takes gives the driven plate's capacitance to ground (substrate and ``dummy``), ``c1top_SIZE_ff``, ``c1bot_SIZE_ff``, ``c2top_SIZE_ff`` and ``c2bot_SIZE_ff``. The row figure ``error_SIZE_pct`` is the measured C1/C2 against ``units1/units2``, in percent. The deck is written by ``benches/primitives/caps_deck.tcl`` from the cell table, so the unit counts are never typed twice. Rewrite it after you change a caps cell:
+
+.. code-block:: console
+
+   tclsh benches/primitives/caps_deck.tcl > benches/primitives/caps.sp
+
+``tests/caps_test.tcl`` checks the bench at the typical corner in three ways. Each capacitor of each size must lie within 5% of the hand value from the kit's model card, 2.00 fF/um2 of area and 0.19 fF/um of perimeter for each unit, times the unit count, so a factor of two or a lost row of units shows up. Each bottom plate must have more capacitance to ground than its top plate, so swapped plates show up. And for ``caps_medium``, all six figures must agree within 0.2% with sums taken straight from the extracted netlist: the model value of every unit between the two nets, plus every extracted wiring capacitor between them. ``tests/caps_plan_test.tcl`` plans every pair of counts from 1 to 24 and checks the counts, the common centroid, the full ring and that no spare place is cut off from the ring. ``tests/caps_layout_test.tcl`` extracts every array cell with Magic and checks the drawn layout itself: one unit size, a full grid whose outer ring is all dummy units with both plates on ``dummy``, and both capacitors at the centre of the grid. Copies of the medium array's extraction with one unit moved to the other capacitor, one dummy deleted, or a dummy's top plate on ``c1top`` must fail it.
+
 MOS row
 -------
 
@@ -143,7 +217,7 @@ A ring alone holds no device, and sign-off's LVS stops on such a cell with "the 
 Schematic views
 ---------------
 
-The schematic lists one device for each finger (W is the finger width, nf = 1), in the order of the strip from left to right, so it looks to the simulator exactly as Magic's extraction does. A finger of device ``out`` is named ``Mout_1``, ``Mout_2`` and so on, and the two end dummies are ``D1`` and ``D2``. The split pair lists its first row, then its second row from left to right, and then its four end dummies, ``D1`` to ``D4``. LVS merges the parallel fingers on both sides before it compares sizes. Each finger also gets its own mismatch draw in a Monte Carlo run, as it does in the extracted netlist.
+A MiM array's schematic lists one cap_mim_m3_1 for each unit, row by row from the bottom, the dummy units included with both plates on ``dummy``. The MOS schematic lists one device for each finger (W is the finger width, nf = 1), in the order of the strip from left to right, so it looks to the simulator exactly as Magic's extraction does. A finger of device ``out`` is named ``Mout_1``, ``Mout_2`` and so on, and the two end dummies are ``D1`` and ``D2``. The split pair lists its first row, then its second row from left to right, and then its four end dummies, ``D1`` to ``D4``. LVS merges the parallel fingers on both sides before it compares sizes. Each finger also gets its own mismatch draw in a Monte Carlo run, as it does in the extracted netlist.
 
 Showcase cells
 --------------
@@ -216,6 +290,45 @@ The pairs use nfet_01v8_lvt, the device that the amplifier's input window asks f
      - 508.7
      - 0.40 (ff_1v62_m40)
 
+The arrays hold the ratios 4, 3 and 5.3, and ``caps_large`` holds what the amplifier needs: 5.30 pF for Cm1 and 1.00 pF for Cm2 at the typical corner. Their total active plate area runs from 60 to 2879 um2. The ratio error stays within 0.7% at every corner, against the specification's 2%. It is largest at the ff corners, where the kit's MiM capacitance is lowest and the wiring counts for most. The capacitances are those of the ``caps`` bench at the typical corner, and the plate-to-ground figures give, in order, ``c1top``, ``c1bot``, ``c2top`` and ``c2bot``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 11 12 12 14 17 10 10
+
+   * - Cell
+     - Unit W x L (um)
+     - ``units1``, ``units2``
+     - Grid with ring
+     - C1, C2 (fF)
+     - Plates to ground (fF)
+     - Cell area (um2)
+     - Worst ``cap_ratio_error`` (%)
+   * - ``caps_small``
+     - 3 x 4
+     - 4, 1
+     - 5 x 5, with 4 spare places
+     - 110.1, 27.7
+     - 10.9, 13.4, 10.1, 11.2
+     - 815.1
+     - -0.65 (ff)
+   * - ``caps_medium``
+     - 5 x 5
+     - 12, 4
+     - 6 x 6
+     - 668.0, 222.9
+     - 14.3, 24.5, 13.5, 18.5
+     - 1849.0
+     - -0.11 (ff)
+   * - ``caps_large``
+     - 6.76 x 6.76
+     - 53, 10
+     - 11 x 9
+     - 5301, 1001
+     - 35.5, 103.3, 32.1, 63.3
+     - 7663.0
+     - -0.093 (ff)
+
 The rows show the general form with devices on different gate nets. No bench measures them. They are held to DRC, LVS with device sizes and extraction, like every cell.
 
 .. list-table::
@@ -254,7 +367,7 @@ The rows show the general form with devices on different gate nets. No bench mea
 
 The rings enclose boxes of 4 x 4, 10 x 10 and 40 x 40 um. The p-tap rings cover 25.7, 122.5 and 1686.7 um2, and the n-tap rings 26.8, 125.0 and 1695.8 um2.
 
-The cells in ``cells/extremes.tcl`` are signed off beside the showcase cells, so that every change to the generators is also drawn at their limits: the kit's shortest gate (0.15 um, where the gate contacts are staggered), the narrowest finger (0.42 um), a low-threshold pfet, a PMOS cascode pair, a mirror with two outputs, one with an external gate, a pair at the shortest gate and the narrowest finger, and a low-threshold pfet pair with three units of each half in each row.
+The cells in ``cells/extremes.tcl`` are signed off beside the showcase cells, so that every change to the generators is also drawn at their limits: the kit's shortest gate (0.15 um, where the gate contacts are staggered), the narrowest finger (0.42 um), a low-threshold pfet, a PMOS cascode pair, a mirror with two outputs, one with an external gate, a pair at the shortest gate and the narrowest finger, a low-threshold pfet pair with three units of each half in each row, and three MiM arrays: 2 x 2 um units in a line of three, 2 x 30 um units with two spare places, and 30 x 2 um units whose first capacitor is one unit at the centre.
 
 Kit notes
 ---------
@@ -280,3 +393,5 @@ Both lines come from ``signoff sim signoff/primitives.toml mirror --schematic``,
 Wire resistance matters too. Extracted with capacitance only, the three mirrors read at most 8e-10% at every corner. With rc extraction the source and drain wiring gives the 0.05 to 0.09% in the table above, so every sign-off configuration extracts with ``parasitics = "rc"``. Both figures come from sign-off runs of commit 188890b, with and without that setting.
 
 A diffusion contact strip of 0.17 um between fingers spaced 0.29 um apart is legal, but Magic's contact carries li1 of its own size only. The kit deck then reports li.5, which needs 0.08 um of li1 beyond the contact on one of two adjacent edges, so the row lengthens the li1 of every contact by 0.08 um at both ends. A lone metal1 pad of a gate contact is smaller than met1.6 allows (0.083 um2), so every gate pad is joined to a metal1 column.
+
+The combined continuous MiM model that sign-off simulates has no perimeter term. It takes 2.00 fF/um2 of the plate widened by 0.15 um at the typical corner, 2.23 fF/um2 of the plate widened by 0.245 um at the ss corners (high capacitance) and 1.78 fF/um2 of the plate widened by 0.055 um at the ff corners (low capacitance). A 5 x 5 um unit is 53.0 fF at the typical corner, against 53.8 fF from the older model card of 2.00 fF/um2 and 0.19 fF/um of perimeter. The extracted ``caps_medium`` adds 31.5 fF of wiring between the plates of its first capacitor to the 636.5 fF of its twelve units, 4.9% more, so its C1 reads 3.5% above the hand value of the older card. Every unit of one capacitor is wired alike, so the wiring adds to both capacitors in proportion and their ratio moves by only 0.1%.

@@ -6,7 +6,7 @@ namespace eval kemrak {
 
 # Load kit data and the library
 source [file join $kemrak::root tech sky130.tcl]
-foreach part {check views draw ring row mirror pair} {
+foreach part {check views draw ring row mirror pair caps} {
     source [file join $kemrak::root lib $part.tcl]
 }
 package provide kemrak 0.1
@@ -39,7 +39,7 @@ proc kemrak::write_views {cell outdir ports devices} {
 
 # Build one cell from its family and parameters
 proc kemrak::build {family params outdir} {
-    if {$family ni {row mirror pair ring}} {
+    if {$family ni {row mirror pair ring caps}} {
         error "kemrak: no primitive family $family"
     }
     kemrak::${family}::build $params $outdir

@@ -13,9 +13,18 @@ namespace eval kemrak::views {
         nfet_01v8_lvt {d {20 -30} g {-20 0} s {20 30} b {20 0}}
         pfet_01v8     {d {20 30} g {-20 0} s {20 -30} b {20 0}}
         pfet_01v8_lvt {d {20 30} g {-20 0} s {20 -30} b {20 0}}
+        cap_mim_m3_1  {c0 {0 -30} c1 {0 30}}
     }
 
-    variable keys {name model d g s b w l nf}
+    # Size keys per model; a MiM unit has no finger count
+    variable sizes {
+        nfet_01v8     {w l nf}
+        nfet_01v8_lvt {w l nf}
+        pfet_01v8     {w l nf}
+        pfet_01v8_lvt {w l nf}
+        cap_mim_m3_1  {w l}
+    }
+
     variable columns 4
 }
 
@@ -77,8 +86,8 @@ proc kemrak::views::check_cell {cell ports} {
 
 # Return each device as a checked dict with sizes in one spelling.
 proc kemrak::views::check_devices {cell devices} {
-    variable keys
     variable pins
+    variable sizes
     set result {}
     set seen {}
     set index 0
@@ -90,6 +99,11 @@ proc kemrak::views::check_devices {cell devices} {
         set label "device $index"
         if {[dict exists $device name]} {
             set label "device [dict get $device name]"
+        }
+        set keys {name model d g s b w l nf}
+        if {[dict exists $device model] && [dict exists $pins [dict get $device model]]} {
+            set model [dict get $device model]
+            set keys [concat name model [dict keys [dict get $pins $model]] [dict get $sizes $model]]
         }
         foreach key $keys {
             if {![dict exists $device $key]} {
@@ -115,14 +129,16 @@ proc kemrak::views::check_devices {cell devices} {
 
         # Check nets and sizes
         set checked [dict create name $name model $model]
-        foreach terminal {d g s b} {
+        foreach terminal [dict keys [dict get $pins $model]] {
             set net [dict get $device $terminal]
             check_net "cell $cell: $label: $terminal" $net
             dict set checked $terminal $net
         }
         dict set checked w [length "cell $cell: $label: w" [dict get $device w]]
         dict set checked l [length "cell $cell: $label: l" [dict get $device l]]
-        dict set checked nf [count "cell $cell: $label: nf" [dict get $device nf]]
+        if {"nf" in [dict get $sizes $model]} {
+            dict set checked nf [count "cell $cell: $label: nf" [dict get $device nf]]
+        }
         lappend result $checked
     }
     return $result
@@ -195,7 +211,7 @@ proc kemrak::views::schematic {cell ports devices} {
 
     set nets {}
     foreach device $devices {
-        foreach terminal {d g s b} {
+        foreach terminal [dict keys [dict get $pins [dict get $device model]]] {
             lappend nets [dict get $device $terminal]
         }
     }
@@ -228,11 +244,16 @@ proc kemrak::views::schematic {cell ports devices} {
         set y [expr {$pitch_y * ($index / $columns)}]
         incr index
         set model [dict get $device model]
+        set sizes "W=[dict get $device w]\nL=[dict get $device l]\n"
+        if {[dict exists $device nf]} {
+            append sizes "nf=[dict get $device nf]\nmult=1\n"
+        } else {
+            append sizes "MF=1\n"
+        }
         append text "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=[dict get $device name]\n"
-        append text "W=[dict get $device w]\nL=[dict get $device l]\nnf=[dict get $device nf]\n"
-        append text "mult=1\nmodel=$model\nspiceprefix=X\n}\n"
+        append text "${sizes}model=$model\nspiceprefix=X\n}\n"
 
-        foreach terminal {d g s b} {
+        foreach terminal [dict keys [dict get $pins $model]] {
             lassign [dict get $pins $model $terminal] offset_x offset_y
             set net [dict get $device $terminal]
             set pin_x [expr {$x + $offset_x}]

@@ -50,6 +50,30 @@ namespace eval kemrak::tech {
         nwell_enclosure    180
     }
 
+    # MiM capacitor, nm
+    # The kit's own device generator takes plates from 2 to 30 um; the rules
+    # would allow 1 um, but the model card is fitted on the generator's range.
+    variable mim {
+        plate_min          2000
+        plate_max         30000
+        bottom_surround     200
+        contact_inset       200
+        top_over_contact      5
+        unrelated_m3       1340
+        via_space           150
+        via2                280
+        via3                320
+        m3_via2              25
+        m3_via3              30
+        m4_wide_space       400
+        m3_wide_space       400
+        m2_via2              45
+        lane                300
+        stub               1000
+        bus                1000
+        bus_clearance       900
+    }
+
     # Row layout choices, nm
     # The first gate contact sits lower than the poly contact rule needs, so
     # its li1 and metal1 pads stay clear of the diffusion contacts' own.
@@ -70,6 +94,15 @@ proc kemrak::tech::rule {name} {
         }
     }
     error "tech: no rule named $name"
+}
+
+# MiM value by name
+proc kemrak::tech::mim {name} {
+    variable mim
+    if {![dict exists $mim $name]} {
+        error "tech: no MiM value named $name"
+    }
+    return [dict get $mim $name]
 }
 
 # Device entry by model name

@@ -80,6 +80,43 @@ proc test::scratch {name} {
     return $path
 }
 
+# Figures of one bench line, "BENCH tt: name=value, ..."
+proc test::figures {output bench} {
+    set line [lindex [regexp -inline -line "^$bench tt: .*\$" $output] 0]
+    if {$line eq {}} {
+        return {}
+    }
+    set result [dict create]
+    foreach item [split [string range $line [string length "$bench tt: "] end] ,] {
+        if {![regexp {^\s*([A-Za-z_0-9]+)=(\S+)$} $item -> name value] || ![string is double -strict $value]} {
+            return {}
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# One figure, or a failed case
+proc test::figure {values name label} {
+    if {![dict exists $values $name]} {
+        check $label 0 "no figure $name"
+        return {}
+    }
+    return [dict get $values $name]
+}
+
+# Extract one built cell with Magic and return its .ext text, or record
+# the failure and return nothing
+proc test::extract {work cell} {
+    lassign [run lib/magic.sh tests/cases/extract.tcl build/mag $work $cell] status output
+    set path [file join $work $cell.ext]
+    if {$status != 0 || ![file isfile $path]} {
+        check "$cell extracted" 0 "status $status: [string range $output end-300 end]"
+        return {}
+    }
+    return [slurp $path]
+}
+
 # Print the closing line and exit
 proc test::summary {} {
     variable passed

@@ -95,13 +95,10 @@ set work [test::scratch pair_layout]
 set texts [dict create]
 foreach {cell fingers} {pair_small 4 pair_medium 4 pair_large 8 extreme_pair_min 4 extreme_pair_p 12} {
     puts "pair_layout: extracting $cell"
-    lassign [test::run lib/magic.sh tests/cases/extract.tcl build/mag $work $cell] status output
-    set path [file join $work $cell.ext]
-    if {$status != 0 || ![file isfile $path]} {
-        test::check "$cell extracted" 0 "status $status: [string range $output end-300 end]"
+    set text [test::extract $work $cell]
+    if {$text eq {}} {
         continue
     }
-    set text [test::slurp $path]
     dict set texts $cell $text
     if {[catch {fingers $text} list]} {
         test::check "$cell read" 0 $list

@@ -3,31 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 cd $test::root
 
-# Figures of one bench line, "BENCH tt: name=value, ..."
-proc figures {output bench} {
-    set line [lindex [regexp -inline -line "^$bench tt: .*\$" $output] 0]
-    if {$line eq {}} {
-        return {}
-    }
-    set result [dict create]
-    foreach item [split [string range $line [string length "$bench tt: "] end] ,] {
-        if {![regexp {^\s*([A-Za-z_0-9]+)=(\S+)$} $item -> name value] || ![string is double -strict $value]} {
-            return {}
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
-# One figure, or a failed case
-proc figure {values name label} {
-    if {![dict exists $values $name]} {
-        test::check $label 0 "no figure $name"
-        return {}
-    }
-    return [dict get $values $name]
-}
-
 # Check a figure against a value within a tolerance, uV
 proc near {label value expected tolerance} {
     if {$value eq {}} {
@@ -41,14 +16,14 @@ proc near {label value expected tolerance} {
 puts "pair: bench on the extracted pairs at tt"
 lassign [test::run signoff sim signoff/primitives.toml pair --corner tt] status output
 test::check "bench status" [expr {$status == 0}] "exit status $status: [string range $output end-400 end]"
-set bench [figures $output pair]
+set bench [test::figures $output pair]
 puts "pair: servo on the schematics at tt"
 lassign [test::run signoff sim tests/cases/pair_check.toml servo --schematic --corner tt] status output
 test::check "servo status" [expr {$status == 0}] "exit status $status: [string range $output end-400 end]"
-set servo [figures $output servo]
+set servo [test::figures $output servo]
 foreach size {small medium large} {
-    set read [figure $bench offset_${size}_uv "bench $size read"]
-    set second [figure $servo servo_${size}_uv "servo $size read"]
+    set read [test::figure $bench offset_${size}_uv "bench $size read"]
+    set second [test::figure $servo servo_${size}_uv "servo $size read"]
     if {$read ne {} && $second ne {}} {
         puts "pair: $size bench $read uV, servo $second uV"
         near "offset_$size against the servo" $read $second 50
@@ -88,9 +63,9 @@ close $channel
 puts "pair: bench and servo on the skewed schematics at tt"
 foreach {bench name} {pair offset servo servo} {
     lassign [test::run signoff sim $config $bench --schematic --corner tt] status output
-    set values [figures $output $bench]
+    set values [test::figures $output $bench]
     foreach size {small medium large} {
-        set read [figure $values ${name}_${size}_uv "skewed $bench $size read"]
+        set read [test::figure $values ${name}_${size}_uv "skewed $bench $size read"]
         if {$read ne {}} {
             puts "pair: skewed $size, $bench reads $read uV"
         }

@@ -210,6 +210,34 @@ check_case views_models {vdd vss in out} {
 # Run a port-only cell
 check_case views_ports {tap} {}
 
+# Run a MiM unit pair, whose cards have two plates and no finger count
+puts "case views_mim"
+set folder [file join $scratch views_mim]
+set mim_devices {
+    {name C1 model cap_mim_m3_1 c0 top c1 bottom w 5 l 4}
+    {name CD model cap_mim_m3_1 c0 dummy c1 dummy w 5 l 4}
+}
+if {[catch {kemrak::views::write $folder views_mim {top bottom dummy} $mim_devices} paths]} {
+    report 0 "views_mim: write views" $paths
+} else {
+    set netlist [file join $folder views_mim.spice]
+    set status [catch {exec bash [file join $root lib netlist.sh] [lindex $paths 1] $netlist 2>@1} output]
+    report [expr {$status == 0}] "views_mim: netlist.sh succeeds" $output
+    if {[file exists $netlist]} {
+        lassign [parse_netlist $netlist views_mim] subckt_ports cards outside
+        report [expr {$subckt_ports eq {top bottom dummy}}] "views_mim: .subckt port order" "got {$subckt_ports}"
+        foreach device $mim_devices {
+            set name X[dict get $device name]
+            set card [expr {[dict exists $cards $name] ? [dict get $cards $name] : {}}]
+            set want [list [dict get $device c0] [dict get $device c1] sky130_fd_pr__cap_mim_m3_1 W=5 L=4 m=1]
+            report [expr {$card eq $want}] "views_mim: $name card has its top plate first" "got {$card}"
+        }
+    }
+}
+check_refusal "MiM unit with a finger count missing a plate" {*C1*missing key c1*} {
+    kemrak::views::schematic views_case {top} [list {name C1 model cap_mim_m3_1 c0 top w 5 l 4 nf 1}]
+}
+
 puts "case size spelling"
 set text [kemrak::views::schematic views_case {in} {
     {name M1 model nfet_01v8 d in g in s in b in w 0.30000000000000004 l 0.150 nf 03}

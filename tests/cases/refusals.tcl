@@ -5,6 +5,7 @@ set good_row {name case_row device nfet_01v8 w 1 l 0.5 devices {{name a drain x 
 set good_mirror {name case_mirror device nfet_01v8 w 1 l 0.5 fingers 4 ratios 3}
 set good_ring {name case_ring kind p width 4 height 4}
 set good_pair {name case_pair device nfet_01v8_lvt w 1 l 0.5 fingers 4}
+set good_caps {name case_caps w 2 l 2 units1 2 units2 1}
 
 set refusals [list \
     row_missing_key      row    [dict remove $good_row l]                      {missing parameter l} \
@@ -57,6 +58,20 @@ set refusals [list \
     pair_unequal_halves  pair   [dict replace $good_pair fingers {4 8}]        {parameter fingers} \
     pair_unequal_reversed pair  [dict replace $good_pair fingers {8 4}]        {parameter fingers} \
     pair_three_counts    pair   [dict replace $good_pair fingers {4 4 4}]      {parameter fingers} \
+    caps_missing_key     caps   [dict remove $good_caps units2]                {missing parameter units2} \
+    caps_unknown_key     caps   [dict replace $good_caps columns 3]            {unknown parameter columns} \
+    caps_text_width      caps   [dict replace $good_caps w wide]               {caps: parameter w} \
+    caps_narrow_plate    caps   [dict replace $good_caps w 1.995]              {caps: parameter w} \
+    caps_short_plate     caps   [dict replace $good_caps l 1.995]              {caps: parameter l} \
+    caps_wide_plate      caps   [dict replace $good_caps w 30.005]             {caps: parameter w} \
+    caps_off_grid        caps   [dict replace $good_caps l 2.001]              {caps: parameter l} \
+    caps_zero_units1     caps   [dict replace $good_caps units1 0]             {parameter units1} \
+    caps_zero_units2     caps   [dict replace $good_caps units2 0]             {parameter units2} \
+    caps_half_unit       caps   [dict replace $good_caps units1 2.5]           {parameter units1} \
+    caps_nan_units       caps   [dict replace $good_caps units2 NaN]           {parameter units2} \
+    caps_hex_units       caps   [dict replace $good_caps units1 0x2]           {parameter units1} \
+    caps_both_odd        caps   [dict replace $good_caps units1 3]             {parameter units2} \
+    caps_both_odd_reversed caps [dict replace $good_caps units1 1 units2 3]    {parameter units2} \
     ring_missing_key     ring   [dict remove $good_ring height]                {missing parameter height} \
     ring_unknown_key     ring   [dict replace $good_ring layer m1]             {unknown parameter layer} \
     ring_text_width      ring   [dict replace $good_ring width wide]           {parameter width} \
@@ -76,4 +91,6 @@ set controls [list \
     pair_control   pair   $good_pair \
     pair_halves    pair   [dict replace $good_pair fingers {8 8}] \
     ring_longest   ring   [dict replace $good_ring width 10000] \
+    caps_control   caps   $good_caps \
+    caps_largest   caps   [dict replace $good_caps w 30 l 30 units1 1 units2 2] \
 ]
