@@ -8,7 +8,7 @@ Renew this page whenever a bench, a row, a cell or a fault is added.
 Two-core run
 ------------
 
-The figures below come from commit 2ff02dc, which holds the split pair, the row showcase cells, two extreme pairs and the ``pair`` bench. It was cloned afresh with the shared folder beside it and run as ``CI=true taskset -c 0,1 bash .ci/run`` on this 8-core machine while other work ran on its remaining cores. The whole run took 86.4 s of wall time and 131.7 s of CPU time (111.4 s user, 20.3 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``, with ``HOME`` set to an empty folder as ``.ci/run`` sets it.
+The figures below come from commit ae557c2, which adds the MiM array: three showcase arrays, three extreme ones and the ``caps`` bench. It was cloned afresh with the shared folder beside it and run as ``CI=true taskset -c 0,1 bash .ci/run`` on this 8-core machine while other work ran on its remaining cores. The whole run took 129.3 s of wall time and 194.6 s of CPU time (165.3 s user, 29.3 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``, with ``HOME`` set to an empty folder as ``.ci/run`` sets it.
 
 .. list-table::
    :header-rows: 1
@@ -19,23 +19,23 @@ The figures below come from commit 2ff02dc, which holds the split pair, the row 
      - Wall (s)
      - CPU (s)
    * - Build
-     - ``make -j2``, 23 cells with their symbols, schematics and netlists
-     - 4.6
-     - 9.2
+     - ``make -j2``, 29 cells with their symbols, schematics and netlists
+     - 6.3
+     - 12.5
    * - Tests
-     - each ``tests/*_test.tcl`` in turn, 504 cases
-     - 35.1
-     - 37.9
+     - each ``tests/*_test.tcl`` in turn, 634 cases
+     - 50.2
+     - 53.4
    * - Main sign-off checks
      - ``signoff run signoff/primitives.toml --only lock,drc,lvs,pex,spec``
-     - 29.0
-     - 56.8
+     - 40.5
+     - 78.8
    * - Fault tail
      - ``signoff run signoff/primitives.toml --only faults``, the ``wide_schematic`` fault
-     - 16.9
-     - 21.4
+     - 25.2
+     - 31.1
 
-Against commit 188890b, the eight new cells and the ``pair`` bench's 21 runs added about 12 s of wall time to the main checks, and the tests grew by about 6 s, most of it in ``tests/pair_test.tcl``. The tests spend their time in Magic and in sign-off simulations.
+Against commit 2ff02dc, the run grew by 43 s of wall time. The six arrays and the ``caps`` bench's 21 runs added 11.5 s to the main checks. The tests grew by 15 s: 16 more refusal cases take 6 s, and ``tests/caps_test.tcl`` and ``tests/caps_layout_test.tcl`` take most of the rest. The fault tail grew by 8 s, because the ``wide_schematic`` fault rebuilds every cell of its copy, the large arrays among them. The tests spend their time in Magic and in sign-off simulations.
 
 .. list-table::
    :header-rows: 1
@@ -44,27 +44,36 @@ Against commit 188890b, the eight new cells and the ``pair`` bench's 21 runs add
    * - Test
      - Wall (s)
      - CPU (s)
-   * - ``tests/refusal_test.tcl`` (one Magic run for each of 65 cases)
-     - 19.1
-     - 19.2
+   * - ``tests/refusal_test.tcl`` (one Magic run for each of 81 cases)
+     - 25.3
+     - 25.4
+   * - ``tests/caps_test.tcl`` (the ``caps`` bench extracted at tt, and one extraction)
+     - 8.6
+     - 8.3
    * - ``tests/pair_test.tcl`` (the ``pair`` bench extracted at tt, and four schematic simulations)
-     - 7.3
-     - 7.3
+     - 8.0
+     - 8.2
    * - ``tests/schematic_test.tcl`` (the mirror bench on the schematics at 21 corners)
-     - 3.5
-     - 6.1
+     - 3.9
+     - 6.5
    * - ``tests/ring_nets_test.tcl``
-     - 2.8
-     - 2.8
+     - 3.0
+     - 3.0
+   * - ``tests/caps_layout_test.tcl`` (six Magic extractions)
+     - 1.9
+     - 1.9
    * - ``tests/pair_layout_test.tcl`` (five Magic extractions)
-     - 1.6
-     - 1.6
+     - 1.9
+     - 1.9
    * - ``tests/repeat_test.tcl``
-     - 0.7
-     - 0.7
+     - 0.8
+     - 0.8
+   * - ``tests/caps_plan_test.tcl``
+     - 0.5
+     - 0.5
    * - ``tests/views_test.tcl``, ``tests/ports_test.tcl``, ``tests/check_test.tcl``, ``tests/pair_plan_test.tcl``
-     - 0.2
-     - 0.2
+     - 0.3
+     - 0.3
 
 In the ``report.json`` of the whole run, signoff gives these seconds for each check. The checks overlap, so their sum is more than the wall time of the run.
 
@@ -79,19 +88,19 @@ In the ``report.json`` of the whole run, signoff gives these seconds for each ch
      - 0.1
      - 3 locked files
    * - drc
-     - 20.8
-     - 23 cells, KLayout and Magic
+     - 29.4
+     - 29 cells, KLayout and Magic
    * - lvs
-     - 14.1
-     - 23 cells, of which the 6 rings stand open as a ``tool:`` row
+     - 20.0
+     - 29 cells, of which the 6 rings stand open as a ``tool:`` row
    * - pex
-     - 17.5
-     - 23 cells, rc
+     - 31.3
+     - 29 cells, rc
    * - spec
-     - 29.3
-     - the ``mirror`` and ``pair`` benches at 21 corners each
+     - 44.5
+     - the ``mirror``, ``pair`` and ``caps`` benches at 21 corners each
    * - faults
-     - 11.0
+     - 16.2
      - ``wide_schematic``: a copy, ``make`` and the schematic test
 
 Cost of one ngspice run

@@ -222,7 +222,7 @@ A MiM array's schematic lists one cap_mim_m3_1 for each unit, row by row from th
 Showcase cells
 --------------
 
-The showcase cells are listed in ``cells/primitives.tcl``. The cell areas, worst figures and wiring figures in the tables below come from ``signoff run signoff/primitives.toml`` in the two-core CI run of commit 2ff02dc on a clean clone (``taskset -c 0,1 bash .ci/run``). The corners of the worst figures come from ``signoff sim signoff/primitives.toml mirror`` and ``... pair`` on the same sources. Worst means furthest from zero over the 21 corners, on the layout extracted with rc. The wiring figure is the ``wiring_fF`` figure that sign-off's pex check reports for the cell, in fF.
+The showcase cells are listed in ``cells/primitives.tcl``. The cell areas, worst figures and wiring figures in the tables below come from ``signoff run signoff/primitives.toml`` in the two-core CI run of commit ae557c2 on a clean clone (``taskset -c 0,1 bash .ci/run``). The corners of the worst figures come from the table that the same sign-off writes (``build/signoff/primitives/spec/table.md``), and the array capacitances at the typical corner from ``signoff sim signoff/primitives.toml caps --corner tt`` on the same sources. Worst means furthest from zero over the 21 corners, on the layout extracted with rc. The wiring figure is the ``wiring_fF`` figure that sign-off's pex check reports for the cell, in fF.
 
 All three mirrors have K = 3 and four fingers for each unit. The mirror error stays below 0.1% at every corner, against the specification's 1%.
 
@@ -290,7 +290,7 @@ The pairs use nfet_01v8_lvt, the device that the amplifier's input window asks f
      - 508.7
      - 0.40 (ff_1v62_m40)
 
-The arrays hold the ratios 4, 3 and 5.3, and ``caps_large`` holds what the amplifier needs: 5.30 pF for Cm1 and 1.00 pF for Cm2 at the typical corner. Their total active plate area runs from 60 to 2879 um2. The ratio error stays within 0.7% at every corner, against the specification's 2%. It is largest at the ff corners, where the kit's MiM capacitance is lowest and the wiring counts for most. The capacitances are those of the ``caps`` bench at the typical corner, and the plate-to-ground figures give, in order, ``c1top``, ``c1bot``, ``c2top`` and ``c2bot``.
+The arrays hold the ratios 4, 3 and 5.3, and ``caps_large`` holds what the amplifier needs: 5.30 pF for Cm1 and 1.00 pF for Cm2 at the typical corner. Their total active plate area runs from 60 to 2879 um2. The ratio error stays within 0.7% at every corner, against the specification's 2%. It is largest at the ff corners, where the kit's MiM capacitance is lowest and the wiring counts for most. The four ff corners read alike, because neither the supply nor the temperature enters the MiM model. The capacitances are those of the ``caps`` bench at the typical corner, and the plate-to-ground figures give, in order, ``c1top``, ``c1bot``, ``c2top`` and ``c2bot``.
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +311,7 @@ The arrays hold the ratios 4, 3 and 5.3, and ``caps_large`` holds what the ampli
      - 110.1, 27.7
      - 10.9, 13.4, 10.1, 11.2
      - 815.1
-     - -0.65 (ff)
+     - -0.65 (ff_1v62_m40)
    * - ``caps_medium``
      - 5 x 5
      - 12, 4
@@ -319,7 +319,7 @@ The arrays hold the ratios 4, 3 and 5.3, and ``caps_large`` holds what the ampli
      - 668.0, 222.9
      - 14.3, 24.5, 13.5, 18.5
      - 1849.0
-     - -0.11 (ff)
+     - -0.11 (ff_1v62_m40)
    * - ``caps_large``
      - 6.76 x 6.76
      - 53, 10
@@ -327,7 +327,7 @@ The arrays hold the ratios 4, 3 and 5.3, and ``caps_large`` holds what the ampli
      - 5301, 1001
      - 35.5, 103.3, 32.1, 63.3
      - 7663.0
-     - -0.093 (ff)
+     - -0.093 (ff_1v62_m40)
 
 The rows show the general form with devices on different gate nets. No bench measures them. They are held to DRC, LVS with device sizes and extraction, like every cell.
 
