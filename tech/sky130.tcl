@@ -66,8 +66,6 @@ namespace eval kemrak::tech {
         m3_via2              25
         m3_via3              30
         m4_wide_space       400
-        m3_wide_space       400
-        m2_via2              45
         lane                300
         stub               1000
         bus                1000
