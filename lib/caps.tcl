@@ -143,6 +143,17 @@ proc kemrak::caps::tab {} {
     return [expr {[$mim via_space] + max([$mim via2] + [$mim m3_via2], [$mim via3] + [$mim m3_via3])}]
 }
 
+# Unit at a place: lower left corner of its MiM layer, and the grid points
+# nearest its middle across and up, nm
+proc kemrak::caps::unit {plan row column} {
+    set w [dict get $plan w]
+    set l [dict get $plan l]
+    set grid $kemrak::tech::grid
+    set x [expr {$column * ($w + [gap])}]
+    set y [expr {$row * ($l + [gap])}]
+    return [list $x $y [expr {$x + $grid * (($w / 2) / $grid)}] [expr {$y + $grid * (($l / 2) / $grid)}]]
+}
+
 # Draw the array and its ports
 proc kemrak::caps::draw {plan} {
     set mim kemrak::tech::mim
@@ -160,26 +171,21 @@ proc kemrak::caps::draw {plan} {
     set inset [$mim contact_inset]
     set pad_inset [expr {$inset - [$mim top_over_contact]}]
     set lane [$mim lane]
-    set space [$mim m4_wide_space]
-    set grid $kemrak::tech::grid
+    set half_stub [expr {[$mim stub] / 2}]
+    set half_via3 [expr {[$mim via3] / 2 + [$mim top_over_contact]}]
 
     # Place lanes in the gaps, metal4 along the rows and metal2 along the columns
-    set lane_near [expr {-$pad_inset + $space}]
+    set lane_near [expr {-$pad_inset + [$mim m4_wide_space]}]
     set via_near [$mim via_space]
 
     # Draw the units
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            set x [expr {$column * $pitch_x}]
-            set y [expr {$row * $pitch_y}]
-            set middle [expr {$y + $grid * (($l / 2) / $grid)}]
-            set centre [expr {$x + $grid * (($w / 2) / $grid)}]
+            lassign [unit $plan $row $column] x y centre middle
             $rect metal3 [expr {$x - $surround}] [expr {$y - $surround}] [expr {$x + $w + $surround}] [expr {$y + $l + $surround}]
             $rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
             $rect metal4 [expr {$x + $pad_inset}] [expr {$y + $pad_inset}] [expr {$x + $w - $pad_inset}] [expr {$y + $l - $pad_inset}]
-            set role [lindex $roles $row $column]
-            set half_stub [expr {[$mim stub] / 2}]
-            switch $role {
+            switch [lindex $roles $row $column] {
                 c1 {
                     # Run the top plate up and the bottom plate left
                     $rect metal4 [expr {$centre - $half_stub}] [expr {$y + $l - $pad_inset}] [expr {$centre + $half_stub}] [expr {$y + $l + $lane_near + $lane}]
@@ -192,10 +198,9 @@ proc kemrak::caps::draw {plan} {
                 }
                 dummy {
                     # Tie the top plate to its own bottom plate on the right
-                    set half [expr {[$mim via3] / 2 + [$mim top_over_contact]}]
                     $rect metal3 [expr {$x + $w}] [expr {$middle - $tab / 2}] [expr {$x + $w + $tab}] [expr {$middle + $tab / 2}]
-                    $rect metal4 [expr {$x + $w - $pad_inset}] [expr {$middle - $half}] \
-                        [expr {$x + $w + $via_near + [$mim via3] + [$mim top_over_contact]}] [expr {$middle + $half}]
+                    $rect metal4 [expr {$x + $w - $pad_inset}] [expr {$middle - $half_via3}] \
+                        [expr {$x + $w + $via_near + [$mim via3] + [$mim top_over_contact]}] [expr {$middle + $half_via3}]
                 }
             }
         }
@@ -207,8 +212,7 @@ proc kemrak::caps::draw {plan} {
             if {[lindex $roles $row $column] ne "dummy"} {
                 continue
             }
-            set x [expr {$column * $pitch_x}]
-            set y [expr {$row * $pitch_y}]
+            lassign [unit $plan $row $column] x y
             if {$column + 1 < $columns && [lindex $roles $row [expr {$column + 1}]] eq "dummy"} {
                 $rect metal3 [expr {$x + $w}] [expr {$y - $surround}] [expr {$x + $pitch_x}] [expr {$y + $l + $surround}]
             }
@@ -251,9 +255,7 @@ proc kemrak::caps::draw {plan} {
     set via3 [$mim via3]
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            set x [expr {$column * $pitch_x}]
-            set y [expr {$row * $pitch_y}]
-            set middle [expr {$y + $grid * (($l / 2) / $grid)}]
+            lassign [unit $plan $row $column] x y - middle
             $rect mimcc [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x + $w - $inset}] [expr {$y + $l - $inset}]
             switch [lindex $roles $row $column] {
                 c1 {

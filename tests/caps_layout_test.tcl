@@ -81,16 +81,12 @@ dict for {cell entry} $table {
     if {$family ne "caps"} {
         continue
     }
-    puts "caps_layout: extracting $cell"
-    set text [test::extract $work $cell]
-    if {$text eq {}} {
+    set read [test::extract $work $cell units]
+    if {$read eq {}} {
         continue
     }
+    lassign $read text list
     dict set texts $cell $text
-    if {[catch {units $text} list]} {
-        test::check "$cell read" 0 $list
-        continue
-    }
     set found [problems $list [dict get $params units1] [dict get $params units2]]
     test::check "$cell units on one centroid inside a ring of dummies" [expr {[llength $found] == 0}] [join $found "; "]
 }

@@ -105,16 +105,23 @@ proc test::figure {values name label} {
     return [dict get $values $name]
 }
 
-# Extract one built cell with Magic and return its .ext text, or record
-# the failure and return nothing
-proc test::extract {work cell} {
+# Extract one built cell with Magic and read it with a parser command
+# Returns the .ext text and what the parser made of it, or records the
+# failure and returns nothing.
+proc test::extract {work cell parser} {
+    puts "extract: $cell"
     lassign [run lib/magic.sh tests/cases/extract.tcl build/mag $work $cell] status output
     set path [file join $work $cell.ext]
     if {$status != 0 || ![file isfile $path]} {
         check "$cell extracted" 0 "status $status: [string range $output end-300 end]"
         return {}
     }
-    return [slurp $path]
+    set text [slurp $path]
+    if {[catch {uplevel #0 [list {*}$parser $text]} parsed]} {
+        check "$cell read" 0 $parsed
+        return {}
+    }
+    return [list $text $parsed]
 }
 
 # Print the closing line and exit

@@ -94,16 +94,12 @@ proc problems {list fingers} {
 set work [test::scratch pair_layout]
 set texts [dict create]
 foreach {cell fingers} {pair_small 4 pair_medium 4 pair_large 8 extreme_pair_min 4 extreme_pair_p 12} {
-    puts "pair_layout: extracting $cell"
-    set text [test::extract $work $cell]
-    if {$text eq {}} {
+    set read [test::extract $work $cell fingers]
+    if {$read eq {}} {
         continue
     }
+    lassign $read text list
     dict set texts $cell $text
-    if {[catch {fingers $text} list]} {
-        test::check "$cell read" 0 $list
-        continue
-    }
     set found [problems $list $fingers]
     test::check "$cell halves on one centroid, dummies at the row ends" [expr {[llength $found] == 0}] [join $found "; "]
 }
