@@ -13,9 +13,11 @@ endif
 SOURCES := $(wildcard lib/*.tcl lib/*.sh tech/*.tcl cells/*.tcl)
 LAYOUTS := $(CELLS:%=build/mag/%.mag)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+STREAMS := $(CELLS:%=build/gds/%.gds)
+PYTHON_EXE ?= python3
 
-.PHONY: all test tests signoff figures clean
-all: $(LAYOUTS) $(NETLISTS)
+.PHONY: all test tests signoff check-structure figures clean
+all: $(LAYOUTS) $(NETLISTS) $(STREAMS)
 
 # Draw one cell and its symbol and schematic
 # Old views go first, so a refused parameter leaves none behind.
@@ -26,6 +28,12 @@ build/mag/%.mag build/xschem/%.sym build/xschem/%.sch &: $(SOURCES)
 	@lib/magic.sh cells/build.tcl build $* >build/logs/$*.magic.log 2>&1 \
 	    || { grep -A8 '^error' build/logs/$*.magic.log >&2; exit 1; }
 
+# Stream one layout to GDS
+build/gds/%.gds: build/mag/%.mag
+	@mkdir -p build/logs
+	@lib/magic.sh lib/write_gds.tcl $< $@ >build/logs/$*.gds.log 2>&1 \
+	    || { tail -n 5 build/logs/$*.gds.log >&2; exit 1; }
+
 # Netlist one schematic
 build/spice/%.spice: build/xschem/%.sch build/xschem/%.sym lib/netlist.sh
 	@lib/netlist.sh $< $@
@@ -35,6 +43,7 @@ build/spice/%.spice: build/xschem/%.sch build/xschem/%.sym lib/netlist.sh
 test: all
 	@set -o pipefail; status=0; mkdir -p build/logs; \
 	tclsh tests/run.tcl | tee build/logs/tests.txt || status=1; \
+	$(MAKE) --no-print-directory check-structure || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	echo "--- tests"; tail -n 1 build/logs/tests.txt; \
@@ -46,13 +55,15 @@ tests: all
 signoff: all
 	@signoff run signoff/primitives.toml
 
+# Guard rings and dummies of every cell, read from its GDS
+check-structure: $(STREAMS)
+	@$(PYTHON_EXE) check/structure.py $(STREAMS)
+
 # Pictures for the user guide
-PYTHON_EXE ?= python3
 FIGURES := mirror_medium pair_medium row_large caps_medium
-figures: $(FIGURES:%=build/mag/%.mag)
+figures: $(FIGURES:%=build/gds/%.gds)
 	@for cell in $(FIGURES); do \
-	    lib/magic.sh doc/figures/write_gds.tcl build/mag/$$cell.mag build/figures/$$cell.gds || exit 1; \
-	    $(PYTHON_EXE) doc/figures/render_cell.py build/figures/$$cell.gds doc/figures/$$cell.png || exit 1; \
+	    $(PYTHON_EXE) doc/figures/render_cell.py build/gds/$$cell.gds doc/figures/$$cell.png || exit 1; \
 	done
 
 clean:

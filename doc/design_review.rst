@@ -47,7 +47,7 @@ Review of the architecture
      - High
      - A dummy is found from KLayout's netlist extraction: the end gate of each strip must be an off device that shares diffusion with the first active finger. The MiM dummy units must form a complete ring with both plates of each unit on one net, and every resistor run must begin and end with a dummy segment.
      - Planted copies with one ring side, one end dummy, one dummy MiM unit and one dummy resistor segment deleted, each of which must fail, and every clean showcase cell, which must pass.
-     - Comes with the structure check. The row already draws each end dummy with gate, source and drain on one net.
+     - Done for the guard ring, the MOS row and the MiM array. ``check/structure.py`` runs in ``make test`` and passes all 29 cells. ``tests/structure_test.tcl`` plants each ring side, a corner, a ring in two pieces, the left and the right end dummy, one dummy MiM unit and one dummy unit's tie, and each copy fails. signoff's faults check catches ``ring_side`` and ``dummy_missing``. The resistor rule comes with the resistor primitive.
    * - L3, B3
      - Cutting Cm2 to a quarter doubles the frequency of the complex pole pair and halves its damping, which raises the phase margin at the first crossing from 55 to 81 deg in a three-node model. Halving an output device or one mirror unit moves the DC gain by 1 to 3 dB against a design margin of 10 to 30 dB.
      - High
@@ -143,7 +143,7 @@ No part that these cases name is built yet. Each fix is written into that part's
      - High
      - An end finger counts as a dummy only when its gate is on the body net, or when its gate, source and drain share one net.
      - A 1:1 mirror with the input-side dummy deleted, as a planted case that must fail.
-     - Comes with the structure check. The row already draws each end dummy with gate, source and drain on one net.
+     - Done. ``tests/structure_test.tcl`` builds a 1:1 row in the order dummy, diode-connected input, output, dummy, which passes, and fails it once the input-side dummy is deleted. ``tests/cases/structure_rules.py`` decides a diode-connected finger with its drain listed first and second, and both are active.
 
 Changes already in place
 ------------------------

@@ -6,7 +6,7 @@ Each kemrak primitive is a Tcl procedure that takes one parameter dictionary and
 .. figure:: figures/mirror_medium.png
    :width: 100%
 
-   ``mirror_medium`` as KLayout draws it: an input unit and a K = 3 output, interdigitated on one pdiff strip, with an off dummy at each end, drain and source tracks on metal2 above the strip, gate tracks below it, and the n-tap guard ring around everything. Made by ``make figures``, which runs ``doc/figures/write_gds.tcl`` and ``doc/figures/render_cell.py``.
+   ``mirror_medium`` as KLayout draws it: an input unit and a K = 3 output, interdigitated on one pdiff strip, with an off dummy at each end, drain and source tracks on metal2 above the strip, gate tracks below it, and the n-tap guard ring around everything. Made by ``make figures``, which runs ``lib/write_gds.tcl`` and ``doc/figures/render_cell.py``.
 
 Building a cell
 ---------------
@@ -213,6 +213,51 @@ Guard ring
 ``kemrak::ring`` draws a closed p-tap ring (``kind p``) or an n-tap ring in an n-well (``kind n``) around a box of ``width`` by ``height`` um, with contacts, li1 and a metal1 strap all round. Its one port is ``tap``.
 
 A ring alone holds no device, and sign-off's LVS stops on such a cell with "the schematic holds no device". The six ring items therefore stay open in ``signoff/pending`` as a ``tool:`` row, and ``check/ring_nets.tcl`` extracts each ring with Magic in their place. It passes a ring only when it extracts as one net, the port ``tap``, with no device.
+
+Structure check
+---------------
+
+Sign-off's DRC and LVS cannot see two faults that matter for matching. A guard ring with one side missing still joins through the substrate or the well, and a row without an end dummy is still legal and still matches its schematic once netgen has dropped the shorted dummies. ``check/structure.py`` finds both. It reads only the GDS that Magic writes from a cell, never the parameters it was built from, and extracts the nets with KLayout's netlist extractor. Three rules are held:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 64
+
+   * - Rule
+     - Holds when
+   * - ``ring``
+     - Every tap shape is one closed ring with exactly one hole, and every gate of the cell (poly over diffusion) lies inside the hole of such a ring. Shapes that touch only at a corner count as apart, so a ring with one corner cut away is open.
+   * - ``mos-dummies``
+     - In every diffusion strip, the gate at each end belongs to an off finger, and at least one finger of the strip is active. A finger is off only when its gate is on the body net (any p-tap for an n-channel strip, the n-well for a p-channel strip), or when its gate and both of its diffusions are on one net. A diode-connected finger is active, whichever diffusion the extraction calls its source.
+   * - ``mim-dummies``
+     - The MiM units are all of one size and lie on an evenly spaced grid with no empty place, every unit on the grid's outer ring has both plates on one net, and at least one unit inside the ring has its plates on two nets.
+
+Run it on every built cell with ``make check-structure``, which streams each cell to ``build/gds/CELL.gds`` with ``lib/write_gds.tcl`` first. ``make test`` runs it after the project's tests. It prints one line for each cell and rule:
+
+.. code-block:: text
+
+   structure: reading build/gds/mirror_small.gds
+   PASS mirror_small ring: 1 closed ring around 18 gates
+   PASS mirror_small mos-dummies: off dummies at both ends of 1 strip
+   N/A mirror_small mim-dummies: no MiM unit
+
+A rule that finds nothing of its kind prints ``N/A``. The check exits with status 1 on a broken rule, and also on a missing or unreadable file, a cell where no rule applies, a shape that it cannot place (a gate without two diffusion sides, a diffusion without a gate, a MiM unit off the grid or of another size), and any error inside the check itself. To check a cell of your own, stream it and run the check on the file with a Python that has the ``klayout`` module (``$PYTHON_EXE`` on the project's machine):
+
+.. code-block:: console
+
+   lib/magic.sh lib/write_gds.tcl build/mag/bias_mirror.mag build/gds/bias_mirror.gds
+   $PYTHON_EXE check/structure.py build/gds/bias_mirror.gds
+
+The nets come from the kit's layer stack: diffusion, taps and poly through licon to li1, then mcon, metal1 and the vias up to metal5. A via3 over the MiM top plate joins the top plate to metal4, and a via3 elsewhere joins metal3 to metal4. An n-tap is joined to its n-well. Labels on li1 and metal name the nets in the messages.
+
+``tests/structure_test.tcl`` plants faults in copies of built cells with ``tests/cases/plant_structure.py``, and each copy must fail with the expected line. The planted cases are each of the four sides of a ring, one corner, a ring cut into two pieces, a gate outside the ring, the left and the right end dummy, one dummy MiM unit, the via that ties one dummy unit's top plate to its bottom plate, an empty cell, a cell with metal only, and a missing, a truncated and a text file. It also builds a 1:1 row in the order dummy, diode-connected input, output, dummy, deletes the input-side dummy and expects the check to fail, because an end finger with its gate on its drain is not a dummy. In sign-off, the faults ``ring_side`` and ``dummy_missing`` patch a copy of the library so that every ring is drawn without its left side, or every strip without its left end dummy, and ``make check-structure`` must fail on the copy.
+
+The check sees only the shapes named above, so some faults pass it:
+
+* The tap type is not compared with the devices inside, and the ring's metal strap and its tie to the ``body`` port are not checked. LVS and ``check/ring_nets.tcl`` see the nets. Note that a p-tap ring cut into two pieces still extracts as one net in Magic, because the pieces join through the substrate, so ``check/ring_nets.tcl`` passes it and only the structure check fails it.
+* A dummy's width and length are not compared with the active fingers, so a narrower dummy at the end of a strip passes.
+* A dummy MiM unit whose two plates are shorted but tied to no port passes. LVS compares it with the schematic, where every dummy unit is on ``dummy``.
+* The resistor's dummy segments are not checked yet, because the resistor primitive has not been built.
 
 Schematic views
 ---------------

@@ -1,0 +1,135 @@
+# Structure check on clean and planted layouts
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+cd $test::root
+source cells/table.tcl
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+set work [test::scratch structure]
+
+# Run the check on some files
+proc structure {args} {
+    return [test::run $::python check/structure.py {*}$args]
+}
+
+# A failed run that prints the expected line
+proc expect_fail {name status output pattern} {
+    set line [lindex [regexp -inline -line "^FAIL .*\$" $output] 0]
+    set found [regexp -line -- $pattern $output]
+    test::check $name [expr {$status != 0 && $found}] "status $status, first failure '$line'"
+}
+
+# Decisions on made-up nets
+puts "structure: rule cases"
+lassign [test::run $python tests/cases/structure_rules.py] status output
+foreach {- verdict name} [regexp -all -inline -line {^(pass|FAIL) (.*)$} $output] {
+    test::check "rule: $name" [expr {$verdict eq "pass"}] "wrong decision"
+}
+test::check "rule cases ran" [expr {$status == 0 && [regexp -line {^structure_rules: 0 failed$} $output]}] \
+    "status $status: [string range $output end-200 end]"
+
+# Every built cell passes, with the rules of its family
+puts "structure: every built cell"
+set streams {}
+foreach cell [dict keys $table] {
+    lappend streams build/gds/$cell.gds
+}
+lassign [structure {*}$streams] status output
+test::check "every cell passes" [expr {$status == 0}] "status $status: [join [regexp -all -inline -line {^FAIL .*$} $output] {; }]"
+set rules {mirror {ring mos-dummies} pair {ring mos-dummies} row {ring mos-dummies} ring {ring} caps {mim-dummies}}
+dict for {cell entry} $table {
+    set family [lindex $entry 0]
+    foreach rule [dict get $rules $family] {
+        test::check "$cell $rule passes" [regexp -line -- "^PASS $cell $rule: " $output] "no PASS line"
+    }
+}
+
+# Counts against the cells' own parameters
+# mirror_small: 4 input and 12 output fingers; pair_large: four halves of 8;
+# row_large: 2 + 4 + 2 fingers; each strip adds two dummies
+set gates {mirror_small 18 pair_large 36 row_large 10 extreme_row_min 7}
+dict for {cell expected} $gates {
+    set found [regexp -line -- "^PASS $cell ring: 1 closed ring around (\\d+) gates\$" $output -> count]
+    test::check "$cell holds $expected gates" [expr {$found && $count == $expected}] "read '[expr {$found ? $count : {no line}}]'"
+}
+foreach cell {caps_small caps_medium caps_large extreme_caps_spare} {
+    set params [lindex [dict get $table $cell] 1]
+    set expected [expr {[dict get $params units1] + [dict get $params units2]}]
+    set found [regexp -line -- "^PASS $cell mim-dummies: \\d+ dummy units ring (\\d+) active units" $output -> count]
+    test::check "$cell holds $expected active units" [expr {$found && $count == $expected}] "read '[expr {$found ? $count : {no line}}]'"
+}
+
+# Planted copies of built cells: case, source cell, expected line
+set planted {
+    ring-left    mirror_small  {^FAIL mirror_small ring: the tap at .* is open}
+    ring-right   mirror_small  {^FAIL mirror_small ring: the tap at .* is open}
+    ring-bottom  mirror_small  {^FAIL mirror_small ring: the tap at .* is open}
+    ring-top     mirror_small  {^FAIL mirror_small ring: the tap at .* is open}
+    ring-corner  mirror_medium {^FAIL mirror_medium ring: the tap at .* is open}
+    ring-pieces  ring_p_small  {^FAIL ring_p_small ring: the tap at .* is open}
+    gate-outside row_small     {^FAIL row_small ring: the gate at .* lies outside every ring's hole}
+    dummy-left   row_large     {^FAIL row_large mos-dummies: the left end gate .* is an active finger}
+    dummy-right  row_large     {^FAIL row_large mos-dummies: the right end gate .* is an active finger}
+    dummy-left   pair_small    {^FAIL pair_small mos-dummies: the left end gate .* is an active finger}
+    mim-unit     caps_medium   {^FAIL caps_medium mim-dummies: no MiM unit at row 1, column 2, a gap in the dummy ring}
+    mim-tie      caps_small    {^FAIL caps_small mim-dummies: the MiM unit at row 1, column 2 .* plates on two nets}
+    empty        caps_small    {^FAIL caps_small: the cell is empty}
+    metal-only   mirror_small  {^FAIL mirror_small: no rule applies}
+}
+foreach {case cell pattern} $planted {
+    puts "structure: $case in $cell"
+    set copy [file join $work $cell-$case.gds]
+    lassign [test::run $python tests/cases/plant_structure.py build/gds/$cell.gds $copy $case] status output
+    if {$status != 0} {
+        test::check "$case in $cell planted" 0 $output
+        continue
+    }
+    lassign [structure $copy] status output
+    expect_fail "$case in $cell fails" $status $output $pattern
+}
+
+# A 1:1 mirror row whose diode-connected input is left at the strip's end
+puts "structure: diode-connected input at the end"
+set cell structure_diode_row
+lassign [test::run lib/magic.sh tests/cases/structure_cells.tcl $work] status output
+lassign [test::run lib/magic.sh lib/write_gds.tcl [file join $work mag $cell.mag] [file join $work $cell.gds]] gds_status gds_output
+if {$status != 0 || $gds_status != 0} {
+    test::check "$cell built" 0 "[string range $output end-300 end] [string range $gds_output end-300 end]"
+} else {
+    lassign [structure [file join $work $cell.gds]] status output
+    test::check "$cell passes clean" [expr {$status == 0}] [join [regexp -all -inline -line {^FAIL .*$} $output] {; }]
+    set copy [file join $work $cell-dummy-left.gds]
+    test::run $python tests/cases/plant_structure.py [file join $work $cell.gds] $copy dummy-left
+    lassign [structure $copy] status output
+    expect_fail "$cell without its input-side dummy fails" $status $output \
+        "^FAIL $cell mos-dummies: the left end gate .* \\(gate in, diffusion in and s\\)"
+}
+
+# Files that hold no cell to check
+puts "structure: broken files"
+lassign [structure [file join $work missing.gds]] status output
+expect_fail "missing file fails" $status $output {^FAIL .*missing.gds: no such file$}
+set bytes [file size build/gds/mirror_small.gds]
+set source [open build/gds/mirror_small.gds rb]
+set truncated [open [file join $work truncated.gds] wb]
+puts -nonewline $truncated [read $source [expr {$bytes / 2}]]
+close $source
+close $truncated
+lassign [structure [file join $work truncated.gds]] status output
+expect_fail "truncated GDS fails" $status $output {^FAIL .*truncated.gds: unreadable GDS}
+set garbled [open [file join $work garbled.gds] w]
+puts $garbled "this is not a stream file"
+close $garbled
+lassign [structure [file join $work garbled.gds]] status output
+expect_fail "text file fails" $status $output {^FAIL .*garbled.gds: unreadable GDS}
+lassign [structure] status output
+test::check "no file given fails" [expr {$status != 0}] "status $status"
+
+# One failing cell among passing ones, in both orders
+set bad [file join $work mirror_small-ring-left.gds]
+foreach order [list [list $bad build/gds/row_large.gds] [list build/gds/row_large.gds $bad]] {
+    lassign [structure {*}$order] status output
+    expect_fail "failure kept with [file tail [lindex $order 0]] first" $status $output {^structure: 1 of 2 cells pass$}
+}
+
+file delete -force $work
+test::summary

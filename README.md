@@ -15,16 +15,17 @@ You need the tools below on your `PATH` and the SKY130 PDK under `$PDK_ROOT` (as
 | ngspice | 45 | 45 |
 | KLayout | 0.30 | 0.30.8 |
 | Tcl | 8.6 | 8.6.16 |
+| Python with the `klayout` module | 3, for the structure check (`PYTHON_EXE`, default `python3`) | 3.11.7 with klayout 0.30.12 |
 | OpenVAF | any | OpenVAF-reloaded, which prints no version (not used yet) |
 
 Two commands do everything on a fresh machine:
 
 ```
-make          # every cell, symbol, schematic and netlist, under build/
-make test     # make, then the project's tests and every sign-off
+make          # every cell, symbol, schematic, netlist and GDS, under build/
+make test     # make, then the project's tests, the structure check and every sign-off
 ```
 
-`make test` prints `N passed, N failed` for the project's own tests, then runs `signoff run signoff/primitives.toml`, then prints `signoff/pending`. It fails when a test fails or when a sign-off verdict is FAIL. `.ci/run` does the same with an empty `HOME`, which is how CI calls it.
+`make` also streams every cell to GDS under `build/gds/`. `make test` prints `N passed, N failed` for the project's own tests, then runs the structure check (`make check-structure`), then `signoff run signoff/primitives.toml`, then prints `signoff/pending`. It fails when a test fails, when the structure check fails or when a sign-off verdict is FAIL. `.ci/run` does the same with an empty `HOME`, which is how CI calls it.
 
 ## Sign-off
 
@@ -56,6 +57,6 @@ The user guide to the primitives is `doc/primitives.rst`. It shows how to build 
 | `cells/` | showcase parameter tables and the script that builds them |
 | `benches/` | ngspice decks, one folder for each design |
 | `signoff/` | sign-off configurations, the copied specification and `pending` |
-| `check/` | the project's own checks |
+| `check/` | the project's own checks: the structure check and the guard ring net check |
 | `tests/` | tests of the project's own code, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | the user guide, the review table, the budget and study reports, in reStructuredText |
