@@ -8,7 +8,7 @@ Renew this page whenever a bench, a row, a cell or a fault is added.
 Two-core run
 ------------
 
-The figures below come from commit ae557c2, which adds the MiM array: three showcase arrays, three extreme ones and the ``caps`` bench. It was cloned afresh with the shared folder beside it and run as ``CI=true taskset -c 0,1 bash .ci/run`` on this 8-core machine while other work ran on its remaining cores. The whole run took 129.3 s of wall time and 194.6 s of CPU time (165.3 s user, 29.3 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``, with ``HOME`` set to an empty folder as ``.ci/run`` sets it.
+The figures below come from commit c2e2cff, which adds the structure check, GDS of every cell, and the ``ring_side`` and ``dummy_missing`` faults. It was cloned afresh with the shared folder beside it and run as ``CI=true taskset -c 0,1 bash .ci/run`` on this 8-core machine while other work ran on its remaining cores. The whole run took 133.2 s of wall time and 213.3 s of CPU time (178.0 s user, 35.3 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``, with ``HOME`` set to an empty folder as ``.ci/run`` sets it.
 
 .. list-table::
    :header-rows: 1
@@ -19,23 +19,27 @@ The figures below come from commit ae557c2, which adds the MiM array: three show
      - Wall (s)
      - CPU (s)
    * - Build
-     - ``make -j2``, 29 cells with their symbols, schematics and netlists
-     - 6.3
-     - 12.5
+     - ``make -j2``, 29 cells with their symbols, schematics, netlists and GDS
+     - 10.6
+     - 20.9
    * - Tests
-     - each ``tests/*_test.tcl`` in turn, 634 cases
-     - 50.2
-     - 53.4
+     - each ``tests/*_test.tcl`` in turn, 726 cases
+     - 59.5
+     - 61.9
+   * - Structure check
+     - ``make check-structure`` on the 29 cells
+     - 0.9
+     - 0.9
    * - Main sign-off checks
      - ``signoff run signoff/primitives.toml --only lock,drc,lvs,pex,spec``
-     - 40.5
-     - 78.8
+     - 36.4
+     - 70.1
    * - Fault tail
-     - ``signoff run signoff/primitives.toml --only faults``, the ``wide_schematic`` fault
-     - 25.2
-     - 31.1
+     - ``signoff run signoff/primitives.toml --only faults``, the ``wide_schematic``, ``ring_side`` and ``dummy_missing`` faults
+     - 43.2
+     - 70.5
 
-Against commit 2ff02dc, the run grew by 43 s of wall time. The six arrays and the ``caps`` bench's 21 runs added 11.5 s to the main checks. The tests grew by 15 s: 16 more refusal cases take 6 s, and ``tests/caps_test.tcl`` and ``tests/caps_layout_test.tcl`` take most of the rest. The fault tail grew by 8 s, because the ``wide_schematic`` fault rebuilds every cell of its copy, the large arrays among them. The tests spend their time in Magic and in sign-off simulations.
+Against commit ae557c2, the whole run grew by 4 s of wall time, well inside the spread between runs on this shared machine. Streaming 29 cells to GDS adds about 8 s of CPU time to the build. The two new faults add about 18 s of wall time to the fault tail, because each copy rebuilds every cell and its GDS before ``make check-structure`` runs. The tests grew by 9 s, 5.7 s of it in ``tests/structure_test.tcl``. The main checks came out 4 s shorter than at ae557c2 with the same cells and benches, which is the machine's spread. The tests spend their time in Magic and in sign-off simulations. Each test below was timed on its own in the same clone.
 
 .. list-table::
    :header-rows: 1
@@ -45,37 +49,40 @@ Against commit 2ff02dc, the run grew by 43 s of wall time. The six arrays and th
      - Wall (s)
      - CPU (s)
    * - ``tests/refusal_test.tcl`` (one Magic run for each of 81 cases)
-     - 25.3
-     - 25.4
-   * - ``tests/caps_test.tcl`` (the ``caps`` bench extracted at tt, and one extraction)
-     - 8.6
-     - 8.3
+     - 22.2
+     - 22.3
    * - ``tests/pair_test.tcl`` (the ``pair`` bench extracted at tt, and four schematic simulations)
-     - 8.0
-     - 8.2
+     - 7.2
+     - 7.2
+   * - ``tests/caps_test.tcl`` (the ``caps`` bench extracted at tt, and one extraction)
+     - 6.0
+     - 5.7
+   * - ``tests/structure_test.tcl`` (29 cells, 15 planted copies and one Magic build)
+     - 5.7
+     - 5.7
    * - ``tests/schematic_test.tcl`` (the mirror bench on the schematics at 21 corners)
-     - 3.9
-     - 6.5
+     - 3.4
+     - 5.9
    * - ``tests/ring_nets_test.tcl``
-     - 3.0
-     - 3.0
+     - 2.5
+     - 2.5
    * - ``tests/caps_layout_test.tcl`` (six Magic extractions)
-     - 1.9
-     - 1.9
+     - 1.8
+     - 1.8
    * - ``tests/pair_layout_test.tcl`` (five Magic extractions)
-     - 1.9
-     - 1.9
+     - 1.5
+     - 1.5
    * - ``tests/repeat_test.tcl``
-     - 0.8
-     - 0.8
+     - 0.7
+     - 0.6
    * - ``tests/caps_plan_test.tcl``
-     - 0.5
-     - 0.5
+     - 0.3
+     - 0.3
    * - ``tests/views_test.tcl``, ``tests/ports_test.tcl``, ``tests/check_test.tcl``, ``tests/pair_plan_test.tcl``
      - 0.3
      - 0.3
 
-In the ``report.json`` of the whole run, signoff gives these seconds for each check. The checks overlap, so their sum is more than the wall time of the run.
+In the whole run, signoff printed these seconds for each check, rounded to the second. The checks overlap, so their sum is more than the wall time of the run.
 
 .. list-table::
    :header-rows: 1
@@ -85,23 +92,23 @@ In the ``report.json`` of the whole run, signoff gives these seconds for each ch
      - Seconds
      - Items
    * - lock
-     - 0.1
+     - 0
      - 3 locked files
    * - drc
-     - 29.4
+     - 23
      - 29 cells, KLayout and Magic
    * - lvs
-     - 20.0
+     - 21
      - 29 cells, of which the 6 rings stand open as a ``tool:`` row
    * - pex
-     - 31.3
+     - 23
      - 29 cells, rc
    * - spec
-     - 44.5
+     - 35
      - the ``mirror``, ``pair`` and ``caps`` benches at 21 corners each
    * - faults
-     - 16.2
-     - ``wide_schematic``: a copy, ``make`` and the schematic test
+     - 37
+     - ``wide_schematic`` (a copy, ``make`` and the schematic test), ``ring_side`` and ``dummy_missing`` (a copy, ``make`` and ``make check-structure`` each)
 
 Cost of one ngspice run
 -----------------------
