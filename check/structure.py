@@ -143,8 +143,7 @@ class Layout:
 
     # Net under a point of one layer, or None
     def net(self, name, point):
-        found = self.l2n.probe_net(self.layer[name], point)
-        return found
+        return self.l2n.probe_net(self.layer[name], point)
 
     def net_of(self, name, polygon):
         return self.net(name, inner_point(polygon))
