@@ -183,7 +183,7 @@ def check_ring(cell):
 def strip_fingers(cell, strip, gates, pieces):
     fingers = []
     for gate in gates.interacting(db.Region(strip)).each():
-        sides = [piece for piece in pieces if db.Region(piece).interacting(db.Region(gate)).count()]
+        sides = list(pieces.interacting(db.Region(gate)).each())
         if len(sides) != 2:
             raise Unplaced(f"the gate at {where(gate.bbox())} has {len(sides)} diffusion sides, where two are expected")
         first, second = (piece.bbox().center() for piece in sides)
@@ -228,7 +228,7 @@ def check_dummies(cell):
     gates = cell.shapes["diff"] & cell.shapes["poly"]
     if gates.is_empty():
         return "N/A", "no gate"
-    pieces = list((cell.shapes["diff"] - cell.shapes["poly"]).each())
+    pieces = cell.shapes["diff"] - cell.shapes["poly"]
     strips = sorted(cell.shapes["diff"].each(), key=lambda strip: (strip.bbox().bottom, strip.bbox().left))
     for strip in strips:
         fingers, axis = strip_fingers(cell, strip, gates, pieces)

@@ -98,7 +98,8 @@ if {$status != 0 || $gds_status != 0} {
     lassign [structure [file join $work $cell.gds]] status output
     test::check "$cell passes clean" [expr {$status == 0}] [join [regexp -all -inline -line {^FAIL .*$} $output] {; }]
     set copy [file join $work $cell-dummy-left.gds]
-    test::run $python tests/cases/plant_structure.py [file join $work $cell.gds] $copy dummy-left
+    lassign [test::run $python tests/cases/plant_structure.py [file join $work $cell.gds] $copy dummy-left] status output
+    test::check "$cell input-side dummy deleted" [expr {$status == 0}] $output
     lassign [structure $copy] status output
     expect_fail "$cell without its input-side dummy fails" $status $output \
         "^FAIL $cell mos-dummies: the left end gate .* \\(gate in, diffusion in and s\\)"

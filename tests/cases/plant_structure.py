@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 # Planted structure faults on a copy of a cell's GDS
 
+import os
 import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20),
-    "mcon": (67, 44), "met1": (68, 20), "met2": (69, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "nsdm": (93, 44),
-}
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "check"))
+import structure  # noqa: E402
+
+# The check's layers, and the implant that a planted n-channel gate needs
+LAYERS = {**structure.LAYERS, "nsdm": (93, 44)}
 RING_LAYERS = ("tap", "licon", "li1", "mcon", "met1")
 CASES = ("ring-left", "ring-right", "ring-bottom", "ring-top", "ring-corner", "ring-pieces",
          "gate-outside", "dummy-left", "dummy-right", "mim-unit", "mim-tie", "empty", "metal-only")
