@@ -99,7 +99,7 @@ proc kemrak::caps::place {columns rows units1 units2} {
 proc kemrak::caps::plan {params} {
     set family caps
     kemrak::check::keys $family $params {name w l units1 units2} {}
-    set name [kemrak::check::name $family name [dict get $params name]]
+    set name [kemrak::check::cell $family name [dict get $params name]]
     set smallest [kemrak::tech::mim plate_min]
     set largest [kemrak::tech::mim plate_max]
     set size {}

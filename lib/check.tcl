@@ -23,10 +23,21 @@ proc kemrak::check::keys {family params required optional} {
     }
 }
 
-# Net or cell name
+# Net name
 proc kemrak::check::name {family key value} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
         error "$family: parameter $key: '$value' is not a name"
+    }
+    return $value
+}
+
+# Cell name, never one of the kit's
+# A cell named like a kit device would shadow it in every netlist that includes
+# both, and SPICE reads names in any case, so the prefix is refused in any case.
+proc kemrak::check::cell {family key value} {
+    name $family $key $value
+    if {[string match -nocase sky130_* $value]} {
+        error "$family: parameter $key: '$value' begins with the kit's prefix sky130_"
     }
     return $value
 }

@@ -6,7 +6,7 @@ namespace eval kemrak::mirror {}
 proc kemrak::mirror::row_params {params} {
     set family mirror
     kemrak::check::keys $family $params {name device w l fingers ratios} {gate}
-    set name [kemrak::check::name $family name [dict get $params name]]
+    set name [kemrak::check::cell $family name [dict get $params name]]
     set fingers [kemrak::check::count $family fingers [dict get $params fingers] 1]
     if {$fingers % 2 != 0} {
         error "$family: parameter fingers: $fingers is odd, and each unit needs finger pairs around its drain"

@@ -17,7 +17,7 @@ proc kemrak::pair::plan {params} {
     variable ports
     set family pair
     kemrak::check::keys $family $params {name device w l fingers} {}
-    set name [kemrak::check::name $family name [dict get $params name]]
+    set name [kemrak::check::cell $family name [dict get $params name]]
 
     # One count for every half, or one for the a halves and one for the b halves
     set counts [dict get $params fingers]

@@ -62,7 +62,7 @@ proc kemrak::ring::plan {params} {
     set family ring
     kemrak::check::keys $family $params {name kind width height} {}
     set plan [dict create]
-    dict set plan name [kemrak::check::name $family name [dict get $params name]]
+    dict set plan name [kemrak::check::cell $family name [dict get $params name]]
     set kind [dict get $params kind]
     if {![dict exists $kemrak::tech::rings $kind]} {
         error "$family: parameter kind: '$kind' is neither p nor n"

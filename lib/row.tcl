@@ -7,7 +7,7 @@ namespace eval kemrak::row {}
 proc kemrak::row::plan {params {family row}} {
     kemrak::check::keys $family $params {name device w l devices} {order ports body}
     set plan [dict create]
-    dict set plan name [kemrak::check::name $family name [dict get $params name]]
+    dict set plan name [kemrak::check::cell $family name [dict get $params name]]
     set model [kemrak::check::model $family device [dict get $params device]]
     set entry [kemrak::tech::device $model]
     dict set plan device $model
@@ -19,53 +19,9 @@ proc kemrak::row::plan {params {family row}} {
     }
     dict set plan body $body
 
-    # Devices
-    set devices [dict get $params devices]
-    if {[llength $devices] == 0} {
-        error "$family: parameter devices: no device given"
-    }
-    set names {}
-    set resolved {}
-    foreach device $devices {
-        kemrak::check::keys "$family device" $device {name drain gate source fingers} {}
-        set name [kemrak::check::name $family devices [dict get $device name]]
-        if {$name in $names} {
-            error "$family: parameter devices: device $name given twice"
-        }
-        lappend names $name
-        set nets {}
-        foreach terminal {drain gate source} {
-            set net [kemrak::check::name $family "$name $terminal" [dict get $device $terminal]]
-            if {$net eq $body} {
-                error "$family: parameter devices: $name $terminal is on the body net $body, which the row does not join"
-            }
-            dict set nets $terminal $net
-        }
-        dict set nets fingers [kemrak::check::count $family "$name fingers" [dict get $device fingers] 1]
-        dict set resolved $name $nets
-    }
+    set resolved [check_devices $family [dict get $params devices] $body]
     dict set plan devices $resolved
-
-    # Finger order
-    if {[dict exists $params order]} {
-        set order [dict get $params order]
-    } else {
-        set order {}
-        dict for {name device} $resolved {
-            lappend order {*}[lrepeat [dict get $device fingers] $name]
-        }
-    }
-    foreach name $order {
-        if {![dict exists $resolved $name]} {
-            error "$family: parameter order: no device named $name"
-        }
-    }
-    dict for {name device} $resolved {
-        set placed [llength [lsearch -all -exact $order $name]]
-        if {$placed != [dict get $device fingers]} {
-            error "$family: parameter order: $name has $placed fingers placed and [dict get $device fingers] asked"
-        }
-    }
+    set order [check_order $family $params $resolved]
     dict set plan order $order
     dict set plan diffusion [orient $resolved $order]
 
@@ -90,6 +46,58 @@ proc kemrak::row::plan {params {family row}} {
     }
     dict set plan ports $ports
     return $plan
+}
+
+# Check each device and its nets, keyed by name
+proc kemrak::row::check_devices {family devices body} {
+    if {[llength $devices] == 0} {
+        error "$family: parameter devices: no device given"
+    }
+    set names {}
+    set resolved {}
+    foreach device $devices {
+        kemrak::check::keys "$family device" $device {name drain gate source fingers} {}
+        set name [kemrak::check::name $family devices [dict get $device name]]
+        if {$name in $names} {
+            error "$family: parameter devices: device $name given twice"
+        }
+        lappend names $name
+        set nets {}
+        foreach terminal {drain gate source} {
+            set net [kemrak::check::name $family "$name $terminal" [dict get $device $terminal]]
+            if {$net eq $body} {
+                error "$family: parameter devices: $name $terminal is on the body net $body, which the row does not join"
+            }
+            dict set nets $terminal $net
+        }
+        dict set nets fingers [kemrak::check::count $family "$name fingers" [dict get $device fingers] 1]
+        dict set resolved $name $nets
+    }
+    return $resolved
+}
+
+# Finger order, given or in device order, with every finger placed once
+proc kemrak::row::check_order {family params resolved} {
+    if {[dict exists $params order]} {
+        set order [dict get $params order]
+    } else {
+        set order {}
+        dict for {name device} $resolved {
+            lappend order {*}[lrepeat [dict get $device fingers] $name]
+        }
+    }
+    foreach name $order {
+        if {![dict exists $resolved $name]} {
+            error "$family: parameter order: no device named $name"
+        }
+    }
+    dict for {name device} $resolved {
+        set placed [llength [lsearch -all -exact $order $name]]
+        if {$placed != [dict get $device fingers]} {
+            error "$family: parameter order: $name has $placed fingers placed and [dict get $device fingers] asked"
+        }
+    }
+    return $order
 }
 
 # Net of every diffusion, left to right, so that shared diffusions agree
@@ -194,6 +202,20 @@ proc kemrak::row::draw {plan entry} {
 # Returns the box that a ring must enclose, the metal2 track of each net
 # (labels: the top one where a net has two) and each track's centre line.
 proc kemrak::row::draw_strip {plan entry} {
+    set strip [strip_frame $plan]
+    dict set strip low_poly [draw_channels $strip $entry]
+    draw_diffusion_contacts $strip $entry
+    dict set strip pads [draw_gate_contacts $strip]
+    tie_dummies $strip
+    set strip [dict merge $strip [plan_tracks $strip]]
+    set labels [draw_tracks $strip]
+    draw_columns $strip
+    return [enclosure $strip $labels]
+}
+
+# Pitches, contact and gate centres, and the net of each
+# Every later step of the strip reads its figures from this dictionary.
+proc kemrak::row::strip_frame {plan} {
     set rule kemrak::tech::rule
     set w [dict get $plan w]
     set l [dict get $plan l]
@@ -214,6 +236,7 @@ proc kemrak::row::draw_strip {plan entry} {
     set track [expr {$via + 2 * [$rule m2_via1_end]}]
     set track_pitch [expr {$track + [$rule m2_space]}]
     set column_half $via_half
+    set m1_bottom [expr {$side - [$rule m1_mcon_end]}]
 
     # Contact and gate centres
     set contacts {}
@@ -252,7 +275,18 @@ proc kemrak::row::draw_strip {plan entry} {
     set level_pitch [expr {2 * $pad_reach + [$rule poly_space] + [$rule gate_level_extra]}]
     set first_pad [expr {-([$rule polycont_diff_space] + $half + [$rule gate_contact_drop])}]
 
-    # Diffusion strip and channels
+    return [dict create w $w l $l total $total half $half pitch $pitch side $side \
+        via_half $via_half track $track track_pitch $track_pitch column_half $column_half \
+        m1_bottom $m1_bottom contacts $contacts gates $gates length $length \
+        contact_nets $contact_nets gate_nets $gate_nets pad_width $pad_width levels $levels \
+        pad_reach $pad_reach level_pitch $level_pitch first_pad $first_pad]
+}
+
+# Diffusion and gates
+# Returns the lowest edge of poly.
+proc kemrak::row::draw_channels {strip entry} {
+    set rule kemrak::tech::rule
+    dict with strip {}
     kemrak::draw::rect [dict get $entry diff] 0 0 $length $w
     set low_poly 0
     for {set i 0} {$i < $total} {incr i} {
@@ -265,9 +299,13 @@ proc kemrak::row::draw_strip {plan entry} {
         kemrak::draw::rect [dict get $entry gate] $left 0 [expr {$left + $l}] $w
         set low_poly [expr {min($low_poly, $y - $pad_reach)}]
     }
+    return $low_poly
+}
 
-    # Diffusion contacts with li1 and metal1 columns
-    set m1_bottom [expr {$side - [$rule m1_mcon_end]}]
+# Diffusion contacts with li1 and metal1 columns
+proc kemrak::row::draw_diffusion_contacts {strip entry} {
+    set rule kemrak::tech::rule
+    dict with strip {}
     foreach centre $contacts {
         set x1 [expr {$centre - $half}]
         set x2 [expr {$centre + $half}]
@@ -275,8 +313,13 @@ proc kemrak::row::draw_strip {plan entry} {
         kemrak::draw::rect [dict get $entry contact] $x1 $side $x2 [expr {$w - $side}]
         kemrak::draw::rect mcon $x1 $side $x2 [expr {$w - $side}]
     }
+}
 
-    # Gate contacts with li1 and metal1 pads
+# Gate contacts with li1 and metal1 pads
+# Returns the bottom and top of each gate's metal1 pad.
+proc kemrak::row::draw_gate_contacts {strip} {
+    set rule kemrak::tech::rule
+    dict with strip {}
     set pads {}
     for {set i 0} {$i < $total} {incr i} {
         set centre [lindex $gates $i]
@@ -291,8 +334,12 @@ proc kemrak::row::draw_strip {plan entry} {
         kemrak::draw::rect metal1 [expr {$centre - $column_half}] $pad_bottom [expr {$centre + $column_half}] $pad_top
         lappend pads [list $pad_bottom $pad_top]
     }
+    return $pads
+}
 
-    # Dummy gates tied to the end diffusions
+# Dummy gates tied to the end diffusions
+proc kemrak::row::tie_dummies {strip} {
+    dict with strip {}
     foreach {gate contact} [list 0 0 [expr {$total - 1}] $total] {
         lassign [lindex $pads $gate] pad_bottom pad_top
         set xg [lindex $gates $gate]
@@ -301,8 +348,13 @@ proc kemrak::row::draw_strip {plan entry} {
             [expr {max($xg, $xc) + $column_half}] $pad_top
         kemrak::draw::rect metal1 [expr {$xc - $column_half}] $pad_bottom [expr {$xc + $column_half}] $m1_bottom
     }
+}
 
-    # Track nets
+# Track nets, their heights and the connectors of joined nets
+# Diffusion nets run on top tracks and gate nets on bottom tracks.
+proc kemrak::row::plan_tracks {strip} {
+    set rule kemrak::tech::rule
+    dict with strip {}
     set top_nets {}
     foreach net [lrange $contact_nets 1 end-1] {
         if {$net ni $top_nets} {
@@ -342,7 +394,7 @@ proc kemrak::row::draw_strip {plan entry} {
         dict set connectors $net [list $x1 [expr {$x1 + $track}]]
     }
 
-    # Top tracks and the columns that reach them
+    # Track heights
     set track_y [dict create]
     set index 0
     foreach net $top_nets {
@@ -356,6 +408,15 @@ proc kemrak::row::draw_strip {plan entry} {
         dict set track_y bottom $net $y
         incr index
     }
+    return [dict create top_nets $top_nets bottom_nets $bottom_nets lowest_pad $lowest_pad \
+        top_first $top_first bottom_first $bottom_first strip_left $strip_left \
+        strip_right $strip_right connectors $connectors track_y $track_y]
+}
+
+# Metal2 tracks and the connectors that join them
+# Returns each net's label box: its top track where it has two.
+proc kemrak::row::draw_tracks {strip} {
+    dict with strip {}
     set labels {}
     dict for {place nets} $track_y {
         dict for {net y} $nets {
@@ -380,6 +441,12 @@ proc kemrak::row::draw_strip {plan entry} {
         set y2 [expr {[dict get $track_y top $net] + $track / 2}]
         kemrak::draw::rect metal2 $x1 $y1 $x2 $y2
     }
+    return $labels
+}
+
+# Metal1 columns and vias from contacts up and gates down to their tracks
+proc kemrak::row::draw_columns {strip} {
+    dict with strip {}
     foreach centre $contacts net $contact_nets {
         set y [dict get $track_y top $net]
         kemrak::draw::rect metal1 [expr {$centre - $column_half}] $m1_bottom [expr {$centre + $column_half}] [expr {$y + $track / 2}]
@@ -392,8 +459,11 @@ proc kemrak::row::draw_strip {plan entry} {
         kemrak::draw::rect metal1 [expr {$centre - $column_half}] [expr {$y - $track / 2}] [expr {$centre + $column_half}] $pad_top
         kemrak::draw::rect via1 [expr {$centre - $via_half}] [expr {$y - $via_half}] [expr {$centre + $via_half}] [expr {$y + $via_half}]
     }
+}
 
-    # Box that a ring must enclose
+# Box that a ring must enclose, with the labels and tracks
+proc kemrak::row::enclosure {strip labels} {
+    dict with strip {}
     set left $strip_left
     set right $strip_right
     dict for {net span} $connectors {

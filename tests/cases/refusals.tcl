@@ -81,6 +81,13 @@ set refusals [list \
     ring_nan_width       ring   [dict replace $good_ring width NaN]            {parameter width} \
     ring_inf_height      ring   [dict replace $good_ring height Inf]           {parameter height} \
     ring_hex_height      ring   [dict replace $good_ring height 0x10]          {parameter height} \
+    row_kit_name         row    [dict replace $good_row name sky130_fd_pr__nfet_01v8] {row: parameter name} \
+    mirror_kit_name      mirror [dict replace $good_mirror name sky130_fd_pr__pfet_01v8] {mirror: parameter name} \
+    pair_kit_name        pair   [dict replace $good_pair name sky130_fd_pr__nfet_01v8_lvt] {pair: parameter name} \
+    caps_kit_name        caps   [dict replace $good_caps name sky130_fd_pr__cap_mim_m3_1] {caps: parameter name} \
+    ring_kit_name        ring   [dict replace $good_ring name sky130_fd_sc_hd__tapvpwrvgnd_1] {ring: parameter name} \
+    pair_kit_name_upper  pair   [dict replace $good_pair name SKY130_FD_PR__NFET_01V8_LVT] {pair: parameter name} \
+    caps_kit_prefix_only caps   [dict replace $good_caps name sky130_]         {caps: parameter name} \
 ]
 
 # Cases that must build
@@ -93,4 +100,6 @@ set controls [list \
     ring_longest   ring   [dict replace $good_ring width 10000] \
     caps_control   caps   $good_caps \
     caps_largest   caps   [dict replace $good_caps w 30 l 30 units1 1 units2 2] \
+    pair_prefix_inside pair [dict replace $good_pair name my_sky130_pair] \
+    pair_prefix_no_underscore pair [dict replace $good_pair name sky130pair] \
 ]
