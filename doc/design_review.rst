@@ -58,7 +58,7 @@ Review of the architecture
      - A generator that stops with a Tcl ``error`` prints its message, but Magic in batch mode then exits 0. Make carries on, and a fault copy whose generator refused the patch is judged on the clean layout.
      - High
      - Every Magic script runs through ``lib/run.tcl``, which catches the error and exits 1. Views are written under temporary names and renamed only when all three are complete, and the Makefile has ``.DELETE_ON_ERROR``.
-     - ``tests/refusal_test.tcl`` runs refused cases (missing and unknown keys, non-numeric, NaN, infinite, hexadecimal, negative and below-minimum sizes, fractional and zero finger counts, K below 1, a wrong kit name, an order that can't share diffusions, a mirror that can't be placed in common centroid, MiM plates just outside the kit's 2 to 30 um, zero unit counts, and two odd unit counts that can't share a centroid). Each must end with a non-zero status, name the parameter and write no view. Cases that must build run beside them.
+     - ``tests/refusal_test.tcl`` runs refused cases (missing and unknown keys, non-numeric, NaN, infinite, hexadecimal, negative and below-minimum sizes, fractional and zero finger counts, K below 1, a wrong kit name, a cell name beginning with the kit's prefix ``sky130_`` in each family, an order that can't share diffusions, a mirror that can't be placed in common centroid, MiM plates just outside the kit's 2 to 30 um, zero unit counts, and two odd unit counts that can't share a centroid). Each must end with a non-zero status, name the parameter and write no view. Cases that must build run beside them.
      - Done.
    * - L5
      - A Monte Carlo sample whose loop gain never crosses 0 dB fails its crossing measure, signoff voids the run and the row gets no value. One operating point that does not converge turns ``input_offset`` into an error, and an error is no evidence that the ``mirror_ratio_offset`` fault was caught.
@@ -104,6 +104,52 @@ Review of the architecture's later changes
      - The fault tail is a term of its own in the budget, and the instance ceiling is set so that the main checks and the fault tail together fit with margin.
      - The fault's seconds from ``report.json`` of the two-core run, on a line of their own in ``doc/budget.rst``.
      - Comes with the amplifier faults. The fault tail is already its own term in ``doc/budget.rst``, where it holds the primitives' three faults, ``wide_schematic``, ``ring_side`` and ``dummy_missing`` (43.2 s on two cores at commit c2e2cff).
+
+Review of the third turn's changes
+----------------------------------
+
+The third turn added a paragraph on input noise, named factors on the sizing formulas, and kit notes from single-device runs. One reviewer read them against the rest of the architecture, with a few ngspice runs on sign-off's typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 7 27 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R3
+     - nfet_01v8_lvt and pfet_01v8_lvt match 1.9 and 1.8 times worse than the figures behind the 4.3 mV offset budget, so the low-threshold inputs of 40 um2 and mirrors of 10 um2 that the input window needs give 7.9 to 8.2 mV at 3 sigma, and 8.7 to 9.4 mV with the finger-width factor, before the current sinks are counted.
+     - High
+     - The sizing script predicts the offset at 3 sigma from mismatch tables of every device that refers to the input, both sides of each recycling mirror and the sinks included, and ``make sizes`` fails on a predicted miss.
+     - The sizing test on the clean choices, and the schematic's offset Monte Carlo against the prediction.
+     - Comes with the gm/Id tables and the sizing script.
+   * - R4
+     - The ``cm2_quarter`` fault sets the Cm2 factor to a quarter. Once the loop model holds the mirror doublet, the sizing script predicts the miss at ss_1v62_125 and exits 1, so the fault's copy fails to build and signoff counts no catch. An ``output_halved`` fault aimed at phase margin would fall into the same trap.
+     - High
+     - Writing the sizes and judging them are two steps. The build always writes ``build/irnmc/sizes.tcl``, and only ``make sizes`` exits 1 on a predicted miss.
+     - signoff's faults check on ``cm2_quarter``, and a sizing test that builds the quarter choices and sees ``make sizes`` fail.
+     - Comes with the sizing script and the amplifier's faults.
+   * - R5
+     - A script that codes Cm1 = 2(gm1/gm3)CL, with a factor of 2 in the choices, prints the same chosen Cm1 and crossing as a correct one, so a comparison of crossings passes, and the predicted phase margin is never held against a simulation.
+     - High
+     - The factors lie between 0.5 and 2 and are refused outside. The hand case is worked with every factor at 1 (gm1a 25 uS, K 3, gm2 50 uS, gm3 1 mS and CL 20 pF give Cm1 8 pF, Cm2 2 pF and GBW 1.99 MHz). The predicted phase margin is compared with the ``loop`` bench at ff_1v80_m40 and ff_1v80_125.
+     - The sizing test's hand case, a factor just past each bound, and the margin comparison at the two fast corners.
+     - Comes with the sizing script and the ``loop`` bench.
+   * - R6
+     - The diode side of each recycling mirror drives the shared gate, so its gate noise refers to the input through the output side's gm, K times its own. At K = 3 the old rule gave the diode a third of its noise power, and the whole mirror 1.7 times too little noise.
+     - Medium
+     - The architecture refers the diode side through the output side's gm, in noise and in offset.
+     - The ``noise`` bench's group shares against the sizing script's prediction.
+     - Comes with the ``noise`` bench. The offset prediction of R3 counts the diode side the same way.
+   * - R7
+     - Two kit notes described sign-off wrongly. sign-off runs ``sky130A_mr.drc``, whose capm rules are on metal3 and via3, not the older ``sky130A.lydrc``, and it writes each Monte Carlo sample's own seed at the top of the run. A designer who trusted the first note could have booked a real capm error as a ``tool:`` row.
+     - Medium
+     - Both notes are reworded in the architecture.
+     - None needed beyond the notes.
+     - Done for the capm note, which the kit notes of ``doc/primitives.rst`` now give. The seed note comes into the project's guide with the mismatch tables, whose deck carries its own seed line first and no other.
 
 Cases from the architecture and the specification
 -------------------------------------------------

@@ -27,6 +27,8 @@ The three views are written under temporary names and renamed together, so a ref
 
 Write every size in plain decimal notation (``0.42``, ``4.2e-1`` and ``010`` are 0.42, 0.42 and 10). Tcl itself would read ``0x10`` as 16 and ``010`` as an octal 8, and would accept ``NaN`` and ``Inf``, so the library refuses every such spelling. Lengths go up to 10000 um and counts up to 10000. A length must lie on the kit's 5 nm grid and at or above the device's minimum.
 
+A cell name must begin with a letter and hold only letters, digits and underscores. A name that begins with ``sky130_``, in any case, is refused, because a cell named like a kit device (``sky130_fd_pr__nfet_01v8_lvt``, say) would write a subcircuit that takes the kit device's place, or calls itself, in every netlist that includes both. The prefix further in is fine (``my_sky130_pair``).
+
 K:1 mirror
 ----------
 
@@ -440,3 +442,7 @@ Wire resistance matters too. Extracted with capacitance only, the three mirrors 
 A diffusion contact strip of 0.17 um between fingers spaced 0.29 um apart is legal, but Magic's contact carries li1 of its own size only. The kit deck then reports li.5, which needs 0.08 um of li1 beyond the contact on one of two adjacent edges, so the row lengthens the li1 of every contact by 0.08 um at both ends. A lone metal1 pad of a gate contact is smaller than met1.6 allows (0.083 um2), so every gate pad is joined to a metal1 column.
 
 The combined continuous MiM model that sign-off simulates has no perimeter term. It takes 2.00 fF/um2 of the plate widened by 0.15 um at the typical corner, 2.23 fF/um2 of the plate widened by 0.245 um at the ss corners (high capacitance) and 1.78 fF/um2 of the plate widened by 0.055 um at the ff corners (low capacitance). A 5 x 5 um unit is 53.0 fF at the typical corner, against 53.8 fF from the older model card of 2.00 fF/um2 and 0.19 fF/um of perimeter. The extracted ``caps_medium`` adds 31.5 fF of wiring between the plates of its first capacitor to the 636.5 fF of its twelve units, 4.9% more, so its C1 reads 3.5% above the hand value of the older card. Every unit of one capacitor is wired alike, so the wiring adds to both capacitors in proportion and their ratio moves by only 0.1%.
+
+The kit's MiM subcircuit ignores ``MF`` without a warning under sign-off's models. A 10 x 10 um unit reads 206.0 fF alone, 206.0 fF with ``MF=4`` and 824.2 fF with ``m=4`` (``signoff sim tests/cases/mim_mf.toml mim_mf --corner tt --schematic`` at commit 7f3edcc, on the deck ``tests/cases/mim_mf.sp``). The 206.0 fF is the hand value of 2.00 fF/um2 on the plate widened by 0.15 um. ``tests/kit_notes_test.tcl`` runs the same command and fails if ``MF=4`` ever reads more than one unit. ``kemrak::caps`` writes one instance for each unit with ``MF=1``, and so must you when you write a MiM array of your own into a schematic or bench. Never use ``MF``, and never ``m`` on a subcircuit of your own, because ngspice can drop it silently.
+
+The kit's older KLayout deck (``sky130A.lydrc``) writes its capm rules on metal2 and via2, but sign-off runs ``sky130A_mr.drc``, whose capm rules are on metal3 and via3, together with Magic's full rules, so every capm rule is checked on the arrays.
