@@ -274,12 +274,13 @@ proc kemrak::row::strip_frame {plan} {
     set pad_reach [expr {$half + [$rule poly_licon_end]}]
     set level_pitch [expr {2 * $pad_reach + [$rule poly_space] + [$rule gate_level_extra]}]
     set first_pad [expr {-([$rule polycont_diff_space] + $half + [$rule gate_contact_drop])}]
+    set pad_centres [lmap level $levels {expr {$first_pad - $level * $level_pitch}}]
 
-    return [dict create w $w l $l total $total half $half pitch $pitch side $side \
+    return [dict create w $w l $l total $total half $half side $side \
         via_half $via_half track $track track_pitch $track_pitch column_half $column_half \
         m1_bottom $m1_bottom contacts $contacts gates $gates length $length \
-        contact_nets $contact_nets gate_nets $gate_nets pad_width $pad_width levels $levels \
-        pad_reach $pad_reach level_pitch $level_pitch first_pad $first_pad]
+        contact_nets $contact_nets gate_nets $gate_nets pad_width $pad_width \
+        pad_reach $pad_reach pad_centres $pad_centres]
 }
 
 # Diffusion and gates
@@ -291,7 +292,7 @@ proc kemrak::row::draw_channels {strip entry} {
     set low_poly 0
     for {set i 0} {$i < $total} {incr i} {
         set centre [lindex $gates $i]
-        set y [expr {$first_pad - [lindex $levels $i] * $level_pitch}]
+        set y [lindex $pad_centres $i]
         set left [expr {$centre - $l / 2}]
         kemrak::draw::rect poly $left [expr {$y - $pad_reach}] [expr {$left + $l}] [expr {$w + [$rule poly_endcap]}]
         kemrak::draw::rect poly [expr {$centre - $pad_width / 2}] [expr {$y - $pad_reach}] \
@@ -323,7 +324,7 @@ proc kemrak::row::draw_gate_contacts {strip} {
     set pads {}
     for {set i 0} {$i < $total} {incr i} {
         set centre [lindex $gates $i]
-        set y [expr {$first_pad - [lindex $levels $i] * $level_pitch}]
+        set y [lindex $pad_centres $i]
         set x1 [expr {$centre - $half}]
         set x2 [expr {$centre + $half}]
         kemrak::draw::rect locali $x1 [expr {$y - $pad_reach}] $x2 [expr {$y + $pad_reach}]
