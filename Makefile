@@ -15,9 +15,10 @@ LAYOUTS := $(CELLS:%=build/mag/%.mag)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 STREAMS := $(CELLS:%=build/gds/%.gds)
 PYTHON_EXE ?= python3
+SIZING := $(wildcard design/irnmc/*.tcl design/irnmc/tables/*.txt)
 
-.PHONY: all test tests signoff check-structure figures clean
-all: $(LAYOUTS) $(NETLISTS) $(STREAMS)
+.PHONY: all test tests signoff check-structure figures sizes tables clean
+all: $(LAYOUTS) $(NETLISTS) $(STREAMS) build/irnmc/sizes.tcl
 
 # Draw one cell and its symbol and schematic
 # Old views go first, so a refused parameter leaves none behind.
@@ -37,6 +38,20 @@ build/gds/%.gds: build/mag/%.mag
 # Netlist one schematic
 build/spice/%.spice: build/xschem/%.sch build/xschem/%.sym lib/netlist.sh
 	@lib/netlist.sh $< $@
+
+# Amplifier sizes from the design choices and the tables
+# A predicted miss never stops this step; make sizes judges the sizes.
+build/irnmc/sizes.tcl: $(SIZING)
+	@mkdir -p build/irnmc
+	@tclsh design/irnmc/size.tcl design/irnmc/choices.tcl design/irnmc/tables $@
+
+# Amplifier figures predicted at every corner
+sizes: build/irnmc/sizes.tcl
+	@tclsh design/irnmc/predict.tcl build/irnmc/sizes.tcl signoff/irnmc.limits.toml
+
+# gm/Id, mismatch and MiM tables, committed beside their generator
+tables:
+	@tclsh design/irnmc/tables.tcl design/irnmc/choices.tcl design/irnmc/tables build/irnmc/tables
 
 # Project tests, then every sign-off
 # The tests' closing line is repeated last, where CI reads it.

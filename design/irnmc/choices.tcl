@@ -1,0 +1,62 @@
+# IRNMC design choices
+
+# Load, and the loop's first unity crossing wanted at tt
+set load 20e-12
+set crossing 3.6e6
+
+# Recycling ratio, and the factors on the formula values of Cm1 and Cm2
+set k 3
+set factor_cm1 1.4
+set factor_cm2 0.8
+
+# Branch currents (A). The reference flows into ibias, and every other
+# current is a whole multiple of the branch that mirrors it.
+set currents {
+    reference 5e-6
+    tail      10e-6
+    second    5e-6
+    pbias     20e-6
+    pcas      5e-6
+    ncas      20e-6
+    output    160e-6
+}
+
+# Device of each role: type, channel length and finger width (um), and gm/Id
+# (1/V) at tt, 27 C. The output device takes its gm/Id from the crossing.
+# Low-threshold inputs, mirrors and sinks keep the common-mode window open at
+# 1.62 V, -40 C, and low-threshold sinks carry a quarter of the flicker noise
+# of nfet_01v8.
+set roles {
+    input         {device nfet_01v8_lvt l 2   w 5 gm_id 22}
+    recycle       {device pfet_01v8_lvt l 2   w 4 gm_id 10}
+    cascode_p     {device pfet_01v8_lvt l 0.5 w 2 gm_id 14}
+    sink          {device nfet_01v8_lvt l 2   w 4 gm_id 16}
+    cascode_n     {device nfet_01v8_lvt l 0.5 w 2 gm_id 16}
+    bias_n        {device nfet_01v8     l 2   w 2 gm_id 13}
+    bias_p        {device pfet_01v8     l 1   w 8 gm_id 9.6}
+    pcas          {device pfet_01v8     l 2   w 1 gm_id 5}
+    ncas          {device nfet_01v8     l 2   w 1 gm_id 4}
+    second_in     {device nfet_01v8     l 1   w 2 gm_id 15.5}
+    second_mirror {device pfet_01v8     l 1   w 2 gm_id 9.5}
+    output        {device nfet_01v8     l 0.5 w 8}
+}
+
+# MiM unit of the caps primitive (um)
+set mim {w 7 l 7}
+
+# Wiring allowance on each node of the loop model (F)
+set wiring {
+    diode  10e-15
+    first  30e-15
+    mirror 10e-15
+    second 30e-15
+    out    50e-15
+    cm1    40e-15
+    cm2    20e-15
+}
+
+# Common mode of every bench, as a fraction of the supply
+set bench_cm 0.5
+
+# MOS instances the layout may draw, dummies included
+set ceiling 200

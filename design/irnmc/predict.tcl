@@ -1,0 +1,90 @@
+# IRNMC predicted figures at every corner
+
+source [file join [file dirname [file normalize [info script]]] sizing.tcl]
+
+# Read a sizes file written by size.tcl
+proc irnmc::read_sizes {path} {
+    if {![file isfile $path]} {
+        error "no sizes file $path; run make"
+    }
+    set reader [interp create]
+    if {[catch {$reader eval [list source $path]} message] || ![$reader eval {info exists sizes}]} {
+        interp delete $reader
+        error "sizes: $path can't be read"
+    }
+    set sizes [$reader eval {set sizes}]
+    interp delete $reader
+    return $sizes
+}
+
+# Figures at every corner of the specification, in its order
+proc irnmc::predict {sizes limits} {
+    set folder [dict get $sizes tables]
+    set mismatch [read_mismatch [file join $folder mismatch.txt]]
+    set mim [read_mim [file join $folder mim.txt]]
+    set tables {}
+    set results {}
+    foreach corner [dict get $limits corners] {
+        dict set results [dict get $corner name] [predict_corner $sizes $corner $tables $mismatch $mim]
+    }
+    return $results
+}
+
+# Table of the figures, the worst corners and the misses
+proc irnmc::print_prediction {sizes results binding cm_margin} {
+    puts [format "%-13s %8s %8s %7s %7s %8s %8s %6s %7s  %s" corner gain_db ugf_mhz pm_deg idd_ua \
+        cm_low_v cm_high_v cm_v vos_mv crossings_mhz]
+    set misses {}
+    dict for {corner figures} $results {
+        set crossings [lmap crossing [dict get $figures crossings] {format %.2f [expr {[lindex $crossing 0] / 1e6}]}]
+        puts [format "%-13s %8.1f %8.3f %7.1f %7.1f %8.3f %8.3f %6.3f %7.2f  %s" $corner \
+            [dict get $figures gain] [dict get $figures crossing_mhz] [dict get $figures margin] \
+            [dict get $figures supply_ua] [dict get $figures cm_low] [dict get $figures cm_high] \
+            [dict get $figures cm] [dict get $figures offset_mv] [join $crossings ,]]
+        foreach miss [judge $figures $binding $cm_margin] {
+            lappend misses [list $corner {*}$miss]
+        }
+    }
+    dict for {row rule} $binding {
+        lassign $rule figure sense bound
+        lassign [worst $results $figure $sense] corner value
+        puts [format "worst %-22s %10.3f at %-13s (%s %g)" $row $value $corner $sense $bound]
+    }
+    foreach {figure sense label} {cm_low max "window bottom" cm_high min "window top"} {
+        lassign [worst $results $figure $sense] corner value
+        puts [format "worst %-22s %10.3f at %-13s" $label $value $corner]
+    }
+    puts "MOS instances: [dict get $sizes instances] of a ceiling of [dict get $sizes ceiling]"
+    return $misses
+}
+
+proc irnmc::predict_main {argv} {
+    if {[llength $argv] != 2} {
+        error "usage: tclsh design/irnmc/predict.tcl SIZES LIMITS"
+    }
+    lassign $argv sizes_path limits_path
+    set sizes [read_sizes $sizes_path]
+    set limits [read_limits $limits_path]
+    set binding [binding $limits]
+    puts "sizes: $sizes_path, tables [dict get $sizes tables], limits $limits_path"
+    set results [predict $sizes $limits]
+    set misses [print_prediction $sizes $results $binding 0.05]
+    foreach miss $misses {
+        lassign $miss corner row value bound
+        puts [format "MISS %s %s: predicted %.4g against %g" $corner $row $value $bound]
+    }
+    if {[llength $misses]} {
+        puts "sizes: [llength $misses] predicted misses"
+        return 1
+    }
+    puts "sizes: every binding row and the window predicted met at [dict size $results] corners"
+    return 0
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {irnmc::predict_main $argv} status]} {
+        puts stderr "sizes: $status"
+        exit 1
+    }
+    exit $status
+}

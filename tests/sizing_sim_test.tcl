@@ -1,0 +1,260 @@
+# Sizing predictions against ngspice
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+cd $test::root
+source design/irnmc/tables.tcl
+source design/irnmc/size.tcl
+source design/irnmc/predict.tcl
+
+set work [test::scratch sizing_sim]
+set tables design/irnmc/tables
+set choices [irnmc::load_choices design/irnmc/choices.tcl]
+set sizes [irnmc::sizes $choices $tables]
+dict set sizes tables $tables
+set limits [irnmc::read_limits signoff/irnmc.limits.toml]
+set mismatch [irnmc::read_mismatch [file join $tables mismatch.txt]]
+set mim [irnmc::read_mim [file join $tables mim.txt]]
+set devices [dict get $sizes devices]
+
+# Corner of the specification by name
+proc corner_named {limits name} {
+    foreach corner [dict get $limits corners] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "no corner $name"
+}
+
+# Run one deck in its own folder; returns the log, or {} after a failed case
+proc simulate {work name text} {
+    set folder [file join $work $name]
+    file mkdir $folder
+    irnmc::write_file [file join $folder run.sp] $text
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp 2>@1} log]
+    cd $here
+    if {$status && ![regexp {= } $log]} {
+        test::check "$name runs" 0 [string range $log end-400 end]
+        return {}
+    }
+    return $log
+}
+
+# One printed value, or a failed case
+proc value {log name label} {
+    if {![regexp -line "^$name\\s*=\\s*(\[-+0-9.eE\]+)" $log -> value]} {
+        test::check $label 0 "no value $name"
+        return {}
+    }
+    return $value
+}
+
+# Tables: the committed tt, 27 C table, MiM table and mismatch table come back
+puts "sizing sim: regenerating the tt, 27 C tables"
+set fresh [file join $work tables]
+file mkdir $fresh
+set combos [irnmc::tables::combos $choices]
+irnmc::tables::corner $choices $combos [file join $work runs] $fresh tt 27
+irnmc::tables::mim $choices [file join $work runs] $fresh
+irnmc::tables::mismatch $choices $combos [file join $work runs] $fresh
+foreach file {tt_27.txt mim.txt mismatch.txt} {
+    test::check "committed $file is current" \
+        [expr {[test::slurp [file join $fresh $file]] eq [test::slurp [file join $tables $file]]}] \
+        "run make tables"
+}
+
+# Operating point of one device at its predicted gate voltage
+puts "sizing sim: operating points"
+foreach name {m1 m21} {
+    foreach {label corner_name} {tt tt ss_1v62_125 ss_1v62_125} {
+        set corner [corner_named $limits $corner_name]
+        set process [dict get $corner process]
+        set temp [expr {int([dict get $corner temp])}]
+        set table [irnmc::read_table [irnmc::table_path $tables $process $temp]]
+        set op [irnmc::operating $devices $table]
+        set device [dict get $devices $name]
+        set vgs [dict get $op $name point vgs]
+        set lines [list "* $name at $corner_name" [irnmc::header $process] ".temp $temp" \
+            "Vg g 0 $vgs" "Vd d 0 $irnmc::vds"]
+        for {set finger 1} {$finger <= [dict get $device fingers]} {incr finger} {
+            lappend lines "Xf$finger d g 0 0 sky130_fd_pr__[dict get $device device] w=[dict get $device w] l=[dict get $device l] nf=1"
+        }
+        set step 0.001
+        lappend lines .control "set num_threads=1" \
+            "dc Vg [expr {$vgs - $step}] [expr {$vgs + $step}] $step" \
+            "let current = -i(Vd)" \
+            "let id_mid = current\[1\]" \
+            "let gm_mid = (current\[2\] - current\[0\]) / [expr {2 * $step}]" \
+            "print id_mid" "print gm_mid" .endc .end
+        set log [simulate $work op_${name}_$label [join $lines \n]\n]
+        set current [value $log id_mid "$name at $label current read"]
+        set gm [value $log gm_mid "$name at $label gm read"]
+        if {$current eq {} || $gm eq {}} {
+            continue
+        }
+        set predicted_current [dict get $device current]
+        set predicted_gm [dict get $op $name gm]
+        puts [format "sizing sim: %s at %s: %.4g A (predicted %.4g), gm %.4g S (predicted %.4g)" \
+            $name $label $current $predicted_current $gm $predicted_gm]
+        test::check "$name current at $label within 15%" [expr {abs($current / $predicted_current - 1) < 0.15}] \
+            "ngspice $current, predicted $predicted_current"
+        test::check "$name gm at $label within 15%" [expr {abs($gm / $predicted_gm - 1) < 0.15}] \
+            "ngspice $gm, predicted $predicted_gm"
+    }
+}
+
+# Loop model against an ngspice AC run of the same elements
+proc loop_deck {elements title} {
+    set lines [list "* $title" "Vx x 0 dc 0 ac 1"]
+    set count 0
+    foreach element $elements {
+        incr count
+        set kind [lindex $element 0]
+        switch $kind {
+            G { lappend lines "G$count [join [lrange $element 1 5]]" }
+            Y { lappend lines "R$count [join [lrange $element 1 2]] [expr {1.0 / [lindex $element 3]}]" }
+            C { lappend lines "C$count [join [lrange $element 1 3]]" }
+        }
+    }
+    lappend lines .control "set num_threads=1" "ac dec 100 1e-4 1e9" \
+        "let magnitude = db(v(out))" "let phase = 180 / pi * cph(v(out))" \
+        "meas ac gain_dc find magnitude at=1e-4"
+    for {set crossing 1} {$crossing <= 4} {incr crossing} {
+        lappend lines "meas ac f$crossing when magnitude=0 cross=$crossing" \
+            "meas ac p$crossing find phase when magnitude=0 cross=$crossing"
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+puts "sizing sim: loop model"
+set quarter $sizes
+dict set quarter caps units2 [expr {max(1, int(round([dict get $sizes caps units2] / 4.0)))}]
+foreach {label case} [list sized $sizes quarter $quarter] {
+    foreach corner_name {tt ff_1v80_m40 ss_1v62_125} {
+        set corner [corner_named $limits $corner_name]
+        set figures [irnmc::predict_corner $case $corner {} $mismatch $mim]
+        set log [simulate $work loop_${label}_$corner_name [loop_deck [dict get $figures elements] "$label $corner_name"]]
+        set gain [value $log gain_dc "loop $label $corner_name gain read"]
+        if {$gain eq {}} {
+            continue
+        }
+        test::check "loop $label $corner_name DC gain within 0.1 dB" \
+            [expr {abs($gain - [dict get $figures gain]) < 0.1}] "ngspice $gain, model [dict get $figures gain]"
+        set crossings {}
+        for {set index 1} {$index <= 4} {incr index} {
+            if {[regexp -line "^f$index\\s*=\\s*(\[-+0-9.eE\]+)" $log -> frequency] &&
+                [regexp -line "^p$index\\s*=\\s*(\[-+0-9.eE\]+)" $log -> phase]} {
+                lappend crossings [list $frequency [expr {180 + $phase}]]
+            }
+        }
+        set model [dict get $figures crossings]
+        puts "sizing sim: $label $corner_name: ngspice $crossings, model $model"
+        test::check "loop $label $corner_name crossing count" [expr {[llength $crossings] == [llength $model]}] \
+            "ngspice [llength $crossings], model [llength $model]"
+        foreach spice $crossings mine $model {
+            if {$spice eq {} || $mine eq {}} {
+                continue
+            }
+            lassign $spice f_spice m_spice
+            lassign $mine f_model m_model
+            test::check "loop $label $corner_name crossing at [format %.3g $f_model] Hz within 5%" \
+                [expr {abs($f_model / $f_spice - 1) < 0.05}] "ngspice $f_spice, model $f_model"
+            test::check "loop $label $corner_name margin within 3 deg" \
+                [expr {abs($m_model - $m_spice) < 3}] "ngspice $m_spice, model $m_model"
+        }
+        if {$label eq "quarter" && $corner_name eq "ss_1v62_125" && $crossings ne {}} {
+            test::check "loop quarter $corner_name last crossing negative" [expr {[lindex $crossings end 1] < 0}] \
+                "last margin [lindex $crossings end 1] deg at [lindex $crossings end 0] Hz"
+        }
+    }
+}
+
+# Input window: one input half, a quarter of the tail and one mirror diode
+# The sweep runs past the supply, because the top edge can lie above it.
+puts "sizing sim: input window"
+set tail [dict get $devices m0]
+set bias [dict get $devices mb0]
+set input [dict get $devices m3]
+set diode [dict get $devices m8]
+foreach corner_name {ss_1v62_m40 fs_1v62_m40} {
+    set corner [corner_named $limits $corner_name]
+    set process [dict get $corner process]
+    set temp [expr {int([dict get $corner temp])}]
+    set vdd [dict get $corner vdd]
+    set table [irnmc::read_table [irnmc::table_path $tables $process $temp]]
+    set op [irnmc::operating $devices $table]
+    lassign [irnmc::window $devices $op $vdd] low high
+    set half [dict get $input current]
+    set tail_fingers [expr {[dict get $tail fingers] / 4}]
+    set bias_fingers [expr {round($half / [dict get $tail current] * [dict get $tail fingers])}]
+    set lines [list "* window at $corner_name" [irnmc::header $process] ".temp $temp" \
+        "Vdd vdd 0 $vdd" "Vcm cm 0 0.8" "Ib vdd nb $half"]
+    set instance [list nfet [dict get $tail device] [dict get $tail l] [dict get $tail w]]
+    for {set finger 1} {$finger <= $bias_fingers} {incr finger} {
+        lappend lines "Xb$finger nb nb 0 0 sky130_fd_pr__[dict get $bias device] w=[dict get $bias w] l=[dict get $bias l] nf=1"
+    }
+    for {set finger 1} {$finger <= $tail_fingers} {incr finger} {
+        lappend lines "Xt$finger s nb 0 0 sky130_fd_pr__[dict get $tail device] w=[dict get $tail w] l=[dict get $tail l] nf=1"
+    }
+    for {set finger 1} {$finger <= [dict get $input fingers]} {incr finger} {
+        lappend lines "Xi$finger d cm s 0 sky130_fd_pr__[dict get $input device] w=[dict get $input w] l=[dict get $input l] nf=1"
+    }
+    for {set finger 1} {$finger <= [dict get $diode fingers]} {incr finger} {
+        lappend lines "Xd$finger d d vdd vdd sky130_fd_pr__[dict get $diode device] w=[dict get $diode w] l=[dict get $diode l] nf=1"
+    }
+    set tail_vdsat "@m.xt1.msky130_fd_pr__[dict get $tail device]\[vdsat\]"
+    set input_vdsat "@m.xi1.msky130_fd_pr__[dict get $input device]\[vdsat\]"
+    lappend lines .control "set num_threads=1" "save v(s) v(d) $tail_vdsat $input_vdsat" \
+        "dc Vcm 0.2 [expr {$vdd + 0.6}] 0.001" \
+        "let bottom = v(s) - $tail_vdsat" "let top = v(d) - v(s) - $input_vdsat" \
+        "meas dc low when bottom=0 rise=1" "meas dc high when top=0 fall=1" .endc .end
+    set log [simulate $work window_$corner_name [join $lines \n]\n]
+    set spice_low [value $log low "window $corner_name bottom read"]
+    set spice_high [value $log high "window $corner_name top read"]
+    if {$spice_low eq {} || $spice_high eq {}} {
+        continue
+    }
+    puts [format "sizing sim: window at %s: ngspice %.3f to %.3f V, predicted %.3f to %.3f V" \
+        $corner_name $spice_low $spice_high $low $high]
+    test::check "window bottom at $corner_name within 30 mV" [expr {abs($low - $spice_low) < 0.03}] \
+        "ngspice $spice_low, predicted $low"
+    test::check "window top at $corner_name within 30 mV" [expr {abs($high - $spice_high) < 0.03}] \
+        "ngspice $spice_high, predicted $high"
+}
+
+# Regular-threshold devices close the window at 1.62 V, -40 C: pfet_01v8
+# mirrors from above at sf, nfet_01v8 inputs from below at fs
+puts "sizing sim: window with regular-threshold devices"
+foreach {label role device corner_name edge} {
+    "pfet_01v8 mirrors" recycle pfet_01v8 sf_1v62_m40 high
+    "nfet_01v8 inputs" input nfet_01v8 fs_1v62_m40 low
+} {
+    set changed $choices
+    dict set changed roles $role device $device
+    set folder [file join $work regular_$role]
+    file mkdir $folder
+    file copy [file join $tables mim.txt] $folder
+    set combos [irnmc::tables::combos $changed]
+    set corner [corner_named $limits $corner_name]
+    set temp [expr {int([dict get $corner temp])}]
+    foreach {process at} [list tt 27 [dict get $corner process] $temp] {
+        irnmc::tables::corner $changed $combos [file join $folder runs] $folder $process $at
+    }
+    set regular [irnmc::size $changed [irnmc::read_table [irnmc::table_path $folder tt 27]] $mim]
+    set table [irnmc::read_table [irnmc::table_path $folder [dict get $corner process] $temp]]
+    set vdd [dict get $corner vdd]
+    lassign [irnmc::window $regular [irnmc::operating $regular $table] $vdd] low high
+    set cm [expr {[dict get $choices bench_cm] * $vdd}]
+    puts [format "sizing sim: %s at %s: window %.3f to %.3f V, common mode %.3f V" $label $corner_name $low $high $cm]
+    if {$edge eq "high"} {
+        test::check "$label close the window from above at $corner_name" [expr {$high < $cm + 0.05}] "top $high V"
+    } else {
+        test::check "$label close the window from below at $corner_name" [expr {$low > $cm - 0.05}] "bottom $low V"
+    }
+}
+
+file delete -force $work
+test::summary

@@ -1,0 +1,218 @@
+# Amplifier sizing script
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+cd $test::root
+source design/irnmc/size.tcl
+source design/irnmc/predict.tcl
+
+set work [test::scratch sizing]
+set limits_path signoff/irnmc.limits.toml
+
+# Copy of the design folder and the limits, for planted changes
+proc copy_design {work name} {
+    set copy [file join $work $name]
+    file mkdir [file join $copy design] [file join $copy signoff]
+    file copy design/irnmc [file join $copy design irnmc]
+    file copy signoff/irnmc.limits.toml [file join $copy signoff]
+    return $copy
+}
+
+# Replace one line of a file that must match exactly once
+proc plant {path old new} {
+    set text [test::slurp $path]
+    set count [regsub -all -line -- $old $text $new text]
+    if {$count != 1} {
+        error "plant: '$old' matched $count times in $path"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Run size.tcl and predict.tcl in a copy
+proc size_copy {copy} {
+    return [test::run tclsh [file join $copy design irnmc size.tcl] [file join $copy design irnmc choices.tcl] \
+        [file join $copy design irnmc tables] [file join $copy build sizes.tcl]]
+}
+proc predict_copy {copy} {
+    return [test::run tclsh [file join $copy design irnmc predict.tcl] [file join $copy build sizes.tcl] \
+        [file join $copy signoff irnmc.limits.toml]]
+}
+
+# Hand case, every factor at 1
+puts "sizing: hand case"
+set hand [irnmc::formulas 25e-6 3 50e-6 1e-3 20e-12 1 1]
+foreach {name value label} {cm1 8e-12 "Cm1 8 pF" cm2 2e-12 "Cm2 2 pF" gbw 1.98944e6 "GBW 1.99 MHz" gm1 100e-6 "gm1 100 uS"} {
+    set got [dict get $hand $name]
+    test::check "hand case $label" [expr {abs($got / $value - 1) < 1e-4}] "got $got"
+}
+
+# Factors at and just past each bound
+foreach {factor_cm1 factor_cm2 refused} {
+    0.5 1 0   2 1 0   1 0.5 0   1 2 0
+    0.499 1 1   2.001 1 1   1 0.499 1   1 2.001 1
+} {
+    set failed [catch {irnmc::formulas 25e-6 3 50e-6 1e-3 20e-12 $factor_cm1 $factor_cm2} message]
+    test::check "factors $factor_cm1 and $factor_cm2 [expr {$refused ? {refused} : {taken}}]" \
+        [expr {$failed == $refused && (!$refused || [string match "*outside 0.5 to 2*" $message])}] $message
+}
+set copy [copy_design $work factor]
+plant [file join $copy design irnmc choices.tcl] {^set factor_cm2 .*$} {set factor_cm2 2.001}
+lassign [size_copy $copy] status output
+test::check "size.tcl refuses a factor of 2.001" \
+    [expr {$status == 1 && [string match "*factor_cm2 = 2.001 lies outside 0.5 to 2*" $output]}] $output
+test::check "size.tcl writes no sizes when refused" [expr {![file exists [file join $copy build sizes.tcl]]}]
+
+# Clean choices: sizes written, every row predicted met
+puts "sizing: clean choices"
+set copy [copy_design $work clean]
+lassign [size_copy $copy] status output
+test::check "size.tcl on the clean choices" [expr {$status == 0}] $output
+test::check "size.tcl prints formula, factor and chosen value of Cm1" \
+    [regexp -line {^size: cm1 +[0-9.]+ pF +[0-9.]+ +[0-9.]+ pF +\d+ +[0-9.]+ pF$} $output] $output
+lassign [predict_copy $copy] status output
+puts $output
+test::check "make sizes predicts every binding row met" [expr {$status == 0}] [string range $output end-600 end]
+test::check "the table holds 21 corners" [expr {[regexp -all -line {^(tt|ss|ff|sf|fs)\S* +[0-9.]} $output] == 21}]
+set sizes [irnmc::read_sizes [file join $copy build sizes.tcl]]
+
+# Offset against a hand calculation at tt
+puts "sizing: offset hand calculation"
+set table [irnmc::read_table [irnmc::table_path design/irnmc/tables tt 27]]
+set mismatch [irnmc::read_mismatch design/irnmc/tables/mismatch.txt]
+set devices [dict get $sizes devices]
+set op [irnmc::operating $devices $table]
+set k [dict get $sizes k]
+proc sigma_of {devices mismatch name} {
+    set device [dict get $devices $name]
+    set key [list [dict get $device device] [format %g [dict get $device l]] [format %g [dict get $device w]]]
+    return [expr {[lindex [dict get $mismatch $key] 1] * 1e-3 / sqrt([dict get $device fingers])}]
+}
+set gm_input [dict get $op m1 gm]
+set gm1 [expr {(1 + $k) * $gm_input}]
+set gm_out [dict get $op m7 gm]
+set gm_sink [dict get $op m15 gm]
+set variance [expr {2 * ([sigma_of $devices $mismatch m1] / (1 + $k)) ** 2 \
+    + 2 * ([sigma_of $devices $mismatch m3] * $k / (1 + $k)) ** 2 \
+    + 2 * ([sigma_of $devices $mismatch m8] * $gm_out / $gm1) ** 2 \
+    + 2 * ([sigma_of $devices $mismatch m7] * $gm_out / $gm1) ** 2 \
+    + 2 * ([sigma_of $devices $mismatch m15] * $gm_sink / $gm1) ** 2}]
+set hand_offset [expr {3 * sqrt($variance)}]
+set offset [irnmc::offset $devices $op $mismatch $k]
+puts [format "sizing: offset %.3f mV, hand %.3f mV" [expr {$offset * 1e3}] [expr {$hand_offset * 1e3}]]
+test::check "offset against the hand calculation" [expr {abs($offset / $hand_offset - 1) < 1e-3}] \
+    "script $offset V, hand $hand_offset V"
+set sum [irnmc::offset_sum {{a 1e-3 100e-6} {b 2e-3 25e-6}} 200e-6]
+test::check "offset sum of two terms" [expr {abs($sum - 3 * sqrt(0.5e-3 ** 2 + 0.25e-3 ** 2)) < 1e-12}] $sum
+
+# Judging: just past and just inside every limit
+puts "sizing: judging"
+set binding [irnmc::binding [irnmc::read_limits $limits_path]]
+set good {gain 120 crossing_mhz 3 margin 60 supply_ua 240 offset_mv 5 cm_low 0.6 cm_high 1.3 cm 0.81}
+test::check "good figures pass" [expr {[irnmc::judge $good $binding 0.05] eq {}}] [irnmc::judge $good $binding 0.05]
+foreach {figure past inside row} {
+    gain 94.99 95.01 dc_gain
+    crossing_mhz 1.999 2.001 unity_gain_frequency
+    margin 49.99 50.01 phase_margin
+    supply_ua 350.01 349.99 supply_current
+    offset_mv 8.001 7.999 input_offset
+    cm_low 0.761 0.759 window_low
+    cm_high 0.859 0.861 window_high
+} {
+    set figures $good
+    dict set figures $figure $past
+    set misses [irnmc::judge $figures $binding 0.05]
+    test::check "$figure $past misses $row" [expr {[llength $misses] == 1 && [lindex $misses 0 0] eq $row}] $misses
+    dict set figures $figure $inside
+    set misses [irnmc::judge $figures $binding 0.05]
+    test::check "$figure $inside passes" [expr {$misses eq {}}] $misses
+}
+
+# Worst corner in both orders
+set first {a {margin 55 offset_mv 4} b {margin 52 offset_mv 6}}
+set second {b {margin 52 offset_mv 6} a {margin 55 offset_mv 4}}
+foreach results [list $first $second] order {first second} {
+    test::check "least margin, $order order" [expr {[irnmc::worst $results margin min] eq {b 52}}] [irnmc::worst $results margin min]
+    test::check "greatest offset, $order order" [expr {[irnmc::worst $results offset_mv max] eq {b 6}}] [irnmc::worst $results offset_mv max]
+}
+
+# Instance ceiling: at the count it builds, one below it stops
+puts "sizing: instance ceiling"
+set count [dict get $sizes instances]
+foreach {ceiling stops} [list $count 0 [expr {$count - 1}] 1] {
+    set copy [copy_design $work ceiling_$ceiling]
+    plant [file join $copy design irnmc choices.tcl] {^set ceiling .*$} "set ceiling $ceiling"
+    lassign [size_copy $copy] status output
+    if {$stops} {
+        test::check "$count instances past a ceiling of $ceiling stop" \
+            [expr {$status == 1 && [string match "*$count MOS instances exceed the ceiling of $ceiling*" $output]}] $output
+    } else {
+        test::check "$count instances at a ceiling of $ceiling build" [expr {$status == 0}] $output
+    }
+}
+
+# Broken tables stop the scripts with a message
+puts "sizing: broken tables"
+foreach {label file edit message script} {
+    "missing table" ss_125.txt delete "*no file *ss_125.txt*" predict
+    "truncated table" tt_27.txt truncate "*is truncated, with no end line*" size
+    "short section" tt_27.txt drop_row "*holds * rows of *" size
+    "garbled number" ff_m40.txt garble "*'0.4x' is not a number*" predict
+    "missing mismatch table" mismatch.txt delete "*no file *mismatch.txt*" predict
+    "truncated mismatch table" mismatch.txt drop_end "*mismatch table: * is truncated*" predict
+    "missing MiM table" mim.txt delete "*no file *mim.txt*" size
+} {
+    set copy [copy_design $work [string map {" " _} $label]]
+    if {$script eq "predict"} {
+        lassign [size_copy $copy] status output
+    }
+    set path [file join $copy design irnmc tables $file]
+    switch $edit {
+        delete { file delete $path }
+        truncate {
+            set lines [split [test::slurp $path] \n]
+            set channel [open $path w]
+            puts $channel [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n]
+            close $channel
+        }
+        drop_row { plant $path {^(device nfet_01v8_lvt l 2 w 5 rows \d+\n)[^\n]*$} {\1} }
+        garble { plant $path {^(device nfet_01v8_lvt l 2 w 5 rows \d+\n\S+ \S+ \S+ \S+ )[0-9.]+} {\10.4x} }
+        drop_end { plant $path {^end$} {} }
+    }
+    lassign [${script}_copy $copy] status output
+    test::check "$label stops $script.tcl" [expr {$status == 1 && [string match $message $output]}] $output
+}
+foreach {label text} {
+    "limits without a spec" "\[\[corner\]\]\nname = \"tt\"\n"
+    "garbled limits line" "\[\[spec\]\]\nname = dc_gain\n"
+} {
+    set path [file join $work limits.toml]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    test::check "$label refused" [catch {irnmc::binding [irnmc::read_limits $path]}]
+}
+
+# Cm2 cut to a quarter of its units: the copy builds, and make sizes says
+# either that phase margin misses or what it predicts, which must be the
+# prediction recorded beside the patch
+puts "sizing: Cm2 at a quarter"
+set fresh [file join $work quarter.prediction]
+lassign [test::run tclsh tests/faults/cm2_quarter_prediction.tcl [file join $work quarter] $fresh] status output
+test::check "cm2_quarter copy builds its sizes" [expr {$status == 0}] $output
+if {$status == 0} {
+    set quarter [irnmc::read_sizes [file join $work quarter copy build sizes.tcl]]
+    set expected [expr {max(1, int(round([dict get $sizes caps units2] / 4.0)))}]
+    test::check "cm2_quarter draws a quarter of the Cm2 units" \
+        [expr {[dict get $quarter caps units2] == $expected}] "[dict get $quarter caps units2] units, $expected expected"
+    set prediction [test::slurp $fresh]
+    if {[regexp -line {^MISS \S+ phase_margin} $prediction]} {
+        test::check "cm2_quarter: make sizes names phase margin" 1
+    } else {
+        test::check "cm2_quarter: the recorded prediction is current" \
+            [expr {$prediction eq [test::slurp tests/faults/cm2_quarter.prediction]}] $prediction
+    }
+}
+
+file delete -force $work
+test::summary
