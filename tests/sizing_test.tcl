@@ -8,11 +8,12 @@ source design/irnmc/predict.tcl
 set work [test::scratch sizing]
 set limits_path signoff/irnmc.limits.toml
 
-# Copy of the design folder and the limits, for planted changes
+# Copy of the design folder, the library and the limits, for planted changes
 proc copy_design {work name} {
     set copy [file join $work $name]
     file mkdir [file join $copy design] [file join $copy signoff]
     file copy design/irnmc [file join $copy design irnmc]
+    file copy lib tech $copy
     file copy signoff/irnmc.limits.toml [file join $copy signoff]
     return $copy
 }
@@ -135,6 +136,19 @@ foreach results [list $first $second] order {first second} {
     test::check "least margin, $order order" [expr {[irnmc::worst $results margin min] eq {b 52}}] [irnmc::worst $results margin min]
     test::check "greatest offset, $order order" [expr {[irnmc::worst $results offset_mv max] eq {b 6}}] [irnmc::worst $results offset_mv max]
 }
+
+# Instance count against a hand count: every finger, two end dummies a
+# strip, and two strips in the input quad
+set fingers 0
+dict for {name device} [dict get $sizes devices] {
+    incr fingers [dict get $device fingers]
+}
+set hand_count [expr {$fingers + 2 * ([dict size [dict get $sizes cells]] - 1) + 4}]
+test::check "MOS instances against the hand count" [expr {[dict get $sizes instances] == $hand_count}] \
+    "script [dict get $sizes instances], hand $hand_count"
+set failed [catch {irnmc::mos_instances {irnmc_bad {mirror {name irnmc_bad device pfet_01v8 w 2 l 1 fingers 2 ratios 3}}}} message]
+test::check "a cell the mirror can't place stops the count" \
+    [expr {$failed && [string match "cell irnmc_bad: mirror: parameter fingers*" $message]}] $message
 
 # Instance ceiling: at the count it builds, one below it stops
 puts "sizing: instance ceiling"

@@ -8,6 +8,7 @@ proc irnmc::sizes {choices tables_folder} {
     set mim [read_mim [file join $tables_folder mim.txt]]
     set devices [size $choices $table $mim]
     set k [expr {int([dict get $choices k])}]
+    set cells [cells $devices $k]
 
     # Formula values at tt from the sized devices
     set op [operating $devices $table]
@@ -35,7 +36,7 @@ proc irnmc::sizes {choices tables_folder} {
             cm1 [dict get $formulas cm1] units1 $units1 \
             cm2_formula [dict get $formulas cm2_formula] factor_cm2 [dict get $choices factor_cm2] \
             cm2 [dict get $formulas cm2] units2 $units2] \
-        devices $devices instances [instances $devices $k] ceiling [dict get $choices ceiling]]
+        devices $devices cells $cells instances [mos_instances $cells] ceiling [dict get $choices ceiling]]
 }
 
 # Print the capacitors and devices

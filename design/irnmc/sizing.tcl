@@ -12,10 +12,11 @@ namespace eval irnmc {
     variable roles {input recycle cascode_p sink cascode_n bias_n bias_p pcas ncas
         second_in second_mirror output}
     variable currents {reference tail second pbias pcas ncas output}
-    variable wiring_nodes {diode first mirror second out cm1 cm2}
+    variable wiring_nodes {diode sink first mirror second out cm1 cm2}
     variable samples 30
     variable pi 3.14159265358979
 }
+source [file join $irnmc::root lib kemrak.tcl]
 
 # Read the design choices into a dict
 proc irnmc::load_choices {path} {
@@ -403,6 +404,17 @@ proc irnmc::ratio {choices a b} {
     return [expr {int(round($value))}]
 }
 
+# Finger step of a mirror unit: the mirror primitive centres at most one
+# device with an odd number of finger pairs
+proc irnmc::mirror_step {ratios} {
+    foreach ratio $ratios {
+        if {$ratio % 2} {
+            return 4
+        }
+    }
+    return 2
+}
+
 # Total width (um) of a role's device at its chosen density
 proc irnmc::width_of {chosen role current} {
     return [expr {$current * 1e6 / [dict get $chosen $role density]}]
@@ -444,7 +456,7 @@ proc irnmc::size {choices table mim} {
         dict set devices $name [device input $entry $half $count [dict get $chosen input rows]]
     }
     set entry [dict get $roles recycle]
-    set unit [fingers [width_of $chosen recycle $half] [dict get $entry w] 2]
+    set unit [fingers [width_of $chosen recycle $half] [dict get $entry w] [mirror_step $k]]
     foreach {out diode} {m7 m8 m10 m9} {
         dict set devices $diode [device recycle $entry $half $unit [dict get $chosen recycle rows]]
         dict set devices $out [device recycle $entry [expr {$k * $half}] [expr {$k * $unit}] [dict get $chosen recycle rows]]
@@ -457,7 +469,7 @@ proc irnmc::size {choices table mim} {
     foreach name {m11 m12} {
         dict set devices $name [device cascode_p $entry $folded [expr {($k - 1) * $count}] [dict get $chosen cascode_p rows]]
     }
-    foreach {role names step} {cascode_n {m13 m14} 1 sink {m15 m16} 2} {
+    foreach {role names step} {cascode_n {m13 m14} 1 sink {m15 m16} 4} {
         set entry [dict get $roles $role]
         set count [fingers [width_of $chosen $role $folded] [dict get $entry w] $step]
         foreach name $names {
@@ -468,13 +480,16 @@ proc irnmc::size {choices table mim} {
     # Bias mirrors: one unit at the reference, outputs by whole ratios
     set entry [dict get $roles bias_n]
     set reference [dict get $currents reference]
-    set unit [fingers [width_of $chosen bias_n $reference] [dict get $entry w] 2]
-    foreach {name branch} {mb0 reference m0 tail m20 second mb1 pbias mb3 pcas} {
+    set branches {mb0 reference m0 tail m20 second mb1 pbias mb3 pcas}
+    set ratios [lmap {name branch} [lrange $branches 2 end] {ratio $choices $branch reference}]
+    set unit [fingers [width_of $chosen bias_n $reference] [dict get $entry w] [mirror_step $ratios]]
+    foreach {name branch} $branches {
         set ratio [ratio $choices $branch reference]
         dict set devices $name [device bias_n $entry [dict get $currents $branch] [expr {$ratio * $unit}] [dict get $chosen bias_n rows]]
     }
     set entry [dict get $roles bias_p]
-    set unit [fingers [width_of $chosen bias_p [dict get $currents pbias]] [dict get $entry w] 2]
+    set ratio [ratio $choices output pbias]
+    set unit [fingers [width_of $chosen bias_p [dict get $currents pbias]] [dict get $entry w] [mirror_step $ratio]]
     foreach {name branch} {mb2 pbias m22 output mb5 ncas} {
         set ratio [ratio $choices $branch pbias]
         dict set devices $name [device bias_p $entry [dict get $currents $branch] [expr {$ratio * $unit}] [dict get $chosen bias_p rows]]
@@ -491,25 +506,83 @@ proc irnmc::size {choices table mim} {
     # Second-stage mirror, 1:1
     set entry [dict get $roles second_mirror]
     set current [dict get $currents second]
-    set unit [fingers [width_of $chosen second_mirror $current] [dict get $entry w] 2]
+    set unit [fingers [width_of $chosen second_mirror $current] [dict get $entry w] [mirror_step 1]]
     foreach name {m18 m19} {
         dict set devices $name [device second_mirror $entry $current $unit [dict get $chosen second_mirror rows]]
     }
     return $devices
 }
 
-# MOS instances as the layout draws them, dummies included
-proc irnmc::instances {devices k} {
-    set fingers 0
-    dict for {name device} $devices {
-        incr fingers [dict get $device fingers]
-    }
+# Role cells of the amplifier as primitive parameters: name -> {family params}
+proc irnmc::cells {devices k} {
+    set cells {}
 
-    # Two end dummies a strip: the input quad has two strips, every other cell one
-    set cells {input 2 recycle_a 1 recycle_b 1 cascode_p 1 cascode_n 1 sink 1 bias_n 1 bias_p 1
-        pcas 1 ncas 1 second_in 1 second_mirror 1 output 1}
-    set strips [tcl::mathop::+ {*}[dict values $cells]]
-    return [expr {$fingers + 2 * $strips}]
+    # Geometry of one device, and a row of one device
+    set shape {{devices name} {
+        set device [dict get $devices $name]
+        list device [dict get $device device] w [dict get $device w] l [dict get $device l]
+    }}
+    set single {{devices name drain gate source} {
+        set device [dict get $devices $name]
+        list row [list name irnmc_$name device [dict get $device device] w [dict get $device w] \
+            l [dict get $device l] devices [list [list name $name drain $drain gate $gate source $source \
+            fingers [dict get $device fingers]]]]
+    }}
+
+    # First stage
+    dict set cells irnmc_input [list pair [list name irnmc_input {*}[apply $shape $devices m1] \
+        fingers [dict get $devices m1 fingers]]]
+    foreach {cell diode} {irnmc_m7m8 m8 irnmc_m10m9 m9} {
+        dict set cells $cell [list mirror [list name $cell {*}[apply $shape $devices $diode] \
+            fingers [dict get $devices $diode fingers] ratios $k gate 1]]
+    }
+    foreach {name drain source} {m5 d1 c1 m6 d2 c2 m11 y1 x1 m12 n1 x2} {
+        dict set cells irnmc_$name [apply $single $devices $name $drain pcas $source]
+    }
+    foreach {name drain source} {m13 y1 z1 m14 n1 z2} {
+        dict set cells irnmc_$name [apply $single $devices $name $drain ncas $source]
+    }
+    dict set cells irnmc_m15m16 [list mirror [list name irnmc_m15m16 {*}[apply $shape $devices m15] \
+        fingers [dict get $devices m15 fingers] ratios 1 gate 1]]
+
+    # Bias mirrors and cascode bias
+    set unit [dict get $devices mb0 fingers]
+    dict set cells irnmc_bias_n [list mirror [list name irnmc_bias_n {*}[apply $shape $devices mb0] \
+        fingers $unit ratios [lmap name {m0 m20 mb1 mb3} {expr {[dict get $devices $name fingers] / $unit}}]]]
+    set unit [dict get $devices mb2 fingers]
+    dict set cells irnmc_bias_p [list mirror [list name irnmc_bias_p {*}[apply $shape $devices mb2] \
+        fingers $unit ratios [expr {[dict get $devices m22 fingers] / $unit}]]]
+    dict set cells irnmc_mb5 [apply $single $devices mb5 ncas pbias vdd]
+    dict set cells irnmc_mb4 [apply $single $devices mb4 pcas pcas vdd]
+    dict set cells irnmc_mb6 [apply $single $devices mb6 ncas ncas vss]
+
+    # Second and output stages
+    dict set cells irnmc_m17 [apply $single $devices m17 m n1 vss]
+    dict set cells irnmc_m18m19 [list mirror [list name irnmc_m18m19 {*}[apply $shape $devices m18] \
+        fingers [dict get $devices m18 fingers] ratios 1]]
+    dict set cells irnmc_m21 [apply $single $devices m21 out n2 vss]
+    return $cells
+}
+
+# MOS instances as the layout draws them, every finger and dummy, from the
+# primitives' own plans; a cell they can't place stops here
+proc irnmc::mos_instances {cells} {
+    set count 0
+    dict for {cell entry} $cells {
+        lassign $entry family params
+        if {[catch {
+            switch $family {
+                pair { set devices [kemrak::pair::schematic_devices [kemrak::pair::plan $params]] }
+                mirror { set devices [kemrak::row::schematic_devices [kemrak::row::plan [kemrak::mirror::row_params $params] mirror]] }
+                row { set devices [kemrak::row::schematic_devices [kemrak::row::plan $params]] }
+                default { error "no MOS family $family" }
+            }
+        } message]} {
+            error "cell $cell: $message"
+        }
+        incr count [llength $devices]
+    }
+    return $count
 }
 
 # Corner figures -------------------------------------------------------
@@ -534,7 +607,7 @@ proc irnmc::operating {devices table} {
 # G a b c d value: current value*v(c,d) from a through the source to b
 # Y a b value: conductance; C a b value: capacitance
 proc irnmc::loop_elements {devices op caps wiring load k} {
-    foreach name {m1 m3 m7 m8 m11 m13 m15 m17 m18 m19 m20 m21 m22} {
+    foreach name {m1 m3 m7 m8 m11 m13 m15 m16 m17 m18 m19 m20 m21 m22} {
         foreach quantity {gm gds cgg} {
             set $quantity.$name [dict get $op $name $quantity]
         }
@@ -548,12 +621,21 @@ proc irnmc::loop_elements {devices op caps wiring load k} {
 
     set diode_c [expr {${cgg.m8} + ${cgg.m7} + [dict get $wiring diode]}]
     set mirror_c [expr {${cgg.m18} + ${cgg.m19} + [dict get $wiring mirror]}]
+    set sink_c [expr {${cgg.m15} + ${cgg.m16} + [dict get $wiring sink]}]
+
+    # Half of the first-stage current reaches n1 directly, half through the
+    # sink mirror, whose gate node y adds a pole-zero doublet
     set elements [list \
         [list G d 0 x 0 ${gm.m3}] \
         [list Y d 0 ${gm.m8}] \
         [list C d 0 $diode_c] \
-        [list G 0 n1 d 0 ${gm.m7}] \
-        [list G n1 0 x 0 ${gm.m1}] \
+        [list G 0 n1 d 0 [expr {${gm.m7} / 2.0}]] \
+        [list G n1 0 x 0 [expr {${gm.m1} / 2.0}]] \
+        [list G y 0 d 0 [expr {${gm.m7} / 2.0}]] \
+        [list G 0 y x 0 [expr {${gm.m1} / 2.0}]] \
+        [list Y y 0 ${gm.m15}] \
+        [list C y 0 $sink_c] \
+        [list G n1 0 y 0 ${gm.m16}] \
         [list Y n1 0 [expr {1.0 / $r1}]] \
         [list C n1 0 [expr {${cgg.m17} + [dict get $wiring first]}]] \
         [list C n1 out [expr {[dict get $caps cm1] + [dict get $wiring cm1]}]] \

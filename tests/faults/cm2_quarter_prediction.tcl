@@ -10,8 +10,9 @@ set copy [file join $work copy]
 file delete -force $copy
 file mkdir [file join $copy design] [file join $copy signoff] [file join $copy build]
 
-# Patched copy of the design folder
+# Patched copy of the design folder and the library it reads
 file copy [file join $root design irnmc] [file join $copy design irnmc]
+file copy [file join $root lib] [file join $root tech] $copy
 file copy [file join $root signoff irnmc.limits.toml] [file join $copy signoff]
 exec patch -s -d $copy -p1 -i [file join $root tests faults cm2_quarter.patch]
 
