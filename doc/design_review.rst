@@ -3,7 +3,7 @@ Design review
 
 The kemrak architecture went through a design review before any design work began. Each finding comes with a concrete case worked through the architecture at a real load, corner or budget, and the architecture was corrected for every one of them without easing a requirement or a limit of the specification. Findings are lettered by the kind of fault that was hunted: O in ordinary operation, L at limits, errors and mode changes, and B against the budgets. An ID that lists several letters covers one fault that was found from several sides. Its later changes went through the same review (R). The cases S1 to S4 were raised afterwards by reading the architecture against the specification.
 
-A finding is closed only when the test or run in its row exists and passes in ``make test``. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
+A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed, and the sizing part of O2, L2 and B4, of O3, L1 and B1, of L3 and B3, and of R1, R3, R4, R5, R6 and S1 is done. Each of those waits for the amplifier's schematic and its benches, as its status says. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
 
 Review of the architecture
 --------------------------
@@ -29,13 +29,13 @@ Review of the architecture
      - High
      - gm/Id tables are made at tt, ss, ff, sf and fs and at -40, 27 and 125 C. The sizing script predicts gm1/Cm1 (with Cm1 at its cap corner plus a wiring allowance) and the phase margin at every corner, prints them and stops on a predicted miss.
      - The sizing test, which compares the predicted crossing at tt and at ss_1v62_125 with ngspice on the schematic and fails beyond 15%.
-     - Comes with the sizing script. The MiM array is in place: ``caps_large`` holds Cm1 = 5.30 pF and Cm2 = 1.00 pF at tt, and the ``caps`` bench prints each plate's capacitance to ground for the wiring allowance (``c1top_large_ff`` = 35.5 fF at tt), in ``signoff/primitives.toml``.
+     - Started. ``make tables`` writes gm/Id tables at every process corner at -40, 27 and 125 C, and ``make sizes`` predicts the crossing and the least phase margin at all 21 corners with Cm1 and Cm2 at their cap corner and a wiring allowance (worst 2.63 MHz at ss_1v62_125 and 56.9 deg at ff_1v62_m40, commit 7653e8f, in the `amplifier notes <amplifier.rst>`__). Following R4, the build writes the sizes whatever they predict and only ``make sizes`` exits 1 on a predicted miss. ``tests/sizing_sim_test.tcl`` holds the predicted gm and current of an input half and the output device against ngspice operating points at tt and ss_1v62_125 within 15%. The comparison of the crossing with the schematic comes with the schematic.
    * - O3, L1, B1
      - A follower stepped from 0.56 to 1.06 V at 1.62 V starves the input pair's tail below about 0.7 V at -40 C (0.8 of its 20 uA at ss). With standard devices the diode side of the recycling mirrors drops 1.2 V at ss and sf, -40 C, which leaves an input window of only about 0.8 to 1.0 V.
      - High
      - The sizing script computes the input window at all 21 corners and stops when a bench level lies within 50 mV of its edge. Slew and the model comparison are measured in an inverting unity-gain stage whose inputs stay at mid-supply, and the ``dc`` bench measures the follower's window as figures of its own.
      - The sizing test on the window, and ``dc.cm_low_v`` and ``dc.cm_high_v`` printed at every corner.
-     - Comes with the sizing script, and the window figures with the ``dc`` bench.
+     - Started. ``make sizes`` predicts the window at all 21 corners and exits 1 when the benches' common mode lies within 50 mV of an edge. The worst edges are 0.668 V at fs_1v62_m40 and 1.339 V at sf_1v62_m40 around 0.81 V. ``tests/sizing_sim_test.tcl`` compares both edges with an ngspice DC sweep at ss_1v62_m40 and fs_1v62_m40 within 30 mV, and shows the window closing with pfet_01v8 mirrors or nfet_01v8 inputs. ``dc.cm_low_v`` and ``dc.cm_high_v`` come with the ``dc`` bench.
    * - O4, L1
      - The sensor holds the amplifier's inputs at the VBE of the single pnp, 0.50 to 0.52 V at 2 uA and 125 C, where an nfet_01v8 input needs 0.48 to 0.52 V of VGS. The tail is left 0 to 30 mV, so the loop can neither start nor regulate.
      - High
@@ -53,7 +53,7 @@ Review of the architecture
      - High
      - Every fault patch changes the sizing table, so the schematic and the layout agree and only the benches can catch it. A fault's effect is predicted with the sizing model and one schematic run before it is written. Every required entry is kept, and one that misses stays listed with that analysis beside a second entry aimed at a figure that does move (phase margin for the halved output device, offset for K).
      - The prediction beside each patch in ``tests/faults/``, and signoff's faults check.
-     - Comes with the amplifier faults.
+     - Started. ``tests/faults/cm2_quarter.patch`` cuts Cm2 to a quarter of its units in the sizing script's output step, and the loop model predicts no miss, as this finding says: one crossing at 2.59 MHz with 74.5 deg at ss_1v62_125. The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``. The ``[[fault]]`` entries and the schematic run come with the amplifier faults.
    * - L4
      - A generator that stops with a Tcl ``error`` prints its message, but Magic in batch mode then exits 0. Make carries on, and a fault copy whose generator refused the patch is judged on the clean layout.
      - High
@@ -97,7 +97,7 @@ Review of the architecture's later changes
      - Medium
      - The budget is kept in CPU seconds on two cores, in three terms: build and tests, main checks and fault tail. The sizing script counts MOS instances and stops above a ceiling, 200 to begin with, which is renewed from the measured budget once the amplifier is extracted. The ``offset`` deck is one operating point.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone after the amplifier is extracted and again after its faults land, with each term in ``doc/budget.rst``, and a sizing test one instance past the ceiling, which must stop.
-     - Started. ``doc/budget.rst`` gives the three two-core terms, and `the run cost report <reports/run_cost.rst>`__ gives the cost of one ngspice run against its MOS instance count. The instance ceiling comes with the sizing script, and the two-core run after extraction with the amplifier layout.
+     - Started. ``doc/budget.rst`` gives the three two-core terms, and `the run cost report <reports/run_cost.rst>`__ gives the cost of one ngspice run against its MOS instance count. The sizing script counts the MOS instances from the primitives' own plans (176) and stops above the ceiling of 200, and ``tests/sizing_test.tcl`` builds at the ceiling and stops one past it. The two-core run after extraction comes with the amplifier layout.
    * - R2
      - ``signoff`` starts the faults after every other check and gives each copy at least one core, so on two cores the ``mirror_ratio_offset`` copy runs its 630 offset samples in series at the end. That is about 22 minutes at 2.1 s a run, plus a rebuild and an rc extraction.
      - Medium
@@ -125,36 +125,36 @@ The third turn added a paragraph on input noise, named factors on the sizing for
      - High
      - The sizing script predicts the offset at 3 sigma from mismatch tables of every device that refers to the input, both sides of each recycling mirror and the sinks included, and ``make sizes`` fails on a predicted miss.
      - The sizing test on the clean choices, and the schematic's offset Monte Carlo against the prediction.
-     - Comes with the gm/Id tables and the sizing script.
+     - Started. ``make tables`` writes the gate-voltage sigma of one finger of every device at its sized density, and ``make sizes`` predicts the offset at 3 sigma at all 21 corners from the input halves, both sides of each recycling mirror and the sinks (worst 5.96 mV at sf_1v62_125). ``tests/sizing_test.tcl`` holds it against a hand calculation. The offset Monte Carlo on the schematic comes with the ``offset`` bench.
    * - R4
      - The ``cm2_quarter`` fault sets the Cm2 factor to a quarter. Once the loop model holds the mirror doublet, the sizing script predicts the miss at ss_1v62_125 and exits 1, so the fault's copy fails to build and signoff counts no catch. An ``output_halved`` fault aimed at phase margin would fall into the same trap.
      - High
      - Writing the sizes and judging them are two steps. The build always writes ``build/irnmc/sizes.tcl``, and only ``make sizes`` exits 1 on a predicted miss.
      - signoff's faults check on ``cm2_quarter``, and a sizing test that builds the quarter choices and sees ``make sizes`` fail.
-     - Comes with the sizing script and the amplifier's faults.
+     - Started. ``make`` writes ``build/irnmc/sizes.tcl`` and never stops on a predicted miss, and ``tests/sizing_test.tcl`` builds the ``cm2_quarter`` copy and runs ``make sizes`` on it. signoff's faults check on ``cm2_quarter`` comes with the amplifier's faults.
    * - R5
      - A script that codes Cm1 = 2(gm1/gm3)CL, with a factor of 2 in the choices, prints the same chosen Cm1 and crossing as a correct one, so a comparison of crossings passes, and the predicted phase margin is never held against a simulation.
      - High
      - The factors lie between 0.5 and 2 and are refused outside. The hand case is worked with every factor at 1 (gm1a 25 uS, K 3, gm2 50 uS, gm3 1 mS and CL 20 pF give Cm1 8 pF, Cm2 2 pF and GBW 1.99 MHz). The predicted phase margin is compared with the ``loop`` bench at ff_1v80_m40 and ff_1v80_125.
      - The sizing test's hand case, a factor just past each bound, and the margin comparison at the two fast corners.
-     - Comes with the sizing script and the ``loop`` bench.
+     - Started. The factors are refused outside 0.5 to 2, and ``tests/sizing_test.tcl`` holds the hand case and a factor just past each bound. The margin comparison at ff_1v80_m40 and ff_1v80_125 comes with the ``loop`` bench.
    * - R6
      - The diode side of each recycling mirror drives the shared gate, so its gate noise refers to the input through the output side's gm, K times its own. At K = 3 the old rule gave the diode a third of its noise power, and the whole mirror 1.7 times too little noise.
      - Medium
      - The architecture refers the diode side through the output side's gm, in noise and in offset.
      - The ``noise`` bench's group shares against the sizing script's prediction.
-     - Comes with the ``noise`` bench. The offset prediction of R3 counts the diode side the same way.
+     - Comes with the ``noise`` bench. The offset prediction of ``make sizes`` counts the diode side through the output side's gm, and its hand calculation in ``tests/sizing_test.tcl`` does too.
    * - R7
      - Two kit notes described sign-off wrongly. sign-off runs ``sky130A_mr.drc``, whose capm rules are on metal3 and via3, not the older ``sky130A.lydrc``, and it writes each Monte Carlo sample's own seed at the top of the run. A designer who trusted the first note could have booked a real capm error as a ``tool:`` row.
      - Medium
      - Both notes are reworded in the architecture.
      - None needed beyond the notes.
-     - Done for the capm note, which the kit notes of ``doc/primitives.rst`` now give. The seed note comes into the project's guide with the mismatch tables, whose deck carries its own seed line first and no other.
+     - Done. The kit notes of ``doc/primitives.rst`` give the capm note, and the tables section of the `amplifier notes <amplifier.rst>`__ gives the seed note. The mismatch tables' deck carries its own seed line first and no other.
 
 Cases from the architecture and the specification
 -------------------------------------------------
 
-No part that these cases name is built yet. Each fix is written into that part's open row in ``signoff/pending`` and must hold when the part is built.
+Each fix is written into the open row of its part in ``signoff/pending`` where that part is not built yet, and must hold when it is built.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ No part that these cases name is built yet. Each fix is written into that part's
      - High
      - ``pm_deg`` is the least margin over every unity crossing up to 1 GHz and ``ugf_mhz`` is the first crossing, in the ``loop`` and ``yield`` benches and in the sizing script, which also counts the second-stage load capacitance.
      - The ``cm2_quarter`` fault, which must fail ``spec:phase_margin``.
-     - Not built yet. `The crossing study <reports/nmc_crossings.rst>`__ shows the case on a small-signal model.
+     - Started. `The crossing study <reports/nmc_crossings.rst>`__ shows the case on a small-signal model. ``make sizes`` takes the least margin over every unity crossing up to 1 GHz and counts the second-stage load capacitance, and ``tests/sizing_sim_test.tcl`` holds its crossings and margins against an ngspice AC run of the same model. The ``loop`` and ``yield`` benches are not written yet.
    * - S2
      - A sensor that comes up with a supply ramp can still rest at zero current when it starts from that state, so a ramp alone does not prove that the start-up path works.
      - High

@@ -1,0 +1,236 @@
+Three-stage amplifier
+=====================
+
+The amplifier is a recycling nested Miller compensation (IRNMC) amplifier after Fig. 2 of "An improved Recycling Nested Miller Compensation Amplifier with High Gain-Bandwidth" (Section II). Its first stage is a recycling folded cascode with low-threshold NMOS inputs, its second a non-inverting stage and its third an inverting common-source output into 20 pF. Cm1 runs from the output to the first-stage output and Cm2 from the output to the second-stage output. These notes tell you how the amplifier is sized and what the sizing predicts at every corner of the specification. The schematic, the layout and the benches come later.
+
+Circuit
+-------
+
+Each input transistor is split into an a-half, which drains into a folding node, and a b-half, which drains into the diode of a K:1 PMOS mirror whose output feeds the other folding node. The PMOS cascodes carry the folding-node currents down to an NMOS cascode mirror, which turns them into one output, ``n1``. The second stage is a common-source NMOS (``m17``) into a 1:1 PMOS mirror (``m18``, ``m19``) against an NMOS sink, so ``n2`` follows ``n1``. The output device ``m21`` is an NMOS common source with a PMOS current source. A reference current into ``ibias`` biases an NMOS mirror, which feeds the tail, the second-stage sink and two bias branches for the PMOS mirror and the cascode gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Devices
+     - Role
+     - Connection (drain, gate, source)
+   * - m1, m2
+     - input a-halves
+     - ``x2``, ``inp``, ``tail`` and ``x1``, ``inn``, ``tail``
+   * - m3, m4
+     - input b-halves
+     - ``d1``, ``inp``, ``tail`` and ``d2``, ``inn``, ``tail``
+   * - m8, m7
+     - mirror A, 1 : K
+     - m8 ``c1``, ``d1``, ``vdd``; m7 ``x1``, ``d1``, ``vdd``
+   * - m9, m10
+     - mirror B, 1 : K
+     - m9 ``c2``, ``d2``, ``vdd``; m10 ``x2``, ``d2``, ``vdd``
+   * - m5, m6
+     - diode-side cascodes
+     - ``d1``, ``pcas``, ``c1`` and ``d2``, ``pcas``, ``c2``
+   * - m11, m12
+     - output cascodes
+     - ``y1``, ``pcas``, ``x1`` and ``n1``, ``pcas``, ``x2``
+   * - m13, m14
+     - NMOS cascodes
+     - ``y1``, ``ncas``, ``z1`` and ``n1``, ``ncas``, ``z2``
+   * - m15, m16
+     - sinks, gates on ``y1``
+     - ``z1``, ``y1``, ``vss`` and ``z2``, ``y1``, ``vss``
+   * - m17, m18, m19
+     - second stage
+     - m17 ``m``, ``n1``, ``vss``; m18 diode on ``m``; m19 ``n2``, ``m``, ``vdd``
+   * - m21, m22
+     - output stage
+     - m21 ``out``, ``n2``, ``vss``; m22 ``out``, ``pbias``, ``vdd``
+   * - mb0, m0, m20, mb1, mb3
+     - NMOS bias mirror on ``ibias``
+     - outputs ``tail``, ``n2``, ``pbias``, ``pcas``
+   * - mb2, mb5, mb4, mb6
+     - bias diodes and sources
+     - mb2 diode on ``pbias``; mb5 ``ncas``, ``pbias``, ``vdd``; mb4 diode on ``pcas``; mb6 diode on ``ncas``
+
+Because m5 sits between the diode m8 and its gate node ``d1``, the drain of m8 is held at the same level as the drain of m7, and the input drain on the diode side is ``vdd`` less one diode drop.
+
+Sizing the amplifier
+--------------------
+
+You size the amplifier in ``design/irnmc/choices.tcl``: the load, the crossing you want at tt, K, the factors on Cm1 and Cm2, the branch currents, and for each role its device, channel length, finger width and gm/Id. ``make`` then runs ``design/irnmc/size.tcl``, which writes ``build/irnmc/sizes.tcl``. ``make sizes`` judges those sizes at every corner.
+
+The script reads the tt, 27 C gm/Id table and turns each role's gm/Id into a current density, a total width and a finger count. The count is rounded to what the primitive can place: a multiple of four for each input half, a multiple of two or four for a mirror unit (two when every ratio is even), and any count in a row. The gm/Id after rounding is printed beside each device. The output device takes its gm/Id from the crossing instead, since GBW = gm1/Cm1 with Cm1 = 4 factor_cm1 (gm1/gm3) CL gives gm3 = 8 pi factor_cm1 CL GBW.
+
+The formulas are then applied at tt:
+
+- gm1 = gm1a(1 + K)
+- Cm1 = 4(gm1/gm3)CL and Cm2 = 2(gm2/gm3)CL
+- GBW = gm1/Cm1
+
+gm2 is the gm of m17 carried through the 1:1 mirror. Each capacitor is multiplied by its factor, which must lie between 0.5 and 2, and rounded to whole MiM units of the caps primitive. When both counts come out odd, Cm1 moves to the nearer even count, because the MiM array can't centre two odd counts. The script prints the formula value, the factor and the chosen value side by side:
+
+.. code-block:: console
+
+   $ make build/irnmc/sizes.tcl
+   size: gm1a 55.60 uS, gm1 222.41 uS, gm2 77.71 uS, gm3 2.548 mS, GBW 3.620 MHz
+   size: cap     formula  factor     chosen  units      drawn
+   size: cm1     6.984 pF   1.400   9.778 pF     96   9.816 pF
+   size: cm2     1.220 pF   0.800   0.976 pF     10   1.022 pF
+
+The factors correct the ideal-stage formulas for the recycling mirrors' doublet, the sink mirror's doublet and the second stage's own poles. With both factors at 1 the loop model predicts 41 to 48 deg over the corners. Raising factor_cm1 to 1.4 (which also raises gm3 to keep the crossing) and lowering factor_cm2 to 0.8 bring the least margin to 56.9 deg at ff_1v62_m40.
+
+The sizes file holds every device's width, length, finger count and current, the role cells as parameters of the primitives (``irnmc_input``, ``irnmc_m7m8`` and so on), the unit counts and the supply current. The schematic and the layout will read it.
+
+Instance count
+~~~~~~~~~~~~~~
+
+Every ngspice run of the extracted amplifier costs time for each MOS instance, so the script counts the instances as the layout will draw them, every finger and every dummy, from the primitives' own plans. It stops with a message when the count passes the ``ceiling`` of the choices (200), and when a primitive can't place a role cell. Wide fingers keep the count down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Cells
+     - MOS instances
+   * - ``irnmc_input`` (two strips)
+     - 20
+   * - ``irnmc_m7m8``, ``irnmc_m10m9``
+     - 18 each
+   * - ``irnmc_bias_n``, ``irnmc_bias_p``
+     - 38, 20
+   * - ``irnmc_m15m16``, ``irnmc_m18m19``
+     - 10 each
+   * - ``irnmc_m21``
+     - 6
+   * - ten single-device rows
+     - 36
+   * - Total
+     - 176
+
+Choosing the devices
+~~~~~~~~~~~~~~~~~~~~
+
+The inputs, the recycling mirrors and the cascodes are low-threshold devices, because the input window at 1.62 V and -40 C closes with regular ones (see below). The sinks are nfet_01v8_lvt too, for their flicker noise: the kit notes of the kemrak architecture give 132 nV/rtHz for nfet_01v8_lvt against 462 for nfet_01v8 at the same size. Scaled by gate area from those figures, a hand estimate of the flicker noise at 1 kHz gives about 47 nV/rtHz from the input halves, 47 from the recycling mirrors and 33 from the sinks, about 74 nV/rtHz in all. This is an estimate, not a simulation, and the ``noise`` bench will measure it. The inputs and mirrors have long channels (L = 2 um) and large areas, because the offset row needs them (see below).
+
+Tables
+------
+
+``make tables`` runs ``design/irnmc/tables.tcl``, which writes the tables under ``design/irnmc/tables/``. They are generated files and say so in their first line. Run it again whenever you change a device, a length or a finger width in the choices, and commit the tables with the choices. The sizing stops with a message when a table, a section or a row is missing or garbled.
+
+Every table describes one finger (nf = 1) of the drawn width, because that is what Magic extracts, and every deck includes the kit's combined continuous models exactly as signoff's runs do. In those models the corner threshold shift of an instance scales with its total width, so a table of wide multi-finger devices would describe a different device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - File
+     - Contents
+   * - ``PROCESS_TEMP.txt``
+     - One ngspice DC sweep for each process (tt, ss, ff, sf, fs) and temperature (-40, 27, 125 C), one thread. For each device of the choices, against gm/Id: Id/W, gds/Id, Cgg/W, VGS and vdsat at a drain-source voltage of 0.5 V, and the VGS that carries the same Id/W with the source 0.2 to 1.8 V above the body. PMOS values are magnitudes.
+   * - ``mismatch.txt``
+     - The gate-voltage sigma of one finger of each device at its sized current density, diode-connected, at tt, 27 C with ``MC_MM_SWITCH=1``. Thirty instances of each device sit in one deck, and each instance draws its own mismatch.
+   * - ``mim.txt``
+     - The capacitance of one MiM unit at the nominal, high and low cap corners, from an AC run (102.2, 117.1 and 88.6 fF for 7 x 7 um).
+
+The mismatch deck begins with its own ``.option seed=1`` and holds no other seed line, because ngspice keeps the first seed option of a deck and only warns about later ones. The same rule is why a seed line in a bench does nothing under signoff, which writes its own seed at the top of every run: draw samples with ``signoff sim ... --samples N``.
+
+Predicted figures
+-----------------
+
+``make sizes`` predicts the binding rows at each of the 21 corners, with the bias current held, from the table of the corner's process and temperature. Cm1 and Cm2 take the MiM capacitance of the corner (high at ss, low at ff) plus a wiring allowance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - How it is predicted
+   * - Loop gain
+     - A small-signal model of the loop broken at the input, solved by nodal analysis from 0.1 Hz to 1 GHz. It holds the input halves, the recycling mirrors' diode node, the sink mirror's gate node, the first-stage output resistance (cascodes over the folding nodes, on both sides), the second stage with its mirror node, the output stage, Cm1, Cm2, CL, and the gate and wiring capacitance on every node.
+   * - DC gain, ``gain_db``
+     - The model's loop gain at 0 Hz
+   * - Crossing, ``ugf_mhz``
+     - The first unity crossing of the loop gain
+   * - Phase margin, ``pm_deg``
+     - The least margin over every unity crossing up to 1 GHz
+   * - Supply current, ``idd_ua``
+     - The sum of every branch drawn from ``vdd``, the reference current included
+   * - Window, ``cm_low_v``, ``cm_high_v``
+     - Bottom: the input's VGS with its source lifted by the tail's vdsat, plus that vdsat. Top: the diode-side input drain at ``vdd`` less the diode's VSG, less the input's vdsat, plus the input's VGS with its source at that level.
+   * - Offset, ``vos_mv``
+     - Three times the root sum of squares of each device's gate sigma times the gm through which it refers to the input, over gm1. The a-halves refer through their own gm, the b-halves and both sides of each recycling mirror through the mirror output's gm (K times the diode's own), and the sinks through their own gm. The sigmas are those of tt, 27 C at every corner.
+
+``make sizes`` exits 1, naming the corner and the row, when a predicted figure misses its row in the specification, or when the common mode of the benches (half the supply) lies within 50 mV of either edge of the window.
+
+The figures below were printed by ``make sizes`` at commit 7653e8f:
+
+.. code-block:: console
+
+   corner         gain_db  ugf_mhz  pm_deg  idd_ua cm_low_v cm_high_v   cm_v  vos_mv  crossings_mhz
+   tt               147.3    3.695    58.9   240.0    0.623    1.783  0.900    5.60  3.70
+   tt_1v62_m40      149.3    4.259    59.7   240.0    0.639    1.520  0.810    5.68  4.26
+   tt_1v62_125      143.5    3.015    59.9   240.0    0.598    1.676  0.810    5.78  3.01
+   tt_1v80_m40      149.3    4.259    59.7   240.0    0.639    1.723  0.900    5.68  4.26
+   tt_1v80_125      143.5    3.015    59.9   240.0    0.598    1.879  0.900    5.78  3.01
+   ss_1v62_m40      149.4    3.712    61.8   240.0    0.664    1.448  0.810    5.80  3.71
+   ss_1v62_125      143.8    2.628    61.8   240.0    0.625    1.603  0.810    5.86  2.63
+   ss_1v80_m40      149.4    3.712    61.8   240.0    0.664    1.651  0.900    5.80  3.71
+   ss_1v80_125      143.8    2.628    61.8   240.0    0.625    1.806  0.900    5.86  2.63
+   ff_1v62_m40      149.1    4.912    56.9   240.0    0.615    1.592  0.810    5.56  4.91
+   ff_1v62_125      143.2    3.483    57.5   240.0    0.571    1.749  0.810    5.69  3.48
+   ff_1v80_m40      149.1    4.912    56.9   240.0    0.615    1.794  0.900    5.56  4.91
+   ff_1v80_125      143.2    3.483    57.5   240.0    0.571    1.950  0.900    5.69  3.48
+   sf_1v62_m40      148.9    4.295    60.8   240.0    0.611    1.339  0.810    5.92  4.29
+   sf_1v62_125      143.5    3.034    60.6   240.0    0.568    1.497  0.810    5.96  3.03
+   sf_1v80_m40      148.9    4.295    60.8   240.0    0.611    1.543  0.900    5.92  4.29
+   sf_1v80_125      143.5    3.034    60.6   240.0    0.568    1.700  0.900    5.96  3.03
+   fs_1v62_m40      149.6    4.212    58.1   240.0    0.668    1.703  0.810    5.42  4.21
+   fs_1v62_125      143.4    2.993    58.9   240.0    0.628    1.859  0.810    5.58  2.99
+   fs_1v80_m40      149.6    4.212    58.1   240.0    0.668    1.905  0.900    5.42  4.21
+   fs_1v80_125      143.4    2.993    58.9   240.0    0.628    2.060  0.900    5.58  2.99
+   worst dc_gain                   143.190 at ff_1v62_125   (min 95)
+   worst unity_gain_frequency        2.628 at ss_1v62_125   (min 2)
+   worst phase_margin               56.930 at ff_1v62_m40   (min 50)
+   worst supply_current            240.000 at tt            (max 350)
+   worst input_offset                5.965 at sf_1v62_125   (max 8)
+   worst window bottom               0.668 at fs_1v62_m40
+   worst window top                  1.339 at sf_1v62_m40
+   MOS instances: 176 of a ceiling of 200
+   sizes: every binding row and the window predicted met at 21 corners
+
+Every binding row is predicted met at every corner. The tightest are the crossing at ss_1v62_125 (2.63 MHz against 2 MHz, because gm1 falls with temperature while the ss corners load the high MiM capacitance), the phase margin at the ff corners (56.9 deg against 50 deg) and the offset (5.96 mV against 8 mV). The window leaves 0.14 V below and 0.53 V above the 0.81 V common mode at 1.62 V. A window top above the supply means that the input halves stay saturated up to the supply rail. The model has no supply dependence apart from the window, so the 1.62 V and 1.8 V rows differ only there.
+
+With regular-threshold devices the window closes, as the single-finger operating points in the amplifier section of the kemrak architecture say. With pfet_01v8 recycling mirrors the top at sf_1v62_m40 falls to 0.83 V, less than 50 mV above the common mode, and with nfet_01v8 inputs the bottom at fs_1v62_m40 rises to 0.78 V (``tests/sizing_sim_test.tcl``, which builds both variants).
+
+Cm2 at a quarter
+~~~~~~~~~~~~~~~~
+
+The ``cm2_quarter`` fault (``tests/faults/cm2_quarter.patch``) cuts Cm2 to a quarter of its units in the sizing script's output step, 3 units of 10. The copy still builds its sizes, and ``make sizes`` on it predicts no miss. The loop crosses unity once, at 2.59 MHz with 74.5 deg at ss_1v62_125, because a smaller Cm2 raises the second and third stages' pole pair further above the crossing than it lowers its damping. This is the case that finding L3 of the design review predicted. The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``, written by ``tests/faults/cm2_quarter_prediction.tcl``, and the schematic's ``loop`` bench will be held against it. The sizing tests check that the recorded prediction is current. The test that asks for a negative last crossing with Cm2 at a quarter is a listed miss in ``tests/misses.txt``.
+
+What the prediction leaves out
+------------------------------
+
+The model takes gds at a drain-source voltage of 0.5 V, where several devices run nearer 0.2 V, so the DC gain is likely optimistic by several dB. It leaves out junction capacitance, the cascode source nodes and the gate-drain capacitance of the output device across Cm2, and the wiring allowances (10 to 50 fF a node) stand in for them. The input's gm comes from a table with its source at the body. The offset counts mismatch only, with no systematic offset, and uses the tt sigmas at every corner.
+
+The tests hold the pieces that can be checked before the schematic exists:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check
+     - Held within
+   * - Cm1, Cm2 and GBW of the hand case (gm1a 25 uS, K 3, gm2 50 uS, gm3 1 mS, CL 20 pF give 8 pF, 2 pF and 1.99 MHz)
+     - 0.01%
+   * - Offset against a hand calculation at tt
+     - 0.1%
+   * - gm and current of m1 and m21 against an ngspice operating point at tt and ss_1v62_125
+     - 15%
+   * - Loop model against an ngspice AC run of the same elements, Cm2 as sized and at a quarter, at tt, ff_1v80_m40 and ss_1v62_125
+     - 5% in frequency, 3 deg
+   * - Window at ss_1v62_m40 and fs_1v62_m40 against a DC sweep of one input half, a quarter of the tail and one mirror diode
+     - 30 mV
+   * - Committed tt, 27 C, MiM and mismatch tables against a fresh run
+     - identical text
+
+The comparison of the predicted crossing and margin with the schematic's ``loop`` bench comes with the schematic.

@@ -25,7 +25,7 @@ make          # every cell, symbol, schematic, netlist and GDS, under build/
 make test     # make, then the project's tests, the structure check and every sign-off
 ```
 
-`make` also streams every cell to GDS under `build/gds/`. `make test` prints `N passed, N failed` for the project's own tests, then runs the structure check (`make check-structure`), then `signoff run signoff/primitives.toml`, then prints `signoff/pending`. It fails when a test fails, when the structure check fails or when a sign-off verdict is FAIL. `.ci/run` does the same with an empty `HOME`, which is how CI calls it.
+`make` also streams every cell to GDS under `build/gds/` and writes the amplifier's sizes to `build/irnmc/sizes.tcl`. `make test` prints `N passed, N failed` for the project's own tests, then runs the structure check (`make check-structure`), then `signoff run signoff/primitives.toml`, then prints `signoff/pending`. It fails when a test fails, when the structure check fails or when a sign-off verdict is FAIL. `.ci/run` does the same with an empty `HOME`, which is how CI calls it.
 
 ## Sign-off
 
@@ -35,6 +35,13 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 The guard rings' LVS items stay open as a `tool:` row, because signoff's LVS stops on a cell without a device, and `check/ring_nets.tcl` stands in for them (see the guard ring section of `doc/primitives.rst`).
 
+Two more targets serve the amplifier's design:
+
+```
+make sizes    # the amplifier's figures predicted at all 21 corners; exits 1 on a predicted miss
+make tables   # the gm/Id, mismatch and MiM tables under design/irnmc/tables/, with ngspice
+```
+
 ## Using the library
 
 The user guide to the primitives is `doc/primitives.rst`. It shows how to build a cell from your own parameters, lists each primitive's parameters and ports, gives the showcase cells' measured figures, and keeps the notes on the kit that shaped the drawing and the schematic views.
@@ -42,6 +49,7 @@ The user guide to the primitives is `doc/primitives.rst`. It shows how to build 
 | Document | Contents |
 | --- | --- |
 | `doc/primitives.rst` | user guide to the primitives, with the kit notes |
+| `doc/amplifier.rst` | design notes of the three-stage amplifier: how it is sized, and its predicted figures at every corner |
 | `doc/design_review.rst` | the review table: each finding, its fix and the test or run that shows it |
 | `doc/budget.rst` | CI time on two cores, and the cost of one ngspice run |
 | `doc/reports/` | study reports |
@@ -55,6 +63,7 @@ The user guide to the primitives is `doc/primitives.rst`. It shows how to build 
 | `lib/` | the library, the Magic entry point and the netlist script |
 | `tech/` | layer names, rule values and device names of the kit |
 | `cells/` | showcase parameter tables and the script that builds them |
+| `design/irnmc/` | the amplifier's design choices, sizing script and tables |
 | `benches/` | ngspice decks, one folder for each design |
 | `signoff/` | sign-off configurations, the copied specification and `pending` |
 | `check/` | the project's own checks: the structure check and the guard ring net check |
