@@ -135,7 +135,7 @@ dict set quarter caps units2 [expr {max(1, int(round([dict get $sizes caps units
 foreach {label case} [list sized $sizes quarter $quarter] {
     foreach corner_name {tt ff_1v80_m40 ss_1v62_125} {
         set corner [corner_named $limits $corner_name]
-        set figures [irnmc::predict_corner $case $corner {} $mismatch $mim]
+        set figures [irnmc::predict_corner $case $corner [irnmc::corner_table $case $corner] $mismatch $mim]
         set log [simulate $work loop_${label}_$corner_name [loop_deck [dict get $figures elements] "$label $corner_name"]]
         set gain [value $log gain_dc "loop $label $corner_name gain read"]
         if {$gain eq {}} {
@@ -236,14 +236,13 @@ foreach {label role device corner_name edge} {
     dict set changed roles $role device $device
     set folder [file join $work regular_$role]
     file mkdir $folder
-    file copy [file join $tables mim.txt] $folder
     set combos [irnmc::tables::combos $changed]
     set corner [corner_named $limits $corner_name]
     set temp [expr {int([dict get $corner temp])}]
     foreach {process at} [list tt 27 [dict get $corner process] $temp] {
         irnmc::tables::corner $changed $combos [file join $folder runs] $folder $process $at
     }
-    set regular [irnmc::size $changed [irnmc::read_table [irnmc::table_path $folder tt 27]] $mim]
+    set regular [irnmc::size $changed [irnmc::read_table [irnmc::table_path $folder tt 27]]]
     set table [irnmc::read_table [irnmc::table_path $folder [dict get $corner process] $temp]]
     set vdd [dict get $corner vdd]
     lassign [irnmc::window $regular [irnmc::operating $regular $table] $vdd] low high

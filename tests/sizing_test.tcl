@@ -165,6 +165,20 @@ foreach {ceiling stops} [list $count 0 [expr {$count - 1}] 1] {
     }
 }
 
+# Broken choices stop size.tcl with a message
+puts "sizing: broken choices"
+foreach {label old new message} {
+    "garbled gm/Id" {(input +\{device nfet_01v8_lvt l 2 +w 5 gm_id) 22} {\1 2x2} "*role input gm_id = '2x2' is not a number*"
+    "unknown current" {^(    reference 5e-6)$} "\\1\n    spare 1e-6" "*choices: currents: unknown spare*"
+    "missing ceiling" {^set ceiling .*$} {} "*sets no ceiling*"
+    "fractional K" {^set k .*$} {set k 2.5} "*k = 2.5 is not a whole number*"
+} {
+    set copy [copy_design $work [string map {" " _ / _} $label]]
+    plant [file join $copy design irnmc choices.tcl] $old $new
+    lassign [size_copy $copy] status output
+    test::check "$label stops size.tcl" [expr {$status == 1 && [string match $message $output]}] $output
+}
+
 # Broken tables stop the scripts with a message
 puts "sizing: broken tables"
 foreach {label file edit message script} {

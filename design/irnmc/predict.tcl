@@ -22,10 +22,10 @@ proc irnmc::predict {sizes limits} {
     set folder [dict get $sizes tables]
     set mismatch [read_mismatch [file join $folder mismatch.txt]]
     set mim [read_mim [file join $folder mim.txt]]
-    set tables {}
     set results {}
     foreach corner [dict get $limits corners] {
-        dict set results [dict get $corner name] [predict_corner $sizes $corner $tables $mismatch $mim]
+        set table [corner_table $sizes $corner]
+        dict set results [dict get $corner name] [predict_corner $sizes $corner $table $mismatch $mim]
     }
     return $results
 }

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] sizing.tcl]
 proc irnmc::sizes {choices tables_folder} {
     set table [read_table [table_path $tables_folder tt 27]]
     set mim [read_mim [file join $tables_folder mim.txt]]
-    set devices [size $choices $table $mim]
+    set devices [size $choices $table]
     set k [expr {int([dict get $choices k])}]
     set cells [cells $devices $k]
 

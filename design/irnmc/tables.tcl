@@ -186,8 +186,7 @@ proc irnmc::tables::corner {choices combos work out process temp} {
 # Gate-voltage sigma of one finger at each device's density, tt, 27 C
 proc irnmc::tables::mismatch {choices combos work out} {
     set table [irnmc::read_table [irnmc::table_path $out tt 27]]
-    set mim [irnmc::read_mim [file join $out mim.txt]]
-    set devices [irnmc::size $choices $table $mim]
+    set devices [irnmc::size $choices $table]
     set count $irnmc::samples
 
     # One density for each device kind, from the sized devices
