@@ -225,6 +225,51 @@ foreach corner_name {ss_1v62_m40 fs_1v62_m40} {
         "ngspice $spice_high, predicted $high"
 }
 
+# Stack levels behind the headroom figure against an ngspice operating point:
+# the cascode bias replica over a folded cascode, the mirror diode, and the
+# NMOS cascode bias over a sink
+puts "sizing sim: stack levels"
+proc fingers_of {devices name drain gate source body} {
+    set device [dict get $devices $name]
+    set lines {}
+    for {set finger 1} {$finger <= [dict get $device fingers]} {incr finger} {
+        lappend lines "X${name}_$finger $drain $gate $source $body sky130_fd_pr__[dict get $device device] w=[dict get $device w] l=[dict get $device l] nf=1"
+    }
+    return $lines
+}
+foreach corner_name {ff_1v62_m40 fs_1v62_125} {
+    set corner [corner_named $limits $corner_name]
+    set process [dict get $corner process]
+    set temp [expr {int([dict get $corner temp])}]
+    set vdd [dict get $corner vdd]
+    set op [irnmc::operating $devices [irnmc::corner_table $sizes $corner]]
+    set levels [irnmc::levels $op [expr {$vdd / 2}]]
+    set currents [dict get $sizes currents]
+    set lines [list "* stack levels at $corner_name" [irnmc::header $process] ".temp $temp" "Vdd vdd 0 $vdd" \
+        {*}[fingers_of $devices mb4a pr pr vdd vdd] {*}[fingers_of $devices mb4b pcas pcas pr vdd] \
+        "Ip pcas 0 [dict get $currents pcas]" \
+        {*}[fingers_of $devices m11 low pcas x vdd] "Vlow low 0 0.5" "If vdd x [dict get $devices m11 current]" \
+        {*}[fingers_of $devices m8 d1 d1 vdd vdd] "Id d1 0 [dict get $devices m8 current]" \
+        {*}[fingers_of $devices mb6 ncas ncas 0 0] "In vdd ncas [dict get $currents ncas]" \
+        {*}[fingers_of $devices m13 high ncas z 0] "Vhigh high 0 1.0" "Is z 0 [dict get $devices m13 current]" \
+        {*}[fingers_of $devices m15 y y 0 0] "Iy vdd y [dict get $devices m15 current]" \
+        .control "set num_threads=1" op \
+        "let pcas_level = $vdd - v(pcas)" "let fold_level = $vdd - v(x)" "let diode_level = $vdd - v(d1)" \
+        "let ncas_level = v(ncas)" "let sink_drain_level = v(z)" "let sink_gate_level = v(y)" \
+        "print pcas_level" "print fold_level" "print diode_level" "print ncas_level" \
+        "print sink_drain_level" "print sink_gate_level" .endc .end]
+    set log [simulate $work levels_$corner_name [join $lines \n]\n]
+    foreach name {pcas fold diode ncas sink_drain sink_gate} {
+        set spice [value $log ${name}_level "levels $corner_name $name read"]
+        if {$spice eq {}} {
+            continue
+        }
+        set predicted [dict get $levels $name]
+        test::check "level $name at $corner_name within 20 mV" [expr {abs($spice - $predicted) < 0.02}] \
+            "ngspice $spice V, predicted $predicted V"
+    }
+}
+
 # Regular-threshold devices close the window at 1.62 V, -40 C: pfet_01v8
 # mirrors from above at sf, nfet_01v8 inputs from below at fs
 puts "sizing sim: window with regular-threshold devices"

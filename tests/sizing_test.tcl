@@ -109,7 +109,8 @@ test::check "offset sum of two terms" [expr {abs($sum - 3 * sqrt(0.5e-3 ** 2 + 0
 # Judging: just past and just inside every limit
 puts "sizing: judging"
 set binding [irnmc::binding [irnmc::read_limits $limits_path]]
-set good {gain 120 crossing_mhz 3 margin 60 supply_ua 240 offset_mv 5 cm_low 0.6 cm_high 1.3 cm 0.81}
+set good {gain 120 crossing_mhz 3 margin 60 supply_ua 240 offset_mv 5 cm_low 0.6 cm_high 1.3 cm 0.81
+    headroom 0.2 headroom_device m15}
 test::check "good figures pass" [expr {[irnmc::judge $good $binding 0.05] eq {}}] [irnmc::judge $good $binding 0.05]
 foreach {figure past inside row} {
     gain 94.99 95.01 dc_gain
@@ -119,6 +120,7 @@ foreach {figure past inside row} {
     offset_mv 8.001 7.999 input_offset
     cm_low 0.761 0.759 window_low
     cm_high 0.859 0.861 window_high
+    headroom 0.049 0.051 headroom_m15
 } {
     set figures $good
     dict set figures $figure $past

@@ -29,14 +29,13 @@ set currents {
 set roles {
     input         {device nfet_01v8_lvt l 2   w 5 gm_id 22}
     recycle       {device pfet_01v8_lvt l 2   w 2 gm_id 10}
-    cascode_p     {device pfet_01v8_lvt l 0.5 w 8 gm_id 14}
+    cascode_p     {device pfet_01v8_lvt l 1   w 12 gm_id 14}
     sink          {device nfet_01v8_lvt l 2   w 2 gm_id 16}
     cascode_n     {device nfet_01v8_lvt l 0.5 w 2 gm_id 16}
     bias_n        {device nfet_01v8     l 2   w 1 gm_id 13}
     bias_p        {device pfet_01v8     l 1   w 16 gm_id 12}
-    pcas          {device pfet_01v8     l 2   w 1 gm_id 5}
-    ncas          {device nfet_01v8     l 2   w 1 gm_id 4}
-    second_in     {device nfet_01v8     l 1   w 2 gm_id 15.5}
+    ncas          {device nfet_01v8_lvt l 2   w 0.5 gm_id 5.5}
+    second_in     {device nfet_01v8_lvt l 1   w 2 gm_id 15.5}
     second_mirror {device pfet_01v8     l 1   w 1 gm_id 9.5}
     output        {device nfet_01v8     l 0.5 w 16}
 }

@@ -32,15 +32,16 @@ proc irnmc::predict {sizes limits} {
 
 # Table of the figures, the worst corners and the misses
 proc irnmc::print_prediction {sizes results binding cm_margin} {
-    puts [format "%-13s %8s %8s %7s %7s %8s %8s %6s %7s  %s" corner gain_db ugf_mhz pm_deg idd_ua \
-        cm_low_v cm_high_v cm_v vos_mv crossings_mhz]
+    puts [format "%-13s %8s %8s %7s %7s %8s %8s %6s %7s %12s  %s" corner gain_db ugf_mhz pm_deg idd_ua \
+        cm_low_v cm_high_v cm_v vos_mv headroom_v crossings_mhz]
     set misses {}
     dict for {corner figures} $results {
         set crossings [lmap crossing [dict get $figures crossings] {format %.2f [expr {[lindex $crossing 0] / 1e6}]}]
-        puts [format "%-13s %8.1f %8.3f %7.1f %7.1f %8.3f %8.3f %6.3f %7.2f  %s" $corner \
+        puts [format "%-13s %8.1f %8.3f %7.1f %7.1f %8.3f %8.3f %6.3f %7.2f %6.3f %-5s  %s" $corner \
             [dict get $figures gain] [dict get $figures crossing_mhz] [dict get $figures margin] \
             [dict get $figures supply_ua] [dict get $figures cm_low] [dict get $figures cm_high] \
-            [dict get $figures cm] [dict get $figures offset_mv] [join $crossings ,]]
+            [dict get $figures cm] [dict get $figures offset_mv] [dict get $figures headroom] \
+            [dict get $figures headroom_device] [join $crossings ,]]
         foreach miss [judge $figures $binding $cm_margin] {
             lappend misses [list $corner {*}$miss]
         }
@@ -50,7 +51,7 @@ proc irnmc::print_prediction {sizes results binding cm_margin} {
         lassign [worst $results $figure $sense] corner value
         puts [format "worst %-22s %10.3f at %-13s (%s %g)" $row $value $corner $sense $bound]
     }
-    foreach {figure sense label} {cm_low max "window bottom" cm_high min "window top"} {
+    foreach {figure sense label} {cm_low max "window bottom" cm_high min "window top" headroom min "headroom"} {
         lassign [worst $results $figure $sense] corner value
         puts [format "worst %-22s %10.3f at %-13s" $label $value $corner]
     }

@@ -9,7 +9,7 @@ namespace eval irnmc {
     variable vds 0.5
     variable vsbs {0 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.8}
     variable columns {gm_id id_w gds_id cgg_w vgs vdsat vgs_b1 vgs_b2 vgs_b3 vgs_b4 vgs_b5 vgs_b6 vgs_b7 vgs_b8 vgs_b9}
-    variable roles {input recycle cascode_p sink cascode_n bias_n bias_p pcas ncas
+    variable roles {input recycle cascode_p sink cascode_n bias_n bias_p ncas
         second_in second_mirror output}
     variable currents {reference tail second pbias pcas ncas output}
     variable wiring_nodes {diode sink first mirror second out cm1 cm2}
@@ -451,15 +451,7 @@ proc irnmc::size {choices table} {
         dict set devices $diode [device recycle $entry $half $unit [dict get $chosen recycle rows]]
         dict set devices $out [device recycle $entry [expr {$k * $half}] [expr {$k * $unit}] [dict get $chosen recycle rows]]
     }
-    set entry [dict get $roles cascode_p]
-    set count [fingers [width_of $chosen cascode_p $half] [dict get $entry w] 1]
-    foreach name {m5 m6} {
-        dict set devices $name [device cascode_p $entry $half $count [dict get $chosen cascode_p rows]]
-    }
-    foreach name {m11 m12} {
-        dict set devices $name [device cascode_p $entry $folded [expr {($k - 1) * $count}] [dict get $chosen cascode_p rows]]
-    }
-    foreach {role names step} {cascode_n {m13 m14} 1 sink {m15 m16} 4} {
+    foreach {role names step} [list cascode_p {m11 m12} 1 cascode_n {m13 m14} 1 sink {m15 m16} [mirror_step 1]] {
         set entry [dict get $roles $role]
         set count [fingers [width_of $chosen $role $folded] [dict get $entry w] $step]
         foreach name $names {
@@ -485,8 +477,17 @@ proc irnmc::size {choices table} {
         dict set devices $name [device bias_p $entry [dict get $currents $branch] [expr {$ratio * $unit}] [dict get $chosen bias_p rows]]
     }
 
-    # Cascode bias diodes, second-stage input and the output device
-    foreach {role name branch step} {pcas mb4 pcas 2 ncas mb6 ncas 2 second_in m17 second 2 output m21 output 2} {
+    # PMOS cascode bias: a replica of a mirror diode under a cascode, so the
+    # mirror outputs sit at the diode's own drain voltage at every corner
+    set current [dict get $currents pcas]
+    foreach {name role} {mb4a recycle mb4b cascode_p} {
+        set entry [dict get $roles $role]
+        set count [fingers [width_of $chosen $role $current] [dict get $entry w] 1]
+        dict set devices $name [device $role $entry $current $count [dict get $chosen $role rows]]
+    }
+
+    # NMOS cascode bias diode, second-stage input and the output device
+    foreach {role name branch step} {ncas mb6 ncas 1 second_in m17 second 2 output m21 output 2} {
         set entry [dict get $roles $role]
         set current [dict get $currents $branch]
         set count [fingers [width_of $chosen $role $current] [dict get $entry w] $step]
@@ -526,7 +527,7 @@ proc irnmc::cells {devices k} {
         dict set cells $cell [list mirror [list name $cell {*}[apply $shape $devices $diode] \
             fingers [dict get $devices $diode fingers] ratios $k gate 1]]
     }
-    foreach {name drain source} {m5 d1 c1 m6 d2 c2 m11 y1 x1 m12 n1 x2} {
+    foreach {name drain source} {m11 y1 x1 m12 n1 x2} {
         dict set cells irnmc_$name [apply $single $devices $name $drain pcas $source]
     }
     foreach {name drain source} {m13 y1 z1 m14 n1 z2} {
@@ -543,7 +544,8 @@ proc irnmc::cells {devices k} {
     dict set cells irnmc_bias_p [list mirror [list name irnmc_bias_p {*}[apply $shape $devices mb2] \
         fingers $unit ratios [expr {[dict get $devices m22 fingers] / $unit}]]]
     dict set cells irnmc_mb5 [apply $single $devices mb5 ncas pbias vdd]
-    dict set cells irnmc_mb4 [apply $single $devices mb4 pcas pcas vdd]
+    dict set cells irnmc_mb4a [apply $single $devices mb4a pr pr vdd]
+    dict set cells irnmc_mb4b [apply $single $devices mb4b pcas pcas pr]
     dict set cells irnmc_mb6 [apply $single $devices mb6 ncas ncas vss]
 
     # Second and output stages
@@ -896,6 +898,46 @@ proc irnmc::window {devices op vdd} {
     return [list $low $high]
 }
 
+# Source level of a follower: gate less VGS at the source-body voltage it sets
+proc irnmc::follower {point gate body} {
+    set source [expr {$gate - [dict get $point vgs]}]
+    for {set step 0} {$step < 20} {incr step} {
+        set source [expr {$gate - [vgs_at $point [expr {abs($source - $body)}]]}]
+    }
+    return $source
+}
+
+# DC levels of the stacks (V). PMOS levels are distances below vdd.
+proc irnmc::levels {op cm} {
+    foreach name {m1 m8 m11 m13 m15 m17 m18 m21 mb4a mb4b mb6} {
+        set $name [dict get $op $name point]
+    }
+    set replica [dict get $mb4a vgs]
+    set pcas [expr {$replica + [vgs_at $mb4b $replica]}]
+    set ncas [dict get $mb6 vgs]
+    return [dict create pcas $pcas fold [follower $m11 $pcas 0] diode [dict get $m8 vgs] \
+        ncas $ncas sink_drain [follower $m13 $ncas 0] sink_gate [dict get $m15 vgs] \
+        first [dict get $m17 vgs] mirror [dict get $m18 vgs] second [dict get $m21 vgs] \
+        tail [follower $m1 $cm 0]]
+}
+
+# Headroom (V) of every device in a stack: |VDS| less vdsat, with the
+# output at the benches' common mode
+proc irnmc::headroom {op vdd cm} {
+    set levels [levels $op $cm]
+    dict with levels {}
+    set drops [dict create \
+        m8 $diode m7 $fold m11 [expr {$vdd - $fold - $sink_gate}] m12 [expr {$vdd - $fold - $first}] \
+        m15 $sink_drain m16 $sink_drain m13 [expr {$sink_gate - $sink_drain}] m14 [expr {$first - $sink_drain}] \
+        m1 [expr {$vdd - $fold - $tail}] m3 [expr {$vdd - $diode - $tail}] m0 $tail \
+        m17 [expr {$vdd - $mirror}] m19 [expr {$vdd - $second}] m20 $second m21 $cm m22 [expr {$vdd - $cm}]]
+    set result {}
+    dict for {name drop} $drops {
+        dict set result $name [expr {$drop - [dict get $op $name point vdsat]}]
+    }
+    return $result
+}
+
 # Supply current (A): every branch drawn from vdd, the reference included
 proc irnmc::supply {choices} {
     set currents [dict get $choices currents]
@@ -990,6 +1032,9 @@ proc irnmc::judge {figures binding cm_margin} {
             lappend misses [list $row $value $bound]
         }
     }
+    if {[dict get $figures headroom] < $cm_margin} {
+        lappend misses [list headroom_[dict get $figures headroom_device] [dict get $figures headroom] $cm_margin]
+    }
     set cm [dict get $figures cm]
     set low [expr {[dict get $figures cm_low] + $cm_margin}]
     set high [expr {[dict get $figures cm_high] - $cm_margin}]
@@ -1033,10 +1078,19 @@ proc irnmc::predict_corner {sizes corner table mismatch mim} {
     set elements [loop_elements $devices $op $caps [dict get $sizes wiring] [dict get $sizes load] $k]
     set loop [loop_figures $elements]
     lassign [window $devices $op $vdd] low high
+    set cm [expr {[dict get $sizes bench_cm] * $vdd}]
+    set headroom [headroom $op $vdd $cm]
+    set least {}
+    dict for {name value} $headroom {
+        if {$least eq {} || $value < [lindex $least 1]} {
+            set least [list $name $value]
+        }
+    }
     return [dict create gain [dict get $loop gain] crossing_mhz [expr {[dict get $loop crossing] / 1e6}] \
+        headroom [lindex $least 1] headroom_device [lindex $least 0] \
         margin [dict get $loop margin] crossings [dict get $loop crossings] \
         supply_ua [expr {[dict get $sizes supply] * 1e6}] \
         offset_mv [expr {[offset $devices $op $mismatch $k] * 1e3}] \
-        cm_low $low cm_high $high cm [expr {[dict get $sizes bench_cm] * $vdd}] \
+        cm_low $low cm_high $high cm $cm \
         cm1 [dict get $caps cm1] cm2 [dict get $caps cm2] elements $elements]
 }
