@@ -1,7 +1,7 @@
 Design review
 =============
 
-The kemrak architecture went through a design review before any design work began. Each finding comes with a concrete case worked through the architecture at a real load, corner or budget, and the architecture was corrected for every one of them without easing a requirement or a limit of the specification. Findings are lettered by the kind of fault that was hunted: O in ordinary operation, L at limits, errors and mode changes, and B against the budgets. An ID that lists several letters covers one fault that was found from several sides. Its later changes went through the same review (R). The cases S1 to S4 were raised afterwards by reading the architecture against the specification.
+The kemrak architecture went through a design review before any design work began. Each finding comes with a concrete case worked through the architecture at a real load, corner or budget, and the architecture was corrected for every one of them without easing a requirement or a limit of the specification. Findings are lettered by the kind of fault that was hunted: O in ordinary operation, L at limits, errors and mode changes, and B against the budgets. An ID that lists several letters covers one fault that was found from several sides. Its later changes went through the same review (R). The cases S1 to S4 were raised afterwards by reading the architecture against the specification, and S5 while the amplifier was sized.
 
 A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed, and the sizing part of O2, L2 and B4, of O3, L1 and B1, of L3 and B3, and of R1, R3, R4, R5, R6 and S1 is done. Each of those waits for the amplifier's schematic and its benches, as its status says. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
 
@@ -29,7 +29,7 @@ Review of the architecture
      - High
      - gm/Id tables are made at tt, ss, ff, sf and fs and at -40, 27 and 125 C. The sizing script predicts gm1/Cm1 (with Cm1 at its cap corner plus a wiring allowance) and the phase margin at every corner, prints them and stops on a predicted miss.
      - The sizing test, which compares the predicted crossing at tt and at ss_1v62_125 with ngspice on the schematic and fails beyond 15%.
-     - Started. ``make tables`` writes gm/Id tables at every process corner at -40, 27 and 125 C, and ``make sizes`` predicts the crossing and the least phase margin at all 21 corners with Cm1 and Cm2 at their cap corner and a wiring allowance (worst 2.63 MHz at ss_1v62_125 and 56.9 deg at ff_1v62_m40, commit 7653e8f, in the `amplifier notes <amplifier.rst>`__). Following R4, the build writes the sizes whatever they predict and only ``make sizes`` exits 1 on a predicted miss. ``tests/sizing_sim_test.tcl`` holds the predicted gm and current of an input half and the output device against ngspice operating points at tt and ss_1v62_125 within 15%. The comparison of the crossing with the schematic comes with the schematic.
+     - Started. ``make tables`` writes gm/Id tables at every process corner at -40, 27 and 125 C, and ``make sizes`` predicts the crossing and the least phase margin at all 21 corners with Cm1 and Cm2 at their cap corner and a wiring allowance (worst 2.63 MHz at ss_1v62_125 and 57.3 deg at ff_1v62_m40, commit 5ba8c8b, in the `amplifier notes <amplifier.rst>`__). Following R4, the build writes the sizes whatever they predict and only ``make sizes`` exits 1 on a predicted miss. ``tests/sizing_sim_test.tcl`` holds the predicted gm and current of an input half and the output device against ngspice operating points at tt and ss_1v62_125 within 15%. The comparison of the crossing with the schematic comes with the schematic.
    * - O3, L1, B1
      - A follower stepped from 0.56 to 1.06 V at 1.62 V starves the input pair's tail below about 0.7 V at -40 C (0.8 of its 20 uA at ss). With standard devices the diode side of the recycling mirrors drops 1.2 V at ss and sf, -40 C, which leaves an input window of only about 0.8 to 1.0 V.
      - High
@@ -53,7 +53,7 @@ Review of the architecture
      - High
      - Every fault patch changes the sizing table, so the schematic and the layout agree and only the benches can catch it. A fault's effect is predicted with the sizing model and one schematic run before it is written. Every required entry is kept, and one that misses stays listed with that analysis beside a second entry aimed at a figure that does move (phase margin for the halved output device, offset for K).
      - The prediction beside each patch in ``tests/faults/``, and signoff's faults check.
-     - Started. ``tests/faults/cm2_quarter.patch`` cuts Cm2 to a quarter of its units in the sizing script's output step, and the loop model predicts no miss, as this finding says: one crossing at 2.59 MHz with 74.5 deg at ss_1v62_125. The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``. The ``[[fault]]`` entries and the schematic run come with the amplifier faults.
+     - Started. ``tests/faults/cm2_quarter.patch`` cuts Cm2 to a quarter of its units in the sizing script's output step, and the loop model predicts no miss, as this finding says: one crossing at 2.59 MHz with 74.6 deg at ss_1v62_125. The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``. The ``[[fault]]`` entries and the schematic run come with the amplifier faults.
    * - L4
      - A generator that stops with a Tcl ``error`` prints its message, but Magic in batch mode then exits 0. Make carries on, and a fault copy whose generator refused the patch is judged on the clean layout.
      - High
@@ -97,7 +97,7 @@ Review of the architecture's later changes
      - Medium
      - The budget is kept in CPU seconds on two cores, in three terms: build and tests, main checks and fault tail. The sizing script counts MOS instances and stops above a ceiling, 200 to begin with, which is renewed from the measured budget once the amplifier is extracted. The ``offset`` deck is one operating point.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone after the amplifier is extracted and again after its faults land, with each term in ``doc/budget.rst``, and a sizing test one instance past the ceiling, which must stop.
-     - Started. ``doc/budget.rst`` gives the three two-core terms, and `the run cost report <reports/run_cost.rst>`__ gives the cost of one ngspice run against its MOS instance count. The sizing script counts the MOS instances from the primitives' own plans (176) and stops above the ceiling of 200, and ``tests/sizing_test.tcl`` builds at the ceiling and stops one past it. The two-core run after extraction comes with the amplifier layout.
+     - Started. ``doc/budget.rst`` gives the three two-core terms, and `the run cost report <reports/run_cost.rst>`__ gives the cost of one ngspice run against its MOS instance count. The sizing script counts the MOS instances from the primitives' own plans (184) and stops above the ceiling of 200, and ``tests/sizing_test.tcl`` builds at the ceiling and stops one past it. The two-core run after extraction comes with the amplifier layout.
    * - R2
      - ``signoff`` starts the faults after every other check and gives each copy at least one core, so on two cores the ``mirror_ratio_offset`` copy runs its 630 offset samples in series at the end. That is about 22 minutes at 2.1 s a run, plus a rebuild and an rc extraction.
      - Medium
@@ -190,6 +190,12 @@ Each fix is written into the open row of its part in ``signoff/pending`` where t
      - An end finger counts as a dummy only when its gate is on the body net, or when its gate, source and drain share one net.
      - A 1:1 mirror with the input-side dummy deleted, as a planted case that must fail.
      - Done. ``tests/structure_test.tcl`` builds a 1:1 row in the order dummy, diode-connected input, output, dummy, which passes, and fails it once the input-side dummy is deleted. ``tests/cases/structure_rules.py`` decides a diode-connected finger with its drain listed first and second, and both are active.
+   * - S5
+     - A cascode between each recycling-mirror diode and its gate node (M5 and M6 of the paper) needs the diode's VSG to exceed the vdsat of both devices. With the low-threshold mirrors that the input window needs, the diode drops 0.30 V at fs, 125 C, against 0.22 V and 0.13 V of vdsat, so the diode-side cascode can't be saturated, and the sizing predicted -0.16 V of headroom for it at fs_1v62_125 even with a low-threshold bias diode.
+     - High
+     - M5 and M6 are left out. A replica of the mirror diode under a replica of the output cascode sets ``pcas``, so the mirror outputs sit at their diode's own VSG at every corner and K holds. ``make sizes`` predicts the headroom of every device in a stack and exits 1 below 50 mV.
+     - ``make sizes`` on the clean choices (least headroom 63 mV, m15 at ff_1v62_m40), and the stack levels against an ngspice operating point at ff_1v62_m40 and fs_1v62_125 within 20 mV in ``tests/sizing_sim_test.tcl``.
+     - Done for the sizing. The schematic's operating point comes with the schematic.
 
 Changes already in place
 ------------------------
