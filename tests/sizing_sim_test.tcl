@@ -226,8 +226,8 @@ foreach corner_name {ss_1v62_m40 fs_1v62_m40} {
 }
 
 # Stack levels behind the headroom figure against an ngspice operating point:
-# the cascode bias replica over a folded cascode, the mirror diode, and the
-# NMOS cascode bias over a sink
+# the PMOS cascode bias over a folded cascode, the mirror diode, and the NMOS
+# cascode bias over a sink
 puts "sizing sim: stack levels"
 proc fingers_of {devices name drain gate source body} {
     set device [dict get $devices $name]
@@ -246,8 +246,7 @@ foreach corner_name {ff_1v62_m40 fs_1v62_125} {
     set levels [irnmc::levels $op [expr {$vdd / 2}]]
     set currents [dict get $sizes currents]
     set lines [list "* stack levels at $corner_name" [irnmc::header $process] ".temp $temp" "Vdd vdd 0 $vdd" \
-        {*}[fingers_of $devices mb4a pr pr vdd vdd] {*}[fingers_of $devices mb4b pcas pcas pr vdd] \
-        "Ip pcas 0 [dict get $currents pcas]" \
+        {*}[fingers_of $devices mb4 pcas pcas vdd vdd] "Ip pcas 0 [dict get $currents pcas]" \
         {*}[fingers_of $devices m11 low pcas x vdd] "Vlow low 0 0.5" "If vdd x [dict get $devices m11 current]" \
         {*}[fingers_of $devices m8 d1 d1 vdd vdd] "Id d1 0 [dict get $devices m8 current]" \
         {*}[fingers_of $devices mb6 ncas ncas 0 0] "In vdd ncas [dict get $currents ncas]" \

@@ -34,6 +34,7 @@ set roles {
     cascode_n     {device nfet_01v8_lvt l 0.5 w 2 gm_id 16}
     bias_n        {device nfet_01v8     l 2   w 1 gm_id 13}
     bias_p        {device pfet_01v8     l 1   w 16 gm_id 12}
+    pcas          {device pfet_01v8_lvt l 2   w 1 gm_id 3.5}
     ncas          {device nfet_01v8_lvt l 2   w 0.5 gm_id 5.5}
     second_in     {device nfet_01v8_lvt l 1   w 2 gm_id 15.5}
     second_mirror {device pfet_01v8     l 1   w 1 gm_id 9.5}

@@ -8,8 +8,8 @@ namespace eval irnmc {
     variable temperatures {-40 27 125}
     variable vds 0.5
     variable vsbs {0 0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.8}
-    variable columns {gm_id id_w gds_id cgg_w vgs vdsat vgs_b1 vgs_b2 vgs_b3 vgs_b4 vgs_b5 vgs_b6 vgs_b7 vgs_b8 vgs_b9}
-    variable roles {input recycle cascode_p sink cascode_n bias_n bias_p ncas
+    variable columns {gm_id id_w gds_id cgg_w vgs vdsat vgs_diode vgs_b1 vgs_b2 vgs_b3 vgs_b4 vgs_b5 vgs_b6 vgs_b7 vgs_b8 vgs_b9}
+    variable roles {input recycle cascode_p sink cascode_n bias_n bias_p pcas ncas
         second_in second_mirror output}
     variable currents {reference tail second pbias pcas ncas output}
     variable wiring_nodes {diode sink first mirror second out cm1 cm2}
@@ -477,17 +477,8 @@ proc irnmc::size {choices table} {
         dict set devices $name [device bias_p $entry [dict get $currents $branch] [expr {$ratio * $unit}] [dict get $chosen bias_p rows]]
     }
 
-    # PMOS cascode bias: a replica of a mirror diode under a cascode, so the
-    # mirror outputs sit at the diode's own drain voltage at every corner
-    set current [dict get $currents pcas]
-    foreach {name role} {mb4a recycle mb4b cascode_p} {
-        set entry [dict get $roles $role]
-        set count [fingers [width_of $chosen $role $current] [dict get $entry w] 1]
-        dict set devices $name [device $role $entry $current $count [dict get $chosen $role rows]]
-    }
-
-    # NMOS cascode bias diode, second-stage input and the output device
-    foreach {role name branch step} {ncas mb6 ncas 1 second_in m17 second 2 output m21 output 2} {
+    # Cascode bias diodes, second-stage input and the output device
+    foreach {role name branch step} {pcas mb4 pcas 1 ncas mb6 ncas 1 second_in m17 second 2 output m21 output 2} {
         set entry [dict get $roles $role]
         set current [dict get $currents $branch]
         set count [fingers [width_of $chosen $role $current] [dict get $entry w] $step]
@@ -544,8 +535,7 @@ proc irnmc::cells {devices k} {
     dict set cells irnmc_bias_p [list mirror [list name irnmc_bias_p {*}[apply $shape $devices mb2] \
         fingers $unit ratios [expr {[dict get $devices m22 fingers] / $unit}]]]
     dict set cells irnmc_mb5 [apply $single $devices mb5 ncas pbias vdd]
-    dict set cells irnmc_mb4a [apply $single $devices mb4a pr pr vdd]
-    dict set cells irnmc_mb4b [apply $single $devices mb4b pcas pcas pr]
+    dict set cells irnmc_mb4 [apply $single $devices mb4 pcas pcas vdd]
     dict set cells irnmc_mb6 [apply $single $devices mb6 ncas ncas vss]
 
     # Second and output stages
@@ -893,7 +883,7 @@ proc irnmc::window {devices op vdd} {
     set low [expr {[vgs_at $input $tail_vdsat] + $tail_vdsat}]
 
     # Top: the diode-side input drain at vdd - VSG, the input at its vdsat
-    set source [expr {$vdd - [dict get $diode vgs] - [dict get $input vdsat]}]
+    set source [expr {$vdd - [dict get $diode vgs_diode] - [dict get $input vdsat]}]
     set high [expr {$source + [vgs_at $input $source]}]
     return [list $low $high]
 }
@@ -909,16 +899,15 @@ proc irnmc::follower {point gate body} {
 
 # DC levels of the stacks (V). PMOS levels are distances below vdd.
 proc irnmc::levels {op cm} {
-    foreach name {m1 m8 m11 m13 m15 m17 m18 m21 mb4a mb4b mb6} {
+    foreach name {m1 m8 m11 m13 m15 m17 m18 m21 mb2 mb4 mb6} {
         set $name [dict get $op $name point]
     }
-    set replica [dict get $mb4a vgs]
-    set pcas [expr {$replica + [vgs_at $mb4b $replica]}]
-    set ncas [dict get $mb6 vgs]
-    return [dict create pcas $pcas fold [follower $m11 $pcas 0] diode [dict get $m8 vgs] \
+    set pcas [dict get $mb4 vgs_diode]
+    set ncas [dict get $mb6 vgs_diode]
+    return [dict create pcas $pcas fold [follower $m11 $pcas 0] diode [dict get $m8 vgs_diode] \
         ncas $ncas sink_drain [follower $m13 $ncas 0] sink_gate [dict get $m15 vgs] \
-        first [dict get $m17 vgs] mirror [dict get $m18 vgs] second [dict get $m21 vgs] \
-        tail [follower $m1 $cm 0]]
+        first [dict get $m17 vgs] mirror [dict get $m18 vgs_diode] second [dict get $m21 vgs] \
+        pbias [dict get $mb2 vgs_diode] tail [follower $m1 $cm 0]]
 }
 
 # Headroom (V) of every device in a stack: |VDS| less vdsat, with the
@@ -930,7 +919,8 @@ proc irnmc::headroom {op vdd cm} {
         m8 $diode m7 $fold m11 [expr {$vdd - $fold - $sink_gate}] m12 [expr {$vdd - $fold - $first}] \
         m15 $sink_drain m16 $sink_drain m13 [expr {$sink_gate - $sink_drain}] m14 [expr {$first - $sink_drain}] \
         m1 [expr {$vdd - $fold - $tail}] m3 [expr {$vdd - $diode - $tail}] m0 $tail \
-        m17 [expr {$vdd - $mirror}] m19 [expr {$vdd - $second}] m20 $second m21 $cm m22 [expr {$vdd - $cm}]]
+        m17 [expr {$vdd - $mirror}] m19 [expr {$vdd - $second}] m20 $second m21 $cm m22 [expr {$vdd - $cm}] \
+        mb1 [expr {$vdd - $pbias}] mb3 [expr {$vdd - $pcas}] mb5 [expr {$vdd - $ncas}]]
     set result {}
     dict for {name drop} $drops {
         dict set result $name [expr {$drop - [dict get $op $name point vdsat]}]
