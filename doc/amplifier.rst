@@ -45,14 +45,11 @@ Each input transistor is split into an a-half, which drains into a folding node,
    * - mb0, m0, m20, mb1, mb3
      - NMOS bias mirror on ``ibias``
      - outputs ``tail``, ``n2``, ``pbias``, ``pcas``
-   * - mb2, mb5, mb6
+   * - mb2, mb4, mb5, mb6
      - bias diodes and sources
-     - mb2 diode on ``pbias``; mb5 ``ncas``, ``pbias``, ``vdd``; mb6 diode on ``ncas``
-   * - mb4a, mb4b
-     - cascode bias replica
-     - mb4a diode from ``vdd`` to ``pr``; mb4b diode from ``pr`` to ``pcas``
+     - mb2 diode on ``pbias``; mb4 diode on ``pcas``; mb5 ``ncas``, ``pbias``, ``vdd``; mb6 diode on ``ncas``
 
-The paper's M5 and M6, cascodes between each mirror diode and its gate node, are left out, because they can't work with low-threshold mirrors. Such a cascode needs the diode's VSG to exceed the vdsat of both devices, and at fs, 125 C a recycling-mirror diode (pfet_01v8_lvt, L = 2 um, 0.31 uA/um) drops only 0.30 V, where its own vdsat is 0.22 V and that of a cascode like m11 0.13 V (the tables at commit 5ba8c8b). The replica in the ``pcas`` branch does their work instead: a copy of the mirror diode (mb4a, same device, length, finger width and current density) under a copy of the cascode (mb4b) sets ``pcas`` one diode drop and one cascode drop below ``vdd``, so m7 and m10 see their diode's own VSG across them at every corner, and K holds. The input drain on the diode side is ``vdd`` less one diode drop.
+The paper's M5 and M6, cascodes between each mirror diode and its gate node, are left out, because they can't work with low-threshold mirrors. Such a cascode needs the diode's VSG to exceed the vdsat of both devices, and at fs, 125 C a recycling-mirror diode (pfet_01v8_lvt, L = 2 um, 0.31 uA/um) drops only 0.30 V, where its own vdsat is 0.22 V and that of a cascode like m11 0.13 V (the tables at commit bd94098). A replica bias that would hold the mirror outputs at their diode's VSG doesn't fit either: at sf_1v62_m40 the diode and the cascode drop 0.83 V and 0.78 V, which leaves no room for the current source under them. ``pcas`` therefore comes from one low-threshold diode (mb4) at a high current density, so the mirror outputs sit 0.23 V or more above their vdsat at every corner. Their drain voltage differs from the diode's, which moves both mirrors' ratio alike. Both folding nodes then carry the same extra current, and the sink mirror takes it as common mode. The input drain on the diode side is ``vdd`` less one diode drop.
 
 Sizing the amplifier
 --------------------
@@ -79,7 +76,7 @@ gm2 is the gm of m17 carried through the 1:1 mirror. Each capacitor is multiplie
 
 The factors correct the ideal-stage formulas for the recycling mirrors' doublet, the sink mirror's doublet and the second stage's own poles. With both factors at 1 the loop model predicts 42 to 49 deg over the corners. Raising factor_cm1 to 1.4 (which also raises gm3 to keep the crossing) and lowering factor_cm2 to 0.8 bring the least margin to 57.3 deg at ff_1v62_m40.
 
-The second-stage input m17 is low-threshold as well, so ``n1`` sits low enough for the output cascode m12 at the cold corners, and the NMOS cascode bias mb6 is a low-threshold diode, so ``ncas`` follows the cascodes and sinks over temperature.
+The second-stage input m17 is low-threshold as well, so ``n1`` sits low enough for the output cascode m12 at the cold corners, and the cascode bias diodes mb4 and mb6 are low-threshold, so ``pcas`` and ``ncas`` follow the cascodes, mirrors and sinks over the corners.
 
 The sizes file holds every device's width, length, finger count and current, the role cells as parameters of the primitives (``irnmc_input``, ``irnmc_m7m8`` and so on), the unit counts and the supply current. The schematic and the layout will read it.
 
@@ -104,12 +101,12 @@ Every ngspice run of the extracted amplifier costs time for each MOS instance, s
      - 10 each
    * - ``irnmc_m21``
      - 6
-   * - ``irnmc_mb4a``, ``irnmc_mb6``
-     - 10, 8
-   * - seven other single-device rows
-     - 26
+   * - ``irnmc_mb6``
+     - 8
+   * - eight other single-device rows
+     - 29
    * - Total
-     - 184
+     - 173
 
 Choosing the devices
 ~~~~~~~~~~~~~~~~~~~~
@@ -164,60 +161,60 @@ Predicted figures
    * - Offset, ``vos_mv``
      - Three times the root sum of squares of each device's gate sigma times the gm through which it refers to the input, over gm1. The a-halves refer through their own gm, the b-halves and both sides of each recycling mirror through the mirror output's gm (K times the diode's own), and the sinks through their own gm. The sigmas are those of tt, 27 C at every corner.
    * - Headroom, ``headroom_v``
-     - The least of \|VDS\| less vdsat over the devices of every stack, with the output at the benches' common mode, and the device that sets it. The levels come from the tables' VGS, with body effect on the cascodes and the inputs: ``pcas`` from the replica, the folding nodes one cascode drop above it, ``ncas`` from its diode, the sink drains one cascode drop below it, ``n1`` at the VGS of m17 and ``n2`` at the VGS of m21.
+     - The least of \|VDS\| less vdsat over the devices of every stack, with the output at the benches' common mode, and the device that sets it. The levels come from the tables' VGS, with body effect on the cascodes and the inputs, and from the diode-connected VGS for every diode: ``pcas`` from mb4, the folding nodes one cascode drop above it, ``ncas`` from its diode, the sink drains one cascode drop below it, ``n1`` at the VGS of m17 and ``n2`` at the VGS of m21.
 
 ``make sizes`` exits 1, naming the corner and the row, when a predicted figure misses its row in the specification, when the common mode of the benches (half the supply) lies within 50 mV of either edge of the window, or when a device has less than 50 mV of headroom.
 
-The figures below were printed by ``make sizes`` at commit 5ba8c8b:
+The figures below were printed by ``make sizes`` at commit bd94098:
 
 .. code-block:: console
 
    corner         gain_db  ugf_mhz  pm_deg  idd_ua cm_low_v cm_high_v   cm_v  vos_mv   headroom_v  crossings_mhz
-   tt               154.9    3.695    59.4   240.0    0.623    1.783  0.900    5.60  0.085 m15    3.70
-   tt_1v62_m40      156.8    4.259    60.0   240.0    0.639    1.520  0.810    5.68  0.073 m15    4.26
-   tt_1v62_125      151.0    3.015    60.2   240.0    0.598    1.676  0.810    5.78  0.095 m15    3.01
-   tt_1v80_m40      156.8    4.259    60.0   240.0    0.639    1.723  0.900    5.68  0.073 m15    4.26
-   tt_1v80_125      151.0    3.015    60.2   240.0    0.598    1.879  0.900    5.78  0.095 m15    3.01
-   ss_1v62_m40      156.8    3.713    62.1   240.0    0.664    1.448  0.810    5.80  0.084 m15    3.71
-   ss_1v62_125      151.1    2.628    62.1   240.0    0.625    1.603  0.810    5.86  0.117 m15    2.63
-   ss_1v80_m40      156.8    3.713    62.1   240.0    0.664    1.651  0.900    5.80  0.084 m15    3.71
-   ss_1v80_125      151.1    2.628    62.1   240.0    0.625    1.806  0.900    5.86  0.117 m15    2.63
-   ff_1v62_m40      156.8    4.911    57.3   240.0    0.615    1.592  0.810    5.56  0.063 m15    4.91
-   ff_1v62_125      150.9    3.482    57.8   240.0    0.571    1.749  0.810    5.69  0.078 m15    3.48
-   ff_1v80_m40      156.8    4.911    57.3   240.0    0.615    1.794  0.900    5.56  0.063 m15    4.91
-   ff_1v80_125      150.9    3.482    57.8   240.0    0.571    1.950  0.900    5.69  0.078 m15    3.48
-   sf_1v62_m40      156.5    4.295    61.1   240.0    0.611    1.339  0.810    5.92  0.073 m15    4.29
-   sf_1v62_125      151.0    3.034    61.0   240.0    0.568    1.497  0.810    5.96  0.095 m15    3.03
-   sf_1v80_m40      156.5    4.295    61.1   240.0    0.611    1.543  0.900    5.92  0.073 m15    4.29
-   sf_1v80_125      151.0    3.034    61.0   240.0    0.568    1.700  0.900    5.96  0.095 m15    3.03
-   fs_1v62_m40      157.1    4.212    58.5   240.0    0.668    1.703  0.810    5.42  0.072 m15    4.21
-   fs_1v62_125      151.0    2.992    59.2   240.0    0.628    1.859  0.810    5.58  0.084 m8     2.99
-   fs_1v80_m40      157.1    4.212    58.5   240.0    0.668    1.905  0.900    5.42  0.072 m15    4.21
-   fs_1v80_125      151.0    2.992    59.2   240.0    0.628    2.060  0.900    5.58  0.084 m8     2.99
+   tt               154.9    3.695    59.4   240.0    0.623    1.784  0.900    5.60  0.081 m15    3.70
+   tt_1v62_m40      156.8    4.259    60.0   240.0    0.639    1.522  0.810    5.68  0.070 m15    4.26
+   tt_1v62_125      151.0    3.015    60.2   240.0    0.598    1.675  0.810    5.78  0.091 m15    3.01
+   tt_1v80_m40      156.8    4.259    60.0   240.0    0.639    1.725  0.900    5.68  0.070 m15    4.26
+   tt_1v80_125      151.0    3.015    60.2   240.0    0.598    1.878  0.900    5.78  0.091 m15    3.01
+   ss_1v62_m40      156.8    3.713    62.1   240.0    0.664    1.450  0.810    5.80  0.081 m15    3.71
+   ss_1v62_125      151.1    2.628    62.1   240.0    0.625    1.604  0.810    5.86  0.111 m15    2.63
+   ss_1v80_m40      156.8    3.713    62.1   240.0    0.664    1.653  0.900    5.80  0.081 m15    3.71
+   ss_1v80_125      151.1    2.628    62.1   240.0    0.625    1.806  0.900    5.86  0.111 m15    2.63
+   ff_1v62_m40      156.8    4.911    57.3   240.0    0.615    1.593  0.810    5.56  0.060 m15    4.91
+   ff_1v62_125      150.9    3.482    57.8   240.0    0.571    1.745  0.810    5.69  0.075 m15    3.48
+   ff_1v80_m40      156.8    4.911    57.3   240.0    0.615    1.795  0.900    5.56  0.060 m15    4.91
+   ff_1v80_125      150.9    3.482    57.8   240.0    0.571    1.947  0.900    5.69  0.075 m15    3.48
+   sf_1v62_m40      156.5    4.295    61.1   240.0    0.611    1.342  0.810    5.92  0.071 m15    4.29
+   sf_1v62_125      151.0    3.034    61.0   240.0    0.568    1.497  0.810    5.96  0.091 m15    3.03
+   sf_1v80_m40      156.5    4.295    61.1   240.0    0.611    1.546  0.900    5.92  0.071 m15    4.29
+   sf_1v80_125      151.0    3.034    61.0   240.0    0.568    1.700  0.900    5.96  0.091 m15    3.03
+   fs_1v62_m40      157.1    4.212    58.5   240.0    0.668    1.704  0.810    5.42  0.069 m15    4.21
+   fs_1v62_125      151.0    2.992    59.2   240.0    0.628    1.853  0.810    5.58  0.090 m8     2.99
+   fs_1v80_m40      157.1    4.212    58.5   240.0    0.668    1.905  0.900    5.42  0.069 m15    4.21
+   fs_1v80_125      151.0    2.992    59.2   240.0    0.628    2.054  0.900    5.58  0.090 m8     2.99
    worst dc_gain                   150.913 at ff_1v62_125   (min 95)
    worst unity_gain_frequency        2.628 at ss_1v62_125   (min 2)
    worst phase_margin               57.284 at ff_1v62_m40   (min 50)
    worst supply_current            240.000 at tt            (max 350)
    worst input_offset                5.965 at sf_1v62_125   (max 8)
    worst window bottom               0.668 at fs_1v62_m40
-   worst window top                  1.339 at sf_1v62_m40
-   worst headroom                    0.063 at ff_1v62_m40
-   MOS instances: 184 of a ceiling of 200
+   worst window top                  1.342 at sf_1v62_m40
+   worst headroom                    0.060 at ff_1v62_m40
+   MOS instances: 173 of a ceiling of 200
    sizes: every binding row and the window predicted met at 21 corners
 
-Every binding row is predicted met at every corner. The tightest are the crossing at ss_1v62_125 (2.63 MHz against 2 MHz, because gm1 falls with temperature while the ss corners load the high MiM capacitance), the phase margin at the ff corners (57.3 deg against 50 deg) and the offset (5.96 mV against 8 mV). The least headroom is that of the sinks m15 and m16 at the cold corners (63 mV at ff_1v62_m40), where ``ncas`` leaves them little drain voltage, and of the mirror diode at fs 125 C (84 mV). The window leaves 0.14 V below and 0.53 V above the 0.81 V common mode at 1.62 V. A window top above the supply means that the input halves stay saturated up to the supply rail. The model has no supply dependence apart from the window, so the 1.62 V and 1.8 V rows differ only there.
+Every binding row is predicted met at every corner. The tightest are the crossing at ss_1v62_125 (2.63 MHz against 2 MHz, because gm1 falls with temperature while the ss corners load the high MiM capacitance), the phase margin at the ff corners (57.3 deg against 50 deg) and the offset (5.96 mV against 8 mV). The least headroom is that of the sinks m15 and m16 at the cold corners (60 mV at ff_1v62_m40), where ``ncas`` leaves them little drain voltage, and of the mirror diode at fs 125 C (90 mV). The window leaves 0.14 V below and 0.53 V above the 0.81 V common mode at 1.62 V. A window top above the supply means that the input halves stay saturated up to the supply rail. The model has no supply dependence apart from the window, so the 1.62 V and 1.8 V rows differ only there.
 
 With regular-threshold devices the window closes, as the single-finger operating points in the amplifier section of the kemrak architecture say. With pfet_01v8 recycling mirrors the top at sf_1v62_m40 falls to 0.83 V, less than 50 mV above the common mode, and with nfet_01v8 inputs the bottom at fs_1v62_m40 rises to 0.78 V (``tests/sizing_sim_test.tcl``, which builds both variants).
 
 Cm2 at a quarter
 ~~~~~~~~~~~~~~~~
 
-The ``cm2_quarter`` fault (``tests/faults/cm2_quarter.patch``) cuts Cm2 to a quarter of its units in the sizing script's output step, 3 units of 10. The copy still builds its sizes, and ``make sizes`` on it predicts no miss. The loop crosses unity once, at 2.59 MHz with 74.6 deg at ss_1v62_125, because a smaller Cm2 raises the second and third stages' pole pair further above the crossing than it lowers its damping. This is the case that finding L3 of the design review predicted. The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``, written by ``tests/faults/cm2_quarter_prediction.tcl``, and the schematic's ``loop`` bench will be held against it. The sizing tests check that the recorded prediction is current. The test that asks for a negative last crossing with Cm2 at a quarter is a listed miss in ``tests/misses.txt``.
+The ``cm2_quarter`` fault (``tests/faults/cm2_quarter.patch``) cuts Cm2 to a quarter of its units in the sizing script's output step, 3 units of 10. The copy still builds its sizes, and ``make sizes`` on it predicts no miss. The loop crosses unity once, at 2.59 MHz with 74.6 deg at ss_1v62_125, because a smaller Cm2 raises the second and third stages' pole pair further above the crossing than it lowers its damping. This is the case that finding L3 of the design review predicted, and the transistor-level probe agrees (68.2 to 74.6 deg, one crossing at every corner, in `the probe report <reports/sizing_probe.rst>`__). The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``, written by ``tests/faults/cm2_quarter_prediction.tcl``, and the schematic's ``loop`` bench will be held against it. The sizing tests check that the recorded prediction is current. The test that asks for a negative last crossing with Cm2 at a quarter is a listed miss in ``tests/misses.txt``.
 
 What the prediction leaves out
 ------------------------------
 
-The model takes gds at a drain-source voltage of 0.5 V, where several devices run nearer 0.2 V, and leaves out body effect in the cascodes' gm, so the DC gain of 151 to 157 dB is optimistic, likely by tens of dB. The row asks for 95 dB. It leaves out junction capacitance, the cascode source nodes and the gate-drain capacitance of the output device across Cm2, and the wiring allowances (10 to 50 fF a node) stand in for them. The input's gm comes from a table with its source at the body. The offset counts mismatch only, with no systematic offset, and uses the tt sigmas at every corner.
+The model takes gds at a drain-source voltage of 0.5 V, where several devices run nearer 0.2 V, and leaves out body effect in the cascodes' gm. It leaves out junction capacitance, the cascode source nodes and the gate-drain capacitance of the output device across Cm2, and the wiring allowances (10 to 50 fF a node) stand in for them. The input's gm comes from a table with its source at the body. The offset counts mismatch only, with no systematic offset, and uses the tt sigmas at every corner.
 
 The tests hold the pieces that can be checked before the schematic exists:
 
@@ -237,9 +234,9 @@ The tests hold the pieces that can be checked before the schematic exists:
      - 5% in frequency, 3 deg
    * - Window at ss_1v62_m40 and fs_1v62_m40 against a DC sweep of one input half, a quarter of the tail and one mirror diode
      - 30 mV
-   * - Stack levels behind the headroom (``pcas``, the folding node, the mirror diode, ``ncas``, the sink drain and gate) against an ngspice operating point of the replica, m11, m8, mb6, m13 and m15 at ff_1v62_m40 and fs_1v62_125
+   * - Stack levels behind the headroom (``pcas``, the folding node, the mirror diode, ``ncas``, the sink drain and gate) against an ngspice operating point of mb4, m11, m8, mb6, m13 and m15 at ff_1v62_m40 and fs_1v62_125
      - 20 mV
    * - Committed tt, 27 C, MiM and mismatch tables against a fresh run
      - identical text
 
-The comparison of the predicted crossing and margin with the schematic's ``loop`` bench comes with the schematic.
+A transistor-level probe of the whole sized amplifier, outside CI, agrees with the prediction at all 21 corners within 14% in crossing, 2.7 deg in phase margin and 3.5 dB in gain (`the probe report <reports/sizing_probe.rst>`__). The comparison of the predicted crossing and margin with the schematic's ``loop`` bench comes with the schematic.

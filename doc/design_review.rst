@@ -29,7 +29,7 @@ Review of the architecture
      - High
      - gm/Id tables are made at tt, ss, ff, sf and fs and at -40, 27 and 125 C. The sizing script predicts gm1/Cm1 (with Cm1 at its cap corner plus a wiring allowance) and the phase margin at every corner, prints them and stops on a predicted miss.
      - The sizing test, which compares the predicted crossing at tt and at ss_1v62_125 with ngspice on the schematic and fails beyond 15%.
-     - Started. ``make tables`` writes gm/Id tables at every process corner at -40, 27 and 125 C, and ``make sizes`` predicts the crossing and the least phase margin at all 21 corners with Cm1 and Cm2 at their cap corner and a wiring allowance (worst 2.63 MHz at ss_1v62_125 and 57.3 deg at ff_1v62_m40, commit 5ba8c8b, in the `amplifier notes <amplifier.rst>`__). Following R4, the build writes the sizes whatever they predict and only ``make sizes`` exits 1 on a predicted miss. ``tests/sizing_sim_test.tcl`` holds the predicted gm and current of an input half and the output device against ngspice operating points at tt and ss_1v62_125 within 15%. The comparison of the crossing with the schematic comes with the schematic.
+     - Started. ``make tables`` writes gm/Id tables at every process corner at -40, 27 and 125 C, and ``make sizes`` predicts the crossing and the least phase margin at all 21 corners with Cm1 and Cm2 at their cap corner and a wiring allowance (worst 2.63 MHz at ss_1v62_125 and 57.3 deg at ff_1v62_m40, commit bd94098, in the `amplifier notes <amplifier.rst>`__). Following R4, the build writes the sizes whatever they predict and only ``make sizes`` exits 1 on a predicted miss. ``tests/sizing_sim_test.tcl`` holds the predicted gm and current of an input half and the output device against ngspice operating points at tt and ss_1v62_125 within 15%, and a transistor-level probe of the sized amplifier reads crossings within 14% of the prediction at all 21 corners (`the probe report <reports/sizing_probe.rst>`__). The comparison of the crossing with the schematic comes with the schematic.
    * - O3, L1, B1
      - A follower stepped from 0.56 to 1.06 V at 1.62 V starves the input pair's tail below about 0.7 V at -40 C (0.8 of its 20 uA at ss). With standard devices the diode side of the recycling mirrors drops 1.2 V at ss and sf, -40 C, which leaves an input window of only about 0.8 to 1.0 V.
      - High
@@ -97,7 +97,7 @@ Review of the architecture's later changes
      - Medium
      - The budget is kept in CPU seconds on two cores, in three terms: build and tests, main checks and fault tail. The sizing script counts MOS instances and stops above a ceiling, 200 to begin with, which is renewed from the measured budget once the amplifier is extracted. The ``offset`` deck is one operating point.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone after the amplifier is extracted and again after its faults land, with each term in ``doc/budget.rst``, and a sizing test one instance past the ceiling, which must stop.
-     - Started. ``doc/budget.rst`` gives the three two-core terms, and `the run cost report <reports/run_cost.rst>`__ gives the cost of one ngspice run against its MOS instance count. The sizing script counts the MOS instances from the primitives' own plans (184) and stops above the ceiling of 200, and ``tests/sizing_test.tcl`` builds at the ceiling and stops one past it. The two-core run after extraction comes with the amplifier layout.
+     - Started. ``doc/budget.rst`` gives the three two-core terms, and `the run cost report <reports/run_cost.rst>`__ gives the cost of one ngspice run against its MOS instance count. The sizing script counts the MOS instances from the primitives' own plans (173) and stops above the ceiling of 200, and ``tests/sizing_test.tcl`` builds at the ceiling and stops one past it. The two-core run after extraction comes with the amplifier layout.
    * - R2
      - ``signoff`` starts the faults after every other check and gives each copy at least one core, so on two cores the ``mirror_ratio_offset`` copy runs its 630 offset samples in series at the end. That is about 22 minutes at 2.1 s a run, plus a rebuild and an rc extraction.
      - Medium
@@ -193,8 +193,8 @@ Each fix is written into the open row of its part in ``signoff/pending`` where t
    * - S5
      - A cascode between each recycling-mirror diode and its gate node (M5 and M6 of the paper) needs the diode's VSG to exceed the vdsat of both devices. With the low-threshold mirrors that the input window needs, the diode drops 0.30 V at fs, 125 C, against 0.22 V and 0.13 V of vdsat, so the diode-side cascode can't be saturated, and the sizing predicted -0.16 V of headroom for it at fs_1v62_125 even with a low-threshold bias diode.
      - High
-     - M5 and M6 are left out. A replica of the mirror diode under a replica of the output cascode sets ``pcas``, so the mirror outputs sit at their diode's own VSG at every corner and K holds. ``make sizes`` predicts the headroom of every device in a stack and exits 1 below 50 mV.
-     - ``make sizes`` on the clean choices (least headroom 63 mV, m15 at ff_1v62_m40), and the stack levels against an ngspice operating point at ff_1v62_m40 and fs_1v62_125 within 20 mV in ``tests/sizing_sim_test.tcl``.
+     - M5 and M6 are left out, and ``pcas`` comes from one low-threshold diode at a high density, so the mirror outputs keep 0.23 V or more above their vdsat. A replica of the diode under a replica of the cascode was tried first and needs 1.61 V at sf_1v62_m40, which leaves its current source none. The mirror outputs' drain voltage then differs from the diode's, which moves both mirrors alike and reaches the sinks as common mode. ``make sizes`` predicts the headroom of every device in a stack and exits 1 below 50 mV.
+     - ``make sizes`` on the clean choices (least headroom 60 mV, m15 at ff_1v62_m40), the stack levels against an ngspice operating point at ff_1v62_m40 and fs_1v62_125 within 20 mV in ``tests/sizing_sim_test.tcl``, and the transistor-level probe in ``doc/reports/sizing_probe.rst``.
      - Done for the sizing. The schematic's operating point comes with the schematic.
 
 Changes already in place

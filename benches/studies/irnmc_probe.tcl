@@ -55,15 +55,23 @@ proc deck {sizes corner} {
     return [join $lines \n]\n
 }
 
-# Every corner: transistor level beside the prediction
+# Every corner: transistor level beside the prediction. An optional argument
+# replaces the Cm2 unit count, as the cm2_quarter fault does.
 proc main {argv} {
     set root $irnmc::root
     cd $root
     set sizes [irnmc::read_sizes build/irnmc/sizes.tcl]
+    if {[llength $argv] > 1 || ([llength $argv] == 1 && ![string is integer -strict [lindex $argv 0]])} {
+        error "usage: tclsh benches/studies/irnmc_probe.tcl ?CM2_UNITS?"
+    }
+    if {[llength $argv] == 1} {
+        dict set sizes caps units2 [lindex $argv 0]
+        puts "probe: Cm2 of [lindex $argv 0] units"
+    }
     set limits [irnmc::read_limits signoff/irnmc.limits.toml]
     set mismatch [irnmc::read_mismatch [file join [dict get $sizes tables] mismatch.txt]]
     set mim [irnmc::read_mim [file join [dict get $sizes tables] mim.txt]]
-    set work build/studies/irnmc_probe
+    set work build/studies/irnmc_probe[expr {[llength $argv] ? "_[lindex $argv 0]" : ""}]
     file mkdir $work
     puts [format "%-13s %8s %8s %8s %8s %8s %8s %7s %7s" corner gain_tr gain_pr ugf_tr ugf_pr pm_tr pm_pr idd_tr idd_pr]
     foreach corner [dict get $limits corners] {
