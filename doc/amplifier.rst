@@ -228,6 +228,10 @@ The tests hold the pieces that can be checked before the schematic exists:
      - 0.01%
    * - Offset against a hand calculation at tt
      - 0.1%
+   * - Gate-voltage sigma of every low-threshold device in the mismatch table against the kit's threshold coefficient over the square root of the gate area
+     - 35%
+   * - Supply current against the hand sum of the branches, and the MOS instance count against a hand count
+     - exact
    * - gm and current of m1 and m21 against an ngspice operating point at tt and ss_1v62_125
      - 15%
    * - Loop model against an ngspice AC run of the same elements, Cm2 as sized and at a quarter, at tt, ff_1v80_m40 and ss_1v62_125

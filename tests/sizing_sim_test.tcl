@@ -65,6 +65,25 @@ foreach file {tt_27.txt mim.txt mismatch.txt} {
         "run make tables"
 }
 
+# Mismatch table against the kit's threshold mismatch of the low-threshold
+# devices, sigma = A / sqrt(W L); beta mismatch and 30 samples allow 35%
+puts "sizing sim: mismatch against the kit's threshold coefficient"
+set globals [test::slurp [file join $irnmc::kit continuous models_global.spice]]
+dict for {key entry} $mismatch {
+    lassign $key device l w
+    if {![string match *_lvt $device]} {
+        continue
+    }
+    if {![regexp "sw_mm_vth0_sky130_fd_pr__$device = (\\S+)" $globals -> coefficient]} {
+        test::check "kit coefficient of $device read" 0 "not found in models_global.spice"
+        continue
+    }
+    set hand [expr {$coefficient * 1e3 / sqrt($l * $w)}]
+    set sigma [lindex $entry 1]
+    test::check "mismatch of $key within 35% of the kit's [format %.2f $hand] mV" \
+        [expr {abs($sigma / $hand - 1) < 0.35}] "table $sigma mV"
+}
+
 # Operating point of one device at its predicted gate voltage
 puts "sizing sim: operating points"
 foreach name {m1 m21} {

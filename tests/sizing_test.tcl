@@ -139,6 +139,12 @@ foreach results [list $first $second] order {first second} {
     test::check "greatest offset, $order order" [expr {[irnmc::worst $results offset_mv max] eq {b 6}}] [irnmc::worst $results offset_mv max]
 }
 
+# Supply current against the hand sum of the branches drawn from vdd:
+# reference, (1 + K) tail / 2, two second-stage branches, pbias, pcas, ncas, output
+set hand_supply [expr {(5 + 4 * 10 / 2 + 2 * 5 + 20 + 5 + 20 + 160) * 1e-6}]
+test::check "supply current against the hand sum" [expr {abs([dict get $sizes supply] - $hand_supply) < 1e-9}] \
+    "script [dict get $sizes supply], hand $hand_supply"
+
 # Instance count against a hand count: every finger, two end dummies a
 # strip, and two strips in the input quad
 set fingers 0
