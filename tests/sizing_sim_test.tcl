@@ -205,7 +205,7 @@ foreach corner_name {ss_1v62_m40 fs_1v62_m40} {
     set vdd [dict get $corner vdd]
     set table [irnmc::read_table [irnmc::table_path $tables $process $temp]]
     set op [irnmc::operating $devices $table]
-    lassign [irnmc::window $devices $op $vdd] low high
+    lassign [irnmc::window $op $vdd] low high
     set half [dict get $input current]
     set tail_fingers [expr {[dict get $tail fingers] / 4}]
     set bias_fingers [expr {round($half / [dict get $tail current] * [dict get $tail fingers])}]
@@ -308,7 +308,7 @@ foreach {label role device corner_name edge} {
     set regular [irnmc::size $changed [irnmc::read_table [irnmc::table_path $folder tt 27]]]
     set table [irnmc::read_table [irnmc::table_path $folder [dict get $corner process] $temp]]
     set vdd [dict get $corner vdd]
-    lassign [irnmc::window $regular [irnmc::operating $regular $table] $vdd] low high
+    lassign [irnmc::window [irnmc::operating $regular $table] $vdd] low high
     set cm [expr {[dict get $choices bench_cm] * $vdd}]
     puts [format "sizing sim: %s at %s: window %.3f to %.3f V, common mode %.3f V" $label $corner_name $low $high $cm]
     if {$edge eq "high"} {

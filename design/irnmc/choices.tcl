@@ -23,9 +23,10 @@ set currents {
 
 # Device of each role: type, channel length and finger width (um), and gm/Id
 # (1/V) at tt, 27 C. The output device takes its gm/Id from the crossing.
-# Low-threshold inputs, mirrors and sinks keep the common-mode window open at
-# 1.62 V, -40 C, and low-threshold sinks carry a quarter of the flicker noise
-# of nfet_01v8.
+# Low-threshold inputs and mirrors keep the common-mode window open at 1.62 V,
+# -40 C, and the cascodes and their bias diodes are low-threshold too, so they
+# track the mirrors over the corners. Low-threshold sinks carry about a quarter
+# of the flicker noise of nfet_01v8.
 set roles {
     input         {device nfet_01v8_lvt l 2   w 5 gm_id 22}
     recycle       {device pfet_01v8_lvt l 2   w 2 gm_id 10}

@@ -588,7 +588,7 @@ proc irnmc::operating {devices table} {
 # Small-signal loop, broken at the input: elements {kind a b ...}
 # G a b c d value: current value*v(c,d) from a through the source to b
 # Y a b value: conductance; C a b value: capacitance
-proc irnmc::loop_elements {devices op caps wiring load k} {
+proc irnmc::loop_elements {op caps wiring load} {
     foreach name {m1 m3 m7 m8 m11 m13 m15 m16 m17 m18 m19 m20 m21 m22} {
         foreach quantity {gm gds cgg} {
             set $quantity.$name [dict get $op $name $quantity]
@@ -873,7 +873,7 @@ proc irnmc::offset_sum {terms gm1} {
 }
 
 # Input common-mode window (V) at one supply
-proc irnmc::window {devices op vdd} {
+proc irnmc::window {op vdd} {
     set input [dict get $op m3 point]
     set tail [dict get $op m0 point]
     set diode [dict get $op m8 point]
@@ -1065,9 +1065,9 @@ proc irnmc::predict_corner {sizes corner table mismatch mim} {
     set devices [dict get $sizes devices]
     set k [dict get $sizes k]
     set op [operating $devices $table]
-    set elements [loop_elements $devices $op $caps [dict get $sizes wiring] [dict get $sizes load] $k]
+    set elements [loop_elements $op $caps [dict get $sizes wiring] [dict get $sizes load]]
     set loop [loop_figures $elements]
-    lassign [window $devices $op $vdd] low high
+    lassign [window $op $vdd] low high
     set cm [expr {[dict get $sizes bench_cm] * $vdd}]
     set headroom [headroom $op $vdd $cm]
     set least {}
