@@ -97,9 +97,7 @@ foreach name {m1 m21} {
         set vgs [dict get $op $name point vgs]
         set lines [list "* $name at $corner_name" [irnmc::header $process] ".temp $temp" \
             "Vg g 0 $vgs" "Vd d 0 $irnmc::vds"]
-        for {set finger 1} {$finger <= [dict get $device fingers]} {incr finger} {
-            lappend lines "Xf$finger d g 0 0 sky130_fd_pr__[dict get $device device] w=[dict get $device w] l=[dict get $device l] nf=1"
-        }
+        lappend lines {*}[irnmc::finger_lines $devices $name d g 0 0]
         set step 0.001
         lappend lines .control "set num_threads=1" \
             "dc Vg [expr {$vgs - $step}] [expr {$vgs + $step}] $step" \
@@ -195,9 +193,7 @@ foreach {label case} [list sized $sizes quarter $quarter] {
 # The sweep runs past the supply, because the top edge can lie above it.
 puts "sizing sim: input window"
 set tail [dict get $devices m0]
-set bias [dict get $devices mb0]
 set input [dict get $devices m3]
-set diode [dict get $devices m8]
 foreach corner_name {ss_1v62_m40 fs_1v62_m40} {
     set corner [corner_named $limits $corner_name]
     set process [dict get $corner process]
@@ -211,21 +207,11 @@ foreach corner_name {ss_1v62_m40 fs_1v62_m40} {
     set bias_fingers [expr {round($half / [dict get $tail current] * [dict get $tail fingers])}]
     set lines [list "* window at $corner_name" [irnmc::header $process] ".temp $temp" \
         "Vdd vdd 0 $vdd" "Vcm cm 0 0.8" "Ib vdd nb $half"]
-    set instance [list nfet [dict get $tail device] [dict get $tail l] [dict get $tail w]]
-    for {set finger 1} {$finger <= $bias_fingers} {incr finger} {
-        lappend lines "Xb$finger nb nb 0 0 sky130_fd_pr__[dict get $bias device] w=[dict get $bias w] l=[dict get $bias l] nf=1"
-    }
-    for {set finger 1} {$finger <= $tail_fingers} {incr finger} {
-        lappend lines "Xt$finger s nb 0 0 sky130_fd_pr__[dict get $tail device] w=[dict get $tail w] l=[dict get $tail l] nf=1"
-    }
-    for {set finger 1} {$finger <= [dict get $input fingers]} {incr finger} {
-        lappend lines "Xi$finger d cm s 0 sky130_fd_pr__[dict get $input device] w=[dict get $input w] l=[dict get $input l] nf=1"
-    }
-    for {set finger 1} {$finger <= [dict get $diode fingers]} {incr finger} {
-        lappend lines "Xd$finger d d vdd vdd sky130_fd_pr__[dict get $diode device] w=[dict get $diode w] l=[dict get $diode l] nf=1"
-    }
-    set tail_vdsat "@m.xt1.msky130_fd_pr__[dict get $tail device]\[vdsat\]"
-    set input_vdsat "@m.xi1.msky130_fd_pr__[dict get $input device]\[vdsat\]"
+    lappend lines {*}[irnmc::finger_lines $devices mb0 nb nb 0 0 $bias_fingers] \
+        {*}[irnmc::finger_lines $devices m0 s nb 0 0 $tail_fingers] \
+        {*}[irnmc::finger_lines $devices m3 d cm s 0] {*}[irnmc::finger_lines $devices m8 d d vdd vdd]
+    set tail_vdsat "@m.xm0_1.msky130_fd_pr__[dict get $tail device]\[vdsat\]"
+    set input_vdsat "@m.xm3_1.msky130_fd_pr__[dict get $input device]\[vdsat\]"
     lappend lines .control "set num_threads=1" "save v(s) v(d) $tail_vdsat $input_vdsat" \
         "dc Vcm 0.2 [expr {$vdd + 0.6}] 0.001" \
         "let bottom = v(s) - $tail_vdsat" "let top = v(d) - v(s) - $input_vdsat" \
@@ -248,14 +234,6 @@ foreach corner_name {ss_1v62_m40 fs_1v62_m40} {
 # the PMOS cascode bias over a folded cascode, the mirror diode, and the NMOS
 # cascode bias over a sink
 puts "sizing sim: stack levels"
-proc fingers_of {devices name drain gate source body} {
-    set device [dict get $devices $name]
-    set lines {}
-    for {set finger 1} {$finger <= [dict get $device fingers]} {incr finger} {
-        lappend lines "X${name}_$finger $drain $gate $source $body sky130_fd_pr__[dict get $device device] w=[dict get $device w] l=[dict get $device l] nf=1"
-    }
-    return $lines
-}
 foreach corner_name {ff_1v62_m40 fs_1v62_125} {
     set corner [corner_named $limits $corner_name]
     set process [dict get $corner process]
@@ -265,12 +243,12 @@ foreach corner_name {ff_1v62_m40 fs_1v62_125} {
     set levels [irnmc::levels $op [expr {$vdd / 2}]]
     set currents [dict get $sizes currents]
     set lines [list "* stack levels at $corner_name" [irnmc::header $process] ".temp $temp" "Vdd vdd 0 $vdd" \
-        {*}[fingers_of $devices mb4 pcas pcas vdd vdd] "Ip pcas 0 [dict get $currents pcas]" \
-        {*}[fingers_of $devices m11 low pcas x vdd] "Vlow low 0 0.5" "If vdd x [dict get $devices m11 current]" \
-        {*}[fingers_of $devices m8 d1 d1 vdd vdd] "Id d1 0 [dict get $devices m8 current]" \
-        {*}[fingers_of $devices mb6 ncas ncas 0 0] "In vdd ncas [dict get $currents ncas]" \
-        {*}[fingers_of $devices m13 high ncas z 0] "Vhigh high 0 1.0" "Is z 0 [dict get $devices m13 current]" \
-        {*}[fingers_of $devices m15 y y 0 0] "Iy vdd y [dict get $devices m15 current]" \
+        {*}[irnmc::finger_lines $devices mb4 pcas pcas vdd vdd] "Ip pcas 0 [dict get $currents pcas]" \
+        {*}[irnmc::finger_lines $devices m11 low pcas x vdd] "Vlow low 0 0.5" "If vdd x [dict get $devices m11 current]" \
+        {*}[irnmc::finger_lines $devices m8 d1 d1 vdd vdd] "Id d1 0 [dict get $devices m8 current]" \
+        {*}[irnmc::finger_lines $devices mb6 ncas ncas 0 0] "In vdd ncas [dict get $currents ncas]" \
+        {*}[irnmc::finger_lines $devices m13 high ncas z 0] "Vhigh high 0 1.0" "Is z 0 [dict get $devices m13 current]" \
+        {*}[irnmc::finger_lines $devices m15 y y 0 0] "Iy vdd y [dict get $devices m15 current]" \
         .control "set num_threads=1" op \
         "let pcas_level = $vdd - v(pcas)" "let fold_level = $vdd - v(x)" "let diode_level = $vdd - v(d1)" \
         "let ncas_level = v(ncas)" "let sink_drain_level = v(z)" "let sink_gate_level = v(y)" \

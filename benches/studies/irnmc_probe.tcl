@@ -2,16 +2,6 @@
 
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] design irnmc predict.tcl]
 
-# Every finger of one device as its own instance
-proc fingers_of {devices name drain gate source body} {
-    set device [dict get $devices $name]
-    set lines {}
-    for {set finger 1} {$finger <= [dict get $device fingers]} {incr finger} {
-        lappend lines "X${name}_$finger $drain $gate $source $body sky130_fd_pr__[dict get $device device] w=[dict get $device w] l=[dict get $device l] nf=1"
-    }
-    return $lines
-}
-
 # The amplifier's devices on their nets, from the sizes
 proc amplifier {sizes} {
     set devices [dict get $sizes devices]
@@ -26,7 +16,7 @@ proc amplifier {sizes} {
         m15 z1 y1 0 0  m16 z2 y1 0 0
         m17 m n1 0 0  m18 m m vdd vdd  m19 n2 m vdd vdd  m21 out n2 0 0
     } {
-        lappend lines {*}[fingers_of $devices $name $drain $gate $source $body]
+        lappend lines {*}[irnmc::finger_lines $devices $name $drain $gate $source $body]
     }
 
     # Kit MiM units; m= on the kit's own subcircuit multiplies as intended

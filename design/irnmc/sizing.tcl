@@ -567,6 +567,20 @@ proc irnmc::mos_instances {cells} {
     return $count
 }
 
+# SPICE lines of one device, one instance of nf = 1 for each finger, as
+# Magic extracts it; a count draws only that many of its fingers
+proc irnmc::finger_lines {devices name drain gate source body {count {}}} {
+    set device [dict get $devices $name]
+    if {$count eq {}} {
+        set count [dict get $device fingers]
+    }
+    set lines {}
+    for {set finger 1} {$finger <= $count} {incr finger} {
+        lappend lines "X${name}_$finger $drain $gate $source $body sky130_fd_pr__[dict get $device device] w=[dict get $device w] l=[dict get $device l] nf=1"
+    }
+    return $lines
+}
+
 # Corner figures -------------------------------------------------------
 
 # Operating figures of every device at one corner, with its current held
