@@ -144,6 +144,7 @@ proc irnmc::tables::rows {gates values w} {
             [expr {[between $gds $gates $gate] / $current}] \
             [expr {[between $cgg $gates $gate] / $w * 1e15}] $gate [between $vdsat $gates $gate] \
             [lindex $diode_gate 0]]
+
         # The grid ends where the sweep can't reach a density with the body biased
         set reached 1
         foreach other $others {
