@@ -180,6 +180,7 @@ foreach {label old new message} {
     "unknown current" {^(    reference 5e-6)$} "\\1\n    spare 1e-6" "*choices: currents: unknown spare*"
     "missing ceiling" {^set ceiling .*$} {} "*sets no ceiling*"
     "fractional K" {^set k .*$} {set k 2.5} "*k = 2.5 is not a whole number*"
+    "stale MiM table" {^set mim .*$} {set mim {w 8 l 7}} "*the unit is 7 x 7 um, the choices ask for 8 x 7 um; run make tables*"
 } {
     set copy [copy_design $work [string map {" " _ / _} $label]]
     plant [file join $copy design irnmc choices.tcl] $old $new

@@ -19,12 +19,21 @@ proc irnmc::sizes {choices tables_folder} {
         [dict get $choices factor_cm1] [dict get $choices factor_cm2]]
 
     # Whole MiM units; the caps primitive can't centre two odd counts
-    set unit [lindex [dict get $mim nom] 2]
+    lassign [dict get $mim nom] table_w table_l unit
+    if {$table_w != [dict get $choices mim w] || $table_l != [dict get $choices mim l]} {
+        error "MiM table: the unit is $table_w x $table_l um, the choices ask for [dict get $choices mim w] x [dict get $choices mim l] um; run make tables"
+    }
     set units1 [expr {max(1, int(round([dict get $formulas cm1] / $unit)))}]
     set units2 [expr {max(1, int(round([dict get $formulas cm2] / $unit)))}]
     if {$units1 % 2 && $units2 % 2} {
         set exact [expr {[dict get $formulas cm1] / $unit}]
         set units1 [expr {$exact > $units1 ? $units1 + 1 : $units1 - 1}]
+    }
+
+    # The MiM array must place the counts as they stand
+    set array [list name irnmc_caps w [dict get $choices mim w] l [dict get $choices mim l] units1 $units1 units2 $units2]
+    if {[catch {kemrak::caps::plan $array} message]} {
+        error "cell irnmc_caps: $message"
     }
 
     return [dict create k $k load [dict get $choices load] crossing [dict get $choices crossing] \
