@@ -8,7 +8,7 @@ Renew this page whenever a bench, a row, a cell or a fault is added.
 Two-core run
 ------------
 
-The figures below come from commit c2e2cff, which adds the structure check, GDS of every cell, and the ``ring_side`` and ``dummy_missing`` faults. It was cloned afresh with the shared folder beside it and run as ``CI=true taskset -c 0,1 bash .ci/run`` on this 8-core machine while other work ran on its remaining cores. The whole run took 133.2 s of wall time and 213.3 s of CPU time (178.0 s user, 35.3 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``, with ``HOME`` set to an empty folder as ``.ci/run`` sets it.
+The figures below come from commit 13fda11, which adds the amplifier's gm/Id tables, its sizing script and their tests. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine while other work ran on its remaining cores. The whole run took 201.6 s of wall time and 307.3 s of CPU time (261.1 s user, 46.2 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``, with ``HOME`` set to an empty folder as ``.ci/run`` sets it.
 
 .. list-table::
    :header-rows: 1
@@ -19,27 +19,27 @@ The figures below come from commit c2e2cff, which adds the structure check, GDS 
      - Wall (s)
      - CPU (s)
    * - Build
-     - ``make -j2``, 29 cells with their symbols, schematics, netlists and GDS
-     - 10.6
-     - 20.9
+     - ``make -j2``, 29 cells with their symbols, schematics, netlists and GDS, and the amplifier's sizes
+     - 13.1
+     - 25.8
    * - Tests
-     - each ``tests/*_test.tcl`` in turn, 726 cases
-     - 59.5
-     - 61.9
+     - ``tclsh tests/run.tcl``, 884 cases
+     - 95.8
+     - 99.5
    * - Structure check
      - ``make check-structure`` on the 29 cells
-     - 0.9
-     - 0.9
+     - 1.1
+     - 1.1
    * - Main sign-off checks
      - ``signoff run signoff/primitives.toml --only lock,drc,lvs,pex,spec``
-     - 36.4
-     - 70.1
+     - 44.7
+     - 87.5
    * - Fault tail
      - ``signoff run signoff/primitives.toml --only faults``, the ``wide_schematic``, ``ring_side`` and ``dummy_missing`` faults
-     - 43.2
-     - 70.5
+     - 61.4
+     - 99.2
 
-Against commit ae557c2, the whole run grew by 4 s of wall time, well inside the spread between runs on this shared machine. Streaming 29 cells to GDS adds about 8 s of CPU time to the build. The two new faults add about 18 s of wall time to the fault tail, because each copy rebuilds every cell and its GDS before ``make check-structure`` runs. The tests grew by 9 s, 5.7 s of it in ``tests/structure_test.tcl``. The main checks came out 4 s shorter than at ae557c2 with the same cells and benches, which is the machine's spread. The tests spend their time in Magic and in sign-off simulations. Each test below was timed on its own in the same clone.
+Against commit c2e2cff, the whole run grew by 68 s of wall time. The two sizing tests account for 24 s of it. The rest came from every term at once (the refusal test, with 90 cases against 81, from 22.2 to 39.2 s, the pair test from 7.2 to 10.7 s, the fault tail from 43.2 to 61.4 s), which points to a slower share of this machine rather than new work, since the primitives, their benches and their faults are unchanged. Each test below was timed on its own in the same clone.
 
 .. list-table::
    :header-rows: 1
@@ -48,36 +48,42 @@ Against commit ae557c2, the whole run grew by 4 s of wall time, well inside the 
    * - Test
      - Wall (s)
      - CPU (s)
-   * - ``tests/refusal_test.tcl`` (one Magic run for each of 81 cases)
-     - 22.2
-     - 22.3
+   * - ``tests/refusal_test.tcl`` (one Magic run for each of 90 cases)
+     - 39.2
+     - 39.4
+   * - ``tests/sizing_sim_test.tcl`` (the tt tables again, operating points, the loop model in AC, the window, the stack levels and the regular-device variants, with ngspice)
+     - 17.3
+     - 17.3
    * - ``tests/pair_test.tcl`` (the ``pair`` bench extracted at tt, and four schematic simulations)
-     - 7.2
-     - 7.2
+     - 10.7
+     - 10.7
    * - ``tests/caps_test.tcl`` (the ``caps`` bench extracted at tt, and one extraction)
-     - 6.0
-     - 5.7
+     - 8.5
+     - 8.3
    * - ``tests/structure_test.tcl`` (29 cells, 15 planted copies and one Magic build)
-     - 5.7
-     - 5.7
+     - 7.5
+     - 7.5
+   * - ``tests/sizing_test.tcl`` (the sizing script on the clean choices and on planted copies)
+     - 6.5
+     - 6.5
    * - ``tests/schematic_test.tcl`` (the mirror bench on the schematics at 21 corners)
-     - 3.4
-     - 5.9
+     - 5.3
+     - 9.2
    * - ``tests/ring_nets_test.tcl``
-     - 2.5
-     - 2.5
+     - 4.4
+     - 4.4
    * - ``tests/caps_layout_test.tcl`` (six Magic extractions)
-     - 1.8
-     - 1.8
+     - 3.3
+     - 3.3
    * - ``tests/pair_layout_test.tcl`` (five Magic extractions)
+     - 2.1
+     - 2.1
+   * - ``tests/kit_notes_test.tcl`` (the ``mim_mf`` case at tt)
+     - 1.1
+     - 1.2
+   * - ``tests/repeat_test.tcl``, ``tests/caps_plan_test.tcl``
      - 1.5
      - 1.5
-   * - ``tests/repeat_test.tcl``
-     - 0.7
-     - 0.6
-   * - ``tests/caps_plan_test.tcl``
-     - 0.3
-     - 0.3
    * - ``tests/views_test.tcl``, ``tests/ports_test.tcl``, ``tests/check_test.tcl``, ``tests/pair_plan_test.tcl``
      - 0.3
      - 0.3
@@ -95,19 +101,19 @@ In the whole run, signoff printed these seconds for each check, rounded to the s
      - 0
      - 3 locked files
    * - drc
-     - 23
+     - 28
      - 29 cells, KLayout and Magic
    * - lvs
-     - 21
+     - 26
      - 29 cells, of which the 6 rings stand open as a ``tool:`` row
    * - pex
-     - 23
+     - 34
      - 29 cells, rc
    * - spec
-     - 35
+     - 45
      - the ``mirror``, ``pair`` and ``caps`` benches at 21 corners each
    * - faults
-     - 37
+     - 49
      - ``wide_schematic`` (a copy, ``make`` and the schematic test), ``ring_side`` and ``dummy_missing`` (a copy, ``make`` and ``make check-structure`` each)
 
 Cost of one ngspice run
@@ -141,6 +147,6 @@ These are CPU seconds of one run, means of 10, made by ``benches/studies/run_cos
 Outlook for the amplifier
 -------------------------
 
-This outlook is an estimate from the figures above, not a measurement. At 200 MOS instances and 1.65 s a run, the amplifier's 2,070 or so runs need about 57 minutes of one core, or 28 minutes of two. The ``mirror_ratio_offset`` fault runs its 630 offset samples one after another at the end, which adds about 17 minutes, and the sensor and the primitives add a few more. That is close to the architecture's estimate of 47 minutes for the whole of CI, and leaves little margin.
+This outlook is an estimate from the figures above, not a measurement. The sizing script counts 173 MOS instances in the amplifier at commit 13fda11 (see the `amplifier notes <amplifier.rst>`__). Between the measured points of 50 and 200 instances, a run then costs about 1.4 s, and the amplifier's 2,070 or so runs need about 49 minutes of one core, or 25 minutes of two. The ``mirror_ratio_offset`` fault runs its 630 offset samples one after another at the end, which adds about 15 minutes, and the sensor and the primitives add a few more. That is close to the architecture's estimate of 47 minutes for the whole of CI, and leaves little margin.
 
 Two findings of the study bear on it. Wire resistance costs far more than the quarter that the architecture allows: at 400 instances the rc netlist runs 3.2 times as long as the capacitance-only one, and most of its resistors lie on the guard ring's body strap. The KLU solver takes 19% off a run at 200 instances and 36% at 400, and printed the same figures to every digit. The amplifier's configuration should therefore be timed with both solvers once it is extracted, and the MOS instance ceiling of the sizing script renewed from that two-core run, as finding R1 of the design review asks.

@@ -103,7 +103,7 @@ Review of the architecture's later changes
      - Medium
      - The fault tail is a term of its own in the budget, and the instance ceiling is set so that the main checks and the fault tail together fit with margin.
      - The fault's seconds from ``report.json`` of the two-core run, on a line of their own in ``doc/budget.rst``.
-     - Comes with the amplifier faults. The fault tail is already its own term in ``doc/budget.rst``, where it holds the primitives' three faults, ``wide_schematic``, ``ring_side`` and ``dummy_missing`` (43.2 s on two cores at commit c2e2cff).
+     - Comes with the amplifier faults. The fault tail is already its own term in ``doc/budget.rst``, where it holds the primitives' three faults, ``wide_schematic``, ``ring_side`` and ``dummy_missing`` (61.4 s on two cores at commit 13fda11).
 
 Review of the third turn's changes
 ----------------------------------
