@@ -236,6 +236,8 @@ The tests hold the pieces that can be checked before the schematic exists:
      - 15%
    * - Loop model against an ngspice AC run of the same elements, Cm2 as sized and at a quarter, at tt, ff_1v80_m40 and ss_1v62_125
      - 5% in frequency, 3 deg
+   * - The same on the model of `the crossing study <reports/nmc_crossings.rst>`__ with Cm2 at 0.25 pF, whose three crossings must all be found and whose last, negative, margin must be the one reported
+     - 5% in frequency, 3 deg
    * - Window at ss_1v62_m40 and fs_1v62_m40 against a DC sweep of one input half, a quarter of the tail and one mirror diode
      - 30 mV
    * - Stack levels behind the headroom (``pcas``, the folding node, the mirror diode, ``ncas``, the sink drain and gate) against an ngspice operating point of mb4, m11, m8, mb6, m13 and m15 at ff_1v62_m40 and fs_1v62_125

@@ -189,6 +189,41 @@ foreach {label case} [list sized $sizes quarter $quarter] {
     }
 }
 
+# Three crossings: the crossing study's model with Cm2 at 0.25 pF, whose loop
+# gain rises above unity again; the least margin must be the last one's
+puts "sizing sim: three unity crossings"
+set study {gm1 100e-6 gm2 37.5e-6 gm3 1.5e-3 cl 20e-12 c2 0.6e-12 cm1 5.3e-12 cm2 0.25e-12}
+dict with study {}
+set elements [list [list G n1 0 x 0 $gm1] [list Y n1 0 [expr {$gm1 / 100}]] \
+    [list G 0 n2 n1 0 $gm2] [list Y n2 0 [expr {$gm2 / 100}]] [list C n2 0 $c2] \
+    [list G out 0 n2 0 $gm3] [list Y out 0 [expr {$gm3 / 100}]] [list C out 0 $cl] \
+    [list C n1 out $cm1] [list C n2 out $cm2]]
+set model [irnmc::loop_figures $elements]
+set log [simulate $work loop_study [loop_deck $elements "crossing study"]]
+set crossings {}
+for {set index 1} {$index <= 4} {incr index} {
+    if {[regexp -line "^f$index\\s*=\\s*(\[-+0-9.eE\]+)" $log -> frequency] &&
+        [regexp -line "^p$index\\s*=\\s*(\[-+0-9.eE\]+)" $log -> phase]} {
+        lappend crossings [list $frequency [expr {180 + $phase}]]
+    }
+}
+puts "sizing sim: study model: ngspice $crossings, model [dict get $model crossings]"
+test::check "study model: three crossings" [expr {[llength $crossings] == 3 && [llength [dict get $model crossings]] == 3}] \
+    "ngspice [llength $crossings], model [llength [dict get $model crossings]]"
+foreach spice $crossings mine [dict get $model crossings] {
+    if {$spice eq {} || $mine eq {}} {
+        continue
+    }
+    test::check "study model crossing at [format %.3g [lindex $mine 0]] Hz within 5% and 3 deg" \
+        [expr {abs([lindex $mine 0] / [lindex $spice 0] - 1) < 0.05 && abs([lindex $mine 1] - [lindex $spice 1]) < 3}] \
+        "ngspice $spice, model $mine"
+}
+test::check "study model: least margin is the last crossing's" \
+    [expr {[dict get $model margin] == [lindex [dict get $model crossings] end 1] && [dict get $model margin] < 0}] \
+    "least [dict get $model margin], crossings [dict get $model crossings]"
+test::check "study model: first crossing reported" \
+    [expr {[dict get $model crossing] == [lindex [dict get $model crossings] 0 0]}] [dict get $model crossing]
+
 # Input window: one input half, a quarter of the tail and one mirror diode
 # The sweep runs past the supply, because the top edge can lie above it.
 puts "sizing sim: input window"
