@@ -31,7 +31,7 @@ proc irnmc::predict {sizes limits} {
 }
 
 # Table of the figures, the worst corners and the misses
-proc irnmc::print_prediction {sizes results binding cm_margin} {
+proc irnmc::print_prediction {sizes results binding margin} {
     puts [format "%-13s %8s %8s %7s %7s %8s %8s %6s %7s %12s  %s" corner gain_db ugf_mhz pm_deg idd_ua \
         cm_low_v cm_high_v cm_v vos_mv headroom_v crossings_mhz]
     set misses {}
@@ -42,7 +42,7 @@ proc irnmc::print_prediction {sizes results binding cm_margin} {
             [dict get $figures supply_ua] [dict get $figures cm_low] [dict get $figures cm_high] \
             [dict get $figures cm] [dict get $figures offset_mv] [dict get $figures headroom] \
             [dict get $figures headroom_device] [join $crossings ,]]
-        foreach miss [judge $figures $binding $cm_margin] {
+        foreach miss [judge $figures $binding $margin] {
             lappend misses [list $corner {*}$miss]
         }
     }

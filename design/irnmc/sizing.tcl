@@ -1026,8 +1026,9 @@ proc irnmc::binding {limits} {
     return $result
 }
 
-# Misses of one corner's figures: {row value bound} each
-proc irnmc::judge {figures binding cm_margin} {
+# Misses of one corner's figures: {row value bound} each. The margin (V)
+# applies to both window edges and to every device's headroom.
+proc irnmc::judge {figures binding margin} {
     set misses {}
     dict for {row rule} $binding {
         lassign $rule figure sense bound
@@ -1036,12 +1037,12 @@ proc irnmc::judge {figures binding cm_margin} {
             lappend misses [list $row $value $bound]
         }
     }
-    if {[dict get $figures headroom] < $cm_margin} {
-        lappend misses [list headroom_[dict get $figures headroom_device] [dict get $figures headroom] $cm_margin]
+    if {[dict get $figures headroom] < $margin} {
+        lappend misses [list headroom_[dict get $figures headroom_device] [dict get $figures headroom] $margin]
     }
     set cm [dict get $figures cm]
-    set low [expr {[dict get $figures cm_low] + $cm_margin}]
-    set high [expr {[dict get $figures cm_high] - $cm_margin}]
+    set low [expr {[dict get $figures cm_low] + $margin}]
+    set high [expr {[dict get $figures cm_high] - $margin}]
     if {$cm < $low} {
         lappend misses [list window_low $cm $low]
     }
