@@ -16,9 +16,14 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 STREAMS := $(CELLS:%=build/gds/%.gds)
 PYTHON_EXE ?= python3
 SIZING := $(wildcard design/irnmc/*.tcl design/irnmc/tables/*.txt)
+ROLES := $(shell tclsh design/irnmc/roles.tcl)
+ifeq ($(strip $(ROLES)),)
+$(error design/irnmc/roles.tcl lists no role cell)
+endif
+ROLE_VIEWS := $(foreach cell,$(ROLES),build/mag/$(cell).mag build/xschem/$(cell).sym build/xschem/$(cell).sch)
 
 .PHONY: all test tests signoff check-structure figures sizes tables clean
-all: $(LAYOUTS) $(NETLISTS) $(STREAMS) build/irnmc/sizes.tcl
+all: $(LAYOUTS) $(NETLISTS) $(STREAMS) build/irnmc/sizes.tcl build/spice/irnmc.spice
 
 # Draw one cell and its symbol and schematic
 # Old views go first, so a refused parameter leaves none behind.
@@ -28,6 +33,25 @@ build/mag/%.mag build/xschem/%.sym build/xschem/%.sch &: $(SOURCES)
 	@echo "magic: $*"
 	@lib/magic.sh cells/build.tcl build $* >build/logs/$*.magic.log 2>&1 \
 	    || { grep -A8 '^error' build/logs/$*.magic.log >&2; exit 1; }
+
+# Draw one amplifier role cell from the sizes
+build/mag/irnmc_%.mag build/xschem/irnmc_%.sym build/xschem/irnmc_%.sch &: build/irnmc/sizes.tcl $(SOURCES) design/irnmc/roles.tcl design/irnmc/build_roles.tcl
+	@mkdir -p build/logs
+	@rm -f build/mag/irnmc_$*.mag build/xschem/irnmc_$*.sym build/xschem/irnmc_$*.sch
+	@echo "magic: irnmc_$*"
+	@lib/magic.sh design/irnmc/build_roles.tcl build build/irnmc/sizes.tcl irnmc_$* >build/logs/irnmc_$*.magic.log 2>&1 \
+	    || { grep -A8 '^error' build/logs/irnmc_$*.magic.log >&2; exit 1; }
+
+# Amplifier top schematic and symbol, beside the role cells' views
+build/xschem/irnmc.sch: design/irnmc/irnmc.sch
+	@mkdir -p build/xschem
+	@cp $< $@
+
+build/xschem/irnmc.sym: design/irnmc/irnmc.sym
+	@mkdir -p build/xschem
+	@cp $< $@
+
+build/spice/irnmc.spice: $(ROLE_VIEWS)
 
 # Stream one layout to GDS
 build/gds/%.gds: build/mag/%.mag
@@ -67,8 +91,12 @@ test: all
 tests: all
 	@tclsh tests/run.tcl
 
+# Each design's run keeps its own folder under build/signoff/
 signoff: all
-	@signoff run signoff/primitives.toml
+	@status=0; \
+	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/irnmc.toml || status=1; \
+	exit $$status
 
 # Guard rings and dummies of every cell, read from its GDS
 check-structure: $(STREAMS)
@@ -76,10 +104,11 @@ check-structure: $(STREAMS)
 
 # Pictures for the user guide
 FIGURES := mirror_medium pair_medium row_large caps_medium
-figures: $(FIGURES:%=build/gds/%.gds)
+figures: $(FIGURES:%=build/gds/%.gds) build/spice/irnmc.spice
 	@for cell in $(FIGURES); do \
 	    $(PYTHON_EXE) doc/figures/render_cell.py build/gds/$$cell.gds doc/figures/$$cell.png || exit 1; \
 	done
+	@doc/figures/export_schematic.sh build/xschem/irnmc.sch doc/figures/irnmc_schematic.svg
 
 clean:
 	rm -rf build

@@ -80,14 +80,14 @@ proc test::scratch {name} {
     return $path
 }
 
-# Figures of one bench line, "BENCH tt: name=value, ..."
-proc test::figures {output bench} {
-    set line [lindex [regexp -inline -line "^$bench tt: .*\$" $output] 0]
+# Figures of one bench line, "BENCH CORNER: name=value, ..."
+proc test::figures {output bench {corner tt}} {
+    set line [lindex [regexp -inline -line "^$bench $corner: .*\$" $output] 0]
     if {$line eq {}} {
         return {}
     }
     set result [dict create]
-    foreach item [split [string range $line [string length "$bench tt: "] end] ,] {
+    foreach item [split [string range $line [string length "$bench $corner: "] end] ,] {
         if {![regexp {^\s*([A-Za-z_0-9]+)=(\S+)$} $item -> name value] || ![string is double -strict $value]} {
             return {}
         }

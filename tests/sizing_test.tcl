@@ -146,12 +146,13 @@ test::check "supply current against the hand sum" [expr {abs([dict get $sizes su
     "script [dict get $sizes supply], hand $hand_supply"
 
 # Instance count against a hand count: every finger, two end dummies a
-# strip, and two strips in the input quad
+# strip, and two strips in the input quad; the MiM array has none
 set fingers 0
 dict for {name device} [dict get $sizes devices] {
     incr fingers [dict get $device fingers]
 }
-set hand_count [expr {$fingers + 2 * ([dict size [dict get $sizes cells]] - 1) + 4}]
+set strips [dict size [dict remove [dict get $sizes cells] irnmc_caps]]
+set hand_count [expr {$fingers + 2 * ($strips - 1) + 4}]
 test::check "MOS instances against the hand count" [expr {[dict get $sizes instances] == $hand_count}] \
     "script [dict get $sizes instances], hand $hand_count"
 set failed [catch {irnmc::mos_instances {irnmc_bad {mirror {name irnmc_bad device pfet_01v8 w 2 l 1 fingers 2 ratios 3}}}} message]

@@ -36,6 +36,10 @@ proc irnmc::sizes {choices tables_folder} {
         error "cell irnmc_caps: $message"
     }
 
+    # Count MOS instances, then add the array to the role cells
+    set instances [mos_instances $cells]
+    dict set cells irnmc_caps [list caps $array]
+
     return [dict create k $k load [dict get $choices load] crossing [dict get $choices crossing] \
         currents [dict get $choices currents] wiring [dict get $choices wiring] \
         bench_cm [dict get $choices bench_cm] supply [supply $choices] \
@@ -45,7 +49,7 @@ proc irnmc::sizes {choices tables_folder} {
             cm1 [dict get $formulas cm1] units1 $units1 \
             cm2_formula [dict get $formulas cm2_formula] factor_cm2 [dict get $choices factor_cm2] \
             cm2 [dict get $formulas cm2] units2 $units2] \
-        devices $devices cells $cells instances [mos_instances $cells] ceiling [dict get $choices ceiling]]
+        devices $devices cells $cells instances $instances ceiling [dict get $choices ceiling]]
 }
 
 # Print the capacitors and devices

@@ -1,0 +1,30 @@
+# Build amplifier role cells
+
+source [file join $kemrak::root design irnmc roles.tcl]
+lassign $::argv outdir sizes_path
+if {$outdir eq {} || $sizes_path eq {}} {
+    error "roles: usage: build_roles.tcl OUTDIR SIZES CELL ..."
+}
+
+# Read the planned cells
+if {![file isfile $sizes_path]} {
+    error "roles: no sizes at $sizes_path; run make build/irnmc/sizes.tcl"
+}
+namespace eval ::roles {}
+namespace eval ::roles [list source $sizes_path]
+if {![info exists ::roles::sizes] || [catch {dict get $::roles::sizes cells} planned]} {
+    error "roles: $sizes_path sets no cells"
+}
+
+# Build each asked cell from its plan
+foreach cell [lrange $::argv 2 end] {
+    if {$cell ni $roles} {
+        error "roles: $cell is not a role cell of the amplifier"
+    }
+    if {![dict exists $planned $cell]} {
+        error "roles: $sizes_path plans no cell $cell"
+    }
+    lassign [dict get $planned $cell] family params
+    puts "roles: $cell ($family)"
+    kemrak::build $family $params $outdir
+}

@@ -1,0 +1,97 @@
+# IRNMC top schematic writer
+
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib views.tcl]
+
+set ports {vdd vss inp inn out ibias}
+
+# Instances: name, role cell, column, row, then each pin with its net
+# Row 0 holds the PMOS cells, row 3 the NMOS bias and sinks.
+set instances {
+    xbias_p  irnmc_bias_p  0 0 {in pbias out out source vdd body vdd}
+    xmb4     irnmc_mb4     1 0 {pcas pcas vdd vdd body vdd}
+    xmb5     irnmc_mb5     2 0 {ncas ncas pbias pbias vdd vdd body vdd}
+    xm7m8    irnmc_m7m8    3 0 {in d1 out x1 source vdd body vdd gate d1}
+    xm10m9   irnmc_m10m9   4 0 {in d2 out x2 source vdd body vdd gate d2}
+    xm18m19  irnmc_m18m19  5 0 {in m out n2 source vdd body vdd}
+    xm11     irnmc_m11     3 1 {y1 y1 pcas pcas x1 x1 body vdd}
+    xm12     irnmc_m12     4 1 {n1 n1 pcas pcas x2 x2 body vdd}
+    xinput   irnmc_input   2 1 {inp inp inn inn dap x2 dan x1 dbp d1 dbn d2 tail tail body vss}
+    xm17     irnmc_m17     5 1 {m m n1 n1 vss vss body vss}
+    xm13     irnmc_m13     3 2 {y1 y1 ncas ncas z1 z1 body vss}
+    xm14     irnmc_m14     4 2 {n1 n1 ncas ncas z2 z2 body vss}
+    xm21     irnmc_m21     5 2 {out out n2 n2 vss vss body vss}
+    xcaps    irnmc_caps    6 1 {c1top n1 c1bot out c2top n2 c2bot out dummy vss}
+    xm15m16  irnmc_m15m16  3 3 {in z1 out z2 source vss body vss gate y1}
+    xbias_n  irnmc_bias_n  0 3 {in ibias out1 tail out2 n2 out3 pbias out4 pcas source vss body vss}
+    xmb6     irnmc_mb6     1 3 {ncas ncas vss vss body vss}
+}
+
+# Pin offsets of a symbol, in file order
+proc pins {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) } $line -> x1 y1 x2 y2 name]} {
+            lappend result $name [list [expr {round(($x1 + $x2) / 2)}] [expr {round(($y1 + $y2) / 2)}]]
+        }
+    }
+    return $result
+}
+
+proc schematic {symbols ports instances} {
+    set text [kemrak::views::header]
+    append text "K {}\nV {}\nS {}\nE {}\n"
+    append text "T {IRNMC amplifier, written by design/irnmc/schematic.tcl from the role cells} -200 -260 0 0 0.5 0.5 {}\n"
+
+    # Place the ports
+    set index 0
+    foreach port $ports {
+        incr index
+        append text "C {iopin.sym} -420 [expr {40 * ($index - 1)}] 0 1 {name=p$index lab=$port}\n"
+    }
+
+    # Place each role cell with a label on every pin
+    set label 0
+    foreach {instance cell column row nets} $instances {
+        set path [file join $symbols $cell.sym]
+        if {![file isfile $path]} {
+            error "schematic: no symbol $path; run make first"
+        }
+        set offsets [pins $path]
+        if {[lsort [dict keys $offsets]] ne [lsort [dict keys $nets]]} {
+            error "schematic: $instance pins '[dict keys $nets]' are not the pins '[dict keys $offsets]' of $cell"
+        }
+        set x [expr {400 * $column}]
+        set y [expr {320 * $row}]
+        append text "C {$cell.sym} $x $y 0 0 {name=$instance}\n"
+        dict for {pin offset} $offsets {
+            lassign $offset dx dy
+            incr label
+            append text "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 0 {name=l$label lab=[dict get $nets $pin]}\n"
+        }
+    }
+    return $text
+}
+
+proc write {path text} {
+    set channel [open $path w]
+    fconfigure $channel -translation lf -encoding utf-8
+    puts -nonewline $channel $text
+    close $channel
+    puts "schematic: wrote $path"
+}
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh design/irnmc/schematic.tcl SYMBOL_FOLDER OUT_FOLDER"
+    exit 2
+}
+lassign $argv symbols folder
+if {[catch {
+    write [file join $folder irnmc.sch] [schematic $symbols $ports $instances]
+    write [file join $folder irnmc.sym] [kemrak::views::symbol irnmc $ports]
+} message]} {
+    puts stderr "schematic: $message"
+    exit 1
+}

@@ -1,0 +1,180 @@
+# Loop bench on hand-checkable stand-ins
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+cd $test::root
+
+set pi [expr {acos(-1)}]
+
+# Complex numbers as {re im}
+proc c+ {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+proc c* {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc cinv {a} {
+    lassign $a re im
+    set size [expr {$re * $re + $im * $im}]
+    list [expr {$re / $size}] [expr {-$im / $size}]
+}
+proc cscale {a k} {
+    list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}]
+}
+
+# Admittances at angular frequency w
+proc g {r} { list [expr {1.0 / $r}] 0.0 }
+proc sc {c w} { list 0.0 [expr {$w * $c}] }
+proc sl {l w} { list 0.0 [expr {-1.0 / ($w * $l)}] }
+
+# Loop gain of a stand-in: gm1 into R1 || C1, gm2 into R2 || CL, and an
+# optional direct path gmc into the tank Rc || Lc || Cc, then gm3 into the
+# output. The 1 fF at inn loads the output by 1/20000 of CL and is left out.
+proc loop_gain {values f} {
+    set w [expr {2 * $::pi * $f}]
+    dict with values {}
+    set z1 [cinv [c+ [g $r1] [sc $c1 $w]]]
+    set z2 [cinv [c+ [g $r2] [sc 20e-12 $w]]]
+    set t [cscale [c* $z1 $z2] [expr {$gm1 * $gm2}]]
+    if {[dict exists $values gm3]} {
+        set zc [cinv [c+ [c+ [g $rc] [sl $lc $w]] [sc $cc $w]]]
+        set t [c+ $t [cscale [c* $zc $z2] [expr {$gmc * $gm3}]]]
+    }
+    return $t
+}
+
+# Every unity crossing of a stand-in's loop, 1000 points a decade from
+# 1 mHz to 1 GHz, phase unwrapped from the first point as the bench does
+proc crossings {values} {
+    set result {}
+    set last_db {}
+    set turns 0
+    for {set step 0} {$step <= 12000} {incr step} {
+        set f [expr {10 ** (-3 + $step / 1000.0)}]
+        lassign [loop_gain $values $f] re im
+        set db [expr {10 * log10($re * $re + $im * $im)}]
+        set phase [expr {atan2($im, $re) * 180 / $::pi + 360 * $turns}]
+        if {$last_db ne {}} {
+            while {$phase - $last_phase > 180} {
+                set phase [expr {$phase - 360}]
+                incr turns -1
+            }
+            while {$phase - $last_phase < -180} {
+                set phase [expr {$phase + 360}]
+                incr turns
+            }
+            if {($last_db >= 0) != ($db >= 0)} {
+                set fraction [expr {$last_db / ($last_db - $db)}]
+                set crossing [expr {10 ** (log10($last_f) + $fraction * (log10($f) - log10($last_f)))}]
+                set margin [expr {180 + $last_phase + $fraction * ($phase - $last_phase)}]
+                lappend result [list $crossing $margin]
+            }
+        }
+        lassign [list $f $db $phase] last_f last_db last_phase
+    }
+    return $result
+}
+
+# The bench's figures on one stand-in; signoff exits 1 on any row it
+# doesn't meet, so its status only tells a run that failed as a whole
+proc bench {case} {
+    puts "loop bench: signoff sim tests/cases/loop_$case.toml loop"
+    lassign [test::run signoff sim tests/cases/loop_$case.toml loop --corner tt --schematic \
+        --out build/tests/loop_$case] status output
+    return [list $status $output [test::figures $output loop]]
+}
+
+# Relative difference
+proc off {value hand} {
+    expr {abs($value / $hand - 1)}
+}
+
+# Element values, as written in tests/cases/loop_*.spice
+set two_pole {gm1 10e-6 r1 1e9 c1 20e-12 gm2 1e-3 r2 1e4}
+set first_least {gm1 40e-6 r1 1e9 c1 20e-12 gm2 1e-3 r2 1e4
+    gmc 1e-3 rc 1e3 lc 8.8419e-6 cc 79.577e-12 gm3 1e-3}
+set last_least {gm1 10e-6 r1 1e9 c1 20e-12 gm2 1e-3 r2 1e4
+    gmc 1e-3 rc 1e3 lc 13.263e-6 cc 119.37e-12 gm3 1.5e-3}
+
+# Two poles by hand: gm1 / (2 pi C1) times gm2 R2 against the output pole
+# 1 / (2 pi R2 CL); with k their ratio, x^2 = (sqrt(1 + 4 k^2) - 1) / 2 at
+# unity, ugf = x p2 and pm = 90 - atan(x) (the pole at 8 Hz costs 7e-4 deg)
+dict with two_pole {
+    set p2 [expr {1 / (2 * $pi * $r2 * 20e-12)}]
+    set gbw [expr {$gm1 / (2 * $pi * $c1) * $gm2 * $r2}]
+    set k [expr {$gbw / $p2}]
+    set x [expr {sqrt((sqrt(1 + 4 * $k * $k) - 1) / 2)}]
+    set hand_ugf [expr {$x * $p2 / 1e6}]
+    set hand_pm [expr {90 - atan($x) * 180 / $pi}]
+    set hand_gain [expr {20 * log10($gm1 * $r1 * $gm2 * $r2)}]
+}
+puts [format "loop bench: two poles by hand: %.4f MHz, %.2f deg, %.2f dB" $hand_ugf $hand_pm $hand_gain]
+lassign [bench two_pole] status output figures
+test::check "two-pole stand-in runs" [expr {$figures ne {}}] [string range $output 0 400]
+if {$figures ne {}} {
+    set ugf [test::figure $figures ugf_mhz "two-pole ugf printed"]
+    set pm [test::figure $figures pm_deg "two-pole pm printed"]
+    set gain [test::figure $figures gain_db "two-pole gain printed"]
+    if {$ugf ne {} && $pm ne {} && $gain ne {}} {
+        test::check "two-pole ugf within 3% of [format %.4f $hand_ugf] MHz" [expr {[off $ugf $hand_ugf] < 0.03}] "bench $ugf"
+        test::check "two-pole pm within 3% of [format %.2f $hand_pm] deg" [expr {[off $pm $hand_pm] < 0.03}] "bench $pm"
+        test::check "two-pole gain within 0.1 dB of [format %.2f $hand_gain] dB" [expr {abs($gain - $hand_gain) < 0.1}] "bench $gain"
+        test::check "two-pole crossings 1" [expr {[dict get $figures crossings] == 1}] $figures
+    }
+}
+
+# Three crossings, the least margin first and then last: the second
+# calculation scans the same loop gain at 1000 points a decade. The bench's
+# margin may differ by up to 10%: at 10 points a decade the tank's steep
+# phase near its falling crossing lies between two points (the same formula
+# sampled as the bench samples reads 36.6 deg against 34.9, 5% off).
+foreach {case values} [list first_least $first_least last_least $last_least] {
+    set found [crossings $values]
+    set margins [lmap crossing $found {lindex $crossing 1}]
+    set least [tcl::mathfunc::min {*}$margins]
+    set first [lindex $found 0 0]
+    puts [format "loop bench: %s by the formula: %s" $case \
+        [join [lmap crossing $found {format "%.3f MHz %.1f deg" [expr {[lindex $crossing 0] / 1e6}] [lindex $crossing 1]}] ", "]]
+    test::check "$case formula has three crossings" [expr {[llength $found] == 3}] $found
+    set where [lsearch -exact $margins $least]
+    test::check "$case formula's least margin at the [expr {$case eq {first_least} ? {first} : {last}}] crossing" \
+        [expr {$where == ($case eq "first_least" ? 0 : 2)}] $margins
+    lassign [bench $case] status output figures
+    test::check "$case stand-in runs" [expr {$figures ne {}}] [string range $output 0 400]
+    if {$figures eq {}} {
+        continue
+    }
+    set ugf [test::figure $figures ugf_mhz "$case ugf printed"]
+    set pm [test::figure $figures pm_deg "$case pm printed"]
+    if {$ugf eq {} || $pm eq {}} {
+        continue
+    }
+    test::check "$case crossings 3" [expr {[dict get $figures crossings] == 3}] $figures
+    test::check "$case ugf within 3% of the first crossing [format %.4f [expr {$first / 1e6}]] MHz" \
+        [expr {[off $ugf [expr {$first / 1e6}]] < 0.03}] "bench $ugf"
+    test::check "$case pm within 10% of the least margin [format %.2f $least] deg" \
+        [expr {[off $pm $least] < 0.10}] "bench $pm"
+}
+
+# No crossing: the bench prints the gain and no crossing or margin, and
+# signoff holds both rows unmeasured
+lassign [bench no_crossing] status output figures
+test::check "no-crossing stand-in prints its gain" \
+    [expr {[dict exists $figures gain_db] && abs([dict get $figures gain_db] + 6.02) < 0.1}] $figures
+test::check "no-crossing stand-in prints no ugf or pm" \
+    [expr {$figures ne {} && ![dict exists $figures ugf_mhz] && ![dict exists $figures pm_deg]}] $figures
+test::check "no-crossing stand-in fails its run" [expr {$status != 0}] "status $status"
+foreach row {unity_gain_frequency phase_margin} {
+    test::check "no-crossing stand-in leaves $row unmeasured" \
+        [regexp -line "^row $row, not measured" $output] [string range $output 0 400]
+}
+
+# A garbled netlist gives no figure and a failed run
+lassign [bench garbled] status output figures
+test::check "garbled stand-in prints no figure" [expr {$figures eq {}}] $figures
+test::check "garbled stand-in fails its run" [expr {$status != 0}] "status $status"
+test::check "garbled stand-in leaves the phase margin unmeasured" \
+    [regexp -line {^row phase_margin, not measured} $output] [string range $output 0 400]
+
+test::summary

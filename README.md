@@ -25,7 +25,7 @@ make          # every cell, symbol, schematic, netlist and GDS, under build/
 make test     # make, then the project's tests, the structure check and every sign-off
 ```
 
-`make` also streams every cell to GDS under `build/gds/` and writes the amplifier's sizes to `build/irnmc/sizes.tcl`. `make test` prints `N passed, N failed` for the project's own tests, then runs the structure check (`make check-structure`), then `signoff run signoff/primitives.toml`, then prints `signoff/pending`. It fails when a test fails, when the structure check fails or when a sign-off verdict is FAIL. `.ci/run` does the same with an empty `HOME`, which is how CI calls it.
+`make` also streams every cell to GDS under `build/gds/`, writes the amplifier's sizes to `build/irnmc/sizes.tcl`, draws the amplifier's role cells from them and netlists its schematic to `build/spice/irnmc.spice`. `make test` prints `N passed, N failed` for the project's own tests, then runs the structure check (`make check-structure`), then `signoff run signoff/primitives.toml` and `signoff run signoff/irnmc.toml`, then prints `signoff/pending`. It fails when a test fails, when the structure check fails or when a sign-off verdict is FAIL. `.ci/run` does the same with an empty `HOME`, which is how CI calls it.
 
 ## Sign-off
 
@@ -34,6 +34,8 @@ make test     # make, then the project's tests, the structure check and every si
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet. A release is cut only when that list is empty.
 
 The guard rings' LVS items stay open as a `tool:` row, because signoff's LVS stops on a cell without a device, and `check/ring_nets.tcl` stands in for them (see the guard ring section of `doc/primitives.rst`).
+
+The amplifier has no layout yet. `signoff/irnmc.toml` names no layout, so signoff holds the schematic netlist to each row of the specification as the item `ROW/schematic` at every corner, while the row itself stays open under its row in `signoff/pending` until the extracted amplifier meets it.
 
 Two more targets serve the amplifier's design:
 
@@ -49,12 +51,12 @@ The user guide to the primitives is `doc/primitives.rst`. It shows how to build 
 | Document | Contents |
 | --- | --- |
 | `doc/primitives.rst` | user guide to the primitives, with the kit notes |
-| `doc/amplifier.rst` | design notes of the three-stage amplifier: how it is sized, and its predicted figures at every corner |
+| `doc/amplifier.rst` | design notes of the three-stage amplifier: how it is sized, its predicted figures, its schematic and its measured rows at every corner |
 | `doc/design_review.rst` | the review table: each finding, its fix and the test or run that shows it |
 | `doc/budget.rst` | CI time on two cores, and the cost of one ngspice run |
 | `doc/reports/` | study reports |
 
-`make figures` redraws the guide's pictures from the built cells, with Magic and KLayout.
+`make figures` redraws the guide's pictures from the built cells, with Magic and KLayout, and exports the amplifier's schematic with xschem.
 
 ## Folders
 
@@ -63,8 +65,8 @@ The user guide to the primitives is `doc/primitives.rst`. It shows how to build 
 | `lib/` | the library, the Magic entry point and the netlist script |
 | `tech/` | layer names, rule values and device names of the kit |
 | `cells/` | showcase parameter tables and the script that builds them |
-| `design/irnmc/` | the amplifier's design choices, sizing script and tables |
-| `benches/` | ngspice decks, one folder for each design |
+| `design/irnmc/` | the amplifier's design choices, sizing script, tables, role cells and top schematic |
+| `benches/` | ngspice decks, one folder for each design, and `studies/` for runs outside CI |
 | `signoff/` | sign-off configurations, the copied specification and `pending` |
 | `check/` | the project's own checks: the structure check and the guard ring net check |
 | `tests/` | tests of the project's own code, with `cases/`, `fixtures/` and `faults/` |
