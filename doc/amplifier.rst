@@ -1,7 +1,7 @@
 Three-stage amplifier
 =====================
 
-The amplifier is a recycling nested Miller compensation (IRNMC) amplifier after Fig. 2 of "An improved Recycling Nested Miller Compensation Amplifier with High Gain-Bandwidth" (Section II). Its first stage is a recycling folded cascode with low-threshold NMOS inputs, its second a non-inverting stage and its third an inverting common-source output into 20 pF. Cm1 runs from the output to the first-stage output and Cm2 from the output to the second-stage output. These notes tell you how the amplifier is sized and what the sizing predicts at every corner of the specification. The schematic, the layout and the benches come later.
+The amplifier is a recycling nested Miller compensation (IRNMC) amplifier after Fig. 2 of "An improved Recycling Nested Miller Compensation Amplifier with High Gain-Bandwidth" (Section II). Its first stage is a recycling folded cascode with low-threshold NMOS inputs, its second a non-inverting stage and its third an inverting common-source output into 20 pF. Cm1 runs from the output to the first-stage output and Cm2 from the output to the second-stage output. These notes tell you how the amplifier is sized, what the sizing predicts at every corner of the specification, and how its schematic, drawn from library cells, measures at every corner. The layout comes later.
 
 Circuit
 -------
@@ -209,7 +209,7 @@ With regular-threshold devices the window closes, as the single-finger operating
 Cm2 at a quarter
 ~~~~~~~~~~~~~~~~
 
-The ``cm2_quarter`` fault (``tests/faults/cm2_quarter.patch``) cuts Cm2 to a quarter of its units in the sizing script's output step, 3 units of 10. The copy still builds its sizes, and ``make sizes`` on it predicts no miss. The loop crosses unity once, at 2.59 MHz with 74.6 deg at ss_1v62_125, because a smaller Cm2 raises the second and third stages' pole pair further above the crossing than it lowers its damping. This is the case that finding L3 of the design review predicted, and the transistor-level probe agrees (68.2 to 74.6 deg, one crossing at every corner, in `the probe report <reports/sizing_probe.rst>`__). The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``, written by ``tests/faults/cm2_quarter_prediction.tcl``, and the schematic's ``loop`` bench will be held against it. The sizing tests check that the recorded prediction is current. The test that asks for a negative last crossing with Cm2 at a quarter is a listed miss in ``tests/misses.txt``.
+The ``cm2_quarter`` fault (``tests/faults/cm2_quarter.patch``) cuts Cm2 to a quarter of its units in the sizing script's output step, 3 units of 10. The copy still builds its sizes, and ``make sizes`` on it predicts no miss. The loop crosses unity once, at 2.59 MHz with 74.6 deg at ss_1v62_125, because a smaller Cm2 raises the second and third stages' pole pair further above the crossing than it lowers its damping. This is the case that finding L3 of the design review predicted, and the transistor-level probe agrees (68.2 to 74.6 deg, one crossing at every corner, in `the probe report <reports/sizing_probe.rst>`__). The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``, written by ``tests/faults/cm2_quarter_prediction.tcl``, and the sizing tests check that it is current. One run of the schematic's ``loop`` bench on a patched copy at all 21 corners, written by ``tests/faults/cm2_quarter_schematic.tcl`` to ``tests/faults/cm2_quarter.schematic`` at commit 8284ec4, agrees: one crossing at every corner, and a least margin of 67.3 deg at ff_1v80_125, where the clean schematic reads 54.0 deg. The test that asks for a negative last crossing with Cm2 at a quarter is a listed miss in ``tests/misses.txt``. How signoff's faults check treats this fault before the layout exists is told under `Cm2 at a quarter on the schematic`_.
 
 What the prediction leaves out
 ------------------------------
@@ -245,4 +245,135 @@ The tests hold the pieces that can be checked before the schematic exists:
    * - Committed tt, 27 C, MiM and mismatch tables against a fresh run
      - identical text
 
-A transistor-level probe of the whole sized amplifier, outside CI, agrees with the prediction at all 21 corners within 14% in crossing, 2.7 deg in phase margin and 3.5 dB in gain (`the probe report <reports/sizing_probe.rst>`__). The comparison of the predicted crossing and margin with the schematic's ``loop`` bench comes with the schematic.
+A transistor-level probe of the whole sized amplifier, outside CI, agrees with the prediction at all 21 corners within 14% in crossing, 2.7 deg in phase margin and 3.5 dB in gain (`the probe report <reports/sizing_probe.rst>`__). The schematic's benches are held against the prediction under `Prediction against the schematic`_.
+
+Schematic
+---------
+
+The schematic holds every device of the amplifier in a library cell, one cell for each role, built by ``make`` beside the showcase cells from the parameters in ``build/irnmc/sizes.tcl``. The sizing script plans the cells, and ``design/irnmc/roles.tcl`` lists their names for the build, which ``design/irnmc/build_roles.tcl`` runs through Magic. You change a size in the design choices; ``make`` then writes new sizes, redraws every role cell and netlists the schematic again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Role cell
+     - Primitive
+     - What it holds
+   * - ``irnmc_input``
+     - ``pair``
+     - The four input halves (a and b of each input), four fingers each, with the tail node in common
+   * - ``irnmc_m7m8``, ``irnmc_m10m9``
+     - ``mirror``
+     - The recycling mirrors, K = 3: the diode on the b-half's drain, the output into the other side's folding node
+   * - ``irnmc_m11``, ``irnmc_m12``
+     - ``row``
+     - The PMOS cascodes from the folding nodes, gates on ``pcas``
+   * - ``irnmc_m13``, ``irnmc_m14``
+     - ``row``
+     - The NMOS cascodes over the sinks, gates on ``ncas``
+   * - ``irnmc_m15m16``
+     - ``mirror``
+     - The sink mirror, its gate on the diode side's cascode drain (``y1``), which turns the two sides into one output ``n1``
+   * - ``irnmc_m17``, ``irnmc_m18m19``
+     - ``row``, ``mirror``
+     - The second stage: m17 from ``n1`` into the 1:1 PMOS mirror, whose output is ``n2``
+   * - ``irnmc_m21``
+     - ``row``
+     - The output device, an NMOS common source from ``n2``
+   * - ``irnmc_bias_n``
+     - ``mirror``
+     - The NMOS bias mirror from ``ibias``: the tail (2:1), the sink on ``n2`` (1:1), the PMOS bias diode (4:1) and ``pcas`` (1:1)
+   * - ``irnmc_bias_p``
+     - ``mirror``
+     - The PMOS bias mirror from ``pbias``, whose output is the output stage's current source (8:1)
+   * - ``irnmc_mb4``, ``irnmc_mb5``, ``irnmc_mb6``
+     - ``row``
+     - The ``pcas`` diode, the PMOS source of the ``ncas`` branch and the ``ncas`` diode
+   * - ``irnmc_caps``
+     - ``caps``
+     - The MiM array: Cm1 from ``out`` to ``n1`` (96 units), Cm2 from ``out`` to ``n2`` (10 units) and its dummy ring
+
+The top schematic, ``design/irnmc/irnmc.sch``, places one symbol of each role cell and names every pin's net with a label. It is written by ``design/irnmc/schematic.tcl``, which is committed beside it, and its ports are ``vdd vss inp inn out ibias``. There is no ideal element in the amplifier: every element of ``build/spice/irnmc.spice`` is a kit device in a role cell, which the amplifier's test checks. The picture below is xschem's own export of the schematic (``make figures``, through ``doc/figures/export_schematic.sh``).
+
+.. image:: figures/irnmc_schematic.svg
+   :alt: The IRNMC top schematic: seventeen role-cell symbols, each pin named by its net
+
+The table below gives every device group at tt with the inputs at half the supply in unity-gain feedback, one finger of each group. Vdsat is the kit model's own; gm/Id above 20 marks weak inversion, where Vds less Vdsat understates the headroom. The dummies carry no current.
+
+.. include:: reports/irnmc_devices.rst
+
+Benches
+~~~~~~~
+
+``signoff/irnmc.toml`` lists the ``loop`` and ``dc`` benches. It names no layout yet, so signoff holds the schematic netlist to each row as the item ``ROW/schematic`` at every corner, and each row stays open under its row in ``signoff/pending`` until the extracted amplifier meets it.
+
+``loop`` (``benches/irnmc/loop.sp``) closes the amplifier as a unity-gain follower at half the supply into CL = 20 pF, with a double-injection probe (Middlebrook) in the wire from ``out`` to ``inn``: a voltage source in series and a current source into ``out``, one at a time. From the two ratios Tv = -v(out)/v(inn) and Ti = -(1 + i)/i of the probe's current it forms the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2). It sweeps from 1 mHz to 1 GHz at 10 points a decade, which the amplifier section of the kemrak architecture asks for: the dominant pole lies near 0.07 to 0.1 Hz, so a sweep that started at 0.1 Hz would read the gain already 3 to 5 dB down and the two gains could not agree within 1 dB. The phase is counted from the first point in whole turns, and the bench walks every unity crossing, falling or rising, with the frequency and phase interpolated in log frequency. ``ugf_mhz`` is the first crossing, ``pm_deg`` the least margin over all of them (design review S1), ``gain_db`` the loop gain at 1 mHz and ``crossings`` their count. A loop that never crosses unity prints no ``ugf_mhz`` and no ``pm_deg``, and signoff then holds both rows as not measured.
+
+``dc`` (``benches/irnmc/dc.sp``) holds three set-ups:
+
+* the supply current ``idd_ua`` from ``vdd`` at the operating point, with the 5 uA reference included;
+* the open-loop gain ``gain_db`` at 1 mHz between the two inputs, with the output held at mid-supply by a 1 GOhm, 1 MF servo from ``out`` to ``inn``, whose corner lies near 1e-16 Hz;
+* the input window ``cm_low_v`` to ``cm_high_v`` of a second amplifier on its own supply as a follower, its input ramped from 0 V to the supply over 10 ms: the window is the stretch around mid-supply where the follower's error stays within 1 mV of its error at mid-supply. A DC sweep would read nearly the same (a bottom of 0.20 V at tt against the ramp's 0.24 V, in a sweep run without hsa mode), but with the kit's models in ngspice's hsa mode, which signoff sets, every point of a DC sweep fell back to gmin stepping (27 s for 101 points of the follower alone, against 2 s without hsa mode), so the slow ramp stands in for it.
+
+The window that ``dc`` reads is wider than the one ``make sizes`` predicts. The prediction keeps every input half saturated; the follower keeps tracking within 1 mV well beyond that, because the loop gain stays high with the inputs in weak inversion or with the tail or the folding nodes squeezed. Read the predicted window for where the input stage works at its full speed, and the measured one for where the follower still follows at DC.
+
+Measured rows at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below holds the figures of ``signoff run signoff/irnmc.toml`` at commit 8284ec4 on the schematic, read from the logs of its spec check by ``benches/studies/irnmc_corners.tcl``, beside the crossing and margin that ``make sizes`` predicts for the same sizes. Each corner crosses unity once.
+
+.. include:: reports/irnmc_corners.rst
+
+Every binding row is met on the schematic at all 21 corners. The least DC gain is 150.99 dB at ff_1v62_125 (against at least 95 dB), the least crossing 2.526 MHz at ss_1v62_125 (against at least 2 MHz), the least margin 54.02 deg at ff_1v80_125 (against at least 50 deg) and the greatest supply current 242.8 uA at ff_1v80_125 (against at most 350 uA). The DC gain and the loop gain at 1 mHz agree within 0.02 dB at every corner. The crossing and the margin are the rows with the least room, 26% and 4 deg, and both sit where the sizing review put them: the crossing at the slow, hot corner and the margin at the fast corners. The window bottom falls as low as 0.06 V at tt_1v62_125: with the inputs at 0.06 V the input halves carry almost nothing, yet the loop gain at DC still holds the follower within 1 mV, which is why the measured window says little about speed.
+
+Prediction against the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/irnmc_test.tcl`` runs both benches on the schematic at tt, ss_1v62_125, ff_1v80_m40 and ff_1v80_125 and holds them to the sizing script's prediction within 15% (design review O2 and R5), and the two gains to each other within 1 dB at tt. A run of the test at commit 8284ec4 printed:
+
+.. code-block:: console
+
+   irnmc: phase margin at tt             predicted     59.35, schematic     57.58, -3.0%
+   irnmc: first crossing at tt           predicted     3.695, schematic     3.493, -5.5%
+   irnmc: dc gain in dB at tt            predicted     154.9, schematic     158.7, +2.4%
+   irnmc: phase margin at ss_1v62_125    predicted     62.09, schematic     60.49, -2.6%
+   irnmc: first crossing at ss_1v62_125  predicted     2.628, schematic     2.526, -3.9%
+   irnmc: dc gain in dB at ss_1v62_125   predicted     151.1, schematic     155.5, +2.9%
+   irnmc: phase margin at ff_1v80_m40    predicted     57.28, schematic      55.7, -2.8%
+   irnmc: phase margin at ff_1v80_125    predicted     57.83, schematic     54.02, -6.6%
+
+Every comparison lies well inside 15%. The gain is compared in decibels, as the rows give it; the model's gain is 3.7 to 4.4 dB low, a factor of 1.5 to 1.7, most likely because the model takes gds at 0.5 V where several devices run nearer 0.2 V (see `What the prediction leaves out`_); this was not traced device by device. The margin at ff_1v80_125 is the largest miss, 6.6% under the prediction, and the schematic's margin is lowest there, as design review R5 expects of the fast corners.
+
+The loop bench itself is held against hand values in ``tests/loop_bench_test.tcl``, on stand-in amplifiers of known gm, R and C in ``tests/cases/``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Stand-in
+     - Hand value or second calculation
+     - Bench, held within
+   * - Two poles: gm1 = 10 uS into 20 pF and 1 GOhm, gm2 = 1 mS into 10 kOhm and CL
+     - 0.6256 MHz and 51.83 deg from x^2 (1 + x^2) = 1 at x = f/p2; 100 dB
+     - 0.6254 MHz and 51.83 deg, within 3%; 100.00 dB, within 0.1 dB
+   * - Three crossings, least margin at the first (gm1 = 40 uS, a direct path through a tank at 6 MHz)
+     - 1.240 MHz, margins 34.3, 141.9 and 59.6 deg, from the same loop gain scanned at 1000 points a decade
+     - 1.238 MHz and 34.37 deg; 3% on the crossing, 10% on the margin
+   * - Three crossings, least margin at the last (gm1 = 10 uS, a tank at 4 MHz)
+     - 0.459 MHz, margins 61.2, 189.4 and 34.9 deg
+     - 0.4545 MHz and 36.61 deg; 3% on the crossing, 10% on the margin
+   * - A loop gain of -6 dB at every frequency
+     - no crossing
+     - gain printed, no ``ugf_mhz`` or ``pm_deg``, both rows not measured
+   * - A garbled netlist
+     - no figure
+     - no figure, both rows not measured
+
+Two planted copies of the bench, made by ``tests/faults/loop_first_margin.patch`` and ``tests/faults/loop_last_margin.patch``, keep the margin of the first or of the last crossing in place of the least. The test runs each on the stand-in that tells it apart, and each reads more than 10% away from the least margin there, so a bench that picked either crossing would fail.
+
+The margin of the last stand-in is read 5% high because its tank's phase turns steeply between two points of the bench's 10-a-decade grid; the same loop gain sampled on that grid reads the same 36.6 deg, so the 10% band on the margin is the grid's and not the bench's arithmetic. A stand-in needs 1 fF on ``inn``: with an input of no admittance at all, the probe's current injection divides by zero.
+
+Cm2 at a quarter on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/irnmc.toml`` lists the ``cm2_quarter`` fault, aimed at ``spec:phase_margin`` as design review R4 and S1 ask. Before the layout exists that row fails on the clean copy too, because it has no extracted figure, and signoff reports that the fault can catch nothing; it stays under its row in ``signoff/pending`` and comes back with the layout. The fault's copy builds, as R4 requires. On the schematic it would not be caught either: the sizing model predicts 70.5 deg at the least corner and one schematic run reads 67.3 deg (`Cm2 at a quarter`_).

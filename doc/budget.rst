@@ -8,7 +8,59 @@ Renew this page whenever a bench, a row, a cell or a fault is added.
 Two-core run
 ------------
 
-The figures below come from commit 13fda11, which adds the amplifier's gm/Id tables, its sizing script and their tests. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine while other work ran on its remaining cores. The whole run took 201.6 s of wall time and 307.3 s of CPU time (261.1 s user, 46.2 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``, with ``HOME`` set to an empty folder as ``.ci/run`` sets it.
+The figures below come from commit 8284ec4, which adds the amplifier's schematic from its role cells, the ``loop`` and ``dc`` benches and ``signoff run signoff/irnmc.toml``. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine while other work ran on its remaining cores. The whole run took 506.1 s of wall time and 835.9 s of CPU time (779.6 s user, 56.3 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``, with ``HOME`` set to an empty folder as ``.ci/run`` sets it. This time each design's sign-off is timed whole, its faults included, so that the amplifier's new run stands as a term of its own. The terms add up to more than the whole run, 548 s against 506 s, because this shared machine ran slower while they were timed; read each figure as good to about 20%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Term
+     - Command
+     - Wall (s)
+     - CPU (s)
+   * - Build
+     - ``make -j2``, 29 cells with their symbols, schematics, netlists and GDS, the amplifier's sizes, its 17 role cells and its schematic netlist
+     - 24.1
+     - 47.3
+   * - Tests
+     - ``tclsh tests/run.tcl``, 959 cases
+     - 222.0
+     - 252.6
+   * - Structure check
+     - ``make check-structure`` on the 29 cells
+     - 2.6
+     - 2.6
+   * - Primitives' sign-off
+     - ``signoff run signoff/primitives.toml``, every check with the ``wide_schematic``, ``ring_side`` and ``dummy_missing`` faults
+     - 175.1
+     - 304.2
+   * - Amplifier's sign-off on the schematic
+     - ``signoff run signoff/irnmc.toml``, the ``loop`` and ``dc`` benches at 21 corners and the ``cm2_quarter`` fault
+     - 124.5
+     - 237.0
+
+The amplifier's run is new with this commit. Its spec check took 101 s (42 runs: ``loop`` about 2.4 s and ``dc`` about 8 s at tt, each on one core) and its faults check 23 s: signoff copies the project, builds ``build/spice/irnmc.spice`` with Cm2 at a quarter and runs the ``loop`` bench for the phase margin row at 21 corners. Run alone in the work tree at the same commit, it took 171.3 s of wall time and 329.3 s of CPU time, so its share of a CI run lies between about 2 and 3 minutes. The two tests that come with it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Test
+     - Wall (s)
+     - CPU (s)
+   * - ``tests/irnmc_test.tcl`` (the role cells, the schematic writer, and ``loop`` and ``dc`` on the schematic at four corners on two cores)
+     - 25.0
+     - 43.1
+   * - ``tests/loop_bench_test.tcl`` (five stand-ins)
+     - 6.8
+     - 7.4
+
+The sections below keep the measurement of commit 13fda11, which came before the amplifier's schematic.
+
+Commit 13fda11
+--------------
+
+The whole run of commit 13fda11 took 201.6 s of wall time and 307.3 s of CPU time (261.1 s user, 46.2 s system), and passed. Its terms:
 
 .. list-table::
    :header-rows: 1

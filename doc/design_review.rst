@@ -3,7 +3,7 @@ Design review
 
 The kemrak architecture went through a design review before any design work began. Each finding comes with a concrete case worked through the architecture at a real load, corner or budget, and the architecture was corrected for every one of them without easing a requirement or a limit of the specification. Findings are lettered by the kind of fault that was hunted: O in ordinary operation, L at limits, errors and mode changes, and B against the budgets. An ID that lists several letters covers one fault that was found from several sides. Its later changes went through the same review (R). The cases S1 to S4 were raised afterwards by reading the architecture against the specification, and S5 while the amplifier was sized.
 
-A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed, and the sizing part of O2, L2 and B4, of O3, L1 and B1, of L3 and B3, and of R1, R3, R4, R5, R6 and S1 is done. Each of those waits for the amplifier's schematic and its benches, as its status says. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
+A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed. With the amplifier's schematic and its ``loop`` and ``dc`` benches, O2, L2 and B4 and R5 are closed, and so is the window part of O3, L1 and B1. The schematic part of L3 and B3, R4 and S1 is done, and each of those waits for the layout or for later benches, as its status says, as do R1, R3 and R6. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
 
 Review of the architecture
 --------------------------
@@ -29,13 +29,13 @@ Review of the architecture
      - High
      - gm/Id tables are made at tt, ss, ff, sf and fs and at -40, 27 and 125 C. The sizing script predicts gm1/Cm1 (with Cm1 at its cap corner plus a wiring allowance) and the phase margin at every corner, prints them and stops on a predicted miss.
      - The sizing test, which compares the predicted crossing at tt and at ss_1v62_125 with ngspice on the schematic and fails beyond 15%.
-     - Started. ``make tables`` writes gm/Id tables at every process corner at -40, 27 and 125 C, and ``make sizes`` predicts the crossing and the least phase margin at all 21 corners with Cm1 and Cm2 at their cap corner and a wiring allowance (worst 2.63 MHz at ss_1v62_125 and 57.3 deg at ff_1v62_m40, commit bd94098, in the `amplifier notes <amplifier.rst>`__). Following R4, the build writes the sizes whatever they predict and only ``make sizes`` exits 1 on a predicted miss. ``tests/sizing_sim_test.tcl`` holds the predicted gm and current of an input half and the output device against ngspice operating points at tt and ss_1v62_125 within 15%, and a transistor-level probe of the sized amplifier reads crossings within 14% of the prediction at all 21 corners (`the probe report <reports/sizing_probe.rst>`__). The comparison of the crossing with the schematic comes with the schematic.
+     - Closed. ``make tables`` writes gm/Id tables at every process corner at -40, 27 and 125 C, and ``make sizes`` predicts the crossing and the least phase margin at all 21 corners with Cm1 and Cm2 at their cap corner and a wiring allowance (worst 2.63 MHz at ss_1v62_125 and 57.3 deg at ff_1v62_m40, commit bd94098, in the `amplifier notes <amplifier.rst>`__). Following R4, the build writes the sizes whatever they predict and only ``make sizes`` exits 1 on a predicted miss. ``tests/sizing_sim_test.tcl`` holds the predicted gm and current of an input half and the output device against ngspice operating points at tt and ss_1v62_125 within 15%, and a transistor-level probe of the sized amplifier reads crossings within 14% of the prediction at all 21 corners (`the probe report <reports/sizing_probe.rst>`__). The schematic part is held by ``tests/irnmc_test.tcl``, which runs the ``loop`` and ``dc`` benches on the schematic and holds the predicted crossing, margin and DC gain to them within 15% at tt and ss_1v62_125: at commit 8284ec4 the crossing reads 3.493 MHz against 3.695 predicted at tt and 2.526 MHz against 2.628 at ss_1v62_125, 5.5% and 3.9% under. ``signoff run signoff/irnmc.toml`` at that commit meets the crossing on the schematic at all 21 corners, least 2.526 MHz at ss_1v62_125 (`amplifier notes <amplifier.rst>`__, measured rows).
    * - O3, L1, B1
      - A follower stepped from 0.56 to 1.06 V at 1.62 V starves the input pair's tail below about 0.7 V at -40 C (0.8 of its 20 uA at ss). With standard devices the diode side of the recycling mirrors drops 1.2 V at ss and sf, -40 C, which leaves an input window of only about 0.8 to 1.0 V.
      - High
      - The sizing script computes the input window at all 21 corners and stops when a bench level lies within 50 mV of its edge. Slew and the model comparison are measured in an inverting unity-gain stage whose inputs stay at mid-supply, and the ``dc`` bench measures the follower's window as figures of its own.
      - The sizing test on the window, and ``dc.cm_low_v`` and ``dc.cm_high_v`` printed at every corner.
-     - Started. ``make sizes`` predicts the window at all 21 corners and exits 1 when the benches' common mode lies within 50 mV of an edge. The worst edges are 0.668 V at fs_1v62_m40 and 1.339 V at sf_1v62_m40 around 0.81 V. ``tests/sizing_sim_test.tcl`` compares both edges with an ngspice DC sweep at ss_1v62_m40 and fs_1v62_m40 within 30 mV, and shows the window closing with pfet_01v8 mirrors or nfet_01v8 inputs. ``dc.cm_low_v`` and ``dc.cm_high_v`` come with the ``dc`` bench.
+     - Closed for the window. ``make sizes`` predicts the window at all 21 corners and exits 1 when the benches' common mode lies within 50 mV of an edge. The worst edges are 0.668 V at fs_1v62_m40 and 1.339 V at sf_1v62_m40 around 0.81 V. ``tests/sizing_sim_test.tcl`` compares both edges with an ngspice DC sweep at ss_1v62_m40 and fs_1v62_m40 within 30 mV, and shows the window closing with pfet_01v8 mirrors or nfet_01v8 inputs. ``dc.cm_low_v`` and ``dc.cm_high_v`` are printed at every corner by ``signoff run signoff/irnmc.toml`` (commit 8284ec4, table in the `amplifier notes <amplifier.rst>`__), which closes this finding for the window. The follower's DC tracking keeps within 1 mV far beyond the predicted window (down to 0.06 V at tt_1v62_125), because the loop gain stays high with the inputs in weak inversion, so it bounds the window only loosely. The slew step follows finding R8 with the ``slew`` bench.
    * - O4, L1
      - The sensor holds the amplifier's inputs at the VBE of the single pnp, 0.50 to 0.52 V at 2 uA and 125 C, where an nfet_01v8 input needs 0.48 to 0.52 V of VGS. The tail is left 0 to 30 mV, so the loop can neither start nor regulate.
      - High
@@ -53,7 +53,7 @@ Review of the architecture
      - High
      - Every fault patch changes the sizing table, so the schematic and the layout agree and only the benches can catch it. A fault's effect is predicted with the sizing model and one schematic run before it is written. Every required entry is kept, and one that misses stays listed with that analysis beside a second entry aimed at a figure that does move (phase margin for the halved output device, offset for K).
      - The prediction beside each patch in ``tests/faults/``, and signoff's faults check.
-     - Started. ``tests/faults/cm2_quarter.patch`` cuts Cm2 to a quarter of its units in the sizing script's output step, and the loop model predicts no miss, as this finding says: one crossing at 2.59 MHz with 74.6 deg at ss_1v62_125. The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``. The ``[[fault]]`` entries and the schematic run come with the amplifier faults.
+     - Started. ``tests/faults/cm2_quarter.patch`` cuts Cm2 to a quarter of its units in the sizing script's output step, and the loop model predicts no miss, as this finding says: one crossing at 2.59 MHz with 74.6 deg at ss_1v62_125. The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``. ``signoff/irnmc.toml`` lists the ``cm2_quarter`` entry, and one schematic run of the ``loop`` bench on the patched copy (``tests/faults/cm2_quarter.schematic``, commit 8284ec4) reads one crossing and at least 67.3 deg at every corner, against 54.0 deg clean. The other entries come with the amplifier faults.
    * - L4
      - A generator that stops with a Tcl ``error`` prints its message, but Magic in batch mode then exits 0. Make carries on, and a fault copy whose generator refused the patch is judged on the clean layout.
      - High
@@ -131,13 +131,13 @@ The third turn added a paragraph on input noise, named factors on the sizing for
      - High
      - Writing the sizes and judging them are two steps. The build always writes ``build/irnmc/sizes.tcl``, and only ``make sizes`` exits 1 on a predicted miss.
      - signoff's faults check on ``cm2_quarter``, and a sizing test that builds the quarter choices and sees ``make sizes`` fail.
-     - Started. ``make`` writes ``build/irnmc/sizes.tcl`` and never stops on a predicted miss, and ``tests/sizing_test.tcl`` builds the ``cm2_quarter`` copy and runs ``make sizes`` on it. signoff's faults check on ``cm2_quarter`` comes with the amplifier's faults.
+     - Started. ``make`` writes ``build/irnmc/sizes.tcl`` and never stops on a predicted miss, and ``tests/sizing_test.tcl`` builds the ``cm2_quarter`` copy and runs ``make sizes`` on it. ``signoff/irnmc.toml`` lists ``cm2_quarter`` as a ``[[fault]]``; signoff builds its copy with ``make build/spice/irnmc.spice``, but before the layout exists ``spec:phase_margin`` fails on the clean copy too, so the entry can catch nothing and stays under its row in ``signoff/pending`` until the layout (run of commit 8284ec4).
    * - R5
      - A script that codes Cm1 = 2(gm1/gm3)CL, with a factor of 2 in the choices, prints the same chosen Cm1 and crossing as a correct one, so a comparison of crossings passes, and the predicted phase margin is never held against a simulation.
      - High
      - The factors lie between 0.5 and 2 and are refused outside. The hand case is worked with every factor at 1 (gm1a 25 uS, K 3, gm2 50 uS, gm3 1 mS and CL 20 pF give Cm1 8 pF, Cm2 2 pF and GBW 1.99 MHz). The predicted phase margin is compared with the ``loop`` bench at ff_1v80_m40 and ff_1v80_125.
      - The sizing test's hand case, a factor just past each bound, and the margin comparison at the two fast corners.
-     - Started. The factors are refused outside 0.5 to 2, and ``tests/sizing_test.tcl`` holds the hand case and a factor just past each bound. The margin comparison at ff_1v80_m40 and ff_1v80_125 comes with the ``loop`` bench.
+     - Closed. The factors are refused outside 0.5 to 2, and ``tests/sizing_test.tcl`` holds the hand case and a factor just past each bound. The schematic part is held by ``tests/irnmc_test.tcl``, which holds the predicted margin to the schematic's ``loop`` bench within 15% at tt, ss_1v62_125, ff_1v80_m40 and ff_1v80_125: at commit 8284ec4, 55.70 deg against 57.28 predicted at ff_1v80_m40 and 54.02 against 57.83 at ff_1v80_125, where the schematic's margin is lowest of all 21 corners.
    * - R6
      - The diode side of each recycling mirror drives the shared gate, so its gate noise refers to the input through the output side's gm, K times its own. At K = 3 the old rule gave the diode a third of its noise power, and the whole mirror 1.7 times too little noise.
      - Medium
@@ -171,7 +171,7 @@ Each fix is written into the open row of its part in ``signoff/pending`` where t
      - High
      - ``pm_deg`` is the least margin over every unity crossing up to 1 GHz and ``ugf_mhz`` is the first crossing, in the ``loop`` and ``yield`` benches and in the sizing script, which also counts the second-stage load capacitance.
      - The ``cm2_quarter`` fault, which must fail ``spec:phase_margin``.
-     - Started. `The crossing study <reports/nmc_crossings.rst>`__ shows the case on a small-signal model. ``make sizes`` takes the least margin over every unity crossing up to 1 GHz and counts the second-stage load capacitance, and ``tests/sizing_sim_test.tcl`` holds its crossings and margins against an ngspice AC run of the same model. The ``loop`` and ``yield`` benches are not written yet.
+     - Started. `The crossing study <reports/nmc_crossings.rst>`__ shows the case on a small-signal model. ``make sizes`` takes the least margin over every unity crossing up to 1 GHz and counts the second-stage load capacitance, and ``tests/sizing_sim_test.tcl`` holds its crossings and margins against an ngspice AC run of the same model. The ``loop`` bench walks every unity crossing up to 1 GHz, prints the first as ``ugf_mhz`` and the least margin as ``pm_deg``, and ``tests/loop_bench_test.tcl`` holds it to stand-ins with three crossings whose least margin lies first in one and last in the other, and to one with no crossing, which prints neither figure. The ``cm2_quarter`` entry can't fail ``spec:phase_margin`` before the layout, and the schematic run with Cm2 at a quarter reads 67.3 deg at the least corner (commit 8284ec4). The ``yield`` bench is not written yet.
    * - S2
      - A sensor that comes up with a supply ramp can still rest at zero current when it starts from that state, so a ramp alone does not prove that the start-up path works.
      - High

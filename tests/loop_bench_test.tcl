@@ -78,11 +78,33 @@ proc crossings {values} {
 
 # The bench's figures on one stand-in; signoff exits 1 on any row it
 # doesn't meet, so its status only tells a run that failed as a whole
-proc bench {case} {
-    puts "loop bench: signoff sim tests/cases/loop_$case.toml loop"
-    lassign [test::run signoff sim tests/cases/loop_$case.toml loop --corner tt --schematic \
-        --out build/tests/loop_$case] status output
+proc bench {case {config {}}} {
+    if {$config eq {}} {
+        set config tests/cases/loop_$case.toml
+    }
+    set out build/tests/[file rootname [file tail $config]]
+    puts "loop bench: signoff sim $config loop"
+    lassign [test::run signoff sim $config loop --corner tt --schematic --out $out] status output
     return [list $status $output [test::figures $output loop]]
+}
+
+# A configuration for one stand-in with a patched copy of the bench
+proc planted {patch case} {
+    set folder build/tests/planted_$patch
+    file delete -force $folder
+    file mkdir $folder/benches/irnmc
+    file copy benches/irnmc/loop.sp $folder/benches/irnmc/loop.sp
+    lassign [test::run patch -s -d $folder -p1 -i [file join $test::root tests faults $patch.patch]] status output
+    if {$status != 0} {
+        error "patch $patch: $output"
+    }
+    set text [string map [list benches/irnmc/loop.sp $folder/benches/irnmc/loop.sp] \
+        [test::slurp tests/cases/loop_$case.toml]]
+    set config $folder/loop_${case}_$patch.toml
+    set channel [open $config w]
+    puts -nonewline $channel $text
+    close $channel
+    return $config
 }
 
 # Relative difference
@@ -155,6 +177,24 @@ foreach {case values} [list first_least $first_least last_least $last_least] {
         [expr {[off $ugf [expr {$first / 1e6}]] < 0.03}] "bench $ugf"
     test::check "$case pm within 10% of the least margin [format %.2f $least] deg" \
         [expr {[off $pm $least] < 0.10}] "bench $pm"
+}
+
+# Planted benches: the margin of the first crossing, or of the last, in
+# place of the least; each must miss the stand-in that tells them apart
+foreach {patch case} {loop_first_margin last_least loop_last_margin first_least} {
+    set found [crossings [set $case]]
+    set least [tcl::mathfunc::min {*}[lmap crossing $found {lindex $crossing 1}]]
+    if {[catch {planted $patch $case} config]} {
+        test::check "planted $patch applies" 0 $config
+        continue
+    }
+    lassign [bench $case $config] status output figures
+    set pm [test::figure $figures pm_deg "planted $patch pm printed"]
+    if {$pm eq {}} {
+        continue
+    }
+    test::check "planted $patch misses the least margin of $case" [expr {[off $pm $least] >= 0.10}] \
+        "bench $pm against [format %.2f $least]"
 }
 
 # No crossing: the bench prints the gain and no crossing or margin, and
