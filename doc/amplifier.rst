@@ -357,7 +357,7 @@ The loop bench itself is held against hand values in ``tests/loop_bench_test.tcl
      - 0.6256 MHz and 51.83 deg from x^2 (1 + x^2) = 1 at x = f/p2; 100 dB
      - 0.6254 MHz and 51.83 deg, within 3%; 100.00 dB, within 0.1 dB
    * - Three crossings, least margin at the first (gm1 = 40 uS, a direct path through a tank at 6 MHz)
-     - 1.240 MHz, margins 34.3, 141.9 and 59.6 deg, from the same loop gain scanned at 1000 points a decade
+     - 1.240 MHz, margins 34.3, 141.9 and 59.6 deg, from the same stand-in in the sizing script's nodal model (an inductor element added for the tank), swept at 100 points a decade with each crossing bisected
      - 1.238 MHz and 34.37 deg; 3% on the crossing, 10% on the margin
    * - Three crossings, least margin at the last (gm1 = 10 uS, a tank at 4 MHz)
      - 0.459 MHz, margins 61.2, 189.4 and 34.9 deg

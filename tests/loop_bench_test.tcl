@@ -3,78 +3,44 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 cd $test::root
 
-set pi [expr {acos(-1)}]
+source design/irnmc/predict.tcl
+set pi $irnmc::pi
 
-# Complex numbers as {re im}
-proc c+ {a b} {
-    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
-}
-proc c* {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-proc cinv {a} {
-    lassign $a re im
-    set size [expr {$re * $re + $im * $im}]
-    list [expr {$re / $size}] [expr {-$im / $size}]
-}
-proc cscale {a k} {
-    list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}]
-}
-
-# Admittances at angular frequency w
-proc g {r} { list [expr {1.0 / $r}] 0.0 }
-proc sc {c w} { list 0.0 [expr {$w * $c}] }
-proc sl {l w} { list 0.0 [expr {-1.0 / ($w * $l)}] }
-
-# Loop gain of a stand-in: gm1 into R1 || C1, gm2 into R2 || CL, and an
-# optional direct path gmc into the tank Rc || Lc || Cc, then gm3 into the
-# output. The 1 fF at inn loads the output by 1/20000 of CL and is left out.
-proc loop_gain {values f} {
-    set w [expr {2 * $::pi * $f}]
+# Loop gain of a stand-in in the sizing script's nodal model, broken at inn
+# (x): gm1 into R1 || C1, gm2 into R2 || CL, and an optional direct path
+# gmc into the tank Rc || Lc || Cc, then gm3 into the output. The 1 fF at
+# inn loads the output by 1/20000 of CL and is left out.
+proc elements {values} {
     dict with values {}
-    set z1 [cinv [c+ [g $r1] [sc $c1 $w]]]
-    set z2 [cinv [c+ [g $r2] [sc 20e-12 $w]]]
-    set t [cscale [c* $z1 $z2] [expr {$gm1 * $gm2}]]
-    if {[dict exists $values gm3]} {
-        set zc [cinv [c+ [c+ [g $rc] [sl $lc $w]] [sc $cc $w]]]
-        set t [c+ $t [cscale [c* $zc $z2] [expr {$gmc * $gm3}]]]
-    }
-    return $t
-}
-
-# Every unity crossing of a stand-in's loop, 1000 points a decade from
-# 1 mHz to 1 GHz, phase unwrapped from the first point as the bench does
-proc crossings {values} {
-    set result {}
-    set last_db {}
-    set turns 0
-    for {set step 0} {$step <= 12000} {incr step} {
-        set f [expr {10 ** (-3 + $step / 1000.0)}]
-        lassign [loop_gain $values $f] re im
-        set db [expr {10 * log10($re * $re + $im * $im)}]
-        set phase [expr {atan2($im, $re) * 180 / $::pi + 360 * $turns}]
-        if {$last_db ne {}} {
-            while {$phase - $last_phase > 180} {
-                set phase [expr {$phase - 360}]
-                incr turns -1
-            }
-            while {$phase - $last_phase < -180} {
-                set phase [expr {$phase + 360}]
-                incr turns
-            }
-            if {($last_db >= 0) != ($db >= 0)} {
-                set fraction [expr {$last_db / ($last_db - $db)}]
-                set crossing [expr {10 ** (log10($last_f) + $fraction * (log10($f) - log10($last_f)))}]
-                set margin [expr {180 + $last_phase + $fraction * ($phase - $last_phase)}]
-                lappend result [list $crossing $margin]
-            }
-        }
-        lassign [list $f $db $phase] last_f last_db last_phase
+    set result [list [list G 0 a x 0 $gm1] [list Y a 0 [expr {1.0 / $r1}]] [list C a 0 $c1] \
+        [list G 0 out a 0 $gm2] [list Y out 0 [expr {1.0 / $r2}]] [list C out 0 20e-12]]
+    if {[info exists gm3]} {
+        lappend result [list G 0 c x 0 $gmc] [list Y c 0 [expr {1.0 / $rc}]] [list L c 0 $lc] \
+            [list C c 0 $cc] [list G 0 out c 0 $gm3]
     }
     return $result
 }
+
+# Every unity crossing of a stand-in's loop from 1 mHz to 1 GHz, {f margin}
+# each, the phase unwrapped from the first point as the bench does
+proc crossings {values} {
+    set elements [elements $values]
+    irnmc::crossings $elements [irnmc::sweep $elements 1e-3 1e9 100]
+}
+
+# The model's inductor by hand: a tank of 1 kOhm, 8.8419 uH and 79.577 pF
+# driven by 1 mS reads 1 V, in phase, at its resonance, and stops at 0 Hz
+set tank {{G 0 out x 0 1e-3} {Y out 0 1e-3} {L out 0 8.8419e-6} {C out 0 79.577e-12}}
+set resonance [expr {1 / (2 * $pi * sqrt(8.8419e-6 * 79.577e-12))}]
+lassign [irnmc::solve $tank [irnmc::nodes $tank] $resonance] re im
+test::check "tank at [format %.4g $resonance] Hz reads 1 V in phase" \
+    [expr {abs($re - 1) < 1e-4 && abs($im) < 1e-3}] "$re $im"
+lassign [irnmc::solve $tank [irnmc::nodes $tank] [expr {$resonance / 2}]] re im
+test::check "tank at half its resonance leads by [format %.1f [expr {atan(3 * 1.5) * 180 / $pi}]] deg" \
+    [expr {abs(atan2($im, $re) - atan(3 * 1.5)) < 1e-3}] "$re $im"
+test::check "inductor at 0 Hz stops the model" \
+    [expr {[catch {irnmc::solve $tank [irnmc::nodes $tank] 0.0} message] && [string match "*at 0 Hz*" $message]}] \
+    "no error"
 
 # The bench's figures on one stand-in; signoff exits 1 on any row it
 # doesn't meet, so its status only tells a run that failed as a whole
@@ -147,10 +113,10 @@ if {$figures ne {}} {
 }
 
 # Three crossings, the least margin first and then last: the second
-# calculation scans the same loop gain at 1000 points a decade. The bench's
-# margin may differ by up to 10%: at 10 points a decade the tank's steep
-# phase near its falling crossing lies between two points (the same formula
-# sampled as the bench samples reads 36.6 deg against 34.9, 5% off).
+# calculation solves the same stand-in in the sizing script's nodal model.
+# The bench's margin may differ by up to 10%: at 10 points a decade the
+# tank's steep phase near its falling crossing lies between two points (the
+# same loop gain sampled as the bench samples reads 36.6 deg against 34.9).
 foreach {case values} [list first_least $first_least last_least $last_least] {
     set found [crossings $values]
     set margins [lmap crossing $found {lindex $crossing 1}]

@@ -1,19 +1,15 @@
 # Build amplifier role cells
 
 source [file join $kemrak::root design irnmc roles.tcl]
+source [file join $kemrak::root design irnmc predict.tcl]
 lassign $::argv outdir sizes_path
 if {$outdir eq {} || $sizes_path eq {}} {
     error "roles: usage: build_roles.tcl OUTDIR SIZES CELL ..."
 }
 
 # Read the planned cells
-if {![file isfile $sizes_path]} {
-    error "roles: no sizes at $sizes_path; run make build/irnmc/sizes.tcl"
-}
-namespace eval ::roles {}
-namespace eval ::roles [list source $sizes_path]
-if {![info exists ::roles::sizes] || [catch {dict get $::roles::sizes cells} planned]} {
-    error "roles: $sizes_path sets no cells"
+if {[catch {dict get [irnmc::read_sizes $sizes_path] cells} planned]} {
+    error "roles: $planned"
 }
 
 # Build each asked cell from its plan

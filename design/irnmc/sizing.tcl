@@ -601,7 +601,7 @@ proc irnmc::operating {devices table} {
 
 # Small-signal loop, broken at the input: elements {kind a b ...}
 # G a b c d value: current value*v(c,d) from a through the source to b
-# Y a b value: conductance; C a b value: capacitance
+# Y a b value: conductance; C a b value: capacitance; L a b value: inductance
 proc irnmc::loop_elements {op caps wiring load} {
     foreach name {m1 m3 m7 m8 m11 m13 m15 m16 m17 m18 m19 m20 m21 m22} {
         foreach quantity {gm gds cgg} {
@@ -710,6 +710,12 @@ proc irnmc::solve {elements nodes frequency} {
         } elseif {$kind eq "C"} {
             set re 0.0
             set im [expr {$omega * $value}]
+        } elseif {$kind eq "L"} {
+            if {$omega == 0} {
+                error "loop model: inductor $element at 0 Hz"
+            }
+            set re 0.0
+            set im [expr {-1.0 / ($omega * $value)}]
         } else {
             error "loop model: unknown element $element"
         }
