@@ -109,27 +109,89 @@ test::check "offset sum of two terms" [expr {abs($sum - 3 * sqrt(0.5e-3 ** 2 + 0
 # Judging: just past and just inside every limit
 puts "sizing: judging"
 set binding [irnmc::binding [irnmc::read_limits $limits_path]]
+# The slew step here has no height and sits at the benches' common mode,
+# so a window edge past the common mode also passes the step
 set good {gain 120 crossing_mhz 3 margin 60 supply_ua 240 offset_mv 5 cm_low 0.6 cm_high 1.3 cm 0.81
-    headroom 0.2 headroom_device m15}
+    step_low 0.81 step_high 0.81 headroom 0.2 headroom_device m15}
 test::check "good figures pass" [expr {[irnmc::judge $good $binding 0.05] eq {}}] [irnmc::judge $good $binding 0.05]
-foreach {figure past inside row} {
+proc judged_rows {figures binding} {
+    lsort [lmap miss [irnmc::judge $figures $binding 0.05] {lindex $miss 0}]
+}
+foreach {figure past inside rows} {
     gain 94.99 95.01 dc_gain
     crossing_mhz 1.999 2.001 unity_gain_frequency
     margin 49.99 50.01 phase_margin
     supply_ua 350.01 349.99 supply_current
     offset_mv 8.001 7.999 input_offset
-    cm_low 0.761 0.759 window_low
-    cm_high 0.859 0.861 window_high
+    cm_low 0.761 0.759 {step_low window_low}
+    cm_high 0.859 0.861 {step_high window_high}
     headroom 0.049 0.051 headroom_m15
 } {
     set figures $good
     dict set figures $figure $past
-    set misses [irnmc::judge $figures $binding 0.05]
-    test::check "$figure $past misses $row" [expr {[llength $misses] == 1 && [lindex $misses 0 0] eq $row}] $misses
+    set misses [judged_rows $figures $binding]
+    test::check "$figure $past misses [join $rows { and }]" [expr {$misses eq $rows}] $misses
     dict set figures $figure $inside
-    set misses [irnmc::judge $figures $binding 0.05]
+    set misses [judged_rows $figures $binding]
     test::check "$figure $inside passes" [expr {$misses eq {}}] $misses
 }
+
+# Slew step: each level at least 50 mV inside the window (review R8)
+set good_step [dict merge $good {step_low 0.7 step_high 1.2}]
+test::check "a step inside the window passes" [expr {[judged_rows $good_step $binding] eq {}}]
+foreach {figure past inside row} {step_low 0.649 0.651 step_low step_high 1.251 1.249 step_high} {
+    set figures $good_step
+    dict set figures $figure $past
+    set misses [judged_rows $figures $binding]
+    test::check "$figure $past, within 50 mV of the edge, misses $row" [expr {$misses eq $row}] $misses
+    dict set figures $figure $inside
+    set misses [judged_rows $figures $binding]
+    test::check "$figure $inside passes" [expr {$misses eq {}}] $misses
+}
+
+# Slew hand cases: K 3, tail 10 uA and Cm1 10 pF give a limit of 3 V/us
+# and a 500 mV step.
+# At fu 100 MHz the linear phase starts 4.8 mV short of the end, above the
+# 90% level, so the slope is the limit.
+# At fu 1 MHz (tau 159.155 ns) it starts at 477.465 mV, after 22.535 mV of
+# slewing (7.512 ns): the 10% level comes at 7.512 + 159.155 ln(477.465 / 450)
+# = 16.941 ns, the 90% level at 7.512 + 159.155 ln(477.465 / 50) = 366.64 ns,
+# so the slope is 400 mV / 349.70 ns = 1.1438 V/us.
+# At fu 0.5 MHz (tau 318.31 ns) nothing slews: 400 mV / (tau ln 9) = 0.57192 V/us.
+puts "sizing: slew hand cases"
+foreach {crossing slope label} {100e6 3.0 "slews all the way" 1e6 1.1438 "barely slews" 0.5e6 0.57192 "never slews"} {
+    set slew [irnmc::slew 3 10e-6 10e-12 $crossing 0.5]
+    set limit [expr {[dict get $slew limit] / 1e6}]
+    set got [expr {[dict get $slew slope] / 1e6}]
+    puts [format "sizing: fu %g Hz, limit %.4f V/us, slope %.5f V/us, hand %.5f" $crossing $limit $got $slope]
+    test::check "slew limit 3 V/us when it $label" [expr {abs($limit - 3.0) < 1e-9}] $limit
+    test::check "slope $slope V/us when it $label" [expr {abs($got / $slope - 1) < 2e-4}] $got
+}
+test::check "slew refuses a crossing of 0 Hz" [catch {irnmc::slew 3 10e-6 10e-12 0 0.5}]
+
+# A slope under the stretch row is printed and doesn't fail make sizes
+set stretch [irnmc::stretch [irnmc::read_limits $limits_path]]
+foreach {slope count} {1.999 1 2.001 0} {
+    set figures [dict merge $good_step [list sr_vus $slope]]
+    set misses [irnmc::judge_rows $figures $stretch]
+    test::check "slope $slope V/us gives $count stretch misses" [expr {[llength $misses] == $count}] $misses
+}
+lassign [irnmc::verdict {} {{ss_1v62_125 slew_rate 1.999 2}} 21] status lines
+set printed [join $lines \n]
+test::check "a stretch miss alone doesn't fail make sizes" [expr {$status == 0}] $printed
+test::check "a stretch miss is printed" [string match "*MISS (stretch) ss_1v62_125 slew_rate*" $printed] $printed
+lassign [irnmc::verdict {{ss_1v62_125 step_low 0.7 0.718}} {} 21] status lines
+test::check "a step miss fails make sizes" [expr {$status == 1}] $lines
+
+# A step centred at 0.55 of the supply comes within 50 mV of the bottom
+puts "sizing: slew step centred at 0.55 of the supply"
+set copy [copy_design $work low_step]
+plant [file join $copy design irnmc choices.tcl] {^set slew_cm .*$} {set slew_cm 0.55}
+lassign [size_copy $copy] status output
+test::check "low step copy builds its sizes" [expr {$status == 0}] $output
+lassign [predict_copy $copy] status output
+test::check "make sizes names the step's bottom edge" \
+    [expr {$status == 1 && [regexp -line {^MISS \S+_1v62_\S+ step_low: } $output]}] [string range $output end-800 end]
 
 # Worst corner in both orders
 set first {a {margin 55 offset_mv 4} b {margin 52 offset_mv 6}}

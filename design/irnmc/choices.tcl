@@ -60,5 +60,9 @@ set wiring {
 # Common mode of every bench, as a fraction of the supply
 set bench_cm 0.5
 
+# Step of the slew bench (V) and its centre as a fraction of the supply
+set slew_step 0.5
+set slew_cm 0.62
+
 # MOS instances the layout may draw, dummies included
 set ceiling 200

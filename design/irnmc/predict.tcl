@@ -30,23 +30,29 @@ proc irnmc::predict {sizes limits} {
     return $results
 }
 
-# Table of the figures, the worst corners and the misses
-proc irnmc::print_prediction {sizes results binding margin} {
-    puts [format "%-13s %8s %8s %7s %7s %8s %8s %6s %7s %12s  %s" corner gain_db ugf_mhz pm_deg idd_ua \
-        cm_low_v cm_high_v cm_v vos_mv headroom_v crossings_mhz]
+# Table of the figures, the worst corners and the misses; a stretch row's
+# misses are printed and returned apart
+proc irnmc::print_prediction {sizes results binding stretch margin} {
+    puts [format "%-13s %8s %8s %7s %7s %8s %8s %6s %7s %12s %8s %7s  %s" corner gain_db ugf_mhz pm_deg idd_ua \
+        cm_low_v cm_high_v cm_v vos_mv headroom_v sr_limit sr_vus crossings_mhz]
     set misses {}
+    set stretch_misses {}
     dict for {corner figures} $results {
         set crossings [lmap crossing [dict get $figures crossings] {format %.2f [expr {[lindex $crossing 0] / 1e6}]}]
-        puts [format "%-13s %8.1f %8.3f %7.1f %7.1f %8.3f %8.3f %6.3f %7.2f %6.3f %-5s  %s" $corner \
+        puts [format "%-13s %8.1f %8.3f %7.1f %7.1f %8.3f %8.3f %6.3f %7.2f %6.3f %-5s %8.3f %7.3f  %s" $corner \
             [dict get $figures gain] [dict get $figures crossing_mhz] [dict get $figures margin] \
             [dict get $figures supply_ua] [dict get $figures cm_low] [dict get $figures cm_high] \
             [dict get $figures cm] [dict get $figures offset_mv] [dict get $figures headroom] \
-            [dict get $figures headroom_device] [join $crossings ,]]
+            [dict get $figures headroom_device] [dict get $figures sr_limit_vus] [dict get $figures sr_vus] \
+            [join $crossings ,]]
         foreach miss [judge $figures $binding $margin] {
             lappend misses [list $corner {*}$miss]
         }
+        foreach miss [judge_rows $figures $stretch] {
+            lappend stretch_misses [list $corner {*}$miss]
+        }
     }
-    dict for {row rule} $binding {
+    dict for {row rule} [dict merge $binding $stretch] {
         lassign $rule figure sense bound
         lassign [worst $results $figure $sense] corner value
         puts [format "worst %-22s %10.3f at %-13s (%s %g)" $row $value $corner $sense $bound]
@@ -55,8 +61,20 @@ proc irnmc::print_prediction {sizes results binding margin} {
         lassign [worst $results $figure $sense] corner value
         puts [format "worst %-22s %10.3f at %-13s" $label $value $corner]
     }
+    foreach {edge figure sense} {bottom cm_low max top cm_high min} {
+        set least {}
+        dict for {corner figures} $results {
+            set distance [expr {$edge eq "bottom" ? [dict get $figures step_low] - [dict get $figures cm_low] \
+                : [dict get $figures cm_high] - [dict get $figures step_high]}]
+            if {$least eq {} || $distance < [lindex $least 1]} {
+                set least [list $corner $distance]
+            }
+        }
+        puts [format "least step distance from the %-6s %8.3f at %-13s (at least %g)" $edge [lindex $least 1] \
+            [lindex $least 0] $margin]
+    }
     puts "MOS instances: [dict get $sizes instances] of a ceiling of [dict get $sizes ceiling]"
-    return $misses
+    return [list $misses $stretch_misses]
 }
 
 proc irnmc::predict_main {argv} {
@@ -67,19 +85,32 @@ proc irnmc::predict_main {argv} {
     set sizes [read_sizes $sizes_path]
     set limits [read_limits $limits_path]
     set binding [binding $limits]
+    set stretch [stretch $limits]
     puts "sizes: $sizes_path, tables [dict get $sizes tables], limits $limits_path"
     set results [predict $sizes $limits]
-    set misses [print_prediction $sizes $results $binding 0.05]
+    lassign [print_prediction $sizes $results $binding $stretch 0.05] misses stretch_misses
+    lassign [verdict $misses $stretch_misses [dict size $results]] status lines
+    puts [join $lines \n]
+    return $status
+}
+
+# Exit status and lines of the misses; a stretch row's miss fails nothing
+proc irnmc::verdict {misses stretch_misses corners} {
+    set lines {}
+    foreach miss $stretch_misses {
+        lassign $miss corner row value bound
+        lappend lines [format "MISS (stretch) %s %s: predicted %.4g against %g" $corner $row $value $bound]
+    }
     foreach miss $misses {
         lassign $miss corner row value bound
-        puts [format "MISS %s %s: predicted %.4g against %g" $corner $row $value $bound]
+        lappend lines [format "MISS %s %s: predicted %.4g against %g" $corner $row $value $bound]
     }
     if {[llength $misses]} {
-        puts "sizes: [llength $misses] predicted misses"
-        return 1
+        lappend lines "sizes: [llength $misses] predicted misses"
+        return [list 1 $lines]
     }
-    puts "sizes: every binding row and the window predicted met at [dict size $results] corners"
-    return 0
+    lappend lines "sizes: every binding row, the window and the slew step predicted met at $corners corners"
+    return [list 0 $lines]
 }
 
 if {[info script] eq $::argv0} {

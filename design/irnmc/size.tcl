@@ -42,7 +42,8 @@ proc irnmc::sizes {choices tables_folder} {
 
     return [dict create k $k load [dict get $choices load] crossing [dict get $choices crossing] \
         currents [dict get $choices currents] wiring [dict get $choices wiring] \
-        bench_cm [dict get $choices bench_cm] supply [supply $choices] \
+        bench_cm [dict get $choices bench_cm] slew_cm [dict get $choices slew_cm] \
+        slew_step [dict get $choices slew_step] supply [supply $choices] \
         gm1a $gm1a gm1 [dict get $formulas gm1] gm2 $gm2 gm3 $gm3 gbw [dict get $formulas gbw] \
         caps [dict create w [dict get $choices mim w] l [dict get $choices mim l] unit $unit \
             cm1_formula [dict get $formulas cm1_formula] factor_cm1 [dict get $choices factor_cm1] \

@@ -32,7 +32,7 @@ proc irnmc::load_choices {path} {
         error "choices: $path: $message"
     }
     set choices {}
-    foreach name {load crossing k factor_cm1 factor_cm2 currents roles mim wiring bench_cm ceiling} {
+    foreach name {load crossing k factor_cm1 factor_cm2 currents roles mim wiring bench_cm slew_cm slew_step ceiling} {
         if {![$reader eval [list info exists $name]]} {
             interp delete $reader
             error "choices: $path sets no $name"
@@ -42,7 +42,7 @@ proc irnmc::load_choices {path} {
     interp delete $reader
 
     # Numbers
-    foreach name {load crossing k factor_cm1 factor_cm2 bench_cm ceiling} {
+    foreach name {load crossing k factor_cm1 factor_cm2 bench_cm slew_cm slew_step ceiling} {
         number choices $name [dict get $choices $name]
     }
     foreach name $currents {
@@ -892,6 +892,29 @@ proc irnmc::offset_sum {terms gm1} {
     return [expr {3 * sqrt($sum)}]
 }
 
+# Slew of a follower's step (V/s): the slewing limit K Itail / Cm1, and the
+# 10 to 90% slope of an output that slews until its error falls to
+# limit / (2 pi fu) and then settles with the time constant 1 / (2 pi fu)
+proc irnmc::slew {k tail cm1 crossing step} {
+    variable pi
+    if {$crossing <= 0 || $cm1 <= 0 || $tail <= 0 || $step <= 0} {
+        error "slew: crossing $crossing Hz, Cm1 $cm1 F, tail $tail A and step $step V must all be positive"
+    }
+    set limit [expr {$k * $tail / $cm1}]
+    set tau [expr {1.0 / (2 * $pi * $crossing)}]
+    set linear [expr {min($step, $limit * $tau)}]
+    set slewed [expr {$step - $linear}]
+    foreach fraction {0.1 0.9} {
+        set level [expr {$fraction * $step}]
+        if {$level <= $slewed} {
+            set time($fraction) [expr {$level / $limit}]
+        } else {
+            set time($fraction) [expr {$slewed / $limit + $tau * log($linear / ($step - $level))}]
+        }
+    }
+    return [dict create limit $limit slope [expr {0.8 * $step / ($time(0.9) - $time(0.1))}]]
+}
+
 # Input common-mode window (V) at one supply
 proc irnmc::window {op vdd} {
     set input [dict get $op m3 point]
@@ -1032,17 +1055,48 @@ proc irnmc::binding {limits} {
     return $result
 }
 
-# Misses of one corner's figures: {row value bound} each. The margin (V)
-# applies to both window edges and to every device's headroom.
-proc irnmc::judge {figures binding margin} {
+# Stretch limits that the sizing predicts: row -> {figure sense bound}
+proc irnmc::stretch {limits} {
+    set result {}
+    foreach {row figure sense} {slew_rate sr_vus min} {
+        set found 0
+        foreach spec [dict get $limits specs] {
+            if {[dict get $spec name] ne $row} {
+                continue
+            }
+            if {![dict exists $spec stretch] || ![dict get $spec stretch]} {
+                error "limits: row $row is not marked stretch"
+            }
+            if {![dict exists $spec $sense]} {
+                error "limits: row $row has no $sense"
+            }
+            dict set result $row [list $figure $sense [dict get $spec $sense]]
+            set found 1
+        }
+        if {!$found} {
+            error "limits: no row $row"
+        }
+    }
+    return $result
+}
+
+# Rows of one corner's figures past their bounds: {row value bound} each
+proc irnmc::judge_rows {figures rules} {
     set misses {}
-    dict for {row rule} $binding {
+    dict for {row rule} $rules {
         lassign $rule figure sense bound
         set value [dict get $figures $figure]
         if {($sense eq "min" && $value < $bound) || ($sense eq "max" && $value > $bound)} {
             lappend misses [list $row $value $bound]
         }
     }
+    return $misses
+}
+
+# Misses of one corner's figures: {row value bound} each. The margin (V)
+# applies to both window edges and to every device's headroom.
+proc irnmc::judge {figures binding margin} {
+    set misses [judge_rows $figures $binding]
     if {[dict get $figures headroom] < $margin} {
         lappend misses [list headroom_[dict get $figures headroom_device] [dict get $figures headroom] $margin]
     }
@@ -1054,6 +1108,12 @@ proc irnmc::judge {figures binding margin} {
     }
     if {$cm > $high} {
         lappend misses [list window_high $cm $high]
+    }
+    if {[dict get $figures step_low] < $low} {
+        lappend misses [list step_low [dict get $figures step_low] $low]
+    }
+    if {[dict get $figures step_high] > $high} {
+        lappend misses [list step_high [dict get $figures step_high] $high]
     }
     return $misses
 }
@@ -1091,6 +1151,16 @@ proc irnmc::predict_corner {sizes corner table mismatch mim} {
     lassign [window $op $vdd] low high
     set cm [expr {[dict get $sizes bench_cm] * $vdd}]
     set headroom [headroom $op $vdd $cm]
+
+    # Follower step: Cm1 at its cap corner with its wiring allowance
+    set centre [expr {[dict get $sizes slew_cm] * $vdd}]
+    set step [dict get $sizes slew_step]
+    set cm1 [expr {[dict get $caps cm1] + [dict get $sizes wiring cm1]}]
+    if {[dict get $loop crossing] > 0} {
+        set slew [slew $k [dict get $sizes currents tail] $cm1 [dict get $loop crossing] $step]
+    } else {
+        set slew [dict create limit [expr {$k * [dict get $sizes currents tail] / $cm1}] slope 0.0]
+    }
     set least {}
     dict for {name value} $headroom {
         if {$least eq {} || $value < [lindex $least 1]} {
@@ -1103,5 +1173,7 @@ proc irnmc::predict_corner {sizes corner table mismatch mim} {
         supply_ua [expr {[dict get $sizes supply] * 1e6}] \
         offset_mv [expr {[offset $devices $op $mismatch $k] * 1e3}] \
         cm_low $low cm_high $high cm $cm \
+        step_low [expr {$centre - $step / 2.0}] step_high [expr {$centre + $step / 2.0}] \
+        sr_limit_vus [expr {[dict get $slew limit] / 1e6}] sr_vus [expr {[dict get $slew slope] / 1e6}] \
         cm1 [dict get $caps cm1] cm2 [dict get $caps cm2] elements $elements]
 }
