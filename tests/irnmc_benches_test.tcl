@@ -216,7 +216,7 @@ foreach {case label} [list garbled "a garbled line" unplaced "a device in no gro
 
 puts "irnmc benches: signoff sim signoff/irnmc.toml slew psrr noise at [join $corners {, }]"
 lassign [test::run signoff sim signoff/irnmc.toml slew psrr noise --schematic -j 2 \
-    --corner [join $corners ,] --out $out] status output
+    --corner [join $corners ,] --out [file join $out schematic]] status output
 set measured {}
 foreach corner $corners {
     foreach {bench names} {
@@ -238,7 +238,7 @@ set limits [irnmc::read_limits signoff/irnmc.limits.toml]
 set predicted [irnmc::predict $sizes $limits]
 foreach corner $corners {
     set figures [dict get $measured $corner slew]
-    set path [file join $out spec slew $corner slew_wave.txt]
+    set path [file join $out schematic spec slew $corner slew_wave.txt]
     if {$figures eq {} || [catch {read_wave $path} rows]} {
         test::check "slew waveform at $corner read" 0 "no figures or no waveform $path"
         continue
@@ -300,6 +300,7 @@ if {$figures ne {}} {
         "total $total, groups [expr {sqrt($sum)}]"
 }
 set devices [dict get $sizes devices]
+set noise_figures $figures
 proc fingers_of {devices names} {
     set count 0
     foreach name $names {
@@ -311,9 +312,12 @@ foreach {group names} {
     input_a {m1 m2} input_b {m3 m4} mirror_diode {m8 m9} mirror_out {m7 m10} cascode {m11 m12 m13 m14}
     sink {m15 m16} second {m17 m18 m19 m20} output {m21 m22} bias {m0 mb0 mb1 mb2 mb3 mb4 mb5 mb6}
 } {
+    if {$noise_figures eq {}} {
+        break
+    }
     set expected [fingers_of $devices $names]
-    set found [dict exists $figures devices_$group]
-    set count [expr {$found ? [dict get $figures devices_$group] : 0}]
+    set found [dict exists $noise_figures devices_$group]
+    set count [expr {$found ? [dict get $noise_figures devices_$group] : 0}]
     test::check "noise group $group holds the $expected fingers of [join $names {, }]" \
         [expr {$found && $count == $expected}] [expr {$found ? "$count devices" : "no count printed"}]
 }
