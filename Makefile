@@ -109,6 +109,8 @@ figures: $(FIGURES:%=build/gds/%.gds) build/spice/irnmc.spice
 	    $(PYTHON_EXE) doc/figures/render_cell.py build/gds/$$cell.gds doc/figures/$$cell.png || exit 1; \
 	done
 	@doc/figures/export_schematic.sh build/xschem/irnmc.sch doc/figures/irnmc_schematic.svg
+	@tclsh benches/studies/irnmc_slew.tcl doc/reports/irnmc_slew.rst
+	@tclsh doc/figures/plot_steps.tcl build/studies/irnmc_slew ss_1v62_125 doc/figures/irnmc_steps.svg
 
 clean:
 	rm -rf build

@@ -111,7 +111,7 @@ Every ngspice run of the extracted amplifier costs time for each MOS instance, s
 Choosing the devices
 ~~~~~~~~~~~~~~~~~~~~
 
-The inputs, the recycling mirrors, the cascodes and their bias are low-threshold devices, because the input window at 1.62 V and -40 C closes with regular ones (see below). The sinks are nfet_01v8_lvt too, for their flicker noise: the kit notes of the kemrak architecture give 132 nV/rtHz for nfet_01v8_lvt against 462 for nfet_01v8 at the same size. Scaled by gate area from those figures, a hand estimate of the flicker noise at 1 kHz gives about 47 nV/rtHz from the input halves, 47 from the recycling mirrors and 33 from the sinks, about 74 nV/rtHz in all. This is an estimate, not a simulation, and the ``noise`` bench will measure it. The inputs and mirrors have long channels (L = 2 um) and large areas, because the offset row needs them (see below).
+The inputs, the recycling mirrors, the cascodes and their bias are low-threshold devices, because the input window at 1.62 V and -40 C closes with regular ones (see below). The sinks are nfet_01v8_lvt too, for their flicker noise: the kit notes of the kemrak architecture give 132 nV/rtHz for nfet_01v8_lvt against 462 for nfet_01v8 at the same size. Scaled by gate area from those figures, a hand estimate of the flicker noise at 1 kHz gives about 47 nV/rtHz from the input halves, 47 from the recycling mirrors and 33 from the sinks, about 74 nV/rtHz in all. This is an estimate, not a simulation. The ``noise`` bench reads 71.4 nV/rtHz on the schematic at tt, with the shares given under `Noise by device group`_. The inputs and mirrors have long channels (L = 2 um) and large areas, because the offset row needs them (see below).
 
 Tables
 ------
@@ -160,49 +160,58 @@ Predicted figures
      - Bottom: the input's VGS with its source lifted by the tail's vdsat, plus that vdsat. Top: the diode-side input drain at ``vdd`` less the diode's VSG, less the input's vdsat, plus the input's VGS with its source at that level.
    * - Offset, ``vos_mv``
      - Three times the root sum of squares of each device's gate sigma times the gm through which it refers to the input, over gm1. The a-halves refer through their own gm, the b-halves and both sides of each recycling mirror through the mirror output's gm (K times the diode's own), and the sinks through their own gm. The sigmas are those of tt, 27 C at every corner.
+   * - Slewing limit, ``sr_limit``
+     - K Itail / Cm1, the most that the first stage can drive into Cm1 when one side of the pair is cut off, with Cm1 at its cap corner and its wiring allowance
+   * - Slew bench slope, ``sr_vus``
+     - The 10 to 90% slope of the ``slew`` bench's 500 mV output step, from both phases: the output slews at the limit until its error falls to the limit over 2 pi fu, then settles linearly with the time constant 1/(2 pi fu), where fu is the predicted first crossing
    * - Headroom, ``headroom_v``
      - The least of \|VDS\| less vdsat over the devices of every stack, with the output at the benches' common mode, and the device that sets it. The levels come from the tables' VGS, with body effect on the cascodes and the inputs, and from the diode-connected VGS for every diode: ``pcas`` from mb4, the folding nodes one cascode drop above it, ``ncas`` from its diode, the sink drains one cascode drop below it, ``n1`` at the VGS of m17 and ``n2`` at the VGS of m21.
 
-``make sizes`` exits 1, naming the corner and the row, when a predicted figure misses its row in the specification, when the common mode of the benches (half the supply) lies within 50 mV of either edge of the window, or when a device has less than 50 mV of headroom.
+``make sizes`` exits 1, naming the corner and the row, when a predicted figure misses its row in the specification, when the common mode of the benches (half the supply) or either level of the ``slew`` bench's step (0.62 of the supply, plus and minus 250 mV) lies within 50 mV of an edge of the window, or when a device has less than 50 mV of headroom. A predicted slope under the 2 V/us of the slew stretch row is printed as ``MISS (stretch)`` and doesn't make it exit 1. The step's centre and height are ``slew_cm`` and ``slew_step`` in the design choices, and ``benches/irnmc/slew.sp`` uses the same values.
 
-The figures below were printed by ``make sizes`` at commit bd94098:
+The figures below were printed by ``make sizes`` at commit a645367:
 
 .. code-block:: console
 
-   corner         gain_db  ugf_mhz  pm_deg  idd_ua cm_low_v cm_high_v   cm_v  vos_mv   headroom_v  crossings_mhz
-   tt               154.9    3.695    59.4   240.0    0.623    1.784  0.900    5.60  0.081 m15    3.70
-   tt_1v62_m40      156.8    4.259    60.0   240.0    0.639    1.522  0.810    5.68  0.070 m15    4.26
-   tt_1v62_125      151.0    3.015    60.2   240.0    0.598    1.675  0.810    5.78  0.091 m15    3.01
-   tt_1v80_m40      156.8    4.259    60.0   240.0    0.639    1.725  0.900    5.68  0.070 m15    4.26
-   tt_1v80_125      151.0    3.015    60.2   240.0    0.598    1.878  0.900    5.78  0.091 m15    3.01
-   ss_1v62_m40      156.8    3.713    62.1   240.0    0.664    1.450  0.810    5.80  0.081 m15    3.71
-   ss_1v62_125      151.1    2.628    62.1   240.0    0.625    1.604  0.810    5.86  0.111 m15    2.63
-   ss_1v80_m40      156.8    3.713    62.1   240.0    0.664    1.653  0.900    5.80  0.081 m15    3.71
-   ss_1v80_125      151.1    2.628    62.1   240.0    0.625    1.806  0.900    5.86  0.111 m15    2.63
-   ff_1v62_m40      156.8    4.911    57.3   240.0    0.615    1.593  0.810    5.56  0.060 m15    4.91
-   ff_1v62_125      150.9    3.482    57.8   240.0    0.571    1.745  0.810    5.69  0.075 m15    3.48
-   ff_1v80_m40      156.8    4.911    57.3   240.0    0.615    1.795  0.900    5.56  0.060 m15    4.91
-   ff_1v80_125      150.9    3.482    57.8   240.0    0.571    1.947  0.900    5.69  0.075 m15    3.48
-   sf_1v62_m40      156.5    4.295    61.1   240.0    0.611    1.342  0.810    5.92  0.071 m15    4.29
-   sf_1v62_125      151.0    3.034    61.0   240.0    0.568    1.497  0.810    5.96  0.091 m15    3.03
-   sf_1v80_m40      156.5    4.295    61.1   240.0    0.611    1.546  0.900    5.92  0.071 m15    4.29
-   sf_1v80_125      151.0    3.034    61.0   240.0    0.568    1.700  0.900    5.96  0.091 m15    3.03
-   fs_1v62_m40      157.1    4.212    58.5   240.0    0.668    1.704  0.810    5.42  0.069 m15    4.21
-   fs_1v62_125      151.0    2.992    59.2   240.0    0.628    1.853  0.810    5.58  0.090 m8     2.99
-   fs_1v80_m40      157.1    4.212    58.5   240.0    0.668    1.905  0.900    5.42  0.069 m15    4.21
-   fs_1v80_125      151.0    2.992    59.2   240.0    0.628    2.054  0.900    5.58  0.090 m8     2.99
+   corner         gain_db  ugf_mhz  pm_deg  idd_ua cm_low_v cm_high_v   cm_v  vos_mv   headroom_v sr_limit  sr_vus  crossings_mhz
+   tt               154.9    3.695    59.4   240.0    0.623    1.784  0.900    5.60  0.081 m15      3.044   2.734  3.70
+   tt_1v62_m40      156.8    4.259    60.0   240.0    0.639    1.522  0.810    5.68  0.070 m15      3.044   2.833  4.26
+   tt_1v62_125      151.0    3.015    60.2   240.0    0.598    1.675  0.810    5.78  0.091 m15      3.044   2.553  3.01
+   tt_1v80_m40      156.8    4.259    60.0   240.0    0.639    1.725  0.900    5.68  0.070 m15      3.044   2.833  4.26
+   tt_1v80_125      151.0    3.015    60.2   240.0    0.598    1.878  0.900    5.78  0.091 m15      3.044   2.553  3.01
+   ss_1v62_m40      156.8    3.713    62.1   240.0    0.664    1.450  0.810    5.80  0.081 m15      2.660   2.475  3.71
+   ss_1v62_125      151.1    2.628    62.1   240.0    0.625    1.604  0.810    5.86  0.111 m15      2.660   2.229  2.63
+   ss_1v80_m40      156.8    3.713    62.1   240.0    0.664    1.653  0.900    5.80  0.081 m15      2.660   2.475  3.71
+   ss_1v80_125      151.1    2.628    62.1   240.0    0.625    1.806  0.900    5.86  0.111 m15      2.660   2.229  2.63
+   ff_1v62_m40      156.8    4.911    57.3   240.0    0.615    1.593  0.810    5.56  0.060 m15      3.511   3.268  4.91
+   ff_1v62_125      150.9    3.482    57.8   240.0    0.571    1.745  0.810    5.69  0.075 m15      3.511   2.946  3.48
+   ff_1v80_m40      156.8    4.911    57.3   240.0    0.615    1.795  0.900    5.56  0.060 m15      3.511   3.268  4.91
+   ff_1v80_125      150.9    3.482    57.8   240.0    0.571    1.947  0.900    5.69  0.075 m15      3.511   2.946  3.48
+   sf_1v62_m40      156.5    4.295    61.1   240.0    0.611    1.342  0.810    5.92  0.071 m15      3.044   2.838  4.29
+   sf_1v62_125      151.0    3.034    61.0   240.0    0.568    1.497  0.810    5.96  0.091 m15      3.044   2.559  3.03
+   sf_1v80_m40      156.5    4.295    61.1   240.0    0.611    1.546  0.900    5.92  0.071 m15      3.044   2.838  4.29
+   sf_1v80_125      151.0    3.034    61.0   240.0    0.568    1.700  0.900    5.96  0.091 m15      3.044   2.559  3.03
+   fs_1v62_m40      157.1    4.212    58.5   240.0    0.668    1.704  0.810    5.42  0.069 m15      3.044   2.826  4.21
+   fs_1v62_125      151.0    2.992    59.2   240.0    0.628    1.853  0.810    5.58  0.090 m8       3.044   2.546  2.99
+   fs_1v80_m40      157.1    4.212    58.5   240.0    0.668    1.905  0.900    5.42  0.069 m15      3.044   2.826  4.21
+   fs_1v80_125      151.0    2.992    59.2   240.0    0.628    2.054  0.900    5.58  0.090 m8       3.044   2.546  2.99
    worst dc_gain                   150.913 at ff_1v62_125   (min 95)
    worst unity_gain_frequency        2.628 at ss_1v62_125   (min 2)
    worst phase_margin               57.284 at ff_1v62_m40   (min 50)
    worst supply_current            240.000 at tt            (max 350)
    worst input_offset                5.965 at sf_1v62_125   (max 8)
+   worst slew_rate                   2.229 at ss_1v62_125   (min 2)
    worst window bottom               0.668 at fs_1v62_m40
    worst window top                  1.342 at sf_1v62_m40
    worst headroom                    0.060 at ff_1v62_m40
+   least step distance from the bottom    0.087 at fs_1v62_m40   (at least 0.05)
+   least step distance from the top       0.087 at sf_1v62_m40   (at least 0.05)
    MOS instances: 173 of a ceiling of 200
-   sizes: every binding row and the window predicted met at 21 corners
+   sizes: every binding row, the window and the slew step predicted met at 21 corners
 
 Every binding row is predicted met at every corner. The tightest are the crossing at ss_1v62_125 (2.63 MHz against 2 MHz, because gm1 falls with temperature while the ss corners load the high MiM capacitance), the phase margin at the ff corners (57.3 deg against 50 deg) and the offset (5.96 mV against 8 mV). The least headroom is that of the sinks m15 and m16 at the cold corners (60 mV at ff_1v62_m40), where ``ncas`` leaves them little drain voltage, and of the mirror diode at fs 125 C (90 mV). The window leaves 0.14 V below and 0.53 V above the 0.81 V common mode at 1.62 V. A window top above the supply means that the input halves stay saturated up to the supply rail. The model has no supply dependence apart from the window, so the 1.62 V and 1.8 V rows differ only there.
+
+The slewing limit is 3.04 V/us at the tt, sf and fs corners, 2.66 V/us at the ss corners, where Cm1 is high, and 3.51 V/us at ff. The predicted slope of the ``slew`` bench is least at ss_1v62_125, 2.23 V/us, where the low crossing stretches the linear phase. The step is centred at 0.62 of the supply, not at half, because at 1.62 V a step centred at half would begin at 0.56 V, below the window's bottom of 0.668 V at fs_1v62_m40. At 0.62 it keeps 87 mV from the bottom there and 87 mV from the top at sf_1v62_m40.
 
 With regular-threshold devices the window closes, as the single-finger operating points in the amplifier section of the kemrak architecture say. With pfet_01v8 recycling mirrors the top at sf_1v62_m40 falls to 0.83 V, less than 50 mV above the common mode, and with nfet_01v8 inputs the bottom at fs_1v62_m40 rises to 0.78 V (``tests/sizing_sim_test.tcl``, which builds both variants).
 
@@ -305,7 +314,7 @@ The table below gives every device group at tt with the inputs at half the suppl
 Benches
 ~~~~~~~
 
-``signoff/irnmc.toml`` lists the ``loop`` and ``dc`` benches. It names no layout yet, so signoff holds the schematic netlist to each row as the item ``ROW/schematic`` at every corner, and each row stays open under its row in ``signoff/pending`` until the extracted amplifier meets it.
+``signoff/irnmc.toml`` lists the ``loop``, ``dc``, ``slew``, ``psrr`` and ``noise`` benches. It names no layout yet, so signoff holds the schematic netlist to each row as the item ``ROW/schematic`` at every corner, and each row stays open under its row in ``signoff/pending`` until the extracted amplifier meets it.
 
 ``loop`` (``benches/irnmc/loop.sp``) closes the amplifier as a unity-gain follower at half the supply into CL = 20 pF, with a double-injection probe (Middlebrook) in the wire from ``out`` to ``inn``: a voltage source in series and a current source into ``out``, one at a time. From the two ratios Tv = -v(out)/v(inn) and Ti = -(1 + i)/i of the probe's current it forms the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2). It sweeps from 1 mHz to 1 GHz at 10 points a decade, which the amplifier section of the kemrak architecture asks for: the dominant pole lies near 0.07 to 0.1 Hz, so a sweep that started at 0.1 Hz would read the gain already 3 to 5 dB down and the two gains could not agree within 1 dB. The phase is counted from the first point in whole turns, and the bench walks every unity crossing, falling or rising, with the frequency and phase interpolated in log frequency. ``ugf_mhz`` is the first crossing, ``pm_deg`` the least margin over all of them (design review S1), ``gain_db`` the loop gain at 1 mHz and ``crossings`` their count. A loop that never crosses unity prints no ``ugf_mhz`` and no ``pm_deg``, and signoff then holds both rows as not measured.
 
@@ -314,6 +323,12 @@ Benches
 * the supply current ``idd_ua`` from ``vdd`` at the operating point, with the 5 uA reference included;
 * the open-loop gain ``gain_db`` at 1 mHz between the two inputs, with the output held at mid-supply by a 1 GOhm, 1 MF servo from ``out`` to ``inn``, whose corner lies near 1e-16 Hz;
 * the input window ``cm_low_v`` to ``cm_high_v`` of a second amplifier on its own supply as a follower, its input ramped from 0 V to the supply over 10 ms: the window is the stretch around mid-supply where the follower's error stays within 1 mV of its error at mid-supply. A DC sweep would read nearly the same (a bottom of 0.20 V at tt against the ramp's 0.24 V, in a sweep run without hsa mode), but with the kit's models in ngspice's hsa mode, which signoff sets, every point of a DC sweep fell back to gmin stepping (27 s for 101 points of the follower alone, against 2 s without hsa mode), so the slow ramp stands in for it.
+
+``slew`` (``benches/irnmc/slew.sp``) closes the amplifier as a unity-gain follower into 20 pF and steps its input by 500 mV, centred at 0.62 of the supply, up at 1 us and down at 5 us. It reads the output's settled level just before each edge and prints ``rise_vus`` and ``fall_vus``, the 10 to 90% slope of each output edge, and ``sr_vus``, the slower of the two, which the slew row judges. It also writes the input, the output and ``n1`` to ``slew_wave.txt`` in its run folder, which the bench test reads. A follower is used because an inverting stage (feedback factor one half) spends most of a 500 mV edge settling linearly and so measures the closed-loop bandwidth rather than the slew rate (design review R8, and `Follower and inverting stage`_ below).
+
+``psrr`` (``benches/irnmc/psrr.sp``) holds the follower at half the supply with an AC source of 1 V on ``vdd`` alone and prints ``psrr_10k_db``, the output's attenuation at 10 kHz in dB. As the follower's own gain is 1, that is the supply rejection referred to the input.
+
+``noise`` (``benches/irnmc/noise.sp``) runs ngspice's noise analysis of the follower at 1 kHz with the input source as the reference and prints ``vn_1k_nv``, the input-referred density in nV/rtHz. It writes every device's contribution to ``noise_1k.txt``, and its post step, ``benches/irnmc/noise_groups.tcl``, sums them by device group in power and refers each group to the input through the follower's gain. It prints ``noise_GROUP_nv`` and ``devices_GROUP`` for the input a-halves, the input b-halves, the recycling mirror diodes, the recycling mirror outputs, the cascodes, the sinks, the second stage (``m17`` to ``m20``), the output stage (``m21``, ``m22``), the bias devices (the tail ``m0`` among them) and the dummies. The groups are found by role cell and finger name, so a device that falls in no group stops the step, and the run has no figure. The names are those of the schematic; the extracted netlist renumbers its devices, so the groups will need another key after extraction.
 
 The window that ``dc`` reads is wider than the one ``make sizes`` predicts. The prediction keeps every input half saturated; the follower keeps tracking within 1 mV well beyond that, because the loop gain stays high with the inputs in weak inversion or with the tail or the folding nodes squeezed. Read the predicted window for where the input stage works at its full speed, and the measured one for where the follower still follows at DC.
 
@@ -372,6 +387,54 @@ The loop bench itself is held against hand values in ``tests/loop_bench_test.tcl
 Two planted copies of the bench, made by ``tests/faults/loop_first_margin.patch`` and ``tests/faults/loop_last_margin.patch``, keep the margin of the first or of the last crossing in place of the least. The test runs each on the stand-in that tells it apart, and each reads more than 10% away from the least margin there, so a bench that picked either crossing would fail.
 
 The margin of the last stand-in is read 5% high because its tank's phase turns steeply between two points of the bench's 10-a-decade grid; the same loop gain sampled on that grid reads the same 36.6 deg, so the 10% band on the margin is the grid's and not the bench's arithmetic. A stand-in needs 1 fF on ``inn``: with an input of no admittance at all, the probe's current injection divides by zero.
+
+Slew, supply rejection and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three stretch rows are met on the schematic at all 21 corners. The table below holds the figures of ``signoff run signoff/irnmc.toml`` at commit a645367, read from the logs of its spec check by ``benches/studies/irnmc_stretch.tcl``, beside the slope and the slewing limit that ``make sizes`` predicts.
+
+.. include:: reports/irnmc_stretch.rst
+
+The least slew rate is 2.161 V/us at ss_1v62_m40 (against at least 2 V/us), the least supply rejection at 10 kHz 85.27 dB at ss_1v62_125 (against at least 60 dB), and the greatest noise at 1 kHz 86.64 nV/rtHz at ss_1v62_125 (against at most 100 nV/rtHz). The slew rate has the least room, 8% at the slow corners. The falling edge is the slower at every corner, by 0.4 to 3.6%. Each slope lies 1.3 to 14.0% under its two-phase prediction: 1.3 to 4.5% at 125 C, but 11.4 to 14.0% at -40 C, which is near the 15% band that the bench test holds at tt and ss_1v62_125. The cause of the cold corners' larger error was not traced. The noise rises by about a third from -40 C to 125 C at every process corner; the cause was not traced device by device.
+
+No design choice was revised for these rows, since each is met with its prediction. The slope has the least margin, and only gm3, that is the output stage's current, raises its linear part (a lower input gm/Id raises the slewing limit, which the architecture's slew paragraph gives).
+
+Noise by device group
+^^^^^^^^^^^^^^^^^^^^^
+
+The noise bench's groups at tt and at the noisiest corner, from the same run, as input-referred density and as share of the total power:
+
+.. include:: reports/irnmc_noise.rst
+
+Three groups carry most of the noise at tt: the input b-halves (34% of the power), the sinks (29%) and the recycling mirror diodes (25%), ahead of the mirror outputs (8%) and the input a-halves (4%). In density the b-halves give nearly K = 3 times what the a-halves give, because the recycling mirror multiplies their current. The mirror diodes weigh more than the mirror outputs although they have a third of the area: a diode's gate noise drives the shared gate, so it reaches the folding node through the output side's gm, K times the diode's own, and in power the diodes give K times what the outputs give (design review R6). The cascodes, the second and output stages and the bias add almost nothing. No group holds more than a third of the power, so lowering the noise takes more gate area in the input halves, the sinks and the mirror diodes together.
+
+``tests/irnmc_benches_test.tcl`` checks the groups against a second simulation: one finger of the input, the recycling mirror and the sink at its own current in ngspice's noise analysis, whose noise current is scaled by the finger count and referred to the input through gm1 = (1 + K) times the input half's gm, with the mirror diode referred through the output side's gm. At tt the five first-stage groups agree within 3.2% (input a-halves 14.67 against 14.28 nV/rtHz, b-halves 41.50 against 42.85, mirror diodes 35.33 against 35.39, mirror outputs 20.35 against 20.43, sinks 38.59 against 39.87, at commit a645367), and the total equals the root sum of squares of the groups.
+
+Follower and inverting stage
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The report below runs the ``slew`` bench beside ``benches/studies/irnmc_inverting.sp``, an inverting stage of gain -1 with the same step and load, at tt and ss_1v62_125 in one run, so that you can see what the choice of bench changes.
+
+.. include:: reports/irnmc_slew.rst
+
+The picture below shows the rising output edge of both stages at ss_1v62_125 from the same run, drawn by ``doc/figures/plot_steps.tcl`` (``make figures`` runs the study and the plot). The follower's edge is straight for most of its rise, which is slewing, and overshoots by about 5%; the inverting stage's edge bends over early, which is linear settling.
+
+.. image:: figures/irnmc_steps.svg
+
+The inverting stage reads 1.72 V/us at ss_1v62_125, under the 2 V/us of the row, where the follower reads 2.18 V/us. Its two-phase prediction, with half the follower's crossing, lies 12 to 18% under what the stage reads; that was not traced further.
+
+How the benches are held
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+``tests/irnmc_benches_test.tcl`` runs the three benches at tt and ss_1v62_125 and checks:
+
+* that the printed rise and fall slopes agree within 1% with its own reading of ``slew_wave.txt``, where each edge is timed from the input's own edge, and that ``sr_vus`` is the slower one; planted outputs in ``tests/cases/slew/`` with the rise and fall swapped, and with the rise taken on the input's step, each fail that check;
+* the slope against the two-phase prediction within 15% at both corners (-8.3% at tt, -2.4% at ss_1v62_125);
+* the peak current through Cm1 at tt, taken from Cm1 times the slope of its voltage, against K Itail: 25.9 uA on the rising edge and 25.6 uA on the falling one against 30 uA. The band is 0.75 to 1.25, because the cut-off side's folding node takes part of the edge to collapse and ``n1``'s own capacitance takes a share, and it leaves out a factor of 2 either way;
+* the ``slew`` bench on two stand-ins in ``tests/cases/`` with known slopes of 1 and 2 V/us, one with the rise and one with the fall the slower, so that the choice of the slower edge is tried in both orders;
+* the noise groups as above;
+* ``psrr_10k_db`` against a transient with a 100 mV, 10 kHz sine on ``vdd`` (``tests/cases/irnmc_psrr_tran.sp``), whose output's 10 kHz part is read over one period: 88.10 dB against 88.09 dB at tt;
+* every reader on a garbled line, a missing figure and a missing file, and the noise groups' post step on planted outputs in ``tests/cases/noise_groups/`` with hand sums.
 
 Cm2 at a quarter on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -8,6 +8,32 @@ Renew this page whenever a bench, a row, a cell or a fault is added.
 Two-core run
 ------------
 
+The figures below come from commit 296ddce, which adds the ``slew``, ``psrr`` and ``noise`` benches to ``signoff run signoff/irnmc.toml`` and ``tests/irnmc_benches_test.tcl``. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine while other work ran on its remaining cores. The whole run took 673.6 s of wall time and 1143.4 s of CPU time (1075.1 s user, 68.3 s system), and passed with 1033 test cases. That is 168 s more than at commit 8284ec4, and it leaves about 49 minutes of the 60 for the Monte Carlo benches, the amplifier's layout and its faults.
+
+Only the terms that changed were timed again, each on its own in the same clone after the whole run, under ``taskset -c 0,1`` and GNU ``time``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Term
+     - Command
+     - Wall (s)
+     - CPU (s)
+   * - Amplifier's sign-off on the schematic
+     - ``signoff run signoff/irnmc.toml``, the ``loop``, ``dc``, ``slew``, ``psrr`` and ``noise`` benches at 21 corners and the ``cm2_quarter`` fault
+     - 269.0
+     - 515.6
+   * - ``tests/irnmc_benches_test.tcl``
+     - the three benches on the schematic at tt and ss_1v62_125 on two cores, two slew stand-ins, single-finger noise runs and the transient supply rejection
+     - 19.1
+     - 27.1
+
+The amplifier's run spent 235 s in its spec check (105 runs, about 4.5 s of one core each on average) and 33 s in its faults check. Within the whole CI run the same checks took 246 s and 26 s. Against 124.5 s of wall time at commit 8284ec4, the three new benches add about 145 s, which is most of the growth of the whole run. The same run in the work tree, on the same code before it was committed, took 218.5 s of wall time and 420.7 s of CPU time, so read these figures as good to about 20% on this shared machine.
+
+Commit 8284ec4
+--------------
+
 The figures below come from commit 8284ec4, which adds the amplifier's schematic from its role cells, the ``loop`` and ``dc`` benches and ``signoff run signoff/irnmc.toml``. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine while other work ran on its remaining cores. The whole run took 506.1 s of wall time and 835.9 s of CPU time (779.6 s user, 56.3 s system), and passed. Each term was then timed again on its own in the same clone, from an empty ``build/``, under ``taskset -c 0,1`` and GNU ``time``, with ``HOME`` set to an empty folder as ``.ci/run`` sets it. This time each design's sign-off is timed whole, its faults included, so that the amplifier's new run stands as a term of its own. The terms add up to more than the whole run, 548 s against 506 s, because this shared machine ran slower while they were timed; read each figure as good to about 20%.
 
 .. list-table::
@@ -55,7 +81,7 @@ The amplifier's run is new with this commit. Its spec check took 101 s (42 runs:
      - 6.8
      - 7.4
 
-The sections below keep the measurement of commit 13fda11, which came before the amplifier's schematic.
+The section below keeps the measurement of commit 13fda11, which came before the amplifier's schematic.
 
 Commit 13fda11
 --------------

@@ -3,7 +3,7 @@ Design review
 
 The kemrak architecture went through a design review before any design work began. Each finding comes with a concrete case worked through the architecture at a real load, corner or budget, and the architecture was corrected for every one of them without easing a requirement or a limit of the specification. Findings are lettered by the kind of fault that was hunted: O in ordinary operation, L at limits, errors and mode changes, and B against the budgets. An ID that lists several letters covers one fault that was found from several sides. Its later changes went through the same review (R). The cases S1 to S4 were raised afterwards by reading the architecture against the specification, and S5 while the amplifier was sized.
 
-A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed. With the amplifier's schematic and its ``loop`` and ``dc`` benches, O2, L2 and B4 and R5 are closed, and so is the window part of O3, L1 and B1. The schematic part of L3 and B3, R4 and S1 is done, and each of those waits for the layout or for later benches, as its status says, as do R1, R3 and R6. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
+A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed. With the amplifier's schematic and its ``loop`` and ``dc`` benches, O2, L2 and B4 and R5 are closed, and so is the window part of O3, L1 and B1. The ``slew``, ``psrr`` and ``noise`` benches close R8 and show R6 on the schematic. The schematic part of L3 and B3, R4 and S1 is done, and each of those waits for the layout or for later benches, as its status says, as do R1, R3, R9 and R10. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
 
 Review of the architecture
 --------------------------
@@ -35,7 +35,7 @@ Review of the architecture
      - High
      - The sizing script computes the input window at all 21 corners and stops when a bench level lies within 50 mV of its edge. Slew and the model comparison are measured in an inverting unity-gain stage whose inputs stay at mid-supply, and the ``dc`` bench measures the follower's window as figures of its own.
      - The sizing test on the window, and ``dc.cm_low_v`` and ``dc.cm_high_v`` printed at every corner.
-     - Closed for the window. ``make sizes`` predicts the window at all 21 corners and exits 1 when the benches' common mode lies within 50 mV of an edge. The worst edges are 0.668 V at fs_1v62_m40 and 1.339 V at sf_1v62_m40 around 0.81 V. ``tests/sizing_sim_test.tcl`` compares both edges with an ngspice DC sweep at ss_1v62_m40 and fs_1v62_m40 within 30 mV, and shows the window closing with pfet_01v8 mirrors or nfet_01v8 inputs. ``dc.cm_low_v`` and ``dc.cm_high_v`` are printed at every corner by ``signoff run signoff/irnmc.toml`` (commit 8284ec4, table in the `amplifier notes <amplifier.rst>`__), which closes this finding for the window. The follower's DC tracking keeps within 1 mV far beyond the predicted window (down to 0.06 V at tt_1v62_125), because the loop gain stays high with the inputs in weak inversion, so it bounds the window only loosely. The slew step follows finding R8 with the ``slew`` bench.
+     - Closed for the window. ``make sizes`` predicts the window at all 21 corners and exits 1 when the benches' common mode lies within 50 mV of an edge. The worst edges are 0.668 V at fs_1v62_m40 and 1.339 V at sf_1v62_m40 around 0.81 V. ``tests/sizing_sim_test.tcl`` compares both edges with an ngspice DC sweep at ss_1v62_m40 and fs_1v62_m40 within 30 mV, and shows the window closing with pfet_01v8 mirrors or nfet_01v8 inputs. ``dc.cm_low_v`` and ``dc.cm_high_v`` are printed at every corner by ``signoff run signoff/irnmc.toml`` (commit 8284ec4, table in the `amplifier notes <amplifier.rst>`__), which closes this finding for the window. The follower's DC tracking keeps within 1 mV far beyond the predicted window (down to 0.06 V at tt_1v62_125), because the loop gain stays high with the inputs in weak inversion, so it bounds the window only loosely. ``make sizes`` also judges the ``slew`` bench's step against the window at every corner (finding R8).
    * - O4, L1
      - The sensor holds the amplifier's inputs at the VBE of the single pnp, 0.50 to 0.52 V at 2 uA and 125 C, where an nfet_01v8 input needs 0.48 to 0.52 V of VGS. The tail is left 0 to 30 mV, so the loop can neither start nor regulate.
      - High
@@ -143,13 +143,47 @@ The third turn added a paragraph on input noise, named factors on the sizing for
      - Medium
      - The architecture refers the diode side through the output side's gm, in noise and in offset.
      - The ``noise`` bench's group shares against the sizing script's prediction.
-     - Comes with the ``noise`` bench. The offset prediction of ``make sizes`` counts the diode side through the output side's gm, and its hand calculation in ``tests/sizing_test.tcl`` does too.
+     - Shown on the schematic. The ``noise`` bench prints the share of every device group at 1 kHz, and at tt (commit a645367) the recycling mirror diodes give 35.33 nV/rtHz against 20.35 nV/rtHz for the mirror outputs, whose three times larger area gives them a third of the diodes' gate noise power, so the diodes weigh K times the outputs in power, as the fix says. ``tests/irnmc_benches_test.tcl`` refers one simulated finger of each kind through the output side's gm and holds each first-stage group to it within 20% (35.39 nV/rtHz for the diodes, -0.2%). The sizing script itself predicts no noise, so the comparison is with that single-finger run rather than with ``make sizes``. The offset prediction counts the diode side through the output side's gm, and its hand calculation in ``tests/sizing_test.tcl`` does too.
    * - R7
      - Two kit notes described sign-off wrongly. sign-off runs ``sky130A_mr.drc``, whose capm rules are on metal3 and via3, not the older ``sky130A.lydrc``, and it writes each Monte Carlo sample's own seed at the top of the run. A designer who trusted the first note could have booked a real capm error as a ``tool:`` row.
      - Medium
      - Both notes are reworded in the architecture.
      - None needed beyond the notes.
      - Done. The kit notes of ``doc/primitives.rst`` give the capm note, and the tables section of the `amplifier notes <amplifier.rst>`__ gives the seed note. The mismatch tables' deck carries its own seed line first and no other.
+
+Review of the fourth turn's changes
+-----------------------------------
+
+The fourth turn added a layout section for the amplifier, a paragraph on the slew rate and a loop sweep from 1 mHz, after a transistor-level run of the sizes at commit 83b28e0 had read the inverting stage's 500 mV slope under 2 V/us at the slow 1.62 V corners. One reviewer read the changes against the built cells, in ordinary operation, at limits and against the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 7 27 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R8
+     - At ss_1v62_125 the slewing limit K Itail / Cm1 is 2.66 V/us, but with a feedback factor of one half and fu 2.63 MHz the inverting stage stops slewing once the error falls to 0.32 V, so two thirds of the 500 mV step settles linearly. Even an infinite slewing limit gives a 10 to 90% slope of 1.5 V/us, against 1.69 V/us measured, so a predicted limit passes while the row fails, and a lower input gm/Id does not help.
+     - Medium
+     - The ``slew`` bench is a unity-gain follower whose 500 mV step is centred at least 50 mV inside the input window at every corner. The sizing script predicts the bench's slope from the slewing and the linear phase, beside the limit.
+     - The sizing prediction against the ``slew`` bench at tt and at ss_1v62_125, and the window margin of the step judged at every corner.
+     - Closed. ``benches/irnmc/slew.sp`` is a follower with its step centred at 0.62 of the supply, and ``make sizes`` prints the limit and the two-phase slope at every corner and fails when either level of the step comes within 50 mV of a window edge (least 87 mV, at fs_1v62_m40 and sf_1v62_m40). ``tests/irnmc_benches_test.tcl`` holds the bench's slope to the prediction within 15% (-8.3% at tt and -2.4% at ss_1v62_125 at commit a645367), and ``tests/sizing_test.tcl`` holds hand cases of both figures and a step 1 mV past each edge. ``signoff run signoff/irnmc.toml`` at that commit meets the slew row on the schematic at all 21 corners, least 2.161 V/us at ss_1v62_m40. One run of both benches (`the slew report <reports/irnmc_slew.rst>`__) reads the inverting stage at 1.72 V/us at ss_1v62_125, where the follower reads 2.18 V/us.
+   * - R9
+     - Metal4 supply straps that tie every ring run across the rows, over the pair and the mirrors, while ``pcas``, ``n1`` and ``n2`` need horizontal metal4 runs between lanes on both sides of the axis, and the MiM array's top-plate comb is metal4 too. The routing script's overlap stop covered only lanes, so the shorts would first show in LVS.
+     - High
+     - ``vdd`` and ``vss`` are metal3 lanes like every other net, reaching the rings through via stacks. Metal4 carries only crossing runs and ports, and the routing script stops on any overlap of two nets on metal3 or metal4, the MiM outline included.
+     - The routing script's own tests with an overlapping run and a run over the array.
+     - Open. Comes with the amplifier's layout and its routing script.
+   * - R10
+     - The caps cell labels ``dummy`` only on metal3 over its corner dummy unit, inside its own port strips, and nothing may be wired over the array, so the routing finds no way in, or the dummy plates float.
+     - High
+     - The caps primitive brings ``dummy`` out past its edge on a tab, and the routing table ties it to ``vss``.
+     - The caps primitive's layout test, and LVS of the amplifier.
+     - Open. Comes with the amplifier's layout. The caps primitive still labels ``dummy`` over its corner unit only.
 
 Cases from the architecture and the specification
 -------------------------------------------------

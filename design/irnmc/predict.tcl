@@ -61,17 +61,9 @@ proc irnmc::print_prediction {sizes results binding stretch margin} {
         lassign [worst $results $figure $sense] corner value
         puts [format "worst %-22s %10.3f at %-13s" $label $value $corner]
     }
-    foreach {edge figure sense} {bottom cm_low max top cm_high min} {
-        set least {}
-        dict for {corner figures} $results {
-            set distance [expr {$edge eq "bottom" ? [dict get $figures step_low] - [dict get $figures cm_low] \
-                : [dict get $figures cm_high] - [dict get $figures step_high]}]
-            if {$least eq {} || $distance < [lindex $least 1]} {
-                set least [list $corner $distance]
-            }
-        }
-        puts [format "least step distance from the %-6s %8.3f at %-13s (at least %g)" $edge [lindex $least 1] \
-            [lindex $least 0] $margin]
+    foreach {edge figure} {bottom step_bottom top step_top} {
+        lassign [worst $results $figure min] corner value
+        puts [format "least step distance from the %-6s %8.3f at %-13s (at least %g)" $edge $value $corner $margin]
     }
     puts "MOS instances: [dict get $sizes instances] of a ceiling of [dict get $sizes ceiling]"
     return [list $misses $stretch_misses]

@@ -1174,6 +1174,7 @@ proc irnmc::predict_corner {sizes corner table mismatch mim} {
         offset_mv [expr {[offset $devices $op $mismatch $k] * 1e3}] \
         cm_low $low cm_high $high cm $cm \
         step_low [expr {$centre - $step / 2.0}] step_high [expr {$centre + $step / 2.0}] \
+        step_bottom [expr {$centre - $step / 2.0 - $low}] step_top [expr {$high - $centre - $step / 2.0}] \
         sr_limit_vus [expr {[dict get $slew limit] / 1e6}] sr_vus [expr {[dict get $slew slope] / 1e6}] \
         cm1 [dict get $caps cm1] cm2 [dict get $caps cm2] elements $elements]
 }
