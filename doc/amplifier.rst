@@ -395,7 +395,7 @@ The three stretch rows are met on the schematic at all 21 corners. The table bel
 
 .. include:: reports/irnmc_stretch.rst
 
-The least slew rate is 2.161 V/us at ss_1v62_m40 (against at least 2 V/us), the least supply rejection at 10 kHz 85.27 dB at ss_1v62_125 (against at least 60 dB), and the greatest noise at 1 kHz 86.64 nV/rtHz at ss_1v62_125 (against at most 100 nV/rtHz). The slew rate has the least room, 8% at the slow corners. The falling edge is the slower at every corner, by 0.4 to 3.6%. Each slope lies 1.3 to 14.0% under its two-phase prediction: 1.3 to 4.5% at 125 C, but 11.4 to 14.0% at -40 C, which is near the 15% band that the bench test holds at tt and ss_1v62_125. The cause of the cold corners' larger error was not traced. The noise rises by about a third from -40 C to 125 C at every process corner; the cause was not traced device by device.
+The least slew rate is 2.161 V/us at ss_1v62_m40 (against at least 2 V/us), the least supply rejection at 10 kHz 85.27 dB at ss_1v62_125 (against at least 60 dB), and the greatest noise at 1 kHz 86.64 nV/rtHz at ss_1v62_125 (against at most 100 nV/rtHz). The slew rate has the least room, 8% at the slow corners. The falling edge is the slower at every corner, by 0.4 to 3.6%. Each slope lies 1.3 to 14.0% under its two-phase prediction: 1.3 to 4.5% at 125 C, but 11.4 to 14.0% at -40 C, which is near the 15% band that the bench test holds at tt and ss_1v62_125. Part of the cold corners' error is the crossing, which the model puts 8 to 13% too high at -40 C (see `Measured rows at every corner`_). With the schematic's own crossing in ``irnmc::slew`` the slope at tt_1v62_m40, ss_1v62_m40 and ff_1v62_m40 still reads 10 to 12% under, against 1% at ss_1v62_125, so most of it lies in the slewing phase. Its cause was not traced further. The noise rises by about a third from -40 C to 125 C at every process corner; the cause was not traced device by device.
 
 No design choice was revised for these rows, since each is met with its prediction. The slope has the least margin, and only gm3, that is the output stage's current, raises its linear part (a lower input gm/Id raises the slewing limit, which the architecture's slew paragraph gives).
 
