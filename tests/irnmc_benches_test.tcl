@@ -12,28 +12,6 @@ set corners {tt ss_1v62_125}
 
 # Readers ---------------------------------------------------------------
 
-# Named figures of one bench at one corner from signoff's printed lines;
-# a missing line or figure, or a line that can't be read, is an error
-proc read_figures {output bench corner names} {
-    set lines [regexp -all -inline -line "^$bench $corner: .*\$" $output]
-    if {[llength $lines] != 1} {
-        error "$bench $corner: [llength $lines] figure lines"
-    }
-    set values {}
-    foreach item [split [string range [lindex $lines 0] [string length "$bench $corner: "] end] ,] {
-        if {![regexp {^\s*([A-Za-z_0-9]+)=(\S+)$} $item -> name value] || ![string is double -strict $value]} {
-            error "$bench $corner: can't read '[string trim $item]'"
-        }
-        dict set values $name $value
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "$bench $corner: no figure $name"
-        }
-    }
-    return $values
-}
-
 # Columns time, inp, out and n1 of the slew bench's wrdata file
 proc read_wave {path} {
     if {![file isfile $path]} {
@@ -142,15 +120,15 @@ foreach {label text} {
     "missing line" "psrr ss_1v62_125: psrr_10k_db=80"
     "two lines" "psrr tt: psrr_10k_db=80\npsrr tt: psrr_10k_db=81"
 } {
-    test::check "psrr reader fails on a $label" [catch {read_figures [subst -nocommands $text] psrr tt psrr_10k_db}]
+    test::check "psrr reader fails on a $label" [catch {test::read_figures [subst -nocommands $text] psrr tt psrr_10k_db}]
 }
 foreach {bench names} {slew {rise_vus fall_vus sr_vus} noise {vn_1k_nv noise_input_a_nv noise_input_b_nv}} {
     set good "$bench tt: [join [lmap name $names {string cat $name =1.5}] {, }]"
-    test::check "$bench reader takes every figure" [expr {![catch {read_figures $good $bench tt $names}]}]
+    test::check "$bench reader takes every figure" [expr {![catch {test::read_figures $good $bench tt $names}]}]
     set missing "$bench tt: [join [lmap name [lrange $names 1 end] {string cat $name =1.5}] {, }]"
-    test::check "$bench reader fails on a missing [lindex $names 0]" [catch {read_figures $missing $bench tt $names}]
+    test::check "$bench reader fails on a missing [lindex $names 0]" [catch {test::read_figures $missing $bench tt $names}]
     set garbled [string map {=1.5 =1..5} $good]
-    test::check "$bench reader fails on a garbled line" [catch {read_figures $garbled $bench tt $names}]
+    test::check "$bench reader fails on a garbled line" [catch {test::read_figures $garbled $bench tt $names}]
 }
 foreach {file label} {garbled "a garbled line" short "a short line" absent "no file"} {
     test::check "waveform reader fails on $label" [catch {read_wave tests/cases/slew/$file.txt}]
@@ -162,7 +140,7 @@ set slopes [wave_slopes $rows]
 test::check "planted waveform reads rise 2.5 and fall 2.0 V/us" \
     [expr {abs([dict get $slopes rise] - 2.5) < 1e-6 && abs([dict get $slopes fall] - 2.0) < 1e-6}] $slopes
 foreach {case fails} {clean 0 swapped 1 wrong_edge 1} {
-    set figures [read_figures [test::slurp tests/cases/slew/$case.txt] slew tt {rise_vus fall_vus sr_vus}]
+    set figures [test::read_figures [test::slurp tests/cases/slew/$case.txt] slew tt {rise_vus fall_vus sr_vus}]
     set problems [slew_problems $figures $rows]
     test::check "planted slew output $case [expr {$fails ? {fails} : {passes}}]" \
         [expr {([llength $problems] > 0) == $fails}] $problems
@@ -174,7 +152,7 @@ foreach {order rise fall} {rise 1.0 2.0 fall 2.0 1.0} {
     puts "irnmc benches: signoff sim $config slew"
     lassign [test::run signoff sim $config slew --corner tt --schematic --out [file join $out stand_in_$order]] \
         status output
-    if {[catch {read_figures $output slew tt {rise_vus fall_vus sr_vus}} figures]} {
+    if {[catch {test::read_figures $output slew tt {rise_vus fall_vus sr_vus}} figures]} {
         test::check "slew on the $order-slower stand-in printed" 0 "$figures: [string range $output 0 400]"
         continue
     }
@@ -225,7 +203,7 @@ foreach corner $corners {
         noise {vn_1k_nv noise_input_a_nv noise_input_b_nv noise_mirror_diode_nv noise_mirror_out_nv
             noise_cascode_nv noise_sink_nv noise_second_nv noise_output_nv noise_bias_nv noise_dummy_nv}
     } {
-        if {[catch {read_figures $output $bench $corner $names} figures]} {
+        if {[catch {test::read_figures $output $bench $corner $names} figures]} {
             test::check "$bench at $corner printed" 0 "$figures: [string range $output 0 600]"
             set figures {}
         }
@@ -402,7 +380,7 @@ if {$finger ne {} && $figures ne {}} {
 
 # Supply rejection: the AC figure against the transient's 10 kHz part
 set psrr [dict get $measured tt psrr]
-if {[catch {read_figures $second psrr_tran tt psrr_tran_db} tran]} {
+if {[catch {test::read_figures $second psrr_tran tt psrr_tran_db} tran]} {
     test::check "transient supply rejection printed" 0 "$tran: [string range $second 0 600]"
 } elseif {$psrr ne {}} {
     set ac [dict get $psrr psrr_10k_db]

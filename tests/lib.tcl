@@ -80,20 +80,35 @@ proc test::scratch {name} {
     return $path
 }
 
-# Figures of one bench line, "BENCH CORNER: name=value, ..."
+# Named figures of one bench at one corner from signoff's printed lines;
+# a missing or repeated line, a missing figure, or a line that can't be
+# read is an error
+proc test::read_figures {output bench corner names} {
+    set lines [regexp -all -inline -line "^$bench $corner: .*\$" $output]
+    if {[llength $lines] != 1} {
+        error "$bench $corner: [llength $lines] figure lines"
+    }
+    set values {}
+    foreach item [split [string range [lindex $lines 0] [string length "$bench $corner: "] end] ,] {
+        if {![regexp {^\s*([A-Za-z_0-9]+)=(\S+)$} $item -> name value] || ![string is double -strict $value]} {
+            error "$bench $corner: can't read '[string trim $item]'"
+        }
+        dict set values $name $value
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$bench $corner: no figure $name"
+        }
+    }
+    return $values
+}
+
+# Figures of one bench line, "BENCH CORNER: name=value, ...", or nothing
 proc test::figures {output bench {corner tt}} {
-    set line [lindex [regexp -inline -line "^$bench $corner: .*\$" $output] 0]
-    if {$line eq {}} {
+    if {[catch {read_figures $output $bench $corner {}} values]} {
         return {}
     }
-    set result [dict create]
-    foreach item [split [string range $line [string length "$bench $corner: "] end] ,] {
-        if {![regexp {^\s*([A-Za-z_0-9]+)=(\S+)$} $item -> name value] || ![string is double -strict $value]} {
-            return {}
-        }
-        dict set result $name $value
-    }
-    return $result
+    return $values
 }
 
 # One figure, or a failed case

@@ -167,6 +167,17 @@ foreach {crossing slope label} {100e6 3.0 "slews all the way" 1e6 1.1438 "barely
     test::check "slew limit 3 V/us when it $label" [expr {abs($limit - 3.0) < 1e-9}] $limit
     test::check "slope $slope V/us when it $label" [expr {abs($got / $slope - 1) < 2e-4}] $got
 }
+# At fu 3.6 MHz (tau 44.210 ns) the linear phase starts at 132.63 mV, after
+# 122.46 ns of slewing: the 10% level comes at 16.667 ns, the 90% level at
+# 122.46 + 44.210 ln(132.63 / 50) = 165.59 ns, so the slope is 2.6860 V/us
+# and 43.13 ns of the 148.92 ns (0.28961) is linear settling.
+set slew [irnmc::slew 3 10e-6 10e-12 3.6e6 0.5]
+test::check "slope 2.6860 V/us at fu 3.6 MHz" [expr {abs([dict get $slew slope] / 2.6860e6 - 1) < 2e-4}] $slew
+test::check "settling share 0.28961 at fu 3.6 MHz" [expr {abs([dict get $slew settling] / 0.28961 - 1) < 2e-4}] $slew
+foreach {crossing share label} {100e6 0.0 "slews all the way" 0.5e6 1.0 "never slews"} {
+    set slew [irnmc::slew 3 10e-6 10e-12 $crossing 0.5]
+    test::check "settling share $share when it $label" [expr {abs([dict get $slew settling] - $share) < 1e-9}] $slew
+}
 test::check "slew refuses a crossing of 0 Hz" [catch {irnmc::slew 3 10e-6 10e-12 0 0.5}]
 
 # A slope under the stretch row is printed and doesn't fail make sizes
@@ -292,6 +303,15 @@ foreach {label text} {
     close $channel
     test::check "$label refused" [catch {irnmc::binding [irnmc::read_limits $path]}]
 }
+
+# A row is read as binding or stretch only when the limits mark it so
+set plain {specs {{name slew_rate figure slew.sr_vus min 2.0}}}
+set marked {specs {{name slew_rate figure slew.sr_vus min 2.0 stretch 1}}}
+test::check "a stretch slew row is read" [expr {![catch {irnmc::rules $marked {slew_rate sr_vus min} 1}]}]
+test::check "an unmarked slew row is refused as stretch" [catch {irnmc::rules $plain {slew_rate sr_vus min} 1}]
+test::check "a marked slew row is refused as binding" [catch {irnmc::rules $marked {slew_rate sr_vus min} 0}]
+test::check "a slew row without min is refused" \
+    [catch {irnmc::rules {specs {{name slew_rate max 2.0 stretch 1}}} {slew_rate sr_vus min} 1}]
 
 # Cm2 cut to a quarter of its units: the copy builds, and make sizes says
 # either that phase margin misses or what it predicts, which must be the

@@ -4,28 +4,12 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 cd $root
 source design/irnmc/predict.tcl
 source benches/studies/rst_table.tcl
+source benches/studies/run_figures.tcl
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh benches/studies/irnmc_corners.tcl RUN_FOLDER RUN_NAME OUT_RST"
     exit 1
 }
 lassign $argv folder run_name out
-
-# Figures printed by one bench at one corner
-proc figures {folder bench corner names} {
-    set path [file join $folder spec $bench $corner run.log]
-    if {![file isfile $path]} {
-        error "no $path"
-    }
-    set log [irnmc::read_file $path]
-    set result {}
-    foreach name $names {
-        if {![regexp -line "^(?:\\w+\\.)?$name\\s*=\\s*(\\S+)\$" $log -> value] || ![string is double -strict $value]} {
-            error "no $name in $path"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
 
 # Measured and predicted figures, in the specification's order
 set limits [irnmc::read_limits signoff/irnmc.limits.toml]
@@ -37,8 +21,8 @@ set rows [list $header]
 foreach corner [dict get $limits corners] {
     set name [dict get $corner name]
     if {[catch {
-        set loop [figures $folder loop $name {gain_db crossings ugf_mhz pm_deg}]
-        set dc [figures $folder dc $name {idd_ua gain_db cm_low_v cm_high_v}]
+        set loop [run_figures $folder loop $name {gain_db crossings ugf_mhz pm_deg}]
+        set dc [run_figures $folder dc $name {idd_ua gain_db cm_low_v cm_high_v}]
     } message]} {
         puts stderr "irnmc_corners: $message"
         exit 1

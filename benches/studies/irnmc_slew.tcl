@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 cd $root
 source design/irnmc/predict.tcl
 source benches/studies/rst_table.tcl
+source benches/studies/run_figures.tcl
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh benches/studies/irnmc_slew.tcl OUT_RST"
     exit 1
@@ -27,39 +28,19 @@ if {[catch {exec {*}$command 2>@1} output]} {
     exit 1
 }
 
-# Figures printed by one bench at one corner, from this run's log
+# Slopes of one bench at one corner, from this run's log
 proc figures {folder bench corner started} {
     set path [file join $folder spec $bench $corner run.log]
-    if {![file isfile $path]} {
-        error "no $path"
-    }
-    if {[file mtime $path] < $started} {
+    if {[file isfile $path] && [file mtime $path] < $started} {
         error "$path is older than this run"
     }
-    set log [irnmc::read_file $path]
-    set result {}
-    foreach name {rise_vus fall_vus sr_vus} {
-        if {![regexp -line "^(?:\\w+\\.)?$name\\s*=\\s*(\\S+)\$" $log -> value]} {
-            error "no $name in $path"
-        }
-        if {![string is double -strict $value] || $value != $value || $value <= 0} {
+    set result [run_figures $folder $bench $corner {rise_vus fall_vus sr_vus}]
+    dict for {name value} $result {
+        if {$value != $value || $value <= 0} {
             error "can't read $name = $value in $path"
         }
-        dict set result $name $value
     }
     return $result
-}
-
-# Share of the 10 to 90% time that the two-phase model spends settling
-proc linear_share {limit crossing step} {
-    set tau [expr {1.0 / (2 * $irnmc::pi * $crossing)}]
-    set linear [expr {min($step, $limit * $tau)}]
-    set slewed [expr {$step - $linear}]
-    set from [expr {0.1 * $step}]
-    set to [expr {0.9 * $step}]
-    set slewing [expr {max(0.0, min($to, $slewed) - $from) / $limit}]
-    set settling [expr {$to <= $slewed ? 0.0 : $tau * log(($step - max($from, $slewed)) / ($step - $to))}]
-    return [expr {$settling / ($slewing + $settling)}]
 }
 
 # Predicted corners from the sizes
@@ -97,7 +78,7 @@ foreach corner $corners {
         set model [irnmc::slew $k $tail $cm1 [expr {$beta * $crossing}] $step]
         set slope [expr {[dict get $model slope] / 1e6}]
         set limit [expr {[dict get $model limit] / 1e6}]
-        set share [linear_share [dict get $model limit] [expr {$beta * $crossing}] $step]
+        set share [dict get $model settling]
         set slower [dict get $measured sr_vus]
         set error [expr {100.0 * ($slower - $slope) / $slope}]
         puts [format "irnmc_slew: %-12s %-9s slower %.3f V/us, predicted %.3f V/us (%+.1f%%)" \

@@ -4,28 +4,12 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 cd $root
 source design/irnmc/predict.tcl
 source benches/studies/rst_table.tcl
+source benches/studies/run_figures.tcl
 if {[llength $argv] != 4} {
     puts stderr "usage: tclsh benches/studies/irnmc_stretch.tcl RUN_FOLDER RUN_NAME OUT_ROWS_RST OUT_NOISE_RST"
     exit 1
 }
 lassign $argv folder run_name out_rows out_noise
-
-# Figures printed by one bench at one corner, in its log or its post step's
-proc figures {folder bench corner names {log run.log}} {
-    set path [file join $folder spec $bench $corner $log]
-    if {![file isfile $path]} {
-        error "no $path"
-    }
-    set log [irnmc::read_file $path]
-    set result {}
-    foreach name $names {
-        if {![regexp -line "^(?:\\w+\\.)?$name\\s*=\\s*(\\S+)\$" $log -> value] || ![string is double -strict $value]} {
-            error "no $name in $path"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
 
 # Noise groups, as the noise bench's post step prints them into its log
 set groups {input_a "Input a-halves" input_b "Input b-halves" mirror_diode "Recycling mirror diodes"
@@ -42,10 +26,10 @@ set noise {}
 foreach corner [dict get $limits corners] {
     set name [dict get $corner name]
     if {[catch {
-        set slew [figures $folder slew $name {rise_vus fall_vus sr_vus}]
-        set psrr [figures $folder psrr $name psrr_10k_db]
-        dict set noise $name [dict merge [figures $folder noise $name vn_1k_nv] \
-            [figures $folder noise $name [lrange $noise_names 1 end] post.log]]
+        set slew [run_figures $folder slew $name {rise_vus fall_vus sr_vus}]
+        set psrr [run_figures $folder psrr $name psrr_10k_db]
+        dict set noise $name [dict merge [run_figures $folder noise $name vn_1k_nv] \
+            [run_figures $folder noise $name [lrange $noise_names 1 end] post.log]]
     } message]} {
         puts stderr "irnmc_stretch: $message"
         exit 1

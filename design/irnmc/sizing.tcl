@@ -894,7 +894,8 @@ proc irnmc::offset_sum {terms gm1} {
 
 # Slew of a follower's step (V/s): the slewing limit K Itail / Cm1, and the
 # 10 to 90% slope of an output that slews until its error falls to
-# limit / (2 pi fu) and then settles with the time constant 1 / (2 pi fu)
+# limit / (2 pi fu) and then settles with the time constant 1 / (2 pi fu);
+# settling is the share of the 10 to 90% time spent in the linear phase
 proc irnmc::slew {k tail cm1 crossing step} {
     variable pi
     if {$crossing <= 0 || $cm1 <= 0 || $tail <= 0 || $step <= 0} {
@@ -912,7 +913,9 @@ proc irnmc::slew {k tail cm1 crossing step} {
             set time($fraction) [expr {$slewed / $limit + $tau * log($linear / ($step - $level))}]
         }
     }
-    return [dict create limit $limit slope [expr {0.8 * $step / ($time(0.9) - $time(0.1))}]]
+    set span [expr {$time(0.9) - $time(0.1)}]
+    set settling [expr {max(0.0, $time(0.9) - max($time(0.1), $slewed / $limit)) / $span}]
+    return [dict create limit $limit slope [expr {0.8 * $step / $span}] settling $settling]
 }
 
 # Input common-mode window (V) at one supply
@@ -1030,8 +1033,17 @@ proc irnmc::read_limits {path} {
 
 # Binding limits that the sizing predicts: row -> {figure sense bound}
 proc irnmc::binding {limits} {
-    set wanted {dc_gain gain min unity_gain_frequency crossing_mhz min phase_margin margin min
-        supply_current supply_ua max input_offset offset_mv max}
+    return [rules $limits {dc_gain gain min unity_gain_frequency crossing_mhz min phase_margin margin min
+        supply_current supply_ua max input_offset offset_mv max} 0]
+}
+
+# Stretch limits that the sizing predicts: row -> {figure sense bound}
+proc irnmc::stretch {limits} {
+    return [rules $limits {slew_rate sr_vus min} 1]
+}
+
+# Rows of the limits as {figure sense bound}, each marked stretch or not as asked
+proc irnmc::rules {limits wanted stretch} {
     set result {}
     foreach {row figure sense} $wanted {
         set found 0
@@ -1039,33 +1051,9 @@ proc irnmc::binding {limits} {
             if {[dict get $spec name] ne $row} {
                 continue
             }
-            if {[dict exists $spec stretch] && [dict get $spec stretch]} {
-                error "limits: row $row is marked stretch"
-            }
-            if {![dict exists $spec $sense]} {
-                error "limits: row $row has no $sense"
-            }
-            dict set result $row [list $figure $sense [dict get $spec $sense]]
-            set found 1
-        }
-        if {!$found} {
-            error "limits: no row $row"
-        }
-    }
-    return $result
-}
-
-# Stretch limits that the sizing predicts: row -> {figure sense bound}
-proc irnmc::stretch {limits} {
-    set result {}
-    foreach {row figure sense} {slew_rate sr_vus min} {
-        set found 0
-        foreach spec [dict get $limits specs] {
-            if {[dict get $spec name] ne $row} {
-                continue
-            }
-            if {![dict exists $spec stretch] || ![dict get $spec stretch]} {
-                error "limits: row $row is not marked stretch"
+            set marked [expr {[dict exists $spec stretch] && [dict get $spec stretch]}]
+            if {$marked != $stretch} {
+                error "limits: row $row is [expr {$marked ? {} : {not }}]marked stretch"
             }
             if {![dict exists $spec $sense]} {
                 error "limits: row $row has no $sense"
