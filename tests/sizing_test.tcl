@@ -106,6 +106,34 @@ test::check "offset against the hand calculation" [expr {abs($offset / $hand_off
 set sum [irnmc::offset_sum {{a 1e-3 100e-6} {b 2e-3 25e-6}} 200e-6]
 test::check "offset sum of two terms" [expr {abs($sum - 3 * sqrt(0.5e-3 ** 2 + 0.25e-3 ** 2)) < 1e-12}] $sum
 
+# Offset shares: largest first, and their root sum of squares is the offset
+set shares [irnmc::offset_shares $devices $op $mismatch $k]
+set sum 0.0
+foreach share $shares {
+    set sum [expr {$sum + [lindex $share 1] ** 2}]
+}
+test::check "offset shares add up to the offset" [expr {abs(sqrt($sum) / $offset - 1) < 1e-9}] "[expr {sqrt($sum)}] against $offset"
+set values [lmap share $shares {lindex $share 1}]
+test::check "offset shares run from the largest" [expr {$values eq [lsort -real -decreasing $values]}] $shares
+test::check "offset shares name every device once" [expr {[llength [lsort -unique [lmap share $shares {lindex $share 0}]]] == 10}] $shares
+
+# Systematic offset of unequal recycling ratios: K1 2, K2 3 and 2.5 uA
+# halves at 55.6 uS give -2 x 2.5 / (7 x 55.6) V = -12.847 mV, out below inp
+puts "sizing: systematic offset"
+proc ratio_devices {k1 k2} {
+    return [dict create m1 {current 2.5e-6} m8 {fingers 4} m7 [list fingers [expr {4 * $k1}]] \
+        m9 {fingers 4} m10 [list fingers [expr {4 * $k2}]]]
+}
+foreach {k1 k2 expected} {2 3 -12.847e-3 3 2 12.847e-3 3 3 0.0} {
+    set got [irnmc::systematic [ratio_devices $k1 $k2] {m1 {gm 55.6e-6}}]
+    test::check "systematic offset with ratios $k1 and $k2" [expr {abs($got - $expected) < 1e-6}] "got $got V"
+}
+
+# A recycling mirror whose output is no whole number of diode units is refused
+set uneven [dict replace $devices m7 [dict replace [dict get $devices m7] fingers 10]]
+test::check "a mirror of 10 fingers over 4 is refused" \
+    [expr {[catch {irnmc::cells $uneven} message] && [string match "*not a whole number*" $message]}] $message
+
 # Judging: just past and just inside every limit
 puts "sizing: judging"
 set binding [irnmc::binding [irnmc::read_limits $limits_path]]
@@ -313,25 +341,46 @@ test::check "a marked slew row is refused as binding" [catch {irnmc::rules $mark
 test::check "a slew row without min is refused" \
     [catch {irnmc::rules {specs {{name slew_rate max 2.0 stretch 1}}} {slew_rate sr_vus min} 1}]
 
-# Cm2 cut to a quarter of its units: the copy builds, and make sizes says
-# either that phase margin misses or what it predicts, which must be the
-# prediction recorded beside the patch
-puts "sizing: Cm2 at a quarter"
-set fresh [file join $work quarter.prediction]
-lassign [test::run tclsh tests/faults/cm2_quarter_prediction.tcl [file join $work quarter] $fresh] status output
-test::check "cm2_quarter copy builds its sizes" [expr {$status == 0}] $output
-if {$status == 0} {
-    set quarter [irnmc::read_sizes [file join $work quarter copy build sizes.tcl]]
-    set expected [expr {max(1, int(round([dict get $sizes caps units2] / 4.0)))}]
-    test::check "cm2_quarter draws a quarter of the Cm2 units" \
-        [expr {[dict get $quarter caps units2] == $expected}] "[dict get $quarter caps units2] units, $expected expected"
-    set prediction [test::slurp $fresh]
-    if {[regexp -line {^MISS \S+ phase_margin} $prediction]} {
-        test::check "cm2_quarter: make sizes names phase margin" 1
-    } else {
-        test::check "cm2_quarter: the recorded prediction is current" \
-            [expr {$prediction eq [test::slurp tests/faults/cm2_quarter.prediction]}] $prediction
+# Planted faults: each copy builds its sizes, and make sizes on it prints
+# the prediction recorded beside the patch
+foreach fault {cm2_quarter mirror_ratio output_halved} {
+    puts "sizing: fault $fault"
+    set fresh [file join $work $fault.prediction]
+    lassign [test::run tclsh tests/faults/prediction.tcl $fault [file join $work $fault] $fresh] status output
+    test::check "$fault copy builds its sizes" [expr {$status == 0}] $output
+    if {$status != 0} {
+        continue
     }
+    set planted($fault) [irnmc::read_sizes [file join $work $fault copy build sizes.tcl]]
+    set prediction($fault) [test::slurp $fresh]
+    test::check "$fault: the recorded prediction is current" \
+        [expr {$prediction($fault) eq [test::slurp tests/faults/$fault.prediction]}] $prediction($fault)
+}
+
+# Cm2 at a quarter of its units
+if {[info exists planted(cm2_quarter)]} {
+    set expected [expr {max(1, int(round([dict get $sizes caps units2] / 4.0)))}]
+    set units [dict get $planted(cm2_quarter) caps units2]
+    test::check "cm2_quarter draws a quarter of the Cm2 units" [expr {$units == $expected}] "$units units, $expected expected"
+}
+
+# K one unit short on m7: the cell draws ratio K - 1, the other mirror K,
+# and make sizes names the offset at every corner
+if {[info exists planted(mirror_ratio)]} {
+    set cells [dict get $planted(mirror_ratio) cells]
+    set ratios [list [dict get [lindex [dict get $cells irnmc_m7m8] 1] ratios] [dict get [lindex [dict get $cells irnmc_m10m9] 1] ratios]]
+    test::check "mirror_ratio draws ratios K - 1 and K" [expr {$ratios eq [list [expr {$k - 1}] $k]}] $ratios
+    test::check "mirror_ratio: make sizes names the offset at 21 corners" \
+        [expr {[regexp -all -line {^MISS \S+ input_offset: } $prediction(mirror_ratio)] == 21}] $prediction(mirror_ratio)
+}
+
+# Output device at half its fingers, the capacitors unchanged
+if {[info exists planted(output_halved)]} {
+    set half [dict get $planted(output_halved) devices m21 fingers]
+    set whole [dict get $sizes devices m21 fingers]
+    test::check "output_halved draws half the output fingers" [expr {2 * $half == $whole}] "$half of $whole"
+    test::check "output_halved keeps the capacitors" \
+        [expr {[dict get $planted(output_halved) caps] eq [dict get $sizes caps]}] [dict get $planted(output_halved) caps]
 }
 
 file delete -force $work

@@ -65,6 +65,11 @@ proc irnmc::print_prediction {sizes results binding stretch margin} {
         lassign [worst $results $figure min] corner value
         puts [format "least step distance from the %-6s %8.3f at %-13s (at least %g)" $edge $value $corner $margin]
     }
+    set first [lindex [dict keys $results] 0]
+    set shares [lmap share [dict get $results $first offset_shares] {
+        format "%s %.2f" [lindex $share 0] [expr {[lindex $share 1] * 1e3}]
+    }]
+    puts "offset shares at $first, mV at 3 sigma each: [join $shares {, }]"
     puts "MOS instances: [dict get $sizes instances] of a ceiling of [dict get $sizes ceiling]"
     return [list $misses $stretch_misses]
 }

@@ -8,7 +8,6 @@ proc irnmc::sizes {choices tables_folder} {
     set mim [read_mim [file join $tables_folder mim.txt]]
     set devices [size $choices $table]
     set k [expr {int([dict get $choices k])}]
-    set cells [cells $devices $k]
 
     # Formula values at tt from the sized devices
     set op [operating $devices $table]
@@ -29,6 +28,9 @@ proc irnmc::sizes {choices tables_folder} {
         set exact [expr {[dict get $formulas cm1] / $unit}]
         set units1 [expr {$exact > $units1 ? $units1 + 1 : $units1 - 1}]
     }
+
+    # Role cells as the devices stand
+    set cells [cells $devices]
 
     # The MiM array must place the counts as they stand
     set array [list name irnmc_caps w [dict get $choices mim w] l [dict get $choices mim l] units1 $units1 units2 $units2]

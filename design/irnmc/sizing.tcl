@@ -496,7 +496,7 @@ proc irnmc::size {choices table} {
 }
 
 # Role cells of the amplifier as primitive parameters: name -> {family params}
-proc irnmc::cells {devices k} {
+proc irnmc::cells {devices} {
     set cells {}
 
     # Geometry of one device, and a row of one device
@@ -514,9 +514,14 @@ proc irnmc::cells {devices k} {
     # First stage
     dict set cells irnmc_input [list pair [list name irnmc_input {*}[apply $shape $devices m1] \
         fingers [dict get $devices m1 fingers]]]
-    foreach {cell diode} {irnmc_m7m8 m8 irnmc_m10m9 m9} {
+    foreach {cell diode out} {irnmc_m7m8 m8 m7 irnmc_m10m9 m9 m10} {
+        set unit [dict get $devices $diode fingers]
+        set fingers [dict get $devices $out fingers]
+        if {$fingers % $unit} {
+            error "cell $cell: $out has $fingers fingers, not a whole number of $diode's $unit"
+        }
         dict set cells $cell [list mirror [list name $cell {*}[apply $shape $devices $diode] \
-            fingers [dict get $devices $diode fingers] ratios $k gate 1]]
+            fingers $unit ratios [expr {$fingers / $unit}] gate 1]]
     }
     foreach {name drain source} {m11 y1 x1 m12 n1 x2} {
         dict set cells irnmc_$name [apply $single $devices $name $drain pcas $source]
@@ -859,6 +864,12 @@ proc irnmc::loop_figures {elements} {
 
 # Input offset at 3 sigma (V): every device that refers to the input
 proc irnmc::offset {devices op mismatch k} {
+    lassign [offset_terms $devices $op $mismatch $k] gm1 terms
+    return [offset_sum $terms $gm1]
+}
+
+# Input gm and the gate sigma and gm of each device that refers to the input
+proc irnmc::offset_terms {devices op mismatch k} {
     set gm1 [expr {[dict get $op m1 gm] + $k * [dict get $op m3 gm]}]
     set terms {}
     foreach {name through} {m1 m1 m2 m1 m3 k*m3 m4 k*m3 m8 m7 m7 m7 m9 m10 m10 m10 m15 m15 m16 m16} {
@@ -879,7 +890,29 @@ proc irnmc::offset {devices op mismatch k} {
         }
         lappend terms [list $name $sigma $gm]
     }
-    return [offset_sum $terms $gm1]
+    return [list $gm1 $terms]
+}
+
+# Share of each device in the offset, 3 sigma each (V), the largest first
+proc irnmc::offset_shares {devices op mismatch k} {
+    lassign [offset_terms $devices $op $mismatch $k] gm1 terms
+    set shares [lmap term $terms {
+        lassign $term name sigma gm
+        list $name [expr {3 * $sigma * $gm / $gm1}]
+    }]
+    return [lsort -real -decreasing -index 1 $shares]
+}
+
+# Systematic offset (V) of the follower, out - inp, when the two recycling
+# mirrors differ in ratio. The cascodes carry K1 I_bp - I_an and
+# K2 I_bn - I_ap, which the sink mirror holds equal.
+proc irnmc::systematic {devices op} {
+    foreach {name out diode} {k1 m7 m8 k2 m10 m9} {
+        set $name [expr {double([dict get $devices $out fingers]) / [dict get $devices $diode fingers]}]
+    }
+    set half [dict get $devices m1 current]
+    set difference [expr {2 * $half * ($k2 - $k1) / (($k1 + $k2 + 2) * [dict get $op m1 gm])}]
+    return [expr {-$difference}]
 }
 
 # Root sum of squares of each gate sigma times its gm over gm1, at 3 sigma
@@ -1139,6 +1172,7 @@ proc irnmc::predict_corner {sizes corner table mismatch mim} {
     lassign [window $op $vdd] low high
     set cm [expr {[dict get $sizes bench_cm] * $vdd}]
     set headroom [headroom $op $vdd $cm]
+    set systematic [systematic $devices $op]
 
     # Follower step: Cm1 at its cap corner with its wiring allowance
     set centre [expr {[dict get $sizes slew_cm] * $vdd}]
@@ -1159,7 +1193,9 @@ proc irnmc::predict_corner {sizes corner table mismatch mim} {
         headroom [lindex $least 1] headroom_device [lindex $least 0] \
         margin [dict get $loop margin] crossings [dict get $loop crossings] \
         supply_ua [expr {[dict get $sizes supply] * 1e6}] \
-        offset_mv [expr {[offset $devices $op $mismatch $k] * 1e3}] \
+        offset_mv [expr {(abs($systematic) + [offset $devices $op $mismatch $k]) * 1e3}] \
+        systematic_mv [expr {$systematic * 1e3}] \
+        offset_shares [offset_shares $devices $op $mismatch $k] \
         cm_low $low cm_high $high cm $cm \
         step_low [expr {$centre - $step / 2.0}] step_high [expr {$centre + $step / 2.0}] \
         step_bottom [expr {$centre - $step / 2.0 - $low}] step_top [expr {$high - $centre - $step / 2.0}] \
