@@ -22,7 +22,7 @@ $(error design/irnmc/roles.tcl lists no role cell)
 endif
 ROLE_VIEWS := $(foreach cell,$(ROLES),build/mag/$(cell).mag build/xschem/$(cell).sym build/xschem/$(cell).sch)
 
-.PHONY: all test tests signoff check-structure figures sizes tables clean
+.PHONY: all test tests signoff check-structure figures sizes tables mc-full clean
 all: $(LAYOUTS) $(NETLISTS) $(STREAMS) build/irnmc/sizes.tcl build/spice/irnmc.spice
 
 # Draw one cell and its symbol and schematic
@@ -76,6 +76,24 @@ sizes: build/irnmc/sizes.tcl
 # gm/Id, mismatch and MiM tables, committed beside their generator
 tables:
 	@tclsh design/irnmc/tables.tcl design/irnmc/choices.tcl design/irnmc/tables build/irnmc/tables
+
+# Mismatch Monte Carlo of the offset and yield benches, with its report
+# The reader runs even when signoff exits non-zero over a voided run or a
+# missed row, so the report names them; make still fails afterwards. The
+# commit is taken before the run, as the tree may change while it runs.
+MC_SAMPLES ?= 500
+MC_CORNERS ?= tt,ss_1v62_125,ss_1v62_m40,ff_1v62_125
+MC_JOBS ?= 2
+mc-full: build/spice/irnmc.spice
+	@rm -rf build/mc_full
+	@mkdir -p build/mc_full
+	@set -o pipefail; status=0; commit=$$(git describe --always --dirty) || exit 1; \
+	run="signoff sim signoff/irnmc.toml offset yield --schematic --samples $(MC_SAMPLES) --corner $(MC_CORNERS) -j $(MC_JOBS) --out build/mc_full/run"; \
+	echo "$$run"; \
+	$$run | tee build/mc_full/sim.txt || status=$$?; \
+	tclsh benches/irnmc/mc_full.tcl build/mc_full/sim.txt doc/reports/irnmc_mc_full.rst $$commit $$run || exit 1; \
+	if [ $$status -ne 0 ]; then echo "mc-full: signoff sim exited $$status" >&2; fi; \
+	exit $$status
 
 # Project tests, then every sign-off
 # The tests' closing line is repeated last, where CI reads it.

@@ -37,11 +37,12 @@ The guard rings' LVS items stay open as a `tool:` row, because signoff's LVS sto
 
 The amplifier has no layout yet. `signoff/irnmc.toml` names no layout, so signoff holds the schematic netlist to each row of the specification as the item `ROW/schematic` at every corner, while the row itself stays open under its row in `signoff/pending` until the extracted amplifier meets it.
 
-Two more targets serve the amplifier's design:
+Three more targets serve the amplifier's design:
 
 ```
 make sizes    # the amplifier's figures predicted at all 21 corners; exits 1 on a predicted miss
 make tables   # the gm/Id, mismatch and MiM tables under design/irnmc/tables/, with ngspice
+make mc-full  # 500 offset and yield samples at four corners, reported in doc/reports/irnmc_mc_full.rst
 ```
 
 ## Using the library
