@@ -159,7 +159,7 @@ Predicted figures
    * - Window, ``cm_low_v``, ``cm_high_v``
      - Bottom: the input's VGS with its source lifted by the tail's vdsat, plus that vdsat. Top: the diode-side input drain at ``vdd`` less the diode's VSG, less the input's vdsat, plus the input's VGS with its source at that level.
    * - Offset, ``vos_mv``
-     - Three times the root sum of squares of each device's gate sigma times the gm through which it refers to the input, over gm1. The a-halves refer through their own gm, the b-halves and both sides of each recycling mirror through the mirror output's gm (K times the diode's own), and the sinks through their own gm. The sigmas are those of tt, 27 C at every corner.
+     - Three times the root sum of squares of each device's gate sigma times the gm through which it refers to the input, over gm1. The a-halves refer through their own gm, the b-halves and both sides of each recycling mirror through the mirror output's gm (K times the diode's own), and the sinks through their own gm. The sigmas are those of tt, 27 C at every corner. When the two recycling mirrors differ in ratio (K1 for m7, K2 for m10), the systematic offset 2 I (K1 - K2) / ((K1 + K2 + 2) gm1a) of the follower is added to the 3 sigma, where I is one input half's current; it comes from the balance K1 I_bp - I_an = K2 I_bn - I_ap of the two cascode currents, which the sink mirror holds equal, and is zero in the clean design.
    * - Slewing limit, ``sr_limit``
      - K Itail / Cm1, the most that the first stage can drive into Cm1 when one side of the pair is cut off, with Cm1 at its cap corner and its wiring allowance
    * - Slew bench slope, ``sr_vus``
@@ -209,6 +209,14 @@ The figures below were printed by ``make sizes`` at commit a645367:
    MOS instances: 173 of a ceiling of 200
    sizes: every binding row, the window and the slew step predicted met at 21 corners
 
+``make sizes`` also prints each device's share of the offset at tt, 3 sigma each, largest first. At commit a9cdd6f it printed:
+
+.. code-block:: console
+
+   offset shares at tt, mV at 3 sigma each: m8 2.43, m9 2.43, m3 2.16, m4 2.16, m15 1.62, m16 1.62, m7 1.40, m10 1.40, m1 0.72, m2 0.72
+
+The recycling mirror diodes m8 and m9 are the largest terms (design review R3): a diode's gate error reaches the folding node through the output side's gm, K times its own, while it has a third of the output side's area. The input a-halves m3 and m4 follow, then the sinks.
+
 Every binding row is predicted met at every corner. The tightest are the crossing at ss_1v62_125 (2.63 MHz against 2 MHz, because gm1 falls with temperature while the ss corners load the high MiM capacitance), the phase margin at the ff corners (57.3 deg against 50 deg) and the offset (5.96 mV against 8 mV). The least headroom is that of the sinks m15 and m16 at the cold corners (60 mV at ff_1v62_m40), where ``ncas`` leaves them little drain voltage, and of the mirror diode at fs 125 C (90 mV). The window leaves 0.14 V below and 0.53 V above the 0.81 V common mode at 1.62 V. A window top above the supply means that the input halves stay saturated up to the supply rail. The model has no supply dependence apart from the window, so the 1.62 V and 1.8 V rows differ only there.
 
 The slewing limit is 3.04 V/us at the tt, sf and fs corners, 2.66 V/us at the ss corners, where Cm1 is high, and 3.51 V/us at ff. The predicted slope of the ``slew`` bench is least at ss_1v62_125, 2.23 V/us, where the low crossing stretches the linear phase. The step is centred at 0.62 of the supply, not at half, because at 1.62 V a step centred at half would begin at 0.56 V, below the window's bottom of 0.668 V at fs_1v62_m40. At 0.62 it keeps 87 mV from the bottom there and 87 mV from the top at sf_1v62_m40.
@@ -218,12 +226,12 @@ With regular-threshold devices the window closes, as the single-finger operating
 Cm2 at a quarter
 ~~~~~~~~~~~~~~~~
 
-The ``cm2_quarter`` fault (``tests/faults/cm2_quarter.patch``) cuts Cm2 to a quarter of its units in the sizing script's output step, 3 units of 10. The copy still builds its sizes, and ``make sizes`` on it predicts no miss. The loop crosses unity once, at 2.59 MHz with 74.6 deg at ss_1v62_125, because a smaller Cm2 raises the second and third stages' pole pair further above the crossing than it lowers its damping. This is the case that finding L3 of the design review predicted, and the transistor-level probe agrees (68.2 to 74.6 deg, one crossing at every corner, in `the probe report <reports/sizing_probe.rst>`__). The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``, written by ``tests/faults/cm2_quarter_prediction.tcl``, and the sizing tests check that it is current. One run of the schematic's ``loop`` bench on a patched copy at all 21 corners, written by ``tests/faults/cm2_quarter_schematic.tcl`` to ``tests/faults/cm2_quarter.schematic`` at commit 8284ec4, agrees: one crossing at every corner, and a least margin of 67.3 deg at ff_1v80_125, where the clean schematic reads 54.0 deg. The test that asks for a negative last crossing with Cm2 at a quarter is a listed miss in ``tests/misses.txt``. How signoff's faults check treats this fault before the layout exists is told under `Cm2 at a quarter on the schematic`_.
+The ``cm2_quarter`` fault (``tests/faults/cm2_quarter.patch``) cuts Cm2 to a quarter of its units in the sizing script's output step, 3 units of 10. The copy still builds its sizes, and ``make sizes`` on it predicts no miss. The loop crosses unity once, at 2.59 MHz with 74.6 deg at ss_1v62_125, because a smaller Cm2 raises the second and third stages' pole pair further above the crossing than it lowers its damping. This is the case that finding L3 of the design review predicted, and the transistor-level probe agrees (68.2 to 74.6 deg, one crossing at every corner, in `the probe report <reports/sizing_probe.rst>`__). The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``, written by ``tests/faults/prediction.tcl``, and the sizing tests check that it is current. One run of the schematic's ``loop`` bench on a patched copy at all 21 corners, written by ``tests/faults/schematic.tcl`` to ``tests/faults/cm2_quarter.schematic``, agrees: one crossing at every corner, and a least margin of 67.3 deg at ff_1v80_125, where the clean schematic reads 54.0 deg. The test that asks for a negative last crossing with Cm2 at a quarter is a listed miss in ``tests/misses.txt``. How signoff's faults check treats this fault before the layout exists, and the second attempt with the ``yield`` bench, are told under `Planted faults on the schematic`_.
 
 What the prediction leaves out
 ------------------------------
 
-The model takes gds at a drain-source voltage of 0.5 V, where several devices run nearer 0.2 V, and leaves out body effect in the cascodes' gm. It leaves out junction capacitance, the cascode source nodes and the gate-drain capacitance of the output device across Cm2, and the wiring allowances (10 to 50 fF a node) stand in for them. The input's gm comes from a table with its source at the body. The offset counts mismatch only, with no systematic offset, and uses the tt sigmas at every corner.
+The model takes gds at a drain-source voltage of 0.5 V, where several devices run nearer 0.2 V, and leaves out body effect in the cascodes' gm. It leaves out junction capacitance, the cascode source nodes and the gate-drain capacitance of the output device across Cm2, and the wiring allowances (10 to 50 fF a node) stand in for them. The input's gm comes from a table with its source at the body. The offset counts mismatch and the systematic offset of unequal recycling ratios only, and uses the tt sigmas at every corner.
 
 The tests hold the pieces that can be checked before the schematic exists:
 
@@ -314,7 +322,7 @@ The table below gives every device group at tt with the inputs at half the suppl
 Benches
 ~~~~~~~
 
-``signoff/irnmc.toml`` lists the ``loop``, ``dc``, ``slew``, ``psrr`` and ``noise`` benches. It names no layout yet, so signoff holds the schematic netlist to each row as the item ``ROW/schematic`` at every corner, and each row stays open under its row in ``signoff/pending`` until the extracted amplifier meets it.
+``signoff/irnmc.toml`` lists the ``loop``, ``dc``, ``slew``, ``psrr``, ``noise``, ``offset`` and ``yield`` benches. It names no layout yet, so signoff holds the schematic netlist to each row as the item ``ROW/schematic`` at every corner, and each row stays open under its row in ``signoff/pending`` until the extracted amplifier meets it.
 
 ``loop`` (``benches/irnmc/loop.sp``) closes the amplifier as a unity-gain follower at half the supply into CL = 20 pF, with a double-injection probe (Middlebrook) in the wire from ``out`` to ``inn``: a voltage source in series and a current source into ``out``, one at a time. From the two ratios Tv = -v(out)/v(inn) and Ti = -(1 + i)/i of the probe's current it forms the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2). It sweeps from 1 mHz to 1 GHz at 10 points a decade, which the amplifier section of the kemrak architecture asks for: the dominant pole lies near 0.07 to 0.1 Hz, so a sweep that started at 0.1 Hz would read the gain already 3 to 5 dB down and the two gains could not agree within 1 dB. The phase is counted from the first point in whole turns, and the bench walks every unity crossing, falling or rising, with the frequency and phase interpolated in log frequency. ``ugf_mhz`` is the first crossing, ``pm_deg`` the least margin over all of them (design review S1), ``gain_db`` the loop gain at 1 mHz and ``crossings`` their count. A loop that never crosses unity prints no ``ugf_mhz`` and no ``pm_deg``, and signoff then holds both rows as not measured.
 
@@ -436,7 +444,99 @@ How the benches are held
 * ``psrr_10k_db`` against a transient with a 100 mV, 10 kHz sine on ``vdd`` (``tests/cases/irnmc_psrr_tran.sp``), whose output's 10 kHz part is read over one period: 88.10 dB against 88.09 dB at tt;
 * every reader on a garbled line, a missing figure and a missing file, and the noise groups' post step on planted outputs in ``tests/cases/noise_groups/`` with hand sums.
 
-Cm2 at a quarter on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Offset and yield by Monte Carlo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff/irnmc.toml`` lists the ``cm2_quarter`` fault, aimed at ``spec:phase_margin`` as design review R4 and S1 ask. Before the layout exists that row fails on the clean copy too, because it has no extracted figure, and signoff reports that the fault can catch nothing; it stays under its row in ``signoff/pending`` and comes back with the layout. The fault's copy builds, as R4 requires. On the schematic it would not be caught either: the sizing model predicts 70.5 deg at the least corner and one schematic run reads 67.3 deg (`Cm2 at a quarter`_).
+Two benches draw the kit's mismatch, 30 samples with signoff's fixed seeds 1 to 30 at each corner that their row names: ``input_offset`` at all 21 corners and the stretch row ``yield_1v62`` at the ten 1.62 V corners.
+
+``offset`` (``benches/irnmc/offset.sp``) is a unity-gain buffer at half the supply into 20 pF. It runs one operating point and prints ``vos_mv``, the output less the input. The row holds the mean plus and minus three sigma of the samples within 8 mV.
+
+``yield`` (``benches/irnmc/yield.sp``) measures every binding row of one sample from one operating point and one AC sweep, from 1 mHz to 1 GHz at 10 points a decade. The output reaches ``inn`` through a 1 GH inductor with 1 MF from ``inn`` to ground. At DC the inductor is a short, so the operating point is the ``offset`` bench's buffer, and it gives ``vos_mv`` and ``idd_ua``. Above 1 mHz the inductor and the capacitor leave ``inn`` nearly still, and v(out)/(v(inp) - v(inn)) is the follower's loop gain, because closing the loop loads ``out`` only by the gate of ``inn``. The bench reads ``gain_db`` at 1 mHz, ``ugf_mhz`` at the first unity crossing and ``pm_deg`` as the least margin over every crossing, as ``loop`` does, and prints ``pass = 1`` when every binding row holds: gain at least 95 dB, crossing at least 2 MHz, margin at least 50 deg, supply current at most 350 uA and offset within 8 mV. Every figure is preset to a failing value before the analyses (a crossing of 0, a margin of -1000 deg), so a sample whose loop never crosses unity prints ``pass = 0`` with its other figures, and its run is never voided (design review L5). The figures are also listed under ``may_fail`` in ``signoff/irnmc.toml``.
+
+Convergence
+^^^^^^^^^^^
+
+Both decks use ngspice's own operating-point search with its default settings (Newton iteration, then dynamic gmin stepping, then true gmin stepping) and signoff's hsa mode. The settings were tried over all 30 seeds at every corner where the benches run, 630 ``offset`` and 300 ``yield`` samples, first with ``signoff sim signoff/irnmc.toml offset yield --schematic --samples 30`` in the work tree of commit 7ac8625 with the first version of the ``yield`` deck, whose servo was a resistor: no sample was voided. Every operating point needed gmin stepping. With a 1 GOhm resistor in place of the inductor, as in the ``dc`` bench, 54 of the 300 ``yield`` samples, all at -40 C, fell back from dynamic to true gmin stepping; more Newton iterations (``itl1=500``) and a ``.nodeset`` of ``out`` and ``inn`` at half the supply changed none of them. With the inductor the ``yield`` deck's operating point is that of ``offset``, and all 60 samples of ss_1v62_m40 and tt_1v62_m40 converged by dynamic gmin stepping alone with the same figures. The final decks then ran all 930 samples in the sign-off run of commit 843af1f below: none was voided, and every operating point converged by dynamic gmin stepping, with no fallback to true gmin stepping.
+
+Offset and yield at every corner
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The tables below hold the samples of ``signoff run signoff/irnmc.toml`` at commit 843af1f on the schematic, read from the logs of its spec check by ``benches/studies/irnmc_mc.tcl``, beside the 3 sigma that ``make sizes`` predicts for the same sizes.
+
+.. include:: reports/irnmc_offset.rst
+
+.. include:: reports/irnmc_yield.rst
+
+The offset row is met at every corner. The mean plus and minus three sigma reaches at most 5.88 mV, at sf_1v62_125 (against 8 mV), and the measured 3 sigma lies 4 to 7% under the prediction at every corner. The mean of the 30 samples is -0.16 to -0.18 mV at every corner: the same seeds draw the same mismatch at each corner, and with a sigma near 1.8 mV the mean of 30 samples has a standard error of about 0.33 mV, so it is no systematic offset. The clean design has none without mismatch (4.5 uV at tt).
+
+Every ``yield`` sample passes at each of the ten 1.62 V corners, so the stretch row reads 1 everywhere. The least margin over the 300 samples is 53.2 deg at ff_1v62_125, 3.2 deg above the row, and the least crossing 2.43 MHz at ss_1v62_125. The figures of a sample lie as close to those of the ``loop`` and ``dc`` benches as the tests below show.
+
+Five hundred samples
+^^^^^^^^^^^^^^^^^^^^
+
+``make mc-full`` runs both benches with 500 samples at the corners that ``MC_CORNERS`` names (tt, ss_1v62_125, ss_1v62_m40 and ff_1v62_125 unless you give others), with ``MC_JOBS`` parallel runs, and writes `the Monte Carlo report <reports/irnmc_mc_full.rst>`__. It reads every sample's log, counts a voided sample as a failure and names it with its seed, and stops without a report when a corner or a sample is missing, a figure line can't be read, or its count of voided samples differs from signoff's. A run at the four default corners takes about 80 minutes of one core, so it is not part of ``make test``.
+
+At commit 843af1f, ``make mc-full MC_JOBS=4`` ran 2,000 ``offset`` and 2,000 ``yield`` samples in 1222 s of wall time and 4749 s of CPU time on four cores of this machine; the ``yield`` bench ran at tt too, because signoff runs every named bench at every named corner, and the report marks tt as outside the yield row. No run was voided. Every offset sample lies within 8 mV: the mean plus and minus three sigma reaches at most 5.47 mV (ss_1v62_125), and the largest single sample is 6.44 mV (seed 45, ss_1v62_125). Every ``yield`` sample passes. The sample with the least margin is seed 187 at every corner, and at ff_1v62_125 it reads 52.3 deg, 4.6% above the 50 deg of the phase margin row. The 500-sample sigma is 3 to 4% under the 30-sample one at the same corners, which lies well within the spread that 30 samples allow.
+
+How the Monte Carlo benches are held
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``tests/irnmc_mc_test.tcl`` checks:
+
+* that each limit in the ``yield`` deck's pass test equals its row in ``signoff/irnmc.limits.toml``;
+* ``yield`` against ``loop``, ``dc`` and ``offset`` at tt without mismatch: gain within 0.1 dB of ``dc``, crossing within 1% and margin within 0.5 deg of the probe, supply current within 0.1% and offset within 1 uV (3.4884 against 3.4932 MHz, 57.615 against 57.582 deg at commit a9cdd6f);
+* two planted netlists, made from the built one by patches in ``tests/cases/``: ``yield_no_cm1.patch`` puts both plates of Cm1 on ``out``, and the loop crosses at about 35 MHz with a margin near -178 deg; ``yield_no_crossing.patch`` ties the output device's gate to ``vss``, and the loop never reaches 0 dB. Both print ``pass = 0`` in every sample with no voided run, and signoff reports ``yield_1v62`` as missed with the value 0, not as unmeasured;
+* the ``offset`` bench's 3 sigma at tt over 30 samples against the sizing prediction within 25% (design review R3): 5.272 mV against 5.602 mV, -5.9%, at commit a9cdd6f;
+* the ``mirror_ratio`` fault's offset at tt on the schematic against the hand value within 30% (`Planted faults on the schematic`_).
+
+Planted faults on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every amplifier fault changes the sizes in the sizing script's output step, ``design/irnmc/size.tcl``, after the capacitors are sized and before the role cells are planned, so the schematic and a later layout agree and the benches, not the sizing script, must catch it. The recycling mirrors' ratios are read from the device table, so a fault that changes a device's fingers changes its cell too. Before the layout exists signoff judges a fault's copy by the aimed row's ``ROW/schematic`` item. Where that item fails on the copy, the fault is caught, as ``mirror_ratio_offset`` is. Where it passes, signoff reports that the row fails without the fault too (it has no extracted figure) and that the entry can catch nothing, and the entry stays under its row in ``signoff/pending`` with its analysis. The copies build, as design review R4 requires. Beside each patch in ``tests/faults/`` lie ``make sizes`` on the copy (``FAULT.prediction``, written by ``tests/faults/prediction.tcl``, which the sizing test keeps current) and one schematic run of the benches on the copy (``FAULT.schematic``, written by ``tests/faults/schematic.tcl``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 20 22 20
+
+   * - Fault and entry
+     - Patch
+     - Aimed row
+     - Predicted by ``make sizes``
+     - Schematic, at commit a9cdd6f
+   * - ``mirror_ratio_offset``
+     - m7 of ``irnmc_m7m8`` one unit short (8 fingers for 12, ratio 2 for 3)
+     - ``input_offset``
+     - 16.3 to 21.2 mV (systematic -12.5 mV at tt plus 5.6 mV)
+     - -12.78 mV at tt without mismatch, -10.6 to -16.6 mV over the corners
+   * - ``mirror_ratio_gain``
+     - the same patch
+     - ``dc_gain``
+     - 149.9 dB least
+     - 154.2 dB least, 1.3 dB above the clean design at tt
+   * - ``output_halved``
+     - m21 at 2 fingers for 4, at the same 160 uA
+     - ``dc_gain``
+     - 149.1 dB least; phase margin 56.4 deg least
+     - 150.0 dB least; phase margin 53.4 deg least (54.0 clean)
+   * - ``cm2_quarter``
+     - Cm2 at 3 units of 10
+     - ``phase_margin``
+     - 70.5 deg least
+     - 67.3 deg least; over 30 samples of ``yield`` at ss_1v62_125 and ss_1v62_m40, 72.3 deg least
+
+K one unit short
+^^^^^^^^^^^^^^^^
+
+With m7 one unit short the cascode on its side carries 2 I_bp - I_an and the other 3 I_bn - I_ap, where I is one input half's current. The sink mirror holds the two equal, so the pair settles with a difference of 2 I / (7 gm1a), out below inp in the follower. The hand value that the architecture gives is the current of one mirror unit over gm1, -2.5 uA / 222.4 uS = -11.24 mV. The balance above gives -12.85 mV with the sizing gm1a of 55.6 uS, ``make sizes`` -12.49 mV with the tt table's gm1a, and the schematic reads -12.78 mV at tt without mismatch, 14% beyond the hand value; ``tests/irnmc_mc_test.tcl`` holds it within 30%. The offset grows with temperature, to -16.6 mV at fs_1v62_125, as gm1a falls. With 30 samples the mean less 3 sigma lies past -8 mV at every corner, so ``mirror_ratio_offset`` is expected to be caught once the layout exists. signoff's faults check already catches it on the schematic: in the sign-off run of commit 843af1f, ``input_offset/schematic`` on the copy reads -20.22 mV (mean less 3 sigma) at fs_1v62_125, and 32 of its 42 values lie outside 8 mV. The entry is therefore not listed in ``signoff/pending``.
+
+The same patch cannot fail ``dc_gain``: the schematic reads at least 154.2 dB against 95 dB, 1.3 dB more than the clean design at tt, because at balance the folded branches carry about 3.6 uA rather than 5 uA. The entry is kept, as the architecture asks, and stays under its row in ``signoff/pending`` with this analysis. The crossing falls by 14%, to 2.16 MHz at ss_1v62_125, which is still above the row's 2 MHz; ``make sizes`` puts it at 1.96 MHz because its loop model has one recycling mirror for both sides and so takes the shorter one twice.
+
+Output device at half its width
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Halving m21 at the same current doubles its current density, and its gm/Id falls from 15.9 to 12.8, so gm3 falls by 20%. The DC gain falls by 1.0 dB on the schematic (150.0 dB least) and by 1.8 dB in ``make sizes``, against a margin of 55 dB, as design review L3 expects. The phase margin falls by only 0.6 deg on the schematic (53.4 deg least at ff_1v80_125, against 54.0 deg clean) and by 0.9 deg in ``make sizes``, because the first crossing hardly moves while the second and third stages' poles stay well above it. Since neither the prediction nor the schematic fails ``phase_margin``, no second entry is aimed there; the ``dc_gain`` entry stays under its row in ``signoff/pending`` with this analysis.
+
+Cm2 at a quarter on the schematic
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first recorded attempt is the ``loop`` bench on the copy at all 21 corners: one crossing everywhere and at least 67.3 deg, where the clean schematic reads 54.0 deg (`Cm2 at a quarter`_). The second is the ``yield`` bench on the copy at ss_1v62_125 and ss_1v62_m40, where the specification expects the miss, with 30 samples each (``tests/faults/cm2_quarter.yield``): every sample passes, and the least margin over the 60 samples is 72.3 deg at ss_1v62_125. The model predicts 74.6 and 75.0 deg at those corners. The third attempt comes after extraction. Until one fails, the row ``irnmc:faults:cm2_quarter`` in ``signoff/pending`` gives the least margin found and this analysis (design review L3).

@@ -8,6 +8,102 @@ Renew this page whenever a bench, a row, a cell or a fault is added.
 Two-core run
 ------------
 
+The figures below come from commit 843af1f, which adds the ``offset`` and ``yield`` Monte Carlo benches (630 and 300 samples), the ``mirror_ratio_offset``, ``mirror_ratio_gain`` and ``output_halved`` faults, ``tests/irnmc_mc_test.tcl`` and ``tests/mc_full_test.tcl``. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine, while ``make mc-full`` ran on four of its other cores. The whole run took 1686.3 s of wall time and 2954.8 s of CPU time (2757.2 s user, 197.6 s system), and passed with 1181 test cases. That is 1013 s more than at commit 296ddce, and it leaves about 32 minutes of the 60.
+
+The amplifier's checks run one after another, since it has no layout yet, so their seconds come from ``report.json`` of that run. The tests and the primitives' sign-off were timed again on their own in the same clone afterwards, under ``taskset -c 0,1`` and GNU ``time``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 15 15
+
+   * - Term
+     - What it holds
+     - Wall (s)
+     - CPU (s)
+   * - Build and tests
+     - ``make -j2``, ``tclsh tests/run.tcl`` (1181 cases, 209.5 s wall and 264.0 s CPU alone) and the structure check; the whole run less the two sign-offs
+     - about 280
+     - not timed apart
+   * - Main checks, primitives
+     - ``signoff run signoff/primitives.toml``, timed alone, its faults included
+     - 139.2
+     - 235.9
+   * - Main checks, amplifier
+     - the spec check of ``signoff run signoff/irnmc.toml``: ``loop``, ``dc``, ``slew``, ``psrr`` and ``noise`` at 21 corners (105 runs), ``offset`` at 21 corners and ``yield`` at 10 corners with 30 samples each (930 runs)
+     - 715.9
+     - not timed apart
+   * - Fault tail, amplifier
+     - the faults check of the same run: four copies built with ``make build/spice/irnmc.spice`` and run on the schematic
+     - 552.3
+     - not timed apart
+
+The amplifier's spec check grew from 246 s to 716 s of wall time with the two Monte Carlo benches, so their 930 runs cost about 470 s of two cores, or about 1 s of one core a run. Each fault copy's own log gives its spec time:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Fault
+     - Runs
+     - Spec (s)
+   * - ``mirror_ratio_offset``
+     - ``offset`` at 21 corners, 30 samples each: 630 runs on one core, 0.86 s each
+     - 541
+   * - ``mirror_ratio_gain``
+     - ``dc`` at 21 corners
+     - 171
+   * - ``output_halved``
+     - ``dc`` at 21 corners
+     - 153
+   * - ``cm2_quarter``
+     - ``loop`` at 21 corners
+     - 30
+
+signoff gives each copy its share of the cores, so ``mirror_ratio_offset`` runs its 630 samples one after another on one core while the other three copies share the other (design review R2). Its lane, 541 s of simulation plus its build, sets the fault tail of 552 s; the other three lanes add up to 354 s.
+
+Projection for the extracted amplifier
+--------------------------------------
+
+The amplifier has 173 MOS instances, under the ceiling of 200. Once it is extracted with wire resistance (``parasitics = "rc"``), every amplifier run loads the extracted netlist in place of the schematic, and the layout adds its own DRC, LVS and extraction, and an extraction of every fault copy. `The run cost report <reports/run_cost.rst>`__ measured a 400-instance row at 3.76 s a run with rc against 1.18 s with capacitance only, 3.2 times, and a setup part that grows 1.8 times. Taking those two ratios as the bounds of what extraction does to an amplifier run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term
+     - Schematic, measured (s)
+     - Extracted, 1.8 times (s)
+     - Extracted, 3.2 times (s)
+   * - Build and tests
+     - 280
+     - 400
+     - 400
+   * - Primitives' sign-off
+     - 139
+     - 139
+     - 139
+   * - Amplifier's spec check
+     - 716
+     - 1289
+     - 2291
+   * - Amplifier's DRC, LVS and extraction, about those of the 29 primitives
+     - none yet
+     - 120
+     - 120
+   * - Fault tail: the ``mirror_ratio_offset`` lane, with its copy's extraction
+     - 552
+     - 1034
+     - 1791
+   * - Whole run
+     - 1686
+     - about 2980 (50 minutes)
+     - about 4740 (79 minutes)
+
+The build and tests term is given 2 minutes more for the amplifier's layout and its tests. At the low bound CI stays within the 60 minutes, at the high bound it does not. ngspice's KLU solver ran the 400-instance rc row in 2.41 s against 3.76 s with the default Sparse solver, which would bring the high bound to about 2.0 times and the whole run to about 55 minutes. The ceiling of 200 instances is therefore renewed from the first two-core run of the extracted amplifier, before its layout fault is added, as design review R1 asks; this projection is an estimate from one 400-instance row, not a measurement of the amplifier.
+
+Commit 296ddce
+--------------
+
 The figures below come from commit 296ddce, which adds the ``slew``, ``psrr`` and ``noise`` benches to ``signoff run signoff/irnmc.toml`` and ``tests/irnmc_benches_test.tcl``. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine while other work ran on its remaining cores. The whole run took 673.6 s of wall time and 1143.4 s of CPU time (1075.1 s user, 68.3 s system), and passed with 1033 test cases. That is 168 s more than at commit 8284ec4, and it leaves about 49 minutes of the 60 for the Monte Carlo benches, the amplifier's layout and its faults.
 
 Only the terms that changed were timed again, each on its own in the same clone after the whole run, under ``taskset -c 0,1`` and GNU ``time``:

@@ -3,7 +3,7 @@ Design review
 
 The kemrak architecture went through a design review before any design work began. Each finding comes with a concrete case worked through the architecture at a real load, corner or budget, and the architecture was corrected for every one of them without easing a requirement or a limit of the specification. Findings are lettered by the kind of fault that was hunted: O in ordinary operation, L at limits, errors and mode changes, and B against the budgets. An ID that lists several letters covers one fault that was found from several sides. Its later changes went through the same review (R). The cases S1 to S4 were raised afterwards by reading the architecture against the specification, and S5 while the amplifier was sized.
 
-A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed. With the amplifier's schematic and its ``loop`` and ``dc`` benches, O2, L2 and B4 and R5 are closed, and so is the window part of O3, L1 and B1. The ``slew``, ``psrr`` and ``noise`` benches close R8 and show R6 on the schematic. The schematic part of L3 and B3, R4 and S1 is done, and each of those waits for the layout or for later benches, as its status says, as do R1, R3, R9 and R10. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
+A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed. With the amplifier's schematic and its ``loop`` and ``dc`` benches, O2, L2 and B4 and R5 are closed, and so is the window part of O3, L1 and B1. The ``slew``, ``psrr`` and ``noise`` benches close R8 and show R6 on the schematic. The ``offset`` and ``yield`` benches and the amplifier faults do the schematic part of L3 and B3, L5 and R3. The schematic part of R4 and S1 is done too, and each of those waits for the layout, as its status says, as do R1, R2, R9 and R10. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
 
 Review of the architecture
 --------------------------
@@ -53,7 +53,7 @@ Review of the architecture
      - High
      - Every fault patch changes the sizing table, so the schematic and the layout agree and only the benches can catch it. A fault's effect is predicted with the sizing model and one schematic run before it is written. Every required entry is kept, and one that misses stays listed with that analysis beside a second entry aimed at a figure that does move (phase margin for the halved output device, offset for K).
      - The prediction beside each patch in ``tests/faults/``, and signoff's faults check.
-     - Started. ``tests/faults/cm2_quarter.patch`` cuts Cm2 to a quarter of its units in the sizing script's output step, and the loop model predicts no miss, as this finding says: one crossing at 2.59 MHz with 74.6 deg at ss_1v62_125. The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``. ``signoff/irnmc.toml`` lists the ``cm2_quarter`` entry, and one schematic run of the ``loop`` bench on the patched copy (``tests/faults/cm2_quarter.schematic``, commit 8284ec4) reads one crossing and at least 67.3 deg at every corner, against 54.0 deg clean. The other entries come with the amplifier faults.
+     - Done on the schematic; the third attempt at ``cm2_quarter`` comes after extraction. Every amplifier fault (``cm2_quarter``, ``mirror_ratio``, ``output_halved``) changes the sizes in the sizing script's output step, and ``make sizes`` on each copy and one schematic run of its benches are recorded beside its patch in ``tests/faults/``. ``signoff/irnmc.toml`` lists ``cm2_quarter``, ``mirror_ratio_offset``, ``mirror_ratio_gain`` and ``output_halved``. ``mirror_ratio_offset`` is caught on the schematic (-20.2 mV at fs_1v62_125 against 8 mV). As this finding predicts, the others don't move their rows: K one unit short raises the gain by 1.3 dB, the halved output device lowers it by 1.0 dB and the phase margin by 0.6 deg, and Cm2 at a quarter raises the least margin to 67.3 deg in the ``loop`` bench and to 72.3 deg over 60 ``yield`` samples at the slow 1.62 V corners. Each stays in ``signoff/pending`` with its analysis. No second entry was aimed at phase margin for the halved output device, because neither the prediction (56.4 deg) nor the schematic (53.4 deg) misses 50 deg.
    * - L4
      - A generator that stops with a Tcl ``error`` prints its message, but Magic in batch mode then exits 0. Make carries on, and a fault copy whose generator refused the patch is judged on the clean layout.
      - High
@@ -65,7 +65,7 @@ Review of the architecture
      - High
      - The ``yield`` deck lists its measures under ``may_fail``, presets each to a failing value and prints ``pass = 0`` when any is missing. The ``offset`` and ``yield`` decks carry convergence settings tried over all 30 seeds at their corners, and ``make mc-full`` counts a voided sample as a failure.
      - A test patch that breaks one sample and checks that ``pass`` is 0, not void.
-     - Comes with the ``yield`` bench.
+     - Done on the schematic. ``benches/irnmc/yield.sp`` presets every figure to a failing value and lists them under ``may_fail``. ``tests/irnmc_mc_test.tcl`` applies two patches in ``tests/cases/`` to a copy of the netlist, one without Cm1 (a crossing near 35 MHz with a margin near -178 deg) and one whose output device has no gain (no crossing); both print ``pass = 0`` in every sample, no run is voided, and signoff reports ``yield_1v62`` as missed with the value 0. The decks' convergence settings were tried over all 30 seeds at every corner where they run, with no sample voided, and ``make mc-full`` counts a voided sample as a failure and names it (``tests/mc_full_test.tcl``). The ``mirror_ratio_offset`` entry is caught on the schematic with a value, not an error.
    * - B2
      - At the 5 s of model parsing first assumed for each ngspice run, about 616 runs need 26 minutes of two cores before any simulation. A whole CI run was estimated at 50 minutes, and the NMC variant would add 20.
      - Medium
@@ -97,13 +97,13 @@ Review of the architecture's later changes
      - Medium
      - The budget is kept in CPU seconds on two cores, in three terms: build and tests, main checks and fault tail. The sizing script counts MOS instances and stops above a ceiling, 200 to begin with, which is renewed from the measured budget once the amplifier is extracted. The ``offset`` deck is one operating point.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone after the amplifier is extracted and again after its faults land, with each term in ``doc/budget.rst``, and a sizing test one instance past the ceiling, which must stop.
-     - Started. ``doc/budget.rst`` gives the three two-core terms, and `the run cost report <reports/run_cost.rst>`__ gives the cost of one ngspice run against its MOS instance count. The sizing script counts the MOS instances from the primitives' own plans (173) and stops above the ceiling of 200, and ``tests/sizing_test.tcl`` builds at the ceiling and stops one past it. The two-core run after extraction comes with the amplifier layout.
+     - Started. ``doc/budget.rst`` gives the three two-core terms, and `the run cost report <reports/run_cost.rst>`__ gives the cost of one ngspice run against its MOS instance count. The sizing script counts the MOS instances from the primitives' own plans (173) and stops above the ceiling of 200, and ``tests/sizing_test.tcl`` builds at the ceiling and stops one past it. The two-core run of commit 843af1f, with the Monte Carlo rows and the amplifier's faults on the schematic, took 28 minutes, and ``doc/budget.rst`` projects the extracted amplifier at its 173 instances to between about 50 and 79 minutes, from the rc and capacitance-only runs of the run cost report; with ngspice's KLU solver the high end falls to about 55 minutes. The ceiling is renewed from the two-core run after extraction, which comes with the amplifier layout.
    * - R2
      - ``signoff`` starts the faults after every other check and gives each copy at least one core, so on two cores the ``mirror_ratio_offset`` copy runs its 630 offset samples in series at the end. That is about 22 minutes at 2.1 s a run, plus a rebuild and an rc extraction.
      - Medium
      - The fault tail is a term of its own in the budget, and the instance ceiling is set so that the main checks and the fault tail together fit with margin.
      - The fault's seconds from ``report.json`` of the two-core run, on a line of their own in ``doc/budget.rst``.
-     - Comes with the amplifier faults. The fault tail is already its own term in ``doc/budget.rst``, where it holds the primitives' three faults, ``wide_schematic``, ``ring_side`` and ``dummy_missing`` (61.4 s on two cores at commit 13fda11).
+     - Measured on the schematic; the extracted run comes with the layout. In the two-core run of commit 843af1f the ``mirror_ratio_offset`` copy ran its 630 offset samples on one core in 541 s (0.86 s each) and set the amplifier's fault tail of 552 s, which ``doc/budget.rst`` gives on lines of its own with each fault's seconds. Projected for the extracted amplifier, that lane grows to between about 17 and 30 minutes.
 
 Review of the third turn's changes
 ----------------------------------
@@ -125,7 +125,7 @@ The third turn added a paragraph on input noise, named factors on the sizing for
      - High
      - The sizing script predicts the offset at 3 sigma from mismatch tables of every device that refers to the input, both sides of each recycling mirror and the sinks included, and ``make sizes`` fails on a predicted miss.
      - The sizing test on the clean choices, and the schematic's offset Monte Carlo against the prediction.
-     - Started. ``make tables`` writes the gate-voltage sigma of one finger of every device at its sized density, and ``make sizes`` predicts the offset at 3 sigma at all 21 corners from the input halves, both sides of each recycling mirror and the sinks (worst 5.96 mV at sf_1v62_125). ``tests/sizing_test.tcl`` holds it against a hand calculation. The offset Monte Carlo on the schematic comes with the ``offset`` bench.
+     - Done on the schematic; the extracted run comes with the layout. ``make tables`` writes the gate-voltage sigma of one finger of every device at its sized density, and ``make sizes`` predicts the offset at 3 sigma at all 21 corners from the input halves, both sides of each recycling mirror and the sinks (worst 5.96 mV at sf_1v62_125), and prints each device's share. The largest terms are the recycling mirror diodes m8 and m9, 2.43 mV each at tt. ``tests/sizing_test.tcl`` holds the prediction against a hand calculation, and ``tests/irnmc_mc_test.tcl`` holds the ``offset`` bench's 3 sigma at tt over 30 samples within 25% of it (5.27 against 5.60 mV). On the schematic the row is met at all 21 corners, at most 5.88 mV at sf_1v62_125.
    * - R4
      - The ``cm2_quarter`` fault sets the Cm2 factor to a quarter. Once the loop model holds the mirror doublet, the sizing script predicts the miss at ss_1v62_125 and exits 1, so the fault's copy fails to build and signoff counts no catch. An ``output_halved`` fault aimed at phase margin would fall into the same trap.
      - High
