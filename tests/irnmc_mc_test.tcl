@@ -44,35 +44,27 @@ test::check "a missing sample line is refused" [catch {sample_figures "yield ss 
 test::check "a sample line is read" \
     [expr {[sample_figures "yield tt mismatch: pass=1, pm_deg=53.2..55.1(sigma 0.57)" yield tt] eq {pass {1 1} pm_deg {53.2 55.1}}}]
 
-# Bound of one row of the limits
-proc bound {limits row sense} {
-    foreach spec [dict get $limits specs] {
-        if {[dict get $spec name] eq $row && [dict exists $spec $sense]} {
-            return [dict get $spec $sense]
-        }
-    }
-    error "limits: no $sense of $row"
-}
-
 # The yield deck's pass tests against the specification ---------------------
 
 puts "irnmc_mc: yield deck against the binding rows"
 set deck [test::slurp benches/irnmc/yield.sp]
-foreach {figure compare row sense} {
-    gain_db < dc_gain min
-    ugf_mhz < unity_gain_frequency min
-    pm_deg < phase_margin min
-    idd_ua > supply_current max
-    abs(vos_mv) > input_offset max
+set binding [irnmc::binding $limits]
+foreach {figure row} {
+    gain_db dc_gain
+    ugf_mhz unity_gain_frequency
+    pm_deg phase_margin
+    idd_ua supply_current
+    abs(vos_mv) input_offset
 } {
+    lassign [dict get $binding $row] -> sense wanted
+    set compare [expr {$sense eq "min" ? "<" : ">"}]
     set pattern "^if [regsub -all {[()]} $figure {\\\0}] $compare (\\S+)\$"
     set found [regexp -all -inline -line $pattern $deck]
-    set wanted [bound $limits $row $sense]
     test::check "yield deck holds $row at its limit" \
         [expr {[llength $found] == 2 && [lindex $found 1] == $wanted}] "deck [lrange $found 1 end], limit $wanted"
 }
-test::check "the offset row is symmetric" \
-    [expr {[bound $limits input_offset min] == -[bound $limits input_offset max]}]
+set low [lindex [dict get [irnmc::rules $limits {input_offset offset_mv min} 0] input_offset] 2]
+test::check "the offset row is symmetric" [expr {$low == -[lindex [dict get $binding input_offset] 2]}] $low
 
 # Yield, loop, dc and offset benches at tt without mismatch -----------------
 

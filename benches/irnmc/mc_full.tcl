@@ -584,7 +584,9 @@ proc mc::main {argv} {
     puts "mc_full: [llength [dict get $read voided]] voided runs, report written to $report"
 }
 
-if {[catch {mc::main $argv} message]} {
-    puts stderr "mc_full: $message"
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {mc::main $argv} message]} {
+        puts stderr "mc_full: $message"
+        exit 1
+    }
 }

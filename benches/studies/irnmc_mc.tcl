@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 cd $root
 source design/irnmc/predict.tcl
 source benches/studies/rst_table.tcl
-source benches/studies/run_figures.tcl
+source benches/irnmc/mc_full.tcl
 if {[llength $argv] != 5} {
     puts stderr "usage: tclsh benches/studies/irnmc_mc.tcl RUN_FOLDER RUN_NAME SAMPLES OUT_OFFSET_RST OUT_YIELD_RST"
     exit 1
@@ -15,22 +15,13 @@ if {![string is integer -strict $samples] || $samples < 2} {
     exit 1
 }
 
-# Mean and sample sigma of a list
-proc spread {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
-}
-
-# Figures of every sample of one bench at one corner
-proc samples {folder bench corner count names} {
-    set result {}
-    for {set sample 1} {$sample <= $count} {incr sample} {
-        lappend result [run_figures $folder $bench ${corner}_sample_$sample $names]
+# Every sample of one bench at one corner; a voided one stops the study
+proc samples {folder bench corner count} {
+    set result [mc::read_corner [file join $folder spec] $bench $corner $count]
+    foreach sample $result {
+        if {[dict get $sample void] ne {}} {
+            error "$bench $corner seed [dict get $sample seed] was voided: [dict get $sample void]"
+        }
     }
     return $result
 }
@@ -46,14 +37,15 @@ set predicted [irnmc::predict [irnmc::read_sizes build/irnmc/sizes.tcl] $limits]
 set offset_rows [list {Corner "Mean (mV)" "Sigma (mV)" "Mean - 3 sigma (mV)" "Mean + 3 sigma (mV)" \
     "Predicted 3 sigma (mV)" "3 sigma over predicted"}]
 foreach corner [dict get $specs input_offset corners] {
-    if {[catch {samples $folder offset $corner $samples vos_mv} figures]} {
-        puts stderr "irnmc_mc: $figures"
+    if {[catch {mc::offset_stats [samples $folder offset $corner $samples] [dict get $specs input_offset]} stats]} {
+        puts stderr "irnmc_mc: $stats"
         exit 1
     }
-    lassign [spread [lmap sample $figures {dict get $sample vos_mv}]] mean sigma
-    set guess [expr {[dict get $predicted $corner offset_mv] - abs([dict get $predicted $corner systematic_mv])}]
-    lappend offset_rows [list $corner [format %.3f $mean] [format %.3f $sigma] [format %.3f [expr {$mean - 3 * $sigma}]] \
-        [format %.3f [expr {$mean + 3 * $sigma}]] [format %.3f $guess] [format %.3f [expr {3 * $sigma / $guess}]]]
+    set sigma [dict get $stats sigma]
+    set guess [dict get $predicted $corner mismatch_mv]
+    lappend offset_rows [list $corner [format %.3f [dict get $stats mean]] [format %.3f $sigma] \
+        [format %.3f [dict get $stats low]] [format %.3f [dict get $stats high]] [format %.3f $guess] \
+        [format %.3f [expr {3 * $sigma / $guess}]]]
 }
 puts "irnmc_mc: offset read at [expr {[llength $offset_rows] - 1}] corners"
 
@@ -62,12 +54,12 @@ set yield_rows [list [list Corner "Passes of $samples" "Least gain (dB)" "Least 
     "Least margin (deg)" "Greatest current (uA)" "Greatest offset (mV)"]]
 set names {pass gain_db ugf_mhz pm_deg idd_ua vos_mv}
 foreach corner [dict get $specs yield_1v62 corners] {
-    if {[catch {samples $folder yield $corner $samples $names} figures]} {
+    if {[catch {samples $folder yield $corner $samples} figures]} {
         puts stderr "irnmc_mc: $figures"
         exit 1
     }
     foreach name $names {
-        set $name [lmap sample $figures {dict get $sample $name}]
+        set $name [lmap sample $figures {dict get $sample figures $name}]
     }
     set passes [tcl::mathop::+ {*}$pass]
     lappend yield_rows [list $corner [format %d [expr {round($passes)}]] \

@@ -1173,6 +1173,7 @@ proc irnmc::predict_corner {sizes corner table mismatch mim} {
     set cm [expr {[dict get $sizes bench_cm] * $vdd}]
     set headroom [headroom $op $vdd $cm]
     set systematic [systematic $devices $op]
+    set mismatch_part [offset $devices $op $mismatch $k]
 
     # Follower step: Cm1 at its cap corner with its wiring allowance
     set centre [expr {[dict get $sizes slew_cm] * $vdd}]
@@ -1193,8 +1194,8 @@ proc irnmc::predict_corner {sizes corner table mismatch mim} {
         headroom [lindex $least 1] headroom_device [lindex $least 0] \
         margin [dict get $loop margin] crossings [dict get $loop crossings] \
         supply_ua [expr {[dict get $sizes supply] * 1e6}] \
-        offset_mv [expr {(abs($systematic) + [offset $devices $op $mismatch $k]) * 1e3}] \
-        systematic_mv [expr {$systematic * 1e3}] \
+        offset_mv [expr {(abs($systematic) + $mismatch_part) * 1e3}] \
+        systematic_mv [expr {$systematic * 1e3}] mismatch_mv [expr {$mismatch_part * 1e3}] \
         offset_shares [offset_shares $devices $op $mismatch $k] \
         cm_low $low cm_high $high cm $cm \
         step_low [expr {$centre - $step / 2.0}] step_high [expr {$centre + $step / 2.0}] \
