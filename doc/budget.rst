@@ -8,7 +8,7 @@ Renew this page whenever a bench, a row, a cell or a fault is added.
 Two-core run
 ------------
 
-The figures below come from commit 843af1f, which adds the ``offset`` and ``yield`` Monte Carlo benches (630 and 300 samples), the ``mirror_ratio_offset``, ``mirror_ratio_gain`` and ``output_halved`` faults, ``tests/irnmc_mc_test.tcl`` and ``tests/mc_full_test.tcl``. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine, while ``make mc-full`` ran on four of its other cores. The whole run took 1686.3 s of wall time and 2954.8 s of CPU time (2757.2 s user, 197.6 s system), and passed with 1181 test cases. That is 1013 s more than at commit 296ddce, and it leaves about 32 minutes of the 60.
+The figures below come from commit 843af1f, which adds the ``offset`` and ``yield`` Monte Carlo benches (630 and 300 samples), the ``mirror_ratio_offset``, ``mirror_ratio_gain`` and ``output_halved`` faults, ``tests/irnmc_mc_test.tcl`` and ``tests/mc_full_test.tcl``. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine, while ``make mc-full`` ran on four of its other cores. The whole run took 1686.3 s of wall time and 2954.8 s of CPU time (2757.2 s user, 197.6 s system), and passed with 1181 test cases. That is 1013 s more than at commit 296ddce, and it leaves about 32 minutes of the 60. The same command on fresh clones of the two later commits, which change only the notes and the study scripts, took 1846.5 s (commit 4f6198e, 3213.8 s of CPU time) and 2429.7 s (commit 257c0b2, 4295.0 s of CPU time), with nothing else of this project running. The CPU time grew with the wall time, so this shared machine ran slower, and you should read every figure on this page as good to about 45%.
 
 The amplifier's checks run one after another, since it has no layout yet, so their seconds come from ``report.json`` of that run. The tests and the primitives' sign-off were timed again on their own in the same clone afterwards, under ``taskset -c 0,1`` and GNU ``time``.
 
