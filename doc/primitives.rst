@@ -212,9 +212,179 @@ The end dummies have gate, source and drain on the net of the diffusion they sha
 Guard ring
 ----------
 
-``kemrak::ring`` draws a closed p-tap ring (``kind p``) or an n-tap ring in an n-well (``kind n``) around a box of ``width`` by ``height`` um, with contacts, li1 and a metal1 strap all round. Its one port is ``tap``.
+``kemrak::ring`` draws a closed p-tap ring (``kind p``) or an n-tap ring in an n-well (``kind n``) around a box of ``width`` by ``height`` um, with contacts, li1 and a metal1 strap all round. Its one port is ``tap``. Every row, mirror and pair draws its own ring with the same procedure.
 
 A ring alone holds no device, and sign-off's LVS stops on such a cell with "the schematic holds no device". The six ring items therefore stay open in ``signoff/pending`` as a ``tool:`` row, and ``check/ring_nets.tcl`` extracts each ring with Magic in their place. It passes a ring only when it extracts as one net, the port ``tap``, with no device.
+
+Tap contacts
+~~~~~~~~~~~~
+
+The tap, its li1 strip and the metal1 strap run unbroken all round, and so does the row of mcon contacts between li1 and metal1. The tap contacts (licon) are drawn in groups instead. Each group is 0.51 um long and holds two contacts, and along each side the groups lie at most 10 um apart, centre to centre, spread evenly between a group at each end of the side. Every corner therefore has contacts. A side too short for two groups (a contact line under 1.19 um) has contacts all along it. The pitch and the group length are ``ring_contact_pitch`` and ``ring_contact_length`` in the layout table of ``tech/sky130.tcl``, and every group lies on the 5 nm grid. ``tests/ring_contacts_test.tcl`` holds the groups to these rules for strips of many lengths and in the six built rings.
+
+The groups keep extraction cheap. Sign-off extracts every cell with wire resistance, and Magic then makes each tap contact a node of the body net's resistor network, joined to nearly every device's body terminal. With contacts all along the strap, the rings' ``body`` nets held 2,773 of the 4,582 resistors in the amplifier's 17 role cells. Those nets carry no current, yet every simulation of an extracted netlist pays for their nodes. The table gives the resistors of each role cell's rc extraction with contacts all along the strap and with groups at 10 um, both on the tree of commit 43563b7, the second with the ring change. To repeat the count, netlist each role cell's schematic, run ``signoff extract`` with ``parasitics = "rc"`` on the role cells, and count the resistors with a node on ``body``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 16 16
+
+   * - Role cell
+     - Body, before
+     - Body, after
+     - All, before
+     - All, after
+   * - ``irnmc_input``
+     - 160
+     - 109
+     - 275
+     - 224
+   * - ``irnmc_m7m8``
+     - 367
+     - 161
+     - 483
+     - 277
+   * - ``irnmc_m10m9``
+     - 367
+     - 161
+     - 483
+     - 277
+   * - ``irnmc_m11``
+     - 36
+     - 10
+     - 61
+     - 35
+   * - ``irnmc_m12``
+     - 36
+     - 10
+     - 61
+     - 35
+   * - ``irnmc_m13``
+     - 6
+     - 5
+     - 29
+     - 28
+   * - ``irnmc_m14``
+     - 6
+     - 5
+     - 29
+     - 28
+   * - ``irnmc_m15m16``
+     - 111
+     - 28
+     - 161
+     - 78
+   * - ``irnmc_bias_n``
+     - 782
+     - 311
+     - 1,035
+     - 564
+   * - ``irnmc_bias_p``
+     - 385
+     - 92
+     - 520
+     - 227
+   * - ``irnmc_mb4``
+     - 90
+     - 12
+     - 112
+     - 34
+   * - ``irnmc_mb5``
+     - 36
+     - 10
+     - 60
+     - 34
+   * - ``irnmc_mb6``
+     - 133
+     - 16
+     - 181
+     - 64
+   * - ``irnmc_m17``
+     - 10
+     - 6
+     - 33
+     - 29
+   * - ``irnmc_m18m19``
+     - 227
+     - 29
+     - 282
+     - 84
+   * - ``irnmc_m21``
+     - 21
+     - 8
+     - 52
+     - 39
+   * - ``irnmc_caps``
+     - 0
+     - 0
+     - 725
+     - 725
+   * - all 17
+     - 2,773
+     - 973
+     - 4,582
+     - 2,782
+
+``irnmc_caps`` has no ring.
+
+Pitch
+~~~~~
+
+The pitch trades extraction cost against the tap's resistance between groups. The same 17 cells were extracted at three pitches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 24
+
+   * - Pitch
+     - Body resistors
+     - All resistors
+     - Tap to strap, p-tap, worst
+   * - contacts all along
+     - 2,773
+     - 4,582
+     - a contact within 0.1 um
+   * - 5 um
+     - 1,901
+     - 3,710
+     - 0.69 kohm
+   * - 10 um
+     - 973
+     - 2,782
+     - 1.3 kohm
+   * - 20 um
+     - 528
+     - 2,337
+     - 2.5 kohm
+
+Groups at 10 um remove two thirds of the body resistors. 20 um would remove only another sixth of all resistors and doubles the tap's resistance, so the library uses 10 um. Groups of a single contact saved 139 more body resistors at 10 um, but a group of two halves the contact's resistance and leaves no place that hangs on one contact. Note that the counts do not fall smoothly with the pitch. At 11 um, for example, ``irnmc_m7m8`` and ``irnmc_m10m9`` each read 180 body resistors against 161 at 10 um.
+
+The resistance in the last column is a hand estimate, made from the sheet and contact resistances of the extraction section of the kit's Magic technology. The worst point of the tap lies midway between two groups 10 um apart, 4.745 um from the nearer edge of each. The tap is 0.41 um wide, so each way is 11.6 squares, and the two ways run in parallel, each through the two contacts of its group. li1 sits directly under the mcon row, and the mcon and metal1 add under 10 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 24
+
+   * - Tap
+     - Sheet resistance
+     - Contact, each
+     - Midway to strap
+   * - p-tap (psd)
+     - 197 ohm/sq
+     - 585 ohm
+     - 1.29 kohm
+   * - p-tap, high-resistance corner
+     - 228 ohm/sq
+     - 840 ohm
+     - 1.53 kohm
+   * - n-tap (nsd)
+     - 120 ohm/sq
+     - 185 ohm
+     - 0.74 kohm
+   * - n-tap, high-resistance corner
+     - 132 ohm/sq
+     - 280 ohm
+     - 0.83 kohm
+
+For the p-tap at the typical values, each way is 11.6 x 197 + 585 / 2 = 2,572 ohm, and the two in parallel give 1.29 kohm. The substrate or well under the tap conducts too and is left out, so the real figure is lower.
 
 Structure check
 ---------------

@@ -33,15 +33,30 @@ proc kemrak::ring::draw {kind x1 y1 x2 y2} {
         [list [expr {$lx - $half}] [expr {$ly - $half}] [expr {$lx + $half}] [expr {$hy + $half}]] \
         [list [expr {$hx - $half}] [expr {$ly - $half}] [expr {$hx + $half}] [expr {$hy + $half}]]]
 
-    # Tap, li1 and metal1, then the contacts on top
+    # Tap, li1 and metal1
     foreach side $sides strip $strips {
         kemrak::draw::rect [dict get $entry tap] {*}$side
         lassign $strip cx1 cy1 cx2 cy2
         kemrak::draw::rect locali [expr {$cx1 - $li_grow}] [expr {$cy1 - $li_grow}] [expr {$cx2 + $li_grow}] [expr {$cy2 + $li_grow}]
         kemrak::draw::rect metal1 [expr {$cx1 - $m1_grow}] [expr {$cy1 - $m1_grow}] [expr {$cx2 + $m1_grow}] [expr {$cy2 + $m1_grow}]
     }
+
+    # Contacts on top, the tap's in groups
+    # Every tap contact becomes a node of the body net when the cell is
+    # extracted with resistance, so they are kept to short groups.
     foreach strip $strips {
-        kemrak::draw::rect [dict get $entry tap_contact] {*}$strip
+        lassign $strip cx1 cy1 cx2 cy2
+        if {$cx2 - $cx1 > $cy2 - $cy1} {
+            foreach group [groups $cx1 $cx2] {
+                lassign $group start end
+                kemrak::draw::rect [dict get $entry tap_contact] $start $cy1 $end $cy2
+            }
+        } else {
+            foreach group [groups $cy1 $cy2] {
+                lassign $group start end
+                kemrak::draw::rect [dict get $entry tap_contact] $cx1 $start $cx2 $end
+            }
+        }
         kemrak::draw::rect mcon {*}$strip
     }
 
@@ -55,6 +70,31 @@ proc kemrak::ring::draw {kind x1 y1 x2 y2} {
     set label [list [expr {$lx - $half - $m1_grow}] [expr {$ly - $half - $m1_grow}] \
         [expr {$hx + $half + $m1_grow}] [expr {$ly + $half + $m1_grow}]]
     return [dict create outer $outer label $label]
+}
+
+# Contact groups along a strip from low to high, as start and end pairs
+# The first group begins at low and the last ends at high, so every corner
+# has contacts, and no two neighbouring groups lie more than the pitch apart.
+proc kemrak::ring::groups {low high} {
+    set grid $kemrak::tech::grid
+    set pitch [kemrak::tech::rule ring_contact_pitch]
+    set length [kemrak::tech::rule ring_contact_length]
+
+    # One group over a strip too short for two
+    set travel [expr {$high - $low - $length}]
+    if {$travel < $length + [kemrak::tech::rule licon_space]} {
+        return [list [list $low $high]]
+    }
+
+    # Starts on the grid, spread evenly between the two ends
+    set count [expr {($travel + $pitch - 1) / $pitch}]
+    set steps [expr {$travel / $grid}]
+    set result {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set start [expr {$low + $grid * ($i * $steps / $count)}]
+        lappend result [list $start [expr {$start + $length}]]
+    }
+    return $result
 }
 
 # Check the parameters of a standalone ring

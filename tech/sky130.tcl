@@ -36,6 +36,7 @@ namespace eval kemrak::tech {
         polycont_diff_space 190
         li_width           170
         li_space           170
+        licon_space        170
         li_licon_end        80
         mcon               170
         m1_mcon_side        30
@@ -72,13 +73,17 @@ namespace eval kemrak::tech {
         bus_clearance       900
     }
 
-    # Row layout choices, nm
+    # Layout choices, nm
     # The first gate contact sits lower than the poly contact rule needs, so
     # its li1 and metal1 pads stay clear of the diffusion contacts' own.
+    # The ring's contact pitch trades extraction cost against the tap's resistance between contacts.
+    # A ring contact group of 0.51 um holds two contacts, so no place hangs on one.
     variable layout {
-        gate_contact_drop  125
-        gate_level_extra    60
-        track_clearance    300
+        gate_contact_drop    125
+        gate_level_extra      60
+        track_clearance      300
+        ring_contact_pitch 10000
+        ring_contact_length  510
     }
 }
 
