@@ -41,8 +41,8 @@ proc plant {case folder} {
                 set log "\nNote: Compatibility modes selected: hs a\n\nCircuit: * run at $corner\n\n"
                 append log "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\nNo. of Data Rows : 1\n"
                 foreach item $items {
-                    if {[regexp {^seed=(\d+)$} $item -> seed]} {
-                        append sp ".option seed=$seed \n"
+                    if {[regexp {^seed=(\S+?)(?:,(\S+))?$} $item -> seed option]} {
+                        append sp ".option seed=$seed $option\n"
                     } elseif {[regexp {^([\w.]+)=(\S+)$} $item -> name value]} {
                         append log "$name = $value\n"
                     } else {
@@ -206,6 +206,14 @@ foreach {name message} {
     test::check "$name writes no report" [expr {![file exists $report]}]
     test::check "$name gives its reason" [string match "*mc_full: $message*" $output] $output
 }
+
+# Seed lines with the solver after the seed, and with a garbled seed
+puts "mc_full: the seed line with more options"
+lassign [read_case solver] status output report
+test::check "seed line with the solver read" [expr {$status == 0}] $output
+check_figures "seed line with the solver gives the seed" [offset_line $output tt_1v62_125] {sample 3 seed 3 worst 2.0}
+lassign [read_case garbled_seed] status output report
+test::check "garbled seed stops the reader" [expr {$status == 1 && [string match "*mc_full: no seed in*" $output]}] $output
 
 # Second computation against signoff ------------------------------------
 

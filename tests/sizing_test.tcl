@@ -242,7 +242,7 @@ foreach results [list $first $second] order {first second} {
 
 # Supply current against the hand sum of the branches drawn from vdd:
 # reference, (1 + K) tail / 2, two second-stage branches, pbias, pcas, ncas, output
-set hand_supply [expr {(5 + 4 * 10 / 2 + 2 * 5 + 20 + 5 + 20 + 160) * 1e-6}]
+set hand_supply [expr {(5 + 4 * 10 / 2 + 2 * 5 + 20 + 5 + 20 + 200) * 1e-6}]
 test::check "supply current against the hand sum" [expr {abs([dict get $sizes supply] - $hand_supply) < 1e-9}] \
     "script [dict get $sizes supply], hand $hand_supply"
 

@@ -148,7 +148,8 @@ proc mc::read_sample {folder bench} {
             error "no $file in $folder"
         }
     }
-    if {![regexp -nocase -line {^\.option\s+seed\s*=\s*(\d+)\s*$} [irnmc::read_file [file join $folder run.sp]] -> seed]} {
+    # Further options, such as the solver, may follow the seed on its line
+    if {![regexp -nocase -line {^\.option\s+seed\s*=\s*(\d+)(?:\s+[a-z]\S*)*\s*$} [irnmc::read_file [file join $folder run.sp]] -> seed]} {
         error "no seed in $folder/run.sp"
     }
 

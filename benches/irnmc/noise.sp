@@ -6,6 +6,10 @@ Vin inp 0 dc {vdd / 2} ac 1
 Xamp vdd 0 inp out out ibias irnmc
 CL out 0 20p
 
+* Take the Sparse solver back: ngspice's noise analysis refuses KLU, which
+* the sign-off configuration sets for every other bench
+.options sparse
+
 .control
 noise v(out) vin lin 1 1k 1k 1
 setplot noise1

@@ -6,8 +6,8 @@ set crossing 3.6e6
 
 # Recycling ratio, and the factors on the formula values of Cm1 and Cm2
 set k 3
-set factor_cm1 1.4
-set factor_cm2 0.8
+set factor_cm1 1.85
+set factor_cm2 0.6
 
 # Branch currents (A). The reference flows into ibias, and every other
 # current is a whole multiple of the branch that mirrors it.
@@ -18,7 +18,7 @@ set currents {
     pbias     20e-6
     pcas      5e-6
     ncas      20e-6
-    output    160e-6
+    output    200e-6
 }
 
 # Device of each role: type, channel length and finger width (um), and gm/Id
@@ -45,16 +45,19 @@ set roles {
 # MiM unit of the caps primitive (um)
 set mim {w 7 l 7}
 
-# Wiring allowance on each node of the loop model (F)
+# Wiring allowance on each node of the loop model (F): the node's capacitance
+# in the extracted role cells, read by benches/studies/irnmc_cells_rc.tcl, and
+# 30 fF more on every inner node for the top-level wiring. Couplings to nets
+# that the model doesn't hold count as capacitance to ground.
 set wiring {
-    diode  10e-15
-    sink   10e-15
-    first  30e-15
-    mirror 10e-15
-    second 30e-15
-    out    50e-15
-    cm1    40e-15
-    cm2    20e-15
+    diode  72e-15
+    sink   46e-15
+    first  256e-15
+    mirror 41e-15
+    second 272e-15
+    out    361e-15
+    cm1    476e-15
+    cm2    70e-15
 }
 
 # Common mode of every bench, as a fraction of the supply

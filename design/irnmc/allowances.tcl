@@ -1,0 +1,149 @@
+# Wiring allowances from extracted role cells
+
+source [file join [file dirname [file normalize [info script]]] .. .. benches studies compose.tcl]
+
+namespace eval allowances {
+    # Model node of each allowance, and the net across a coupling allowance
+    variable nodes {
+        diode  {d1}
+        sink   {y1}
+        first  {n1}
+        mirror {m}
+        second {n2}
+        out    {out}
+        cm1    {n1 out}
+        cm2    {n2 out}
+    }
+}
+
+# Net of a piece of an extracted net: NET__anything is NET
+proc allowances::base {piece} {
+    regsub {__.*$} $piece {} net
+    return $net
+}
+
+# Numeric value of a SPICE capacitance, with its scale suffix
+proc allowances::farads {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum])f?$} $text -> number suffix]
+            && [string is double -strict $number]} {
+        return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+    }
+    error "allowances: capacitance '$text' can't be read"
+}
+
+# Capacitance of every top-level net from the capacitors of the extracted cells
+# Returns net -> {ground F couple {net F ...}}. A capacitor to a net of the
+# cell that is no port (its substrate) counts as ground.
+proc allowances::read {top_text top cells folder} {
+    set blocks [compose::blocks $top_text]
+    if {![dict exists $blocks $top]} {
+        error "allowances: the netlist holds no subcircuit $top"
+    }
+    set result {}
+    set seen {}
+    foreach line [lrange [lindex [dict get $blocks $top] 1] 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^x} [lindex $words 0]]} {
+            continue
+        }
+        set cell [lindex $words end]
+        if {$cell ni $cells} {
+            continue
+        }
+        dict set seen $cell 1
+        set schematic_ports [lindex [dict get $blocks $cell] 0]
+        set lines [compose::extracted_cell [file join $folder $cell.spice] $cell $schematic_ports]
+        set map {}
+        foreach port $schematic_ports net [lrange $words 1 end-1] {
+            if {$net eq {} || $port eq {}} {
+                error "allowances: instance [lindex $words 0] of $cell has the wrong number of nets"
+            }
+            dict set map $port $net
+        }
+
+        # Sum the capacitors of this instance
+        foreach element [lrange $lines 1 end] {
+            set parts [regexp -all -inline {\S+} $element]
+            if {![regexp -nocase {^c} [lindex $parts 0]]} {
+                continue
+            }
+            if {[llength $parts] < 4} {
+                error "allowances: capacitor line '$element' of $cell can't be read"
+            }
+            set value [farads [lindex $parts 3]]
+            set ends {}
+            foreach piece [lrange $parts 1 2] {
+                set net [base $piece]
+                lappend ends [expr {[dict exists $map $net] ? [dict get $map $net] : {}}]
+            }
+            lassign $ends a b
+            if {$a eq $b} {
+                continue
+            }
+            foreach {here there} [list $a $b $b $a] {
+                if {$here eq {}} {
+                    continue
+                }
+                if {$there eq {}} {
+                    dict set result $here ground [expr {[total $result $here ground] + $value}]
+                } else {
+                    set old [expr {[dict exists $result $here couple $there] ? [dict get $result $here couple $there] : 0.0}]
+                    dict set result $here couple $there [expr {$old + $value}]
+                }
+            }
+        }
+    }
+    foreach cell $cells {
+        if {![dict exists $seen $cell]} {
+            error "allowances: $top has no instance of $cell"
+        }
+    }
+    return $result
+}
+
+# Ground part of a net, zero when none was read
+proc allowances::total {result net key} {
+    if {[dict exists $result $net $key]} {
+        return [dict get $result $net $key]
+    }
+    return 0.0
+}
+
+# Allowances of the loop model from the capacitance of every net
+# A node allowance is all capacitance of its net but the coupling that a
+# coupling allowance holds; the supply nets count as ground.
+proc allowances::model {result} {
+    variable nodes
+    set couplings {}
+    dict for {name nets} $nodes {
+        if {[llength $nets] == 2} {
+            lappend couplings $nets [lreverse $nets]
+        }
+    }
+    set allowances {}
+    dict for {name nets} $nodes {
+        set net [lindex $nets 0]
+        if {![dict exists $result $net]} {
+            error "allowances: no capacitance was read on $net"
+        }
+        if {[llength $nets] == 2} {
+            set other [lindex $nets 1]
+            set value [expr {[dict exists $result $net couple $other] ? [dict get $result $net couple $other] : 0.0}]
+        } else {
+            set value [total $result $net ground]
+            if {[dict exists $result $net couple]} {
+                dict for {other farads} [dict get $result $net couple] {
+                    if {[list $net $other] ni $couplings} {
+                        set value [expr {$value + $farads}]
+                    }
+                }
+            }
+        }
+        dict set allowances $name $value
+    }
+    return $allowances
+}
