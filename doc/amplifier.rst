@@ -69,12 +69,12 @@ gm2 is the gm of m17 carried through the 1:1 mirror. Each capacitor is multiplie
 .. code-block:: console
 
    $ make build/irnmc/sizes.tcl
-   size: gm1a 55.60 uS, gm1 222.41 uS, gm2 79.40 uS, gm3 2.548 mS, GBW 3.620 MHz
+   size: gm1a 55.60 uS, gm1 222.41 uS, gm2 79.40 uS, gm3 3.334 mS, GBW 3.586 MHz
    size: cap     formula  factor     chosen  units      drawn
-   size: cm1     6.984 pF   1.400   9.778 pF     96   9.816 pF
-   size: cm2     1.247 pF   0.800   0.997 pF     10   1.022 pF
+   size: cm1     5.336 pF   1.850   9.872 pF     97   9.918 pF
+   size: cm2     0.952 pF   0.600   0.571 pF      6   0.613 pF
 
-The factors correct the ideal-stage formulas for the recycling mirrors' doublet, the sink mirror's doublet and the second stage's own poles. With both factors at 1 the loop model predicts 42 to 49 deg over the corners. Raising factor_cm1 to 1.4 (which also raises gm3 to keep the crossing) and lowering factor_cm2 to 0.8 bring the least margin to 57.3 deg at ff_1v62_m40.
+The factors correct the ideal-stage formulas for the recycling mirrors' doublet, the sink mirror's doublet and the second stage's own poles. At the first sizing, with both factors at 1, the loop model predicted 42 to 49 deg over the corners, and factor_cm1 at 1.4 with factor_cm2 at 0.8 gave 54.0 deg on the schematic at ff_1v80_125. Those sizes kept too little margin for the role cells' own parasitics (design review R16), so the factors are now 1.85 and 0.6 with a 200 uA output stage, chosen against the extracted role cells as `Margin for the layout`_ tells. A larger factor_cm1 raises gm3 to keep the crossing, and so the output stage's current.
 
 The second-stage input m17 is low-threshold as well, so ``n1`` sits low enough for the output cascode m12 at the cold corners, and the cascode bias diodes mb4 and mb6 are low-threshold, so ``pcas`` and ``ncas`` follow the cascodes, mirrors and sinks over the corners.
 
@@ -96,17 +96,17 @@ Every ngspice run of the extracted amplifier costs time for each MOS instance, s
    * - ``irnmc_m7m8``, ``irnmc_m10m9``
      - 18 each
    * - ``irnmc_bias_n``, ``irnmc_bias_p``
-     - 38, 20
+     - 38, 24
    * - ``irnmc_m15m16``, ``irnmc_m18m19``
      - 10 each
    * - ``irnmc_m21``
-     - 6
+     - 8
    * - ``irnmc_mb6``
      - 8
-   * - eight other single-device rows
-     - 29
+   * - seven other single-device rows
+     - 25
    * - Total
-     - 173
+     - 179
 
 Choosing the devices
 ~~~~~~~~~~~~~~~~~~~~
@@ -169,44 +169,45 @@ Predicted figures
 
 ``make sizes`` exits 1, naming the corner and the row, when a predicted figure misses its row in the specification, when the common mode of the benches (half the supply) or either level of the ``slew`` bench's step (0.62 of the supply, plus and minus 250 mV) lies within 50 mV of an edge of the window, or when a device has less than 50 mV of headroom. A predicted slope under the 2 V/us of the slew stretch row is printed as ``MISS (stretch)`` and doesn't make it exit 1. The step's centre and height are ``slew_cm`` and ``slew_step`` in the design choices, and ``benches/irnmc/slew.sp`` uses the same values.
 
-The figures below were printed by ``make sizes`` at commit a645367:
+The figures below were printed by ``make sizes`` at commit 6a85b79:
 
 .. code-block:: console
 
    corner         gain_db  ugf_mhz  pm_deg  idd_ua cm_low_v cm_high_v   cm_v  vos_mv   headroom_v sr_limit  sr_vus  crossings_mhz
-   tt               154.9    3.695    59.4   240.0    0.623    1.784  0.900    5.60  0.081 m15      3.044   2.734  3.70
-   tt_1v62_m40      156.8    4.259    60.0   240.0    0.639    1.522  0.810    5.68  0.070 m15      3.044   2.833  4.26
-   tt_1v62_125      151.0    3.015    60.2   240.0    0.598    1.675  0.810    5.78  0.091 m15      3.044   2.553  3.01
-   tt_1v80_m40      156.8    4.259    60.0   240.0    0.639    1.725  0.900    5.68  0.070 m15      3.044   2.833  4.26
-   tt_1v80_125      151.0    3.015    60.2   240.0    0.598    1.878  0.900    5.78  0.091 m15      3.044   2.553  3.01
-   ss_1v62_m40      156.8    3.713    62.1   240.0    0.664    1.450  0.810    5.80  0.081 m15      2.660   2.475  3.71
-   ss_1v62_125      151.1    2.628    62.1   240.0    0.625    1.604  0.810    5.86  0.111 m15      2.660   2.229  2.63
-   ss_1v80_m40      156.8    3.713    62.1   240.0    0.664    1.653  0.900    5.80  0.081 m15      2.660   2.475  3.71
-   ss_1v80_125      151.1    2.628    62.1   240.0    0.625    1.806  0.900    5.86  0.111 m15      2.660   2.229  2.63
-   ff_1v62_m40      156.8    4.911    57.3   240.0    0.615    1.593  0.810    5.56  0.060 m15      3.511   3.268  4.91
-   ff_1v62_125      150.9    3.482    57.8   240.0    0.571    1.745  0.810    5.69  0.075 m15      3.511   2.946  3.48
-   ff_1v80_m40      156.8    4.911    57.3   240.0    0.615    1.795  0.900    5.56  0.060 m15      3.511   3.268  4.91
-   ff_1v80_125      150.9    3.482    57.8   240.0    0.571    1.947  0.900    5.69  0.075 m15      3.511   2.946  3.48
-   sf_1v62_m40      156.5    4.295    61.1   240.0    0.611    1.342  0.810    5.92  0.071 m15      3.044   2.838  4.29
-   sf_1v62_125      151.0    3.034    61.0   240.0    0.568    1.497  0.810    5.96  0.091 m15      3.044   2.559  3.03
-   sf_1v80_m40      156.5    4.295    61.1   240.0    0.611    1.546  0.900    5.92  0.071 m15      3.044   2.838  4.29
-   sf_1v80_125      151.0    3.034    61.0   240.0    0.568    1.700  0.900    5.96  0.091 m15      3.044   2.559  3.03
-   fs_1v62_m40      157.1    4.212    58.5   240.0    0.668    1.704  0.810    5.42  0.069 m15      3.044   2.826  4.21
-   fs_1v62_125      151.0    2.992    59.2   240.0    0.628    1.853  0.810    5.58  0.090 m8       3.044   2.546  2.99
-   fs_1v80_m40      157.1    4.212    58.5   240.0    0.668    1.905  0.900    5.42  0.069 m15      3.044   2.826  4.21
-   fs_1v80_125      151.0    2.992    59.2   240.0    0.628    2.054  0.900    5.58  0.090 m8       3.044   2.546  2.99
-   worst dc_gain                   150.913 at ff_1v62_125   (min 95)
-   worst unity_gain_frequency        2.628 at ss_1v62_125   (min 2)
-   worst phase_margin               57.284 at ff_1v62_m40   (min 50)
-   worst supply_current            240.000 at tt            (max 350)
+   tt               155.2    3.463    64.6   280.0    0.623    1.784  0.900    5.60  0.081 m15      2.886   2.584  3.46
+   tt_1v62_m40      157.1    3.993    65.2   280.0    0.639    1.522  0.810    5.68  0.070 m15      2.886   2.680  3.99
+   tt_1v62_125      151.3    2.828    65.3   280.0    0.598    1.675  0.810    5.78  0.091 m15      2.886   2.411  2.83
+   tt_1v80_m40      157.1    3.993    65.2   280.0    0.639    1.725  0.900    5.68  0.070 m15      2.886   2.680  3.99
+   tt_1v80_125      151.3    2.828    65.3   280.0    0.598    1.878  0.900    5.78  0.091 m15      2.886   2.411  2.83
+   ss_1v62_m40      157.1    3.512    67.4   280.0    0.664    1.450  0.810    5.80  0.081 m15      2.536   2.355  3.51
+   ss_1v62_125      151.4    2.487    67.3   280.0    0.625    1.604  0.810    5.86  0.111 m15      2.536   2.119  2.49
+   ss_1v80_m40      157.1    3.512    67.4   280.0    0.664    1.653  0.900    5.80  0.081 m15      2.536   2.355  3.51
+   ss_1v80_125      151.4    2.487    67.3   280.0    0.625    1.806  0.900    5.86  0.111 m15      2.536   2.119  2.49
+   ff_1v62_m40      157.0    4.556    62.4   280.0    0.615    1.593  0.810    5.56  0.060 m15      3.308   3.068  4.56
+   ff_1v62_125      151.2    3.234    62.8   280.0    0.571    1.745  0.810    5.69  0.075 m15      3.308   2.760  3.23
+   ff_1v80_m40      157.0    4.556    62.4   280.0    0.615    1.795  0.900    5.56  0.060 m15      3.308   3.068  4.56
+   ff_1v80_125      151.2    3.234    62.8   280.0    0.571    1.947  0.900    5.69  0.075 m15      3.308   2.760  3.23
+   sf_1v62_m40      156.7    4.032    66.3   280.0    0.611    1.342  0.810    5.92  0.071 m15      2.886   2.686  4.03
+   sf_1v62_125      151.3    2.849    66.1   280.0    0.568    1.497  0.810    5.96  0.091 m15      2.886   2.418  2.85
+   sf_1v80_m40      156.7    4.032    66.3   280.0    0.611    1.546  0.900    5.92  0.071 m15      2.886   2.686  4.03
+   sf_1v80_125      151.3    2.849    66.1   280.0    0.568    1.700  0.900    5.96  0.091 m15      2.886   2.418  2.85
+   fs_1v62_m40      157.3    3.942    63.6   280.0    0.668    1.704  0.810    5.42  0.069 m15      2.886   2.672  3.94
+   fs_1v62_125      151.3    2.804    64.2   280.0    0.628    1.853  0.810    5.58  0.090 m8       2.886   2.402  2.80
+   fs_1v80_m40      157.3    3.942    63.6   280.0    0.668    1.905  0.900    5.42  0.069 m15      2.886   2.672  3.94
+   fs_1v80_125      151.3    2.804    64.2   280.0    0.628    2.054  0.900    5.58  0.090 m8       2.886   2.402  2.80
+   worst dc_gain                   151.218 at ff_1v62_125   (min 95)
+   worst unity_gain_frequency        2.487 at ss_1v62_125   (min 2)
+   worst phase_margin               62.382 at ff_1v62_m40   (min 50)
+   worst supply_current            280.000 at tt            (max 350)
    worst input_offset                5.965 at sf_1v62_125   (max 8)
-   worst slew_rate                   2.229 at ss_1v62_125   (min 2)
-   worst window bottom               0.668 at fs_1v62_m40
-   worst window top                  1.342 at sf_1v62_m40
-   worst headroom                    0.060 at ff_1v62_m40
+   worst slew_rate                   2.119 at ss_1v62_125   (min 2)
+   worst window bottom               0.668 at fs_1v62_m40  
+   worst window top                  1.342 at sf_1v62_m40  
+   worst headroom                    0.060 at ff_1v62_m40  
    least step distance from the bottom    0.087 at fs_1v62_m40   (at least 0.05)
    least step distance from the top       0.087 at sf_1v62_m40   (at least 0.05)
-   MOS instances: 173 of a ceiling of 200
+   offset shares at tt, mV at 3 sigma each: m8 2.43, m9 2.43, m3 2.16, m4 2.16, m15 1.62, m16 1.62, m7 1.40, m10 1.40, m1 0.72, m2 0.72
+   MOS instances: 179 of a ceiling of 200
    sizes: every binding row, the window and the slew step predicted met at 21 corners
 
 ``make sizes`` also prints each device's share of the offset at tt, 3 sigma each, largest first. At commit a9cdd6f it printed:
@@ -217,21 +218,21 @@ The figures below were printed by ``make sizes`` at commit a645367:
 
 The recycling mirror diodes m8 and m9 are the largest terms (design review R3): a diode's gate error reaches the folding node through the output side's gm, K times its own, while it has a third of the output side's area. The input a-halves m3 and m4 follow, then the sinks.
 
-Every binding row is predicted met at every corner. The tightest are the crossing at ss_1v62_125 (2.63 MHz against 2 MHz, because gm1 falls with temperature while the ss corners load the high MiM capacitance), the phase margin at the ff corners (57.3 deg against 50 deg) and the offset (5.96 mV against 8 mV). The least headroom is that of the sinks m15 and m16 at the cold corners (60 mV at ff_1v62_m40), where ``ncas`` leaves them little drain voltage, and of the mirror diode at fs 125 C (90 mV). The window leaves 0.14 V below and 0.53 V above the 0.81 V common mode at 1.62 V. A window top above the supply means that the input halves stay saturated up to the supply rail. The model has no supply dependence apart from the window, so the 1.62 V and 1.8 V rows differ only there.
+Every binding row is predicted met at every corner. The tightest are the crossing at ss_1v62_125 (2.49 MHz against 2 MHz, because gm1 falls with temperature while the ss corners load the high MiM capacitance), the phase margin at the ff corners (62.4 deg against 50 deg, with the allowances read from the extracted role cells) and the offset (5.96 mV against 8 mV). The least headroom is that of the sinks m15 and m16 at the cold corners (60 mV at ff_1v62_m40), where ``ncas`` leaves them little drain voltage, and of the mirror diode at fs 125 C (90 mV). The window leaves 0.14 V below and 0.53 V above the 0.81 V common mode at 1.62 V. A window top above the supply means that the input halves stay saturated up to the supply rail. The model has no supply dependence apart from the window, so the 1.62 V and 1.8 V rows differ only there.
 
-The slewing limit is 3.04 V/us at the tt, sf and fs corners, 2.66 V/us at the ss corners, where Cm1 is high, and 3.51 V/us at ff. The predicted slope of the ``slew`` bench is least at ss_1v62_125, 2.23 V/us, where the low crossing stretches the linear phase. The step is centred at 0.62 of the supply, not at half, because at 1.62 V a step centred at half would begin at 0.56 V, below the window's bottom of 0.668 V at fs_1v62_m40. At 0.62 it keeps 87 mV from the bottom there and 87 mV from the top at sf_1v62_m40.
+The slewing limit is 2.89 V/us at the tt, sf and fs corners, 2.54 V/us at the ss corners, where Cm1 is high, and 3.31 V/us at ff. The predicted slope of the ``slew`` bench is least at ss_1v62_125, 2.12 V/us, where the low crossing stretches the linear phase. The step is centred at 0.62 of the supply, not at half, because at 1.62 V a step centred at half would begin at 0.56 V, below the window's bottom of 0.668 V at fs_1v62_m40. At 0.62 it keeps 87 mV from the bottom there and 87 mV from the top at sf_1v62_m40.
 
 With regular-threshold devices the window closes, as the single-finger operating points in the amplifier section of the kemrak architecture say. With pfet_01v8 recycling mirrors the top at sf_1v62_m40 falls to 0.83 V, less than 50 mV above the common mode, and with nfet_01v8 inputs the bottom at fs_1v62_m40 rises to 0.78 V (``tests/sizing_sim_test.tcl``, which builds both variants).
 
 Cm2 at a quarter
 ~~~~~~~~~~~~~~~~
 
-The ``cm2_quarter`` fault (``tests/faults/cm2_quarter.patch``) cuts Cm2 to a quarter of its units in the sizing script's output step, 3 units of 10. The copy still builds its sizes, and ``make sizes`` on it predicts no miss. The loop crosses unity once, at 2.59 MHz with 74.6 deg at ss_1v62_125, because a smaller Cm2 raises the second and third stages' pole pair further above the crossing than it lowers its damping. This is the case that finding L3 of the design review predicted, and the transistor-level probe agrees (68.2 to 74.6 deg, one crossing at every corner, in `the probe report <reports/sizing_probe.rst>`__). The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``, written by ``tests/faults/prediction.tcl``, and the sizing tests check that it is current. One run of the schematic's ``loop`` bench on a patched copy at all 21 corners, written by ``tests/faults/schematic.tcl`` to ``tests/faults/cm2_quarter.schematic``, agrees: one crossing at every corner, and a least margin of 67.3 deg at ff_1v80_125, where the clean schematic reads 54.0 deg. The test that asks for a negative last crossing with Cm2 at a quarter is a listed miss in ``tests/misses.txt``. How signoff's faults check treats this fault before the layout exists, and the second attempt with the ``yield`` bench, are told under `Planted faults on the schematic`_.
+The ``cm2_quarter`` fault (``tests/faults/cm2_quarter.patch``) cuts Cm2 to a quarter of its units in the sizing script's output step, 2 units of 6 with the present sizes (3 units of 10 at the first sizing). The copy still builds its sizes, and ``make sizes`` on it predicts no miss. The loop crosses unity once, at 2.46 MHz with 74.2 deg at ss_1v62_125, because a smaller Cm2 raises the second and third stages' pole pair further above the crossing than it lowers its damping. This is the case that finding L3 of the design review predicted, and the transistor-level probe of the first sizing agreed (68.2 to 74.6 deg, one crossing at every corner, in `the probe report <reports/sizing_probe.rst>`__). The prediction at all 21 corners is recorded in ``tests/faults/cm2_quarter.prediction``, written by ``tests/faults/prediction.tcl``, and the sizing tests check that it is current. One run of the schematic's ``loop`` bench on a patched copy of the first sizing at all 21 corners, written by ``tests/faults/schematic.tcl`` to ``tests/faults/cm2_quarter.schematic``, agrees: one crossing at every corner, and a least margin of 67.3 deg at ff_1v80_125, where the clean schematic reads 54.0 deg. The test that asks for a negative last crossing with Cm2 at a quarter is a listed miss in ``tests/misses.txt``. How signoff's faults check treats this fault before the layout exists, and the second attempt with the ``yield`` bench, are told under `Planted faults on the schematic`_.
 
 What the prediction leaves out
 ------------------------------
 
-The model takes gds at a drain-source voltage of 0.5 V, where several devices run nearer 0.2 V, and leaves out body effect in the cascodes' gm. It leaves out junction capacitance, the cascode source nodes and the gate-drain capacitance of the output device across Cm2, and the wiring allowances (10 to 50 fF a node) stand in for them. The input's gm comes from a table with its source at the body. The offset counts mismatch and the systematic offset of unequal recycling ratios only, and uses the tt sigmas at every corner.
+The model takes gds at a drain-source voltage of 0.5 V, where several devices run nearer 0.2 V, and leaves out body effect in the cascodes' gm. It leaves out junction capacitance, the folding nodes ``x1`` and ``x2``, the cascode source nodes and the gate-drain capacitance of the output device across Cm2. The wiring allowances hold the capacitance that extraction gives each model node in the role cells, 30 fF more on every inner node for the top-level wiring, and the two couplings across Cm1 and Cm2 (see `Margin for the layout`_); they don't hold the junctions, so the model still reads the margin a few degrees high. The input's gm comes from a table with its source at the body. The offset counts mismatch and the systematic offset of unequal recycling ratios only, and uses the tt sigmas at every corner.
 
 The tests hold the pieces that can be checked before the schematic exists:
 
@@ -302,13 +303,13 @@ The schematic holds every device of the amplifier in a library cell, one cell fo
      - The NMOS bias mirror from ``ibias``: the tail (2:1), the sink on ``n2`` (1:1), the PMOS bias diode (4:1) and ``pcas`` (1:1)
    * - ``irnmc_bias_p``
      - ``mirror``
-     - The PMOS bias mirror from ``pbias``, whose output is the output stage's current source (8:1)
+     - The PMOS bias mirror from ``pbias``, whose output is the output stage's current source (10:1)
    * - ``irnmc_mb4``, ``irnmc_mb5``, ``irnmc_mb6``
      - ``row``
      - The ``pcas`` diode, the PMOS source of the ``ncas`` branch and the ``ncas`` diode
    * - ``irnmc_caps``
      - ``caps``
-     - The MiM array: Cm1 from ``out`` to ``n1`` (96 units), Cm2 from ``out`` to ``n2`` (10 units) and its dummy ring
+     - The MiM array: Cm1 from ``out`` to ``n1`` (97 units), Cm2 from ``out`` to ``n2`` (6 units) and its dummy ring
 
 The top schematic, ``design/irnmc/irnmc.sch``, places one symbol of each role cell and names every pin's net with a label. It is written by ``design/irnmc/schematic.tcl``, which is committed beside it, and its ports are ``vdd vss inp inn out ibias``. There is no ideal element in the amplifier: every element of ``build/spice/irnmc.spice`` is a kit device in a role cell, which the amplifier's test checks. The picture below is xschem's own export of the schematic (``make figures``, through ``doc/figures/export_schematic.sh``).
 
@@ -343,29 +344,29 @@ The window that ``dc`` reads is wider than the one ``make sizes`` predicts. The 
 Measured rows at every corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table below holds the figures of ``signoff run signoff/irnmc.toml`` at commit 8284ec4 on the schematic, read from the logs of its spec check by ``benches/studies/irnmc_corners.tcl``, beside the crossing and margin that ``make sizes`` predicts for the same sizes. Each corner crosses unity once.
+The table below holds the figures of ``signoff run signoff/irnmc.toml`` on the schematic, run on the tree of commit 6a85b79 before it was committed, read from the logs of its spec check by ``benches/studies/irnmc_corners.tcl``, beside the crossing and margin that ``make sizes`` predicts for the same sizes. Each corner crosses unity once.
 
 .. include:: reports/irnmc_corners.rst
 
-Every binding row is met on the schematic at all 21 corners. The least DC gain is 150.99 dB at ff_1v62_125 (against at least 95 dB), the least crossing 2.526 MHz at ss_1v62_125 (against at least 2 MHz), the least margin 54.02 deg at ff_1v80_125 (against at least 50 deg) and the greatest supply current 242.8 uA at ff_1v80_125 (against at most 350 uA). The DC gain and the loop gain at 1 mHz agree within 0.02 dB at every corner. The crossing and the margin are the rows with the least room, 26% and 4 deg, and both sit where the sizing review put them: the crossing at the slow, hot corner and the margin at the fast corners. The window bottom falls as low as 0.06 V at tt_1v62_125: with the inputs at 0.06 V the input halves carry almost nothing, yet the loop gain at DC still holds the follower within 1 mV, which is why the measured window says little about speed.
+Every binding row is met on the schematic at all 21 corners. The least DC gain is 151.12 dB at ff_1v62_125 (against at least 95 dB), the least crossing 2.471 MHz at ss_1v62_125 (against at least 2 MHz), the least margin 62.09 deg at ff_1v80_125 (against at least 50 deg) and the greatest supply current 283.2 uA at ff_1v80_125 (against at most 350 uA). The DC gain and the loop gain at 1 mHz agree within 0.01 dB at every corner. The crossing has the least room, 24%, at the slow, hot corner, and the margin keeps 12 deg on the schematic, which the role cells' parasitics and the top-level wiring will take part of (`Margin for the layout`_). The window bottom falls as low as 0.06 V at tt_1v62_125: with the inputs at 0.06 V the input halves carry almost nothing, yet the loop gain at DC still holds the follower within 1 mV, which is why the measured window says little about speed.
 
 Prediction against the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``tests/irnmc_test.tcl`` runs both benches on the schematic at tt, ss_1v62_125, ff_1v80_m40 and ff_1v80_125 and holds them to the sizing script's prediction within 15% (design review O2 and R5), and the two gains to each other within 1 dB at tt. A run of the test at commit 8284ec4 printed:
+``tests/irnmc_test.tcl`` runs both benches on the schematic at tt, ss_1v62_125, ff_1v80_m40 and ff_1v80_125 and holds them to the sizing script's prediction within 15% (design review O2 and R5), and the two gains to each other within 1 dB at tt. A run of the test on the tree of commit 6a85b79 printed:
 
 .. code-block:: console
 
-   irnmc: phase margin at tt             predicted     59.35, schematic     57.58, -3.0%
-   irnmc: first crossing at tt           predicted     3.695, schematic     3.493, -5.5%
-   irnmc: dc gain in dB at tt            predicted     154.9, schematic     158.7, +2.4%
-   irnmc: phase margin at ss_1v62_125    predicted     62.09, schematic     60.49, -2.6%
-   irnmc: first crossing at ss_1v62_125  predicted     2.628, schematic     2.526, -3.9%
-   irnmc: dc gain in dB at ss_1v62_125   predicted     151.1, schematic     155.5, +2.9%
-   irnmc: phase margin at ff_1v80_m40    predicted     57.28, schematic      55.7, -2.8%
-   irnmc: phase margin at ff_1v80_125    predicted     57.83, schematic     54.02, -6.6%
+   irnmc: phase margin at tt             predicted     64.57, schematic     65.22, +1.0%
+   irnmc: first crossing at tt           predicted     3.463, schematic     3.405, -1.7%
+   irnmc: dc gain in dB at tt            predicted     155.2, schematic     158.8, +2.3%
+   irnmc: phase margin at ss_1v62_125    predicted     67.28, schematic     67.78, +0.7%
+   irnmc: first crossing at ss_1v62_125  predicted     2.487, schematic     2.471, -0.6%
+   irnmc: dc gain in dB at ss_1v62_125   predicted     151.4, schematic     155.6, +2.8%
+   irnmc: phase margin at ff_1v80_m40    predicted     62.38, schematic     63.26, +1.4%
+   irnmc: phase margin at ff_1v80_125    predicted     62.83, schematic     62.09, -1.2%
 
-Every comparison lies well inside 15%. The gain is compared in decibels, as the rows give it; the model's gain is 3.7 to 4.4 dB low, a factor of 1.5 to 1.7, most likely because the model takes gds at 0.5 V where several devices run nearer 0.2 V (see `What the prediction leaves out`_); this was not traced device by device. The margin at ff_1v80_125 is the largest miss, 6.6% under the prediction, and the schematic's margin is lowest there, as design review R5 expects of the fast corners.
+Every comparison lies well inside 15%. The close agreement in margin is partly a cancellation: the allowances now hold the extracted role cells' capacitance and 30 fF of top-level wiring, which the schematic lacks, and they offset the model's own optimism, which read 3.8 deg high at ff_1v80_125 with the first sizing's small allowances (57.83 against 54.02 deg at commit 8284ec4). The gain is compared in decibels, as the rows give it; the model's gain is 3.7 to 4.4 dB low, a factor of 1.5 to 1.7, most likely because the model takes gds at 0.5 V where several devices run nearer 0.2 V (see `What the prediction leaves out`_); this was not traced device by device. The schematic's margin is lowest at ff_1v80_125, as design review R5 expects of the fast corners.
 
 The loop bench itself is held against hand values in ``tests/loop_bench_test.tcl``, on stand-in amplifiers of known gm, R and C in ``tests/cases/``:
 
@@ -399,13 +400,13 @@ The margin of the last stand-in is read 5% high because its tank's phase turns s
 Slew, supply rejection and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The three stretch rows are met on the schematic at all 21 corners. The table below holds the figures of ``signoff run signoff/irnmc.toml`` at commit a645367, read from the logs of its spec check by ``benches/studies/irnmc_stretch.tcl``, beside the slope and the slewing limit that ``make sizes`` predicts.
+The three stretch rows are met on the schematic at all 21 corners. The table below holds the figures of ``signoff run signoff/irnmc.toml`` on the tree of commit 6a85b79 before it was committed, read from the logs of its spec check by ``benches/studies/irnmc_stretch.tcl``, beside the slope and the slewing limit that ``make sizes`` predicts.
 
 .. include:: reports/irnmc_stretch.rst
 
-The least slew rate is 2.161 V/us at ss_1v62_m40 (against at least 2 V/us), the least supply rejection at 10 kHz 85.27 dB at ss_1v62_125 (against at least 60 dB), and the greatest noise at 1 kHz 86.64 nV/rtHz at ss_1v62_125 (against at most 100 nV/rtHz). The slew rate has the least room, 8% at the slow corners. The falling edge is the slower at every corner, by 0.4 to 3.6%. Each slope lies 1.3 to 14.0% under its two-phase prediction: 1.3 to 4.5% at 125 C, but 11.4 to 14.0% at -40 C, which is near the 15% band that the bench test holds at tt and ss_1v62_125. Part of the cold corners' error is the crossing, which the model puts 8 to 13% too high at -40 C (see `Measured rows at every corner`_). With the schematic's own crossing in ``irnmc::slew`` the slope at tt_1v62_m40, ss_1v62_m40 and ff_1v62_m40 still reads 10 to 12% under, against 1% at ss_1v62_125, so most of it lies in the slewing phase. Its cause was not traced further. The noise rises by about a third from -40 C to 125 C at every process corner; the cause was not traced device by device.
+The least slew rate is 2.106 V/us at ss_1v62_125 (against at least 2 V/us), the least supply rejection at 10 kHz 85.20 dB at ss_1v62_125 (against at least 60 dB), and the greatest noise at 1 kHz 86.64 nV/rtHz at ss_1v62_125 (against at most 100 nV/rtHz). The slew rate has the least room, 5% at ss_1v62_125. The falling edge is the slower at every corner, by 0.6 to 4.4%. Each slope lies within 1.6% of its two-phase prediction at 125 C, 5.3% under it at tt, and 8.4 to 10.2% under it at -40 C. With the first sizing the cold corners read 11.4 to 14.0% under, and part of that error was the crossing, which the model put 8 to 13% too high at -40 C; the cause of the rest, which lies in the slewing phase, was not traced further. The noise rises by about a third from -40 C to 125 C at every process corner; the cause was not traced device by device.
 
-No design choice was revised for these rows, since each is met with its prediction. The slope has the least margin, and only gm3, that is the output stage's current, raises its linear part (a lower input gm/Id raises the slewing limit, which the architecture's slew paragraph gives).
+The slope has the least margin. The re-sizing for the layout (`Margin for the layout`_) left Cm1 almost as it was (97 units for 96) and raised gm3, so the slewing limit fell by 5% and the linear part grew faster: the least slope moved from 2.161 V/us at ss_1v62_m40 to 2.106 V/us at ss_1v62_125. Only gm3, that is the output stage's current, raises its linear part, and a lower input gm/Id raises the slewing limit, as the architecture's slew paragraph gives.
 
 Noise by device group
 ^^^^^^^^^^^^^^^^^^^^^
@@ -461,22 +462,22 @@ Both decks use ngspice's own operating-point search with its default settings (N
 Offset and yield at every corner
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The tables below hold the samples of ``signoff run signoff/irnmc.toml`` at commit 843af1f on the schematic, read from the logs of its spec check by ``benches/studies/irnmc_mc.tcl``, beside the 3 sigma that ``make sizes`` predicts for the same sizes.
+The tables below hold the samples of ``signoff run signoff/irnmc.toml`` on the schematic, run on the tree of commit 6a85b79 before it was committed, read from the logs of its spec check by ``benches/studies/irnmc_mc.tcl``, beside the 3 sigma that ``make sizes`` predicts for the same sizes.
 
 .. include:: reports/irnmc_offset.rst
 
 .. include:: reports/irnmc_yield.rst
 
-The offset row is met at every corner. The mean plus and minus three sigma reaches at most 5.88 mV, at sf_1v62_125 (against 8 mV), and the measured 3 sigma lies 4 to 7% under the prediction at every corner. The mean of the 30 samples is -0.16 to -0.18 mV at every corner: the same seeds draw the same mismatch at each corner, and with a sigma near 1.8 mV the mean of 30 samples has a standard error of about 0.33 mV, so it is no systematic offset. The clean design has none without mismatch (4.5 uV at tt).
+The offset row is met at every corner. The mean plus and minus three sigma reaches at most 5.44 mV, at sf_1v62_125 (against 8 mV), and the measured 3 sigma lies 11 to 14% under the prediction at every corner. With the first sizing the same benches read at most 5.88 mV, 4 to 7% under the prediction (commit 843af1f), although the first stage is unchanged: the re-sizing added fingers to ``irnmc_bias_p``, which comes first in the netlist, so every later device takes another draw at the same seed, and 30 samples give a sigma only to about 13%. The mean of the 30 samples is -0.17 to -0.19 mV at every corner: the same seeds draw the same mismatch at each corner, and with a sigma near 1.7 mV the mean of 30 samples has a standard error of about 0.31 mV, so it is no systematic offset. The clean design has none without mismatch (4.5 uV at tt).
 
-Every ``yield`` sample passes at each of the ten 1.62 V corners, so the stretch row reads 1 everywhere. The least margin over the 300 samples is 53.2 deg at ff_1v62_125, 3.2 deg above the row, and the least crossing 2.43 MHz at ss_1v62_125. The figures of a sample lie as close to those of the ``loop`` and ``dc`` benches as the tests below show.
+Every ``yield`` sample passes at each of the ten 1.62 V corners, so the stretch row reads 1 everywhere. The least margin over the 300 samples is 61.7 deg at ff_1v62_125, 11.7 deg above the row, and the least crossing 2.34 MHz at ss_1v62_125. The figures of a sample lie as close to those of the ``loop`` and ``dc`` benches as the tests below show.
 
 Five hundred samples
 ^^^^^^^^^^^^^^^^^^^^
 
 ``make mc-full`` runs both benches with 500 samples at the corners that ``MC_CORNERS`` names (tt, ss_1v62_125, ss_1v62_m40 and ff_1v62_125 unless you give others), with ``MC_JOBS`` parallel runs, and writes `the Monte Carlo report <reports/irnmc_mc_full.rst>`__. It reads every sample's log, counts a voided sample as a failure and names it with its seed, and stops without a report when a corner or a sample is missing, a figure line can't be read, or its count of voided samples differs from signoff's. A run at the four default corners takes about 80 minutes of one core, so it is not part of ``make test``.
 
-At commit 843af1f, ``make mc-full MC_JOBS=4`` ran 2,000 ``offset`` and 2,000 ``yield`` samples in 1222 s of wall time and 4749 s of CPU time on four cores of this machine; the ``yield`` bench ran at tt too, because signoff runs every named bench at every named corner, and the report marks tt as outside the yield row. No run was voided. Every offset sample lies within 8 mV: the mean plus and minus three sigma reaches at most 5.47 mV (ss_1v62_125), and the largest single sample is 6.44 mV (seed 45, ss_1v62_125). Every ``yield`` sample passes. The sample with the least margin is seed 187 at every corner, and at ff_1v62_125 it reads 52.3 deg, 4.6% above the 50 deg of the phase margin row. The 500-sample sigma is 3 to 4% under the 30-sample one at the same corners, which lies well within the spread that 30 samples allow.
+At commit 843af1f, with the first sizing, ``make mc-full MC_JOBS=4`` ran 2,000 ``offset`` and 2,000 ``yield`` samples in 1222 s of wall time and 4749 s of CPU time on four cores of this machine; the ``yield`` bench ran at tt too, because signoff runs every named bench at every named corner, and the report marks tt as outside the yield row. No run was voided. Every offset sample lies within 8 mV: the mean plus and minus three sigma reaches at most 5.47 mV (ss_1v62_125), and the largest single sample is 6.44 mV (seed 45, ss_1v62_125). Every ``yield`` sample passes. The sample with the least margin is seed 187 at every corner, and at ff_1v62_125 it reads 52.3 deg, 4.6% above the 50 deg of the phase margin row. The 500-sample sigma is 3 to 4% under the 30-sample one at the same corners, which lies well within the spread that 30 samples allow.
 
 How the Monte Carlo benches are held
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -501,8 +502,8 @@ Every amplifier fault changes the sizes in the sizing script's output step, ``de
    * - Fault and entry
      - Patch
      - Aimed row
-     - Predicted by ``make sizes``
-     - Schematic, at commit a9cdd6f
+     - Predicted by ``make sizes`` at commit 6a85b79
+     - Schematic, first sizing at commit a9cdd6f
    * - ``mirror_ratio_offset``
      - m7 of ``irnmc_m7m8`` one unit short (8 fingers for 12, ratio 2 for 3)
      - ``input_offset``
@@ -511,18 +512,22 @@ Every amplifier fault changes the sizes in the sizing script's output step, ``de
    * - ``mirror_ratio_gain``
      - the same patch
      - ``dc_gain``
-     - 149.9 dB least
+     - 150.2 dB least
      - 154.2 dB least, 1.3 dB above the clean design at tt
    * - ``output_halved``
-     - m21 at 2 fingers for 4, at the same 160 uA
+     - m21 at half its fingers at the same current (3 for 6 at 200 uA; 2 for 4 at 160 uA at the first sizing)
      - ``dc_gain``
-     - 149.1 dB least; phase margin 56.4 deg least
+     - 149.7 dB least; phase margin 62.1 deg least
      - 150.0 dB least; phase margin 53.4 deg least (54.0 clean)
    * - ``cm2_quarter``
-     - Cm2 at 3 units of 10
+     - Cm2 at a quarter of its units (2 of 6; 3 of 10 at the first sizing)
      - ``phase_margin``
-     - 70.5 deg least
+     - 69.5 deg least
      - 67.3 deg least; over 30 samples of ``yield`` at ss_1v62_125 and ss_1v62_m40, 72.3 deg least
+
+The sign-off run on the tree of commit 6a85b79 catches ``mirror_ratio_offset`` on the schematic with -21.67 mV (mean less 3 sigma) at fs_1v62_125, and the other three entries stay open as before.
+
+The three sections below tell the runs of the first sizing (commits a9cdd6f and 843af1f). The patches act on the present sizes in the same way, and their predictions stand in the table above.
 
 K one unit short
 ^^^^^^^^^^^^^^^^
@@ -540,3 +545,120 @@ Cm2 at a quarter on the schematic
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The first recorded attempt is the ``loop`` bench on the copy at all 21 corners: one crossing everywhere and at least 67.3 deg, where the clean schematic reads 54.0 deg (`Cm2 at a quarter`_). The second is the ``yield`` bench on the copy at ss_1v62_125 and ss_1v62_m40, where the specification expects the miss, with 30 samples each (``tests/faults/cm2_quarter.yield``): every sample passes, and the least margin over the 60 samples is 72.3 deg at ss_1v62_125. The model predicts 74.6 and 75.0 deg at those corners. The third attempt comes after extraction. Until one fails, the row ``irnmc:faults:cm2_quarter`` in ``signoff/pending`` gives the least margin found and this analysis (design review L3).
+
+Margin for the layout
+---------------------
+
+The schematic has no parasitics, and the role cells are drawn before the block is laid out, so the sizing is also held against the schematic with each role cell replaced by its own rc extraction. At the first sizing (commit 43563b7) that netlist lost 3.5 deg of margin at ff_1v80_125 (54.0 to 50.5 deg) and fell to 48.6 deg with 30 fF more on every inner node, which the top-level wiring will add at least. The amplifier was therefore re-sized before any block is drawn, so that the cell-extracted netlist with 30 fF more on every inner node keeps at least 3 deg of margin and 10% of crossing above the specification's rows, that is 53 deg and 2.2 MHz, at every corner.
+
+Cell extraction study
+~~~~~~~~~~~~~~~~~~~~~
+
+``benches/studies/irnmc_cells_rc.tcl`` runs the study outside CI:
+
+.. code-block:: console
+
+   tclsh benches/studies/irnmc_cells_rc.tcl doc/reports/irnmc_cells_rc.rst 6
+
+It netlists every role cell's schematic, extracts every role cell with ``signoff extract`` on ``benches/studies/irnmc_cells_rc_extract.toml`` (rc parasitics, the netlists keep the schematic's port order), and composes the top schematic's netlist with the extracted cells in place of the schematic ones (``benches/studies/compose.tcl``). The composition stops when an extracted cell's ports differ from the schematic's, or when a cell, an instance or a net is missing. signoff's extraction ties the substrate of a cell without a p-tap to node 0, which is the amplifier's ``vss`` in every bench, so the cells are taken as they are. A second netlist adds 30 fF from each of ``d1 d2 x1 x2 y1 m n1 n2 tail`` to ``vss``. ``signoff sim`` then runs ``loop`` and ``dc`` at all 21 corners on the schematic and on both netlists (``benches/studies/irnmc_cells_rc.toml``), ``loop`` at the worst corner with one group of cells extracted at a time, ``offset`` at tt with 30 samples, and the extracted cells once more with the default solver at two corners.
+
+The report below was written by that command. The columns give the first crossing and the least margin.
+
+.. include:: reports/irnmc_cells_rc.rst
+
+With the present sizes the cell-extracted amplifier with 30 fF more on every inner node keeps at least 57.0 deg (ff_1v80_125) and 2.372 MHz (ss_1v62_125) at every corner, 4.0 deg and 8% above the targets. The role cells alone take 3.4 deg of margin at ff_1v80_125, 1.26 deg of it in the input pair and 1.43 deg in the recycling mirrors, whose diode nodes ``d1`` and ``d2`` carry 42 fF of the cells' own capacitance each. The MiM array takes 0.19 deg but 4.5% of the crossing, through the 476 fF of wiring that lies across Cm1. The other groups cost 0.1 to 0.3 deg each.
+
+The offset's sigma at tt reads 1.95 mV on the extracted cells against 1.63 mV on the schematic. Extraction renumbers the devices, so each finger takes another mismatch draw at the same seed, and with 30 samples the sigma is known only to about 13%; the two agree within about 1.4 standard errors. This was not traced further, and the offset row after extraction is the layout's to show.
+
+Levers
+~~~~~~
+
+Each lever below was tried on the cell-extracted netlist with 30 fF more on every inner node, with ``loop`` at all 21 corners, in the work tree of commit 43563b7 before the guard ring's contacts were grouped. The study above, run again with the grouped contacts, reads the chosen sizes at the same figures to the printed digits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 12 18
+
+   * - Choices
+     - Least margin (deg)
+     - Least crossing (MHz)
+     - Supply (uA)
+     - Kept
+   * - First sizing: factor_cm1 1.4, factor_cm2 0.8, output 160 uA
+     - 48.6
+     - 2.423
+     - 240
+     - no, under 53 deg
+   * - factor_cm1 1.7
+     - 51.6
+     - 2.424
+     - 240
+     - no, under 53 deg
+   * - factor_cm1 2.0
+     - none
+     - none
+     - 240
+     - refused: m21 takes 66 fingers at gm/Id 22.6, 235 MOS instances against the ceiling of 200
+   * - Recycling mirrors at gm/Id 8 for 10
+     - 48.6
+     - 2.423
+     - 240
+     - no, each unit rounds to the same 4 fingers, so nothing moves
+   * - Crossing of 3.4 MHz for 3.6
+     - 48.6
+     - 2.423
+     - 240
+     - no, m21 rounds to the same 4 fingers, so nothing moves
+   * - factor_cm1 2.0, output 200 uA
+     - 55.4
+     - 2.345
+     - 280
+     - no, factor_cm1 at the top of its band
+   * - factor_cm1 2.0, factor_cm2 1.0, output 200 uA
+     - 52.0
+     - 2.333
+     - 280
+     - no, a larger Cm2 costs margin
+   * - factor_cm1 1.7, output 200 uA
+     - 54.3
+     - 2.326
+     - 280
+     - no, 1.3 deg to spare
+   * - factor_cm1 2.0, factor_cm2 0.6, output 200 uA
+     - 58.9
+     - 2.348
+     - 280
+     - no, factor_cm1 at the top of its band
+   * - factor_cm1 1.85, factor_cm2 0.7, output 200 uA
+     - 54.8
+     - 2.395
+     - 280
+     - no, 1.8 deg to spare
+   * - factor_cm1 1.7, factor_cm2 0.6, output 180 uA
+     - 56.4
+     - 2.408
+     - 260
+     - no, 199 MOS instances, one under the ceiling
+   * - factor_cm1 1.85, factor_cm2 0.6, output 200 uA
+     - 57.0
+     - 2.372
+     - 280
+     - yes
+
+Raising gm3 is the lever that works. A larger factor_cm1 asks for more gm3 at the same crossing, which at 160 uA drives the output device into weak inversion and past the instance ceiling, so the output current rises to 200 uA with it. Cutting Cm2 raises the second and third stages' pole pair above the crossing, and its damping stays high enough at 0.6 of the formula value. The channel lengths and areas of the recycling mirrors were left as they are, because the offset row and the noise stretch row rest on them (the mirror diodes are the largest terms of both). The supply current grows by 40 uA, to 283 uA at ff_1v80_125 on the schematic, against at most 350 uA.
+
+Wiring allowances
+~~~~~~~~~~~~~~~~~
+
+The loop model's allowances in ``design/irnmc/choices.tcl`` are read from the extracted role cells by ``design/irnmc/allowances.tcl``, which the study runs. For each net of the top schematic it sums every capacitor of every extracted cell instance on that net, reading an rc piece ``NET__N`` as ``NET``. A capacitor to a net of the cell that is no port (its untied substrate) counts as ground. The node allowance is a net's capacitance to ground and to every other net, the couplings that the model holds apart excepted: ``cm1`` is the coupling from ``n1`` to ``out`` and ``cm2`` that from ``n2`` to ``out``, beside Cm1 and Cm2. A coupling to a net that the model doesn't hold counts as capacitance to ground, which is how the 134 fF from ``n1`` to ``n2`` inside the MiM array is counted on both nodes. The choices add 30 fF to each node allowance for the top-level wiring, ``out`` excepted. Junction capacitance is a device parameter, not a capacitor, so the allowances leave it out.
+
+``tests/compose_test.tcl`` holds the reader to hand sums of a planted extracted netlist (rc pieces, a coupling to another node, a capacitor to the untied substrate), and ``tests/cells_rc_test.tcl`` extracts the role cells, checks that the allowances in the choices are current, and holds ``make sizes`` to the ``loop`` bench on the cell-extracted netlist with 30 fF more on every inner node at tt and ff_1v80_125. A run of that test on the tree of commit 6a85b79 printed:
+
+.. code-block:: console
+
+   cells_rc: tt ugf_mhz bench 3.242, predicted 3.463, +6.8%
+   cells_rc: tt pm_deg bench 60.450, predicted 64.567, +6.8%
+   cells_rc: ff_1v80_125 ugf_mhz bench 3.195, predicted 3.234, +1.2%
+   cells_rc: ff_1v80_125 pm_deg bench 57.002, predicted 62.833, +10.2%
+
+Both lie inside the 15% that the test holds, as the schematic test does. The model reads the margin 4 to 6 deg high on the extracted cells, about 2 deg more than on the schematic with the first sizing's allowances, because the junctions and the folding nodes ``x1`` and ``x2`` are not in it (see `What the prediction leaves out`_). Read ``make sizes`` as an upper bound on the margin by that much.

@@ -61,45 +61,105 @@ The amplifier's spec check grew from 246 s to 716 s of wall time with the two Mo
 
 signoff gives each copy its share of the cores, so ``mirror_ratio_offset`` runs its 630 samples one after another on one core while the other three copies share the other (design review R2). Its lane, 541 s of simulation plus its build, sets the fault tail of 552 s; the other three lanes add up to 354 s.
 
+Run cost with the role cells extracted
+--------------------------------------
+
+Before any block is drawn, the cost of an extracted run is measured on the amplifier with every role cell replaced by its own rc extraction (design review R13). ``benches/studies/irnmc_cells_cost.sh`` times ``offset`` (30 samples), ``loop`` and ``dc`` at tt with ``signoff sim -j 1`` on one core (core 7 of this machine), each run twice and the second timed, on the netlists that ``benches/studies/irnmc_cells_rc.tcl`` composes. Both runs below use the sizes of commit 6a85b79; the first was made before the guard ring's tap contacts were grouped (its netlists from the work tree of commit 43563b7 with those sizes), the second on the tree of commit 6a85b79. The schematic was timed in both, and its two timings differ by up to 14%, which is how far this shared machine moved between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 14 14 14
+
+   * - Netlist
+     - Solver
+     - Resistors
+     - ``offset``, 30 samples (s)
+     - ``loop`` (s)
+     - ``dc`` (s)
+   * - Schematic
+     - KLU
+     - 0
+     - 20.77 and 17.95
+     - 1.42 and 1.33
+     - 4.54 and 4.28
+   * - Role cells extracted, tap contacts all along the rings
+     - Sparse
+     - 4,912
+     - 145.22
+     - 11.03
+     - 36.35
+   * - Role cells extracted, tap contacts all along the rings
+     - KLU
+     - 4,912
+     - 74.05
+     - 6.03
+     - 17.53
+   * - Role cells extracted, tap contacts in groups at 10 um
+     - Sparse
+     - 2,902
+     - 118.69
+     - 8.77
+     - 29.20
+   * - Role cells extracted, tap contacts in groups at 10 um
+     - KLU
+     - 2,902
+     - 62.13
+     - 4.93
+     - 10.78
+
+KLU halves the cost of every extracted run and reads the same figures as the default solver (to nine digits in crossing and margin at tt and ff_1v80_125, in `the cell extraction report <reports/irnmc_cells_rc.rst>`__), so both sign-off configurations set it. The ``noise`` deck takes the Sparse solver back, because ngspice's noise analysis refuses KLU. The grouped tap contacts take another 16% off ``offset``, 18% off ``loop`` and 39% off ``dc``. The resistor counts are those of the whole composed netlist; the role cells' own extractions hold 4,582 and 2,782 of them at the sizes of commit 43563b7 (guard ring section of ``doc/primitives.rst``). The design review's run with every ring's body nodes merged by hand read 43, 3.7 and 7.8 s, so the rings still hold part of the cost.
+
+Against the schematic on the same run, the extracted cells with grouped contacts and KLU cost 3.46 times as much for ``offset``, 3.71 times for ``loop`` and 2.52 times for ``dc``. The noise runs stay on the Sparse solver, at about 6.6 times (the ratio of ``offset`` with Sparse).
+
 Projection for the extracted amplifier
 --------------------------------------
 
-The amplifier has 173 MOS instances, under the ceiling of 200. Once it is extracted with wire resistance (``parasitics = "rc"``), every amplifier run loads the extracted netlist in place of the schematic, and the layout adds its own DRC, LVS and extraction, and an extraction of every fault copy. `The run cost report <reports/run_cost.rst>`__ measured a 400-instance row at 3.76 s a run with rc against 1.18 s with capacitance only, 3.2 times, and a setup part that grows 1.8 times. Taking those two ratios as the bounds of what extraction does to an amplifier run:
+This projection is an estimate from the ratios above, applied to the two-core run of commit 843af1f, in which every amplifier run loaded the schematic. The whole layout adds the top-level wiring to the role cells' own, which the projection covers by a factor between 1.0 (none) and 1.25 (a quarter more, the share that wire resistance added to a run at amplifier size in the run cost report). The sensor's 320 or so runs are priced as extracted ``offset`` samples of the amplifier, 2.1 s of one core each, since each loads the whole amplifier; that is a guess until the sensor has benches.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Term
-     - Schematic, measured (s)
-     - Extracted, 1.8 times (s)
-     - Extracted, 3.2 times (s)
-   * - Build and tests
+     - Schematic, measured at commit 843af1f (s)
+     - Extracted, factor 1.0 (s)
+     - Extracted, factor 1.25 (s)
+   * - Build and tests, with about 60 s for ``tests/cells_rc_test.tcl`` and 2 minutes for the layout and its tests
      - 280
-     - 400
-     - 400
+     - 460
+     - 460
    * - Primitives' sign-off
      - 139
      - 139
      - 139
-   * - Amplifier's spec check
+   * - Amplifier's spec check: the Monte Carlo benches (about 470 s of it) at 3.46 times, the others at 3.71 times, the noise runs at 6.6 times
      - 716
-     - 1289
-     - 2291
-   * - Amplifier's DRC, LVS and extraction, about those of the 29 primitives
+     - 2680
+     - 3350
+   * - Amplifier's DRC, LVS and extraction
      - none yet
      - 120
      - 120
-   * - Fault tail: the ``mirror_ratio_offset`` lane, with its copy's extraction
+   * - Fault tail: the ``mirror_ratio_offset`` lane at 3.46 times, with its copy's rebuild and extraction
      - 552
-     - 1034
-     - 1791
+     - 2000
+     - 2460
+   * - Sensor, about 320 runs on two cores
+     - none yet
+     - 340
+     - 420
    * - Whole run
      - 1686
-     - about 2980 (50 minutes)
-     - about 4740 (79 minutes)
+     - about 5740 (96 minutes)
+     - about 6950 (116 minutes)
 
-The build and tests term is given 2 minutes more for the amplifier's layout and its tests. At the low bound CI stays within the 60 minutes, at the high bound it does not. ngspice's KLU solver ran the 400-instance rc row in 2.41 s against 3.76 s with the default Sparse solver, which would bring the high bound to about 2.0 times and the whole run to about 55 minutes. The ceiling of 200 instances is therefore renewed from the first two-core run of the extracted amplifier, before its layout fault is added, as design review R1 asks; this projection is an estimate from one 400-instance row, not a measurement of the amplifier.
+The projection misses the 60 minutes of the architecture on two cores, at both ends, and the high end comes near the 120 minutes after which CI doesn't land. Two terms carry it: the 930 Monte Carlo runs of the spec check and the 630 offset samples that the ``mirror_ratio_offset`` copy runs one after another at the end. Each extracted offset sample costs about 2.1 s of one core against 0.6 s on the schematic. On this 8-core machine the same work takes about a quarter of the wall time. What can still bring it down, none of it tried yet:
+
+* fewer nodes on the rings' body nets, towards the 43 s that merged nodes gave (a pitch of 20 um leaves 528 body resistors in the role cells against 973, with twice the tap resistance);
+* fewer nodes in the MiM array's extraction, which holds 774 of the role cells' 2,902 resistors at these sizes;
+* a ceiling on the extracted netlist's elements in place of the MOS instance count, renewed from the whole block's first two-core run, as design review R13 asks.
+
+The ceiling stays at 200 MOS instances until then; the amplifier has 179.
 
 Commit 296ddce
 --------------

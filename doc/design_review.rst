@@ -3,7 +3,7 @@ Design review
 
 The kemrak architecture went through a design review before any design work began. Each finding comes with a concrete case worked through the architecture at a real load, corner or budget, and the architecture was corrected for every one of them without easing a requirement or a limit of the specification. Findings are lettered by the kind of fault that was hunted: O in ordinary operation, L at limits, errors and mode changes, and B against the budgets. An ID that lists several letters covers one fault that was found from several sides. Its later changes went through the same review (R). The cases S1 to S4 were raised afterwards by reading the architecture against the specification, and S5 while the amplifier was sized.
 
-A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed. With the amplifier's schematic and its ``loop`` and ``dc`` benches, O2, L2 and B4 and R5 are closed, and so is the window part of O3, L1 and B1. The ``slew``, ``psrr`` and ``noise`` benches close R8 and show R6 on the schematic. The ``offset`` and ``yield`` benches and the amplifier faults do the schematic part of L3 and B3, L5 and R3. The schematic part of R4 and S1 is done too, and each of those waits for the layout, as its status says, as do R1, R2, R9 and R10. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
+A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed. With the amplifier's schematic and its ``loop`` and ``dc`` benches, O2, L2 and B4 and R5 are closed, and so is the window part of O3, L1 and B1. The ``slew``, ``psrr`` and ``noise`` benches close R8 and show R6 on the schematic. The ``offset`` and ``yield`` benches and the amplifier faults do the schematic part of L3 and B3, L5 and R3. The schematic part of R4 and S1 is done too, and each of those waits for the layout, as its status says, as do R1, R2, R9 and R10. R13 and R16 are answered before the layout, as far as the role cells allow. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
 
 Review of the architecture
 --------------------------
@@ -97,7 +97,7 @@ Review of the architecture's later changes
      - Medium
      - The budget is kept in CPU seconds on two cores, in three terms: build and tests, main checks and fault tail. The sizing script counts MOS instances and stops above a ceiling, 200 to begin with, which is renewed from the measured budget once the amplifier is extracted. The ``offset`` deck is one operating point.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone after the amplifier is extracted and again after its faults land, with each term in ``doc/budget.rst``, and a sizing test one instance past the ceiling, which must stop.
-     - Started. ``doc/budget.rst`` gives the three two-core terms, and `the run cost report <reports/run_cost.rst>`__ gives the cost of one ngspice run against its MOS instance count. The sizing script counts the MOS instances from the primitives' own plans (173) and stops above the ceiling of 200, and ``tests/sizing_test.tcl`` builds at the ceiling and stops one past it. The two-core run of commit 843af1f, with the Monte Carlo rows and the amplifier's faults on the schematic, took 28 minutes, and ``doc/budget.rst`` projects the extracted amplifier at its 173 instances to between about 50 and 79 minutes, from the rc and capacitance-only runs of the run cost report; with ngspice's KLU solver the high end falls to about 55 minutes. The ceiling is renewed from the two-core run after extraction, which comes with the amplifier layout.
+     - Started. ``doc/budget.rst`` gives the three two-core terms, and `the run cost report <reports/run_cost.rst>`__ gives the cost of one ngspice run against its MOS instance count. The sizing script counts the MOS instances from the primitives' own plans (173 at commit 843af1f, 179 with the sizes of commit 6a85b79) and stops above the ceiling of 200, and ``tests/sizing_test.tcl`` builds at the ceiling and stops one past it. The two-core run of commit 843af1f, with the Monte Carlo rows and the amplifier's faults on the schematic, took 28 minutes, and ``doc/budget.rst`` projects the extracted amplifier at its 173 instances to between about 50 and 79 minutes, from the rc and capacitance-only runs of the run cost report; with ngspice's KLU solver the high end falls to about 55 minutes. The ceiling is renewed from the two-core run after extraction, which comes with the amplifier layout.
    * - R2
      - ``signoff`` starts the faults after every other check and gives each copy at least one core, so on two cores the ``mirror_ratio_offset`` copy runs its 630 offset samples in series at the end. That is about 22 minutes at 2.1 s a run, plus a rebuild and an rc extraction.
      - Medium
@@ -184,6 +184,58 @@ The fourth turn added a layout section for the amplifier, a paragraph on the sle
      - The caps primitive brings ``dummy`` out past its edge on a tab, and the routing table ties it to ``vss``.
      - The caps primitive's layout test, and LVS of the amplifier.
      - Open. Comes with the amplifier's layout. The caps primitive still labels ``dummy`` over its corner unit only.
+
+Review of the fifth turn's changes
+----------------------------------
+
+The fifth turn put placing and routing in the library, switched the amplifier's layout on in one step, renewed the sizing's wiring allowances from the extraction and renumbered the order of work. One reviewer read the requirements, the architecture and the next four work items against signoff's manual and the project as built (the schematic rows met at 21 corners, no layout). R16 was found afterwards, by a run of the schematic with every role cell replaced by its own rc extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 7 27 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R11
+     - signoff copies the project with its build, and ``make build/spice/irnmc.spice`` remakes the sizes and role cells but not the layout, so a sizing fault's copy would load resized cells under the old wires and be caught by opens, or crash. An ``output_short`` patch to the routing table is the very overlap the router stops on, so its copy would not build.
+     - High
+     - The layout's Make target depends on the sizes, the role cells' views, the floorplans and the routing tables, and every fault's build remakes the layout, its GDS and the netlist. Each sizing fault's copy is shown once to pass DRC and LVS. ``output_short`` patches the layout script to paint its shape after the routes are checked.
+     - signoff's faults check, and one recorded DRC and LVS run of each sizing fault's copy.
+     - Open. Comes with the amplifier's layout.
+   * - R12
+     - ``irnmc_core`` as first planned ends in its own lanes and stepped rings, so the top level's lanes find no track or run over its metal3 and metal4, and a PMOS cell beside its stepped n-well lands 0 to 1.27 um away (nwell.2a).
+     - High
+     - The core is framed like a role cell: ports as metal2 stubs past its outline on the sides that the top floorplan needs, its outline a keep-out on metal3 and metal4, and its n-well and taps brought to a straight edge on each side.
+     - The core placed between an NMOS and a PMOS stand-in with a lane to each port, clean in DRC and LVS.
+     - Open. Comes with the first stage's layout.
+   * - R13
+     - The cost of a run was priced in MOS instances, one layout too late. An rc extraction of a 400-instance row held 10,281 of its 13,174 resistors on the guard ring's strap, and the offset deck is one operating point whose cost is netlist setup, so the ``mirror_ratio_offset`` fault's 630 runs on one core could take 20 to 25 minutes.
+     - Medium
+     - Measure the run cost on extracted role cells at once, settle the solver and the rings' strap drawing before any block is drawn, and renew the ceiling in the unit that predicts the cost.
+     - The run cost of the amplifier with its role cells extracted, with each solver and ring drawing, in ``doc/budget.rst``.
+     - Done for the solver and the rings; the ceiling's unit is renewed from the whole block's two-core run. ``benches/studies/irnmc_cells_cost.sh`` timed ``offset`` (30 samples), ``loop`` and ``dc`` at tt on one core with the role cells extracted (sizes of commit 6a85b79): 62.1, 4.9 and 10.8 s with KLU and grouped tap contacts, against 145.2, 11.0 and 36.4 s with the default solver and contacts all along the rings, and 18.0, 1.3 and 4.3 s on the schematic. ngspice's KLU solver is adopted in ``signoff/irnmc.toml`` and ``signoff/primitives.toml``, since it reads the same figures as the default solver at two corners of each (`the cell extraction report <reports/irnmc_cells_rc.rst>`__ for the amplifier, and the guard ring section of ``doc/primitives.rst`` for the primitives). The ``noise`` deck takes the default solver back, because ngspice's noise analysis refuses KLU. The guard ring's tap contacts now lie in groups at a 10 um pitch, which cuts the body-net resistors of the role cells from 2,773 to 973 at the same sizes. ``doc/budget.rst`` projects the whole run from these figures to 96 to 116 minutes on two cores, which misses the 60 minutes of the architecture; the terms that carry it and what can still bring it down are listed there.
+   * - R14
+     - The core level adds a field to every device name, which the noise groups' reader can't place. After rc extraction thousands of wire resistors are noise sources in no group, Magic lists diffusion terminals in no fixed order, and the new level changes which mismatch draw each device gets at a seed.
+     - High
+     - Groups are keyed on the gate net and the unordered pair of diffusion nets, with ``NET__N`` read as ``NET``, and the wire resistors form a wiring group inside the sum. The deterministic rows are held identical across the core level and the Monte Carlo rows within their sampling error.
+     - The noise post step on a planted extracted netlist, and the 21-corner table before and after the core level.
+     - Open. Comes with the first stage's layout.
+   * - R15
+     - At ff_1v80_125 the model already predicted 57.8 deg against 54.0 deg on the schematic. Allowances of tens of fF can't close that gap, so a test held within 3 deg after extraction would fail or make the allowances hide the model's error, and the reader's node list also missed the model's Cm1 and Cm2 couplings.
+     - Medium
+     - Hold the change: the predicted move from old to new allowances against the bench's move from schematic to extraction, within about 1 deg and 3%, with the absolute comparison kept at 15%. Allowances are read as ground capacitance of each node and the ``n1`` to ``out`` and ``n2`` to ``out`` couplings.
+     - The sizing test after extraction.
+     - Started. ``design/irnmc/allowances.tcl`` reads each node's ground capacitance and the two couplings from extracted netlists, and ``tests/compose_test.tcl`` holds it to hand sums. The comparison of moves comes with the whole block's extraction.
+   * - R16
+     - At ff_1v80_125 the schematic's 54.0 deg falls to 50.5 deg with the role cells' own parasitics (input pair 1.2 deg, recycling mirrors 1.4 deg, the rest 0.9 deg) and under 50 deg with 10 fF of wiring on every inner node, so the whole block's wiring would miss the phase margin row.
+     - High
+     - Re-size against the schematic with every role cell replaced by its own rc extraction and 30 fF more on every inner node, keeping at least 3 deg of margin and 10% of crossing to spare, before the layout, and renew the wiring allowances from the cells' extraction.
+     - The cell extraction study at 21 corners, and the rows after extraction.
+     - Done for the role cells; the rows after extraction come with the layout. The amplifier is re-sized with factor_cm1 1.85, factor_cm2 0.6 and a 200 uA output stage (commit 6a85b79). `The cell extraction report <reports/irnmc_cells_rc.rst>`__, whose header names its commit, reads at least 57.0 deg (ff_1v80_125) and 2.372 MHz (ss_1v62_125) at every corner with 30 fF more on every inner node, where the old sizes read 48.6 deg. ``make sizes`` reads its allowances from that extraction, and ``tests/cells_rc_test.tcl`` holds its crossing and margin within 15% of the extracted cells' ``loop`` bench at tt and ff_1v80_125. Every binding and stretch row stays met on the schematic at 21 corners (`amplifier notes <amplifier.rst>`__, measured rows).
 
 Cases from the architecture and the specification
 -------------------------------------------------

@@ -615,4 +615,6 @@ The combined continuous MiM model that sign-off simulates has no perimeter term.
 
 The kit's MiM subcircuit ignores ``MF`` without a warning under sign-off's models. A 10 x 10 um unit reads 206.0 fF alone, 206.0 fF with ``MF=4`` and 824.2 fF with ``m=4`` (``signoff sim tests/cases/mim_mf.toml mim_mf --corner tt --schematic`` at commit 7f3edcc, on the deck ``tests/cases/mim_mf.sp``). The 206.0 fF is the hand value of 2.00 fF/um2 on the plate widened by 0.15 um. ``tests/kit_notes_test.tcl`` runs the same command and fails if ``MF=4`` ever reads more than one unit. ``kemrak::caps`` writes one instance for each unit with ``MF=1``, and so must you when you write a MiM array of your own into a schematic or bench. Never use ``MF``, and never ``m`` on a subcircuit of your own, because ngspice can drop it silently.
 
+Both sign-off configurations set ngspice's KLU solver (``options = "klu"``), which runs an extracted netlist in about half the time of the default Sparse solver. The three primitive benches read the same figures with either solver at tt and ss_1v62_125, to every digit that they print (``signoff sim signoff/primitives.toml mirror pair caps --corner tt,ss_1v62_125`` with and without the option, on the tree of commit 6a85b79 before it was committed), and the amplifier's comparison is in its notes. ngspice's noise analysis refuses KLU ("Noise simulation is not (yet) supported with 'option KLU'") and the run is voided, so a noise deck must take the Sparse solver back with ``.options sparse`` of its own, as the amplifier's ``noise`` bench does.
+
 The kit's older KLayout deck (``sky130A.lydrc``) writes its capm rules on metal2 and via2, but sign-off runs ``sky130A_mr.drc``, whose capm rules are on metal3 and via3, together with Magic's full rules, so every capm rule is checked on the arrays.

@@ -59,7 +59,7 @@ for item in schematic:klu cells:sparse cells:klu; do
         done
         grep -q "^$bench tt" "$log" || fail "no figures of $bench in $log"
         seconds=$(cat "$folder.time")
-        printf "%-10s %-6s %-6s %8s s  resistors %5d  capacitors %5d  devices %4d\n" "$name" "$solver" "$bench" "$seconds" \
+        printf "%-10s %-6s %-6s %8s s  resistors %5d  capacitors %5d  instances %4d\n" "$name" "$solver" "$bench" "$seconds" \
             "$(count "$netlist" R)" "$(count "$netlist" C)" "$(count "$netlist" X)" | tee -a "$out.part"
     done
 done

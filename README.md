@@ -33,6 +33,8 @@ make test     # make, then the project's tests, the structure check and every si
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet. A release is cut only when that list is empty.
 
+Both configurations set ngspice's KLU solver, which halves the time of an extracted run; the amplifier's `noise` deck takes the default solver back, because ngspice's noise analysis refuses KLU.
+
 The guard rings' LVS items stay open as a `tool:` row, because signoff's LVS stops on a cell without a device, and `check/ring_nets.tcl` stands in for them (see the guard ring section of `doc/primitives.rst`).
 
 The amplifier has no layout yet. `signoff/irnmc.toml` names no layout, so signoff holds the schematic netlist to each row of the specification as the item `ROW/schematic` at every corner, while the row itself stays open under its row in `signoff/pending` until the extracted amplifier meets it.
@@ -44,6 +46,8 @@ make sizes    # the amplifier's figures predicted at all 21 corners; exits 1 on 
 make tables   # the gm/Id, mismatch and MiM tables under design/irnmc/tables/, with ngspice
 make mc-full  # 500 offset and yield samples at four corners, reported in doc/reports/irnmc_mc_full.rst
 ```
+
+The amplifier's margin for the layout is studied outside CI by `tclsh benches/studies/irnmc_cells_rc.tcl doc/reports/irnmc_cells_rc.rst`, which extracts every role cell, composes them into the schematic and runs the benches on it, and `benches/studies/irnmc_cells_cost.sh` times those runs (see the amplifier notes, section "Margin for the layout").
 
 ## Using the library
 
