@@ -430,7 +430,7 @@ The picture below shows the rising output edge of both stages at ss_1v62_125 fro
 
 .. image:: figures/irnmc_steps.svg
 
-The inverting stage reads 1.72 V/us at ss_1v62_125, under the 2 V/us of the row, where the follower reads 2.18 V/us. Its two-phase prediction, with half the follower's crossing, lies 12 to 18% under what the stage reads; that was not traced further.
+The inverting stage reads 1.64 V/us at ss_1v62_125, under the 2 V/us of the row, where the follower reads 2.11 V/us (the run of the working tree at commit 6583acf in the report's header). Its two-phase prediction, with half the follower's crossing, lies 12 to 16% under what the stage reads (1.840 against 2.101 V/us at tt, 1.385 against 1.640 V/us at ss_1v62_125); that was not traced further.
 
 How the benches are held
 ^^^^^^^^^^^^^^^^^^^^^^^^

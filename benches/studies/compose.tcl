@@ -31,6 +31,14 @@ proc compose::blocks {text} {
     return $result
 }
 
+# Ports and lines of one subcircuit of a netlist
+proc compose::block {blocks name where} {
+    if {![dict exists $blocks $name]} {
+        error "compose: $where holds no subcircuit $name"
+    }
+    return [dict get $blocks $name]
+}
+
 # Lines of one extracted cell, its ports checked against the schematic's
 # signoff's extraction ties a cell's untied substrate to node 0 itself, which
 # is the amplifier's vss in every bench, so the cell is taken as it is.
@@ -41,11 +49,7 @@ proc compose::extracted_cell {path cell ports} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set blocks [blocks $text]
-    if {![dict exists $blocks $cell]} {
-        error "compose: $path holds no subcircuit $cell"
-    }
-    lassign [dict get $blocks $cell] found lines
+    lassign [block [blocks $text] $cell $path] found lines
     if {$found ne $ports} {
         error "compose: $cell ports differ, schematic '$ports', extracted '$found' in $path"
     }
@@ -57,10 +61,7 @@ proc compose::extracted_cell {path cell ports} {
 # each from its node to the reference net.
 proc compose::netlist {top_text top cells folder reference {extra {}}} {
     set blocks [blocks $top_text]
-    if {![dict exists $blocks $top]} {
-        error "compose: the netlist holds no subcircuit $top"
-    }
-    lassign [dict get $blocks $top] top_ports top_lines
+    lassign [block $blocks $top "the netlist"] top_ports top_lines
     if {$reference ni $top_ports} {
         error "compose: $reference is not a port of $top"
     }
@@ -84,10 +85,7 @@ proc compose::netlist {top_text top cells folder reference {extra {}}} {
     # Read every replaced cell first
     set replaced {}
     foreach cell $cells {
-        if {![dict exists $blocks $cell]} {
-            error "compose: the netlist holds no subcircuit $cell"
-        }
-        set ports [lindex [dict get $blocks $cell] 0]
+        set ports [lindex [block $blocks $cell "the netlist"] 0]
         dict set replaced $cell [extracted_cell [file join $folder $cell.spice] $cell $ports]
     }
 

@@ -40,12 +40,9 @@ proc allowances::farads {text} {
 # cell that is no port (its substrate) counts as ground.
 proc allowances::read {top_text top cells folder} {
     set blocks [compose::blocks $top_text]
-    if {![dict exists $blocks $top]} {
-        error "allowances: the netlist holds no subcircuit $top"
-    }
     set result {}
     set seen {}
-    foreach line [lrange [lindex [dict get $blocks $top] 1] 1 end] {
+    foreach line [lrange [lindex [compose::block $blocks $top "the netlist"] 1] 1 end] {
         set words [regexp -all -inline {\S+} $line]
         if {![regexp -nocase {^x} [lindex $words 0]]} {
             continue
@@ -55,7 +52,7 @@ proc allowances::read {top_text top cells folder} {
             continue
         }
         dict set seen $cell 1
-        set schematic_ports [lindex [dict get $blocks $cell] 0]
+        set schematic_ports [lindex [compose::block $blocks $cell "the netlist"] 0]
         set lines [compose::extracted_cell [file join $folder $cell.spice] $cell $schematic_ports]
         set map {}
         foreach port $schematic_ports net [lrange $words 1 end-1] {
