@@ -477,6 +477,10 @@ Five hundred samples
 
 ``make mc-full`` runs both benches with 500 samples at the corners that ``MC_CORNERS`` names (tt, ss_1v62_125, ss_1v62_m40 and ff_1v62_125 unless you give others), with ``MC_JOBS`` parallel runs, and writes `the Monte Carlo report <reports/irnmc_mc_full.rst>`__. It reads every sample's log, counts a voided sample as a failure and names it with its seed, and stops without a report when a corner or a sample is missing, a figure line can't be read, or its count of voided samples differs from signoff's. A run at the four default corners takes about 80 minutes of one core, so it is not part of ``make test``.
 
+At commit ed4be1b, with the present sizes, ``make mc-full MC_JOBS=6`` ran the same 2,000 ``offset`` and 2,000 ``yield`` samples on six cores of this machine, and `the Monte Carlo report <reports/irnmc_mc_full.rst>`__ holds its figures. No run was voided. Every offset sample lies within 8 mV: the mean plus and minus three sigma reaches at most 5.95 mV (ss_1v62_125), and the largest single sample is 7.24 mV (seed 434, ss_1v62_125). Every ``yield`` sample passes, and the least margin now lies in the offset, 9.5% inside its row for seed 434 at ss_1v62_125, since the phase margin has room to spare. The 500-sample sigma is 13 to 14% above the 30-sample one at the same corners, and its 3 sigma lies within 2% of the prediction (5.55 against 5.60 mV at tt).
+
+The sigma is also 9% above that of the first sizing's 500 samples below, about twice the standard error of the difference, although the first stage is unchanged. Both runs draw the same seeds, but the re-sizing moved every device's draw (see `Offset and yield at every corner`_). The cause was not traced further.
+
 At commit 843af1f, with the first sizing, ``make mc-full MC_JOBS=4`` ran 2,000 ``offset`` and 2,000 ``yield`` samples in 1222 s of wall time and 4749 s of CPU time on four cores of this machine; the ``yield`` bench ran at tt too, because signoff runs every named bench at every named corner, and the report marks tt as outside the yield row. No run was voided. Every offset sample lies within 8 mV: the mean plus and minus three sigma reaches at most 5.47 mV (ss_1v62_125), and the largest single sample is 6.44 mV (seed 45, ss_1v62_125). Every ``yield`` sample passes. The sample with the least margin is seed 187 at every corner, and at ff_1v62_125 it reads 52.3 deg, 4.6% above the 50 deg of the phase margin row. The 500-sample sigma is 3 to 4% under the 30-sample one at the same corners, which lies well within the spread that 30 samples allow.
 
 How the Monte Carlo benches are held

@@ -8,6 +8,11 @@ Renew this page whenever a bench, a row, a cell or a fault is added.
 Two-core run
 ------------
 
+The latest two-core run is that of commit 6583acf, which re-sizes the amplifier against its role cells' own extraction, groups the guard rings' tap contacts and sets the KLU solver in both sign-off configurations. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine, while the cell extraction study, ``make figures`` and ``make mc-full`` ran on six of its other cores. The whole run took 1053.9 s of wall time and 1791.5 s of CPU time (1563.8 s user, 227.7 s system), and passed with 1255 test cases. The amplifier still runs on its schematic. Its spec check took 431.1 s against 715.9 s at commit 843af1f, and its faults check 378.8 s against 552.3 s, so KLU took about 40% and 31% off them. The primitives' checks took 23.5 s (drc), 16.0 s (lvs), 20.1 s (pex), 32.7 s (spec) and 47.3 s (faults), as ``report.json`` gives them. The terms of that run were not timed apart.
+
+Commit 843af1f
+--------------
+
 The figures below come from commit 843af1f, which adds the ``offset`` and ``yield`` Monte Carlo benches (630 and 300 samples), the ``mirror_ratio_offset``, ``mirror_ratio_gain`` and ``output_halved`` faults, ``tests/irnmc_mc_test.tcl`` and ``tests/mc_full_test.tcl``. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine, while ``make mc-full`` ran on four of its other cores. The whole run took 1686.3 s of wall time and 2954.8 s of CPU time (2757.2 s user, 197.6 s system), and passed with 1181 test cases. That is 1013 s more than at commit 296ddce, and it leaves about 32 minutes of the 60. The same command on fresh clones of the two later commits, which change only the notes and the study scripts, took 1846.5 s (commit 4f6198e, 3213.8 s of CPU time) and 2429.7 s (commit 257c0b2, 4295.0 s of CPU time), with nothing else of this project running. The CPU time grew with the wall time, so this shared machine ran slower, and you should read every figure on this page as good to about 45%.
 
 The amplifier's checks run one after another, since it has no layout yet, so their seconds come from ``report.json`` of that run. The tests and the primitives' sign-off were timed again on their own in the same clone afterwards, under ``taskset -c 0,1`` and GNU ``time``.
