@@ -119,49 +119,45 @@ Against the schematic on the same run, the extracted cells with grouped contacts
 Projection for the extracted amplifier
 --------------------------------------
 
-This projection is an estimate from the ratios above, applied to the two-core run of commit 843af1f, in which every amplifier run loaded the schematic. The whole layout adds the top-level wiring to the role cells' own, which the projection covers by a factor between 1.0 (none) and 1.25 (a quarter more, the share that wire resistance added to a run at amplifier size in the run cost report). The sensor's 320 or so runs are priced as extracted ``offset`` samples of the amplifier, 2.1 s of one core each, since each loads the whole amplifier; that is a guess until the sensor has benches.
+This projection is an estimate from the ratios above, applied to the two-core run of commit 6583acf, in which every amplifier run loaded the schematic with the KLU solver, as the ratios' own base did. The Monte Carlo benches are taken as two thirds of the spec check, their share at commit 843af1f. The whole layout adds the top-level wiring to the role cells' own, which the projection covers by a factor between 1.0 (none) and 1.25 (a quarter more, the share that wire resistance added to a run at amplifier size in the run cost report). The sensor's 320 or so runs are priced as extracted ``offset`` samples of the amplifier, 2.1 s of one core each, since each loads the whole amplifier; that is a guess until the sensor has benches.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Term
-     - Schematic, measured at commit 843af1f (s)
+     - Schematic, measured at commit 6583acf (s)
      - Extracted, factor 1.0 (s)
      - Extracted, factor 1.25 (s)
-   * - Build and tests, with about 60 s for ``tests/cells_rc_test.tcl`` and 2 minutes for the layout and its tests
-     - 280
-     - 460
-     - 460
-   * - Primitives' sign-off
-     - 139
-     - 139
-     - 139
-   * - Amplifier's spec check: the Monte Carlo benches (about 470 s of it) at 3.46 times, the others at 3.71 times, the noise runs at 6.6 times
-     - 716
-     - 2680
-     - 3350
+   * - Build, tests, structure check and the primitives' sign-off: the whole run less the amplifier's two checks, with 2 minutes more for the layout and its tests
+     - 244
+     - 364
+     - 364
+   * - Amplifier's spec check: the Monte Carlo benches at 3.46 times, the others at 3.71 times, the noise runs at 6.6 times
+     - 431
+     - 1614
+     - 2017
    * - Amplifier's DRC, LVS and extraction
      - none yet
      - 120
      - 120
    * - Fault tail: the ``mirror_ratio_offset`` lane at 3.46 times, with its copy's rebuild and extraction
-     - 552
-     - 2000
-     - 2460
+     - 379
+     - 1407
+     - 1730
    * - Sensor, about 320 runs on two cores
      - none yet
      - 340
      - 420
    * - Whole run
-     - 1686
-     - about 5740 (96 minutes)
-     - about 6950 (116 minutes)
+     - 1054
+     - about 3850 (64 minutes)
+     - about 4650 (78 minutes)
 
-The projection misses the 60 minutes of the architecture on two cores, at both ends, and the high end comes near the 120 minutes after which CI doesn't land. Two terms carry it: the 930 Monte Carlo runs of the spec check and the 630 offset samples that the ``mirror_ratio_offset`` copy runs one after another at the end. Each extracted offset sample costs about 2.1 s of one core against 0.6 s on the schematic. On this 8-core machine the same work takes about a quarter of the wall time. What can still bring it down, none of it tried yet:
+The projection misses the 60 minutes of the architecture on two cores at both ends, by 4 to 18 minutes, though it stays well inside the 120 minutes after which CI doesn't land. Two terms carry it: the 930 Monte Carlo runs of the spec check and the 630 offset samples that the ``mirror_ratio_offset`` copy runs one after another at the end. Each extracted offset sample costs about 2.1 s of one core against 0.6 s on the schematic. On this 8-core machine the same work takes about a quarter of the wall time. What can still bring it down, none of it tried yet:
 
 * fewer nodes on the rings' body nets, towards the 43 s that merged nodes gave (a pitch of 20 um leaves 528 body resistors in the role cells against 973, with twice the tap resistance);
-* fewer nodes in the MiM array's extraction, which holds 774 of the role cells' 2,902 resistors at these sizes;
+* fewer nodes in the MiM array's extraction, which holds 774 of the composed netlist's 2,902 resistors at these sizes;
 * a ceiling on the extracted netlist's elements in place of the MOS instance count, renewed from the whole block's first two-core run, as design review R13 asks.
 
 The ceiling stays at 200 MOS instances until then; the amplifier has 179.

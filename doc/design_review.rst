@@ -217,7 +217,7 @@ The fifth turn put placing and routing in the library, switched the amplifier's 
      - Medium
      - Measure the run cost on extracted role cells at once, settle the solver and the rings' strap drawing before any block is drawn, and renew the ceiling in the unit that predicts the cost.
      - The run cost of the amplifier with its role cells extracted, with each solver and ring drawing, in ``doc/budget.rst``.
-     - Done for the solver and the rings; the ceiling's unit is renewed from the whole block's two-core run. ``benches/studies/irnmc_cells_cost.sh`` timed ``offset`` (30 samples), ``loop`` and ``dc`` at tt on one core with the role cells extracted (sizes of commit 6a85b79): 62.1, 4.9 and 10.8 s with KLU and grouped tap contacts, against 145.2, 11.0 and 36.4 s with the default solver and contacts all along the rings, and 18.0, 1.3 and 4.3 s on the schematic. ngspice's KLU solver is adopted in ``signoff/irnmc.toml`` and ``signoff/primitives.toml``, since it reads the same figures as the default solver at two corners of each (`the cell extraction report <reports/irnmc_cells_rc.rst>`__ for the amplifier, and the guard ring section of ``doc/primitives.rst`` for the primitives). The ``noise`` deck takes the default solver back, because ngspice's noise analysis refuses KLU. The guard ring's tap contacts now lie in groups at a 10 um pitch, which cuts the body-net resistors of the role cells from 2,773 to 973 at the same sizes. ``doc/budget.rst`` projects the whole run from these figures to 96 to 116 minutes on two cores, which misses the 60 minutes of the architecture; the terms that carry it and what can still bring it down are listed there.
+     - Done for the solver and the rings; the ceiling's unit is renewed from the whole block's two-core run. ``benches/studies/irnmc_cells_cost.sh`` timed ``offset`` (30 samples), ``loop`` and ``dc`` at tt on one core with the role cells extracted (sizes of commit 6a85b79): 62.1, 4.9 and 10.8 s with KLU and grouped tap contacts, against 145.2, 11.0 and 36.4 s with the default solver and contacts all along the rings, and 18.0, 1.3 and 4.3 s on the schematic. ngspice's KLU solver is adopted in ``signoff/irnmc.toml`` and ``signoff/primitives.toml``, since it reads the same figures as the default solver at two corners of each (`the cell extraction report <reports/irnmc_cells_rc.rst>`__ for the amplifier, and the guard ring section of ``doc/primitives.rst`` for the primitives). The ``noise`` deck takes the default solver back, because ngspice's noise analysis refuses KLU. The guard ring's tap contacts now lie in groups at a 10 um pitch, which cuts the body-net resistors of the role cells from 2,773 to 973 at the same sizes. ``doc/budget.rst`` projects the whole run from these figures to 64 to 78 minutes on two cores, which misses the 60 minutes of the architecture; the terms that carry it and what can still bring it down are listed there.
    * - R14
      - The core level adds a field to every device name, which the noise groups' reader can't place. After rc extraction thousands of wire resistors are noise sources in no group, Magic lists diffusion terminals in no fixed order, and the new level changes which mismatch draw each device gets at a seed.
      - High
