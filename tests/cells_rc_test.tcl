@@ -27,12 +27,10 @@ lassign [test::run signoff extract $config -j 2 --out $work/extract --to $work/e
 test::check "role cells extracted" [expr {$ready && $status == 0}] [string range $output end-400 end]
 
 # Compose with the top-level wiring of the allowances
-set extra {}
-foreach node {d1 d2 x1 x2 y1 m n1 n2 tail} {
-    lappend extra $node 30e-15
-}
+set extra [allowances::top_wiring]
 if {[catch {compose::netlist [test::slurp build/spice/irnmc.spice] irnmc $roles $work/extracted vss $extra} text]} {
     test::check "extracted cells composed" 0 $text
+    file delete -force $work
     test::summary
 }
 irnmc::write_file $work/cells_30f.spice $text
@@ -64,11 +62,8 @@ foreach corner $corners {
 if {[catch {allowances::model [allowances::read [test::slurp build/spice/irnmc.spice] irnmc $roles $work/extracted]} model]} {
     test::check "allowances read" 0 $model
 } else {
-    dict for {key value} $model {
-        set node [lindex [dict get $allowances::nodes $key] 0]
-        set more [expr {[llength [dict get $allowances::nodes $key]] == 1 && $node in $extra ? 30e-15 : 0.0}]
+    dict for {key wanted} [allowances::with_top $model] {
         set chosen [dict get $sizes wiring $key]
-        set wanted [expr {$value + $more}]
         test::check "allowance $key is current" [expr {abs($chosen - $wanted) <= 1e-15}] \
             [format "choices %.1f fF, extraction %.1f fF" [expr {$chosen * 1e15}] [expr {$wanted * 1e15}]]
     }

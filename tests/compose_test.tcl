@@ -84,6 +84,11 @@ set model [allowances::model $result]
 foreach {key value} {diode 3e-15 sink 6e-15 first 7e-15 mirror 8e-15 second 9e-15 out 50e-15 cm1 100e-15 cm2 20e-15} {
     test::check "allowance $key" [near [dict get $model $key] $value] "[dict get $model $key]"
 }
+set with_top [allowances::with_top $model]
+foreach {key value} {diode 33e-15 sink 36e-15 first 37e-15 mirror 38e-15 second 39e-15 out 50e-15 cm1 100e-15 cm2 20e-15} {
+    test::check "allowance $key with the top-level wiring" [near [dict get $with_top $key] $value] "[dict get $with_top $key]"
+}
+test::check "top-level wiring on nine nodes" [expr {[llength [allowances::top_wiring]] == 18 && [dict get [allowances::top_wiring] tail] == 30e-15}]
 set failed [catch {allowances::model [dict remove $result m]} message]
 test::check "missing model net fails" [expr {$failed && [string match "*no capacitance was read on m*" $message]}] $message
 

@@ -21,8 +21,6 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
 
 set study build/studies/irnmc_cells_rc
 set config benches/studies/irnmc_cells_rc.toml
-set extra_nodes {d1 d2 x1 x2 y1 m n1 n2 tail}
-set extra_farads 30e-15
 set groups {
     "input pair"         {irnmc_input}
     "recycling mirrors"  {irnmc_m7m8 irnmc_m10m9}
@@ -77,10 +75,7 @@ say "extracted the role cells into $study/extracted"
 
 # Compose the variants
 set top_text [irnmc::read_file build/spice/irnmc.spice]
-set extra {}
-foreach node $extra_nodes {
-    lappend extra $node $extra_farads
-}
+set extra [allowances::top_wiring]
 set variants [dict create schematic build/spice/irnmc.spice]
 foreach {name cells more} [list cells $roles {} cells_30f $roles $extra] {
     set path $study/netlists/$name.spice
@@ -193,13 +188,13 @@ foreach corner $solver_corners {
 if {[catch {allowances::model [allowances::read $top_text irnmc $roles $study/extracted]} model]} {
     fail $model
 }
+set chosen [allowances::with_top $model]
 set allowance_rows [list {"Allowance" "Extracted cells (fF)" "With the top-level wiring (fF)"}]
 dict for {key value} $model {
-    set node [lindex [dict get $allowances::nodes $key] 0]
-    set more [expr {[llength [dict get $allowances::nodes $key]] == 1 && $node in $extra_nodes ? $extra_farads : 0.0}]
+    set with [expr {[dict get $chosen $key] * 1e15}]
     lappend allowance_rows [list "``$key`` ([join [dict get $allowances::nodes $key] { to }])" \
-        [format %.1f [expr {$value * 1e15}]] [format %.0f [expr {($value + $more) * 1e15}]]]
-    say "allowance $key: [format %.1f [expr {$value * 1e15}]] fF extracted, [format %.0f [expr {($value + $more) * 1e15}]] fF with the top-level wiring"
+        [format %.1f [expr {$value * 1e15}]] [format %.0f $with]]
+    say "allowance $key: [format %.1f [expr {$value * 1e15}]] fF extracted, [format %.0f $with] fF with the top-level wiring"
 }
 
 # Prediction of the sizes in build/

@@ -14,6 +14,37 @@ namespace eval allowances {
         cm1    {n1 out}
         cm2    {n2 out}
     }
+
+    # Inner nodes that the top-level wiring loads, and by how much (F)
+    variable top_nodes {d1 d2 x1 x2 y1 m n1 n2 tail}
+    variable top_farads 30e-15
+}
+
+# Node and capacitance pairs of the top-level wiring, for compose::netlist
+proc allowances::top_wiring {} {
+    variable top_nodes
+    variable top_farads
+    set result {}
+    foreach node $top_nodes {
+        lappend result $node $top_farads
+    }
+    return $result
+}
+
+# Allowances with the top-level wiring added on every inner model node
+proc allowances::with_top {model} {
+    variable nodes
+    variable top_nodes
+    variable top_farads
+    set result {}
+    dict for {key value} $model {
+        set nets [dict get $nodes $key]
+        if {[llength $nets] == 1 && [lindex $nets 0] in $top_nodes} {
+            set value [expr {$value + $top_farads}]
+        }
+        dict set result $key $value
+    }
+    return $result
 }
 
 # Net of a piece of an extracted net: NET__anything is NET
