@@ -6,7 +6,7 @@ namespace eval kemrak {
 
 # Load kit data and the library
 source [file join $kemrak::root tech sky130.tcl]
-foreach part {check views draw ring row mirror pair caps} {
+foreach part {check views draw ring row mirror pair caps place route} {
     source [file join $kemrak::root lib $part.tcl]
 }
 package provide kemrak 0.1

@@ -85,6 +85,41 @@ namespace eval kemrak::tech {
         ring_contact_pitch 10000
         ring_contact_length  510
     }
+
+    # Spacing between placed cells' outlines by the kinds of their rings, nm
+    # Tap to tap (difftap.3) for two p-tap rings, p-tap to n-well (difftap.9)
+    # for an NMOS cell beside a PMOS cell. PMOS cells abut so that their
+    # n-wells merge, since any gap under 1.27 um fails nwell.2a.
+    variable spacing {
+        n_n      270
+        n_p      130
+        p_n      130
+        p_p        0
+        nwell   1270
+    }
+
+    # Block wiring, nm
+    # Vias are given as Magic draws them, cut and enclosure together. A via2
+    # centre keeps 0.185 um from a metal2 track's end (via2.4a), and a lone
+    # metal3 or metal4 piece holds at least 0.24 um2 (met3.6, met4.4a).
+    variable wiring {
+        lane_width      330
+        lane_pitch      630
+        m3_space        300
+        m4_space        300
+        m2_space        140
+        run_width       330
+        via1            260
+        via2            280
+        via3            320
+        via2_track_end  185
+        via_end         200
+        m2_pad          370
+        m3_area      240000
+        m4_area      240000
+        stub_out       1000
+        stub_width      330
+    }
 }
 
 # Rule or layout value by name
@@ -97,6 +132,24 @@ proc kemrak::tech::rule {name} {
         }
     }
     error "tech: no rule named $name"
+}
+
+# Spacing between two placed cells' rings, by kind (n or p)
+proc kemrak::tech::spacing {name} {
+    variable spacing
+    if {![dict exists $spacing $name]} {
+        error "tech: no cell spacing named $name"
+    }
+    return [dict get $spacing $name]
+}
+
+# Block wiring value by name
+proc kemrak::tech::wiring {name} {
+    variable wiring
+    if {![dict exists $wiring $name]} {
+        error "tech: no wiring value named $name"
+    }
+    return [dict get $wiring $name]
 }
 
 # MiM value by name
