@@ -15,7 +15,8 @@ LAYOUTS := $(CELLS:%=build/mag/%.mag)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 STREAMS := $(CELLS:%=build/gds/%.gds)
 PYTHON_EXE ?= python3
-SIZING := $(wildcard design/irnmc/*.tcl design/irnmc/tables/*.txt)
+LAYOUT_SCRIPTS := design/irnmc/layout.tcl $(wildcard design/irnmc/floorplan*.tcl design/irnmc/routes*.tcl)
+SIZING := $(filter-out $(LAYOUT_SCRIPTS),$(wildcard design/irnmc/*.tcl design/irnmc/tables/*.txt))
 ROLES := $(shell tclsh design/irnmc/roles.tcl)
 ifeq ($(strip $(ROLES)),)
 $(error design/irnmc/roles.tcl lists no role cell)
@@ -23,7 +24,8 @@ endif
 ROLE_VIEWS := $(foreach cell,$(ROLES),build/mag/$(cell).mag build/xschem/$(cell).sym build/xschem/$(cell).sch)
 
 .PHONY: all test tests signoff check-structure figures sizes tables mc-full clean
-all: $(LAYOUTS) $(NETLISTS) $(STREAMS) build/irnmc/sizes.tcl build/spice/irnmc.spice
+all: $(LAYOUTS) $(NETLISTS) $(STREAMS) build/irnmc/sizes.tcl build/spice/irnmc.spice \
+    build/mag/irnmc_core.mag build/gds/irnmc_core.gds
 
 # Draw one cell and its symbol and schematic
 # Old views go first, so a refused parameter leaves none behind.
@@ -52,6 +54,21 @@ build/xschem/irnmc.sym: design/irnmc/irnmc.sym
 	@cp $< $@
 
 build/spice/irnmc.spice: $(ROLE_VIEWS)
+
+# First stage placed and routed from its floorplan and routing table
+# The script deletes the old cell itself before it places anything.
+CORE_CELLS := $(shell echo 'source design/irnmc/floorplan_core.tcl; foreach row [dict get $$floorplan rows] {foreach entry $$row {puts [lindex $$entry 1]}}' | tclsh)
+ifeq ($(strip $(CORE_CELLS)),)
+$(error design/irnmc/floorplan_core.tcl places no cell)
+endif
+CORE_INPUTS := $(CORE_CELLS:%=build/mag/%.mag) build/spice/irnmc_core.spice build/irnmc/sizes.tcl \
+    design/irnmc/layout.tcl design/irnmc/floorplan_core.tcl design/irnmc/routes_core.tcl $(SOURCES)
+build/mag/irnmc_core.mag build/irnmc/irnmc_core.layout &: $(CORE_INPUTS)
+	@mkdir -p build/logs build/irnmc
+	@rm -f build/irnmc/irnmc_core.layout
+	@echo "magic: irnmc_core"
+	@lib/magic.sh design/irnmc/layout.tcl build build/irnmc/sizes.tcl build/spice/irnmc_core.spice >build/logs/irnmc_core.magic.log 2>&1 \
+	    || { grep -A8 '^error' build/logs/irnmc_core.magic.log >&2; exit 1; }
 
 # Stream one layout to GDS
 build/gds/%.gds: build/mag/%.mag
@@ -117,11 +134,11 @@ signoff: all
 	exit $$status
 
 # Guard rings and dummies of every cell, read from its GDS
-check-structure: $(STREAMS)
-	@$(PYTHON_EXE) check/structure.py $(STREAMS)
+check-structure: $(STREAMS) build/gds/irnmc_core.gds
+	@$(PYTHON_EXE) check/structure.py $(STREAMS) build/gds/irnmc_core.gds
 
 # Pictures for the user guide
-FIGURES := mirror_medium pair_medium row_large caps_medium
+FIGURES := mirror_medium pair_medium row_large caps_medium irnmc_core
 figures: $(FIGURES:%=build/gds/%.gds) build/spice/irnmc.spice
 	@for cell in $(FIGURES); do \
 	    $(PYTHON_EXE) doc/figures/render_cell.py build/gds/$$cell.gds doc/figures/$$cell.png || exit 1; \

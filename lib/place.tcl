@@ -452,6 +452,9 @@ proc kemrak::place::run {floorplan folder} {
     # Instances in the new cell
     addpath $folder
     kemrak::draw::start $target
+    if {[llength [cellname list children $target]] > 0} {
+        error "place: Magic loaded a saved $target from [cellname filepath $target]; delete it first"
+    }
     variable orientations
     dict for {instance entry} $placed {
         if {$instance eq "frame"} {

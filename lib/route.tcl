@@ -288,13 +288,13 @@ proc kemrak::route::reach_heights {placed net lane instance pin} {
     return [lmap box $boxes {expr {([lindex $box 1] + [lindex $box 3]) / 2}}]
 }
 
-# Height of a named track of the net, for a run or a side port
+# Height of a named track, of any net, for a run or a side port
 proc kemrak::route::track_height {placed net_of net at} {
     if {[llength $at] != 2} {
         error "route: net $net: '$at' is not an instance and a port"
     }
     lassign $at instance pin
-    set heights [join_heights $placed $net_of $net "at" $instance $pin]
+    set heights [reach_heights $placed $net "at" $instance $pin]
     return [lindex $heights 0]
 }
 

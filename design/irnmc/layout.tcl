@@ -35,3 +35,31 @@ if {$kemrak::draw::ports ne $ports} {
     error "layout: labelled ports '$kemrak::draw::ports' differ from the schematic's '$ports'"
 }
 puts "layout: wrote $cell"
+
+# Outlines and every net's wiring, for the design notes and the tests
+set nets [dict create]
+foreach shape [dict get $routed shapes] {
+    lassign $shape layer net box
+    if {$layer in {metal2 metal3 metal4}} {
+        dict lappend nets $net [list $layer $box]
+    }
+}
+foreach {instance pins} $connections {
+    foreach track [dict get $placed $instance tracks] {
+        lassign $track pin box
+        dict lappend nets [dict get $pins $pin] [list metal2 $box]
+    }
+}
+set cells [dict create]
+dict for {instance entry} $placed {
+    dict set cells $instance [dict get $entry outline]
+}
+set summary [file join $outdir irnmc $cell.layout]
+set channel [open $summary w]
+puts $channel "# Written by design/irnmc/layout.tcl"
+puts $channel [list outline [kemrak::route::block_outline $placed]]
+puts $channel [list cells $cells]
+puts $channel [list lanes [dict get $routed lanes]]
+puts $channel [list nets $nets]
+close $channel
+puts "layout: wrote $summary"

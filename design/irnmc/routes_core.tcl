@@ -4,7 +4,8 @@
 # the left), the instance ports each lane joins, the metal4 runs between
 # lanes at the height of a named track, and the port's stub.
 # n1 and y1 go round the input pair on lanes outside it, and the input lanes
-# lie either side of tail, clear of every run of n1 and y1.
+# lie either side of tail, down over the sinks, clear of every run of n1
+# and y1. A run's height may be any named track's, such as the frame's.
 set routes {
     inp {
         lanes {a {slot -1 joins {xinput inp}}}
@@ -34,18 +35,20 @@ set routes {
         lanes {
             a {slot -5 joins {xm11 y1}}
             b {slot -28}
-            c {slot -4 joins {xm13 y1 xm15m16 gate}}
+            c {slot -24 joins {xm13 y1}}
+            d {slot -17 joins {xm15m16 gate}}
         }
         runs {
             {from a to b at {xm11 y1}}
             {from b to c at {xm13 y1}}
+            {from c to d at {xm15m16 gate}}
         }
     }
     n1 {
         lanes {
             a {slot 5 joins {xm12 n1}}
             b {slot 28}
-            c {slot 4 joins {xm14 n1}}
+            c {slot 24 joins {xm14 n1}}
         }
         runs {
             {from a to b at {xm12 n1}}
@@ -54,17 +57,25 @@ set routes {
         port {side right lane b at {xm14 n1}}
     }
     z1 {
-        lanes {a {slot -3 joins {xm13 z1 xm15m16 in}}}
+        lanes {
+            a {slot -22 joins {xm13 z1}}
+            b {slot -16 joins {xm15m16 in}}
+        }
+        runs {{from a to b at {xm15m16 in}}}
     }
     z2 {
-        lanes {a {slot 3 joins {xm14 z2 xm15m16 out}}}
+        lanes {
+            a {slot 22 joins {xm14 z2}}
+            b {slot 16 joins {xm15m16 out}}
+        }
+        runs {{from a to b at {xm15m16 out}}}
     }
     ncas {
         lanes {
-            a {slot -2 joins {xm13 ncas}}
-            b {slot 2 joins {xm14 ncas} reach {frame body}}
+            a {slot -23 joins {xm13 ncas}}
+            b {slot 23 joins {xm14 ncas}}
         }
-        runs {{from a to b at {xm13 ncas}}}
+        runs {{from a to b at {frame body}}}
         port {side bottom lane a}
     }
     pcas {
@@ -85,8 +96,10 @@ set routes {
     }
     vss {
         lanes {
-            a {slot -6 joins {frame body xinput body xm13 body xm15m16 body xm15m16 source}}
-            b {slot 6 joins {frame body xinput body xm14 body xm15m16 body}}
+            a {slot -6 joins {frame body xinput body xm15m16 body xm15m16 source}}
+            b {slot 6 joins {frame body xinput body xm15m16 body}}
+            c {slot -25 joins {frame body xm13 body}}
+            d {slot 25 joins {frame body xm14 body}}
         }
         port {side bottom lane a}
     }
