@@ -63,7 +63,7 @@ $(error design/irnmc/floorplan_core.tcl places no cell)
 endif
 CORE_INPUTS := $(CORE_CELLS:%=build/mag/%.mag) build/spice/irnmc_core.spice build/irnmc/sizes.tcl \
     design/irnmc/layout.tcl design/irnmc/floorplan_core.tcl design/irnmc/routes_core.tcl $(SOURCES)
-build/mag/irnmc_core.mag build/irnmc/irnmc_core.layout &: $(CORE_INPUTS)
+build/mag/irnmc_core.mag build/mag/irnmc_core.block build/irnmc/irnmc_core.layout &: $(CORE_INPUTS)
 	@mkdir -p build/logs build/irnmc
 	@rm -f build/irnmc/irnmc_core.layout
 	@echo "magic: irnmc_core"

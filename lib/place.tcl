@@ -175,6 +175,69 @@ proc kemrak::place::bands {boxes} {
     return $result
 }
 
+# Geometry of a placed and routed block, for placing it at the next level
+# Its tracks are its ports' stubs past the outline, its edges those of its
+# frame, and its device extent is centred on its own axis, so the level
+# above puts that axis on its own.
+proc kemrak::place::block_geometry {placed routed} {
+    if {![dict exists $placed frame]} {
+        error "place: a block needs a frame to be placed like a cell"
+    }
+    set outline [dict get $placed frame outline]
+    set extents {}
+    dict for {instance entry} $placed {
+        if {$instance ne "frame"} {
+            lappend extents [dict get $entry extent]
+        }
+    }
+    lassign [bounds $extents] ex1 ey1 ex2 ey2
+    set half [expr {max(-$ex1, $ex2)}]
+    set tracks {}
+    foreach label [dict get $routed labels] {
+        lappend tracks $label
+    }
+    set metal2 {}
+    foreach shape [dict get $routed shapes] {
+        lassign $shape layer net box
+        if {$layer eq "metal2" && [string match "* port stub" [lindex $shape 3]]} {
+            lappend metal2 [list $net $box]
+        }
+    }
+    set bbox [bounds [concat [list $outline] [lmap piece $metal2 {lindex $piece 1}]]]
+    return [dict create outline $outline bbox $bbox kind m edges {left m right m bottom n top p} \
+        extent [list [expr {-$half}] $ey1 $half $ey2] tracks $tracks metal2 $metal2 ring {} \
+        ports [lsort -unique [lmap track $tracks {lindex $track 0}]]]
+}
+
+# Write and read a block's geometry beside its layout
+proc kemrak::place::write_block {path geometry} {
+    set channel [open $path w]
+    puts $channel "# Written by kemrak::place::write_block"
+    dict for {key value} $geometry {
+        puts $channel [list $key $value]
+    }
+    close $channel
+}
+
+proc kemrak::place::read_block {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines [lmap line [split $text \n] {
+        if {[string trim $line] eq {} || [string index $line 0] eq "#"} continue
+        set line
+    }]
+    if {[catch {dict create {*}[concat {*}$lines]} geometry]} {
+        error "place: $path is no block geometry"
+    }
+    foreach key {outline bbox kind edges extent tracks metal2 ring ports} {
+        if {![dict exists $geometry $key]} {
+            error "place: $path has no $key"
+        }
+    }
+    return $geometry
+}
+
 # Smallest box around boxes
 proc kemrak::place::bounds {boxes} {
     lassign [lindex $boxes 0] a b c d
@@ -324,15 +387,17 @@ proc kemrak::place::arrange {floorplan geometry} {
             }
             set cell_geometry [dict get $geometry $cell]
             set kind [dict get $cell_geometry kind]
+            set edges [edges $cell_geometry $orientation]
             if {$previous ne {}} {
-                incr x [kemrak::tech::spacing ${previous}_$kind]
+                incr x [between $previous [dict get $edges left] "$previous_instance and $instance"]
             }
             set outline [dict get $cell_geometry outline]
             lassign $outline ox1 oy1 ox2 oy2
             set extent [transform [dict get $cell_geometry extent] $outline $orientation $x 0]
-            lappend entries [list $instance $cell $orientation $x $kind $extent [expr {$ox2 - $ox1}] [expr {$oy2 - $oy1}]]
+            lappend entries [list $instance $cell $orientation $x $kind $extent [expr {$ox2 - $ox1}] [expr {$oy2 - $oy1}] $edges]
             incr x [expr {$ox2 - $ox1}]
-            set previous $kind
+            set previous [dict get $edges right]
+            set previous_instance $instance
         }
 
         # Centre the devices on the axis, on the drawing grid
@@ -346,9 +411,10 @@ proc kemrak::place::arrange {floorplan geometry} {
         set kinds [lsort -unique [lmap entry $entries {lindex $entry 4}]]
         set y 0
         foreach cell_below $below {
-            lassign $cell_below kind_below top
-            foreach kind $kinds {
-                set y [expr {max($y, $top + [kemrak::tech::spacing ${kind_below}_$kind])}]
+            lassign $cell_below kind_below top instance_below
+            foreach entry $entries {
+                set kind [dict get [lindex $entry 8] bottom]
+                set y [expr {max($y, $top + [between $kind_below $kind "$instance_below and [lindex $entry 0]"])}]
             }
         }
 
@@ -360,13 +426,18 @@ proc kemrak::place::arrange {floorplan geometry} {
         if {$frame && "p" in $kinds && "n" in $kinds} {
             error "place: row $row_index mixes NMOS and PMOS cells, and a framed block needs them in bands"
         }
+        if {$frame && "m" in $kinds} {
+            error "place: a framed block can't hold another framed block"
+        }
         set row_below {}
         foreach entry $entries {
-            lassign $entry instance cell orientation x kind extent width height
+            lassign $entry instance cell orientation x kind extent width height edges
             set outline [list [expr {$x + $shift}] $y [expr {$x + $shift + $width}] [expr {$y + $height}]]
+            set moved [list [expr {[lindex $extent 0] + $shift}] [expr {[lindex $extent 1] + $y}] \
+                [expr {[lindex $extent 2] + $shift}] [expr {[lindex $extent 3] + $y}]]
             dict set placed $instance [dict create cell $cell orientation $orientation kind $kind \
-                outline $outline row $row_index]
-            lappend row_below [list $kind [expr {$y + $height}]]
+                outline $outline extent $moved row $row_index]
+            lappend row_below [list [dict get $edges top] [expr {$y + $height}] $instance]
         }
         set below [concat $below $row_below]
     }
@@ -374,6 +445,31 @@ proc kemrak::place::arrange {floorplan geometry} {
         set placed [frame_band $placed $band_top]
     }
     return $placed
+}
+
+# Kind of each edge of a cell as oriented: n (p-tap), p (n-well) or m (both)
+# A role cell has one kind all round. A framed block gives its own edges.
+proc kemrak::place::edges {geometry orientation} {
+    set kind [dict get $geometry kind]
+    set edges [dict create left $kind right $kind bottom $kind top $kind]
+    if {[dict exists $geometry edges]} {
+        set edges [dict merge $edges [dict get $geometry edges]]
+    }
+    if {$orientation in {FN S}} {
+        set edges [dict merge $edges [dict create left [dict get $edges right] right [dict get $edges left]]]
+    }
+    if {$orientation in {FS S}} {
+        set edges [dict merge $edges [dict create bottom [dict get $edges top] top [dict get $edges bottom]]]
+    }
+    return $edges
+}
+
+# Spacing between two facing edges, by their kinds
+proc kemrak::place::between {first second where} {
+    if {[catch {kemrak::tech::spacing ${first}_$second} value]} {
+        error "place: no spacing is known between an edge of kind $first and one of kind $second ($where)"
+    }
+    return $value
 }
 
 # Width of the frame's ring and its clearance inside, nm
@@ -443,7 +539,12 @@ proc kemrak::place::run {floorplan folder} {
         foreach entry $row {
             set cell [lindex $entry 1]
             if {![dict exists $geometry $cell]} {
-                dict set geometry $cell [read_cell [file join $folder $cell.mag]]
+                set block [file join $folder $cell.block]
+                if {[file isfile $block]} {
+                    dict set geometry $cell [read_block $block]
+                } else {
+                    dict set geometry $cell [read_cell [file join $folder $cell.mag]]
+                }
             }
         }
     }
@@ -461,13 +562,21 @@ proc kemrak::place::run {floorplan folder} {
             continue
         }
         set cell [dict get $entry cell]
-        lassign [dict get $entry outline] x1 y1 x2 y2
+        set cell_geometry [dict get $geometry $cell]
+        set outline [dict get $cell_geometry outline]
+        set bbox $outline
+        if {[dict exists $cell_geometry bbox]} {
+            set bbox [dict get $cell_geometry bbox]
+        }
+        lassign [dict get $entry outline] x y
+        set target [transform $bbox $outline [dict get $entry orientation] $x $y]
+        lassign $target x1 y1
         box values [kemrak::draw::um $x1] [kemrak::draw::um $y1] [kemrak::draw::um $x1] [kemrak::draw::um $y1]
         getcell $cell [dict get $orientations [dict get $entry orientation]]
         identify $instance
         set drawn [lmap value [box values] {expr {$value * 5}}]
-        if {$drawn ne [list $x1 $y1 $x2 $y2]} {
-            error "place: Magic placed $instance at $drawn, not at $x1 $y1 $x2 $y2"
+        if {$drawn ne $target} {
+            error "place: Magic placed $instance at $drawn, not at $target"
         }
     }
 

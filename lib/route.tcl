@@ -124,11 +124,16 @@ proc kemrak::route::plan {placed table connections ports {keepouts {}}} {
                 set hit 0
                 foreach track [tracks_of $placed $instance $pin] {
                     lassign $track tx1 ty1 tx2 ty2
-                    set y [expr {($ty1 + $ty2) / 2}]
+                    set y [via_height $placed $instance $track]
                     if {$y < $low || $y > $high} {
                         continue
                     }
                     set end [value via2_track_end]
+                    if {$ty2 - $ty1 > $tx2 - $tx1} {
+                        # A block's port stub runs along the lane, so the via
+                        # only has to lie inside its width
+                        set end [expr {[value via2] / 2}]
+                    }
                     if {$x - $end < $tx1 || $x + $end > $tx2} {
                         error "route: lane $name of $net at x = [um $x] misses the $pin track of $instance, which runs from [um $tx1] to [um $tx2] (a via2 keeps [um $end] from its ends)"
                     }
@@ -190,7 +195,8 @@ proc kemrak::route::plan {placed table connections ports {keepouts {}}} {
                     lassign $strip sx1 sy1 sx2 sy2
                     set y [expr {($sy1 + $sy2) / 2}]
                     set pad [square $x $y [value m2_pad]]
-                    if {$y < $ly1 || $y > $ly2 || [lindex $pad 0] < $sx1 || [lindex $pad 2] > $sx2} {
+                    set margin [expr {[value via2] / 2 + 25}]
+                    if {$y - $margin < $ly1 || $y + $margin > $ly2 || [lindex $pad 0] < $sx1 || [lindex $pad 2] > $sx2} {
                         continue
                     }
                     if {[crowded $pad $net $metal2 $shapes]} {
@@ -272,7 +278,26 @@ proc kemrak::route::join_heights {placed net_of net lane instance pin} {
     if {[llength $boxes] == 0} {
         error "route: $instance has no $pin [expr {$pin eq "body" ? "ring" : "track"}]"
     }
-    return [lmap box $boxes {expr {([lindex $box 1] + [lindex $box 3]) / 2}}]
+    return [lmap box $boxes {via_height $placed $instance $box}]
+}
+
+# Height of a via2 on a track: its centre line, or for a block's vertical
+# port stub the end away from the block, so the lane keeps clear of the
+# block's own lanes
+proc kemrak::route::via_height {placed instance box} {
+    lassign $box x1 y1 x2 y2
+    if {$y2 - $y1 <= $x2 - $x1} {
+        return [expr {($y1 + $y2) / 2}]
+    }
+    set reach [expr {[value via2] / 2 + 45}]
+    lassign [dict get $placed $instance outline] ox1 oy1 ox2 oy2
+    if {$y2 <= $oy1} {
+        return [expr {$y1 + $reach}]
+    }
+    if {$y1 >= $oy2} {
+        return [expr {$y2 - $reach}]
+    }
+    return [expr {($y1 + $y2) / 2}]
 }
 
 # Heights of another port's tracks, which a lane reaches without joining
@@ -349,7 +374,7 @@ proc kemrak::route::port_place {placed net_of net port} {
     set side [dict get $port side]
     set outline [block_outline $placed]
     lassign $outline x1 y1 x2 y2
-    set inside [expr {[value via2] / 2 + [value via2_track_end]}]
+    set inside [value port_inset]
     switch -- $side {
         bottom {set y [expr {$y1 + $inside}]}
         top    {set y [expr {$y2 - $inside}]}
@@ -442,18 +467,37 @@ proc kemrak::route::check_spacing {shapes metal2} {
         if {$layer eq "metal2"} {
             set others [concat $own $metal2]
         }
-        foreach a $own {
+        # Pieces of one net that touch, directly or through others
+        set count [llength $own]
+        set group [lsearch -all $own *]
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $own $i] -> net_i box_i
+                lassign [lindex $own $j] -> net_j box_j
+                if {$net_i eq $net_j && [gap $box_i $box_j] <= 0} {
+                    set gi [lindex $group $i]
+                    set gj [lindex $group $j]
+                    set group [lmap g $group {expr {$g == $gj ? $gi : $g}}]
+                }
+            }
+        }
+        foreach a $own group_a $group {
             lassign $a -> net_a box_a what_a
-            foreach b $others {
+            foreach b $others index [lsearch -all $others *] {
                 lassign $b -> net_b box_b what_b
-                if {$net_a eq $net_b} {
+                set distance [gap $box_a $box_b]
+                if {$distance >= $space} {
                     continue
                 }
-                set distance [gap $box_a $box_b]
-                if {$distance < $space} {
-                    set how [expr {$distance < 0 ? "overlaps" : "comes [um $distance] from"}]
-                    error "route: $what_a ($net_a) $how $what_b ($net_b) on $layer at [um_box $box_a]"
+                if {$net_a eq $net_b && ($distance <= 0 || $index >= $count || [lindex $group $index] == $group_a)} {
+                    continue
                 }
+
+                # Two drawn pieces of one net that don't touch still need the
+                # spacing. A cell's own metal of the same net is left out, as
+                # its tracks come in tiles that only join when merged.
+                set how [expr {$distance < 0 ? "overlaps" : "comes [um $distance] from"}]
+                error "route: $what_a ($net_a) $how $what_b ($net_b) on $layer at [um_box $box_a]"
             }
         }
     }

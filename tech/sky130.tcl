@@ -86,22 +86,30 @@ namespace eval kemrak::tech {
         ring_contact_length  510
     }
 
-    # Spacing between placed cells' outlines by the kinds of their rings, nm
+    # Spacing between placed cells' outlines by the kinds of their edges, nm
     # Tap to tap (difftap.3) for two p-tap rings, p-tap to n-well (difftap.9)
     # for an NMOS cell beside a PMOS cell. PMOS cells abut so that their
-    # n-wells merge, since any gap under 1.27 um fails nwell.2a.
+    # n-wells merge, since any gap under 1.27 um fails nwell.2a. A framed
+    # block's side (m) holds both, so an NMOS cell keeps tap to tap from it
+    # and a PMOS cell can't stand beside it.
     variable spacing {
         n_n      270
         n_p      130
         p_n      130
         p_p        0
+        n_m      270
+        m_n      270
         nwell   1270
     }
 
     # Block wiring, nm
     # Vias are given as Magic draws them, cut and enclosure together. A via2
     # centre keeps 0.185 um from a metal2 track's end (via2.4a), and a lone
-    # metal3 or metal4 piece holds at least 0.24 um2 (met3.6, met4.4a).
+    # metal3 or metal4 piece holds at least 0.24 um2 (met3.6, met4.4a). A
+    # port stub reaches 0.7 um past a block's outline, clear of the tracks of
+    # a cell placed at the spacing. The level above lands its via2 at the
+    # stub's far end, so its lane keeps the metal3 spacing from any lane
+    # inside the outline.
     variable wiring {
         lane_width      330
         lane_pitch      630
@@ -117,7 +125,8 @@ namespace eval kemrak::tech {
         m2_pad          370
         m3_area      240000
         m4_area      240000
-        stub_out       1000
+        stub_out        700
+        port_inset      325
         stub_width      330
     }
 }

@@ -34,6 +34,7 @@ kemrak::draw::save_to $cell [file join $folder $cell.mag]
 if {$kemrak::draw::ports ne $ports} {
     error "layout: labelled ports '$kemrak::draw::ports' differ from the schematic's '$ports'"
 }
+kemrak::place::write_block [file join $folder $cell.block] [kemrak::place::block_geometry $placed $routed]
 puts "layout: wrote $cell"
 
 # Outlines and every net's wiring, for the design notes and the tests
