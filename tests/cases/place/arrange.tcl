@@ -1,0 +1,66 @@
+# Arranged rows and their hand outlines
+
+# Cell geometry as read_cell returns it, in nm
+# Each short cell has its straps on the right, so its devices sit left of
+# the middle of its outline.
+set geometry {
+    tall_n  {kind n outline {-500 -1000 2500 5000} extent {0 0 2000 4000}}
+    short_n {kind n outline {-500 -1000 2000 2000} extent {0 0 1000 1000}}
+    tall_p  {kind p outline {-600 -1200 2400 4800} extent {0 0 1800 3600}}
+    short_p {kind p outline {-600 -1200 1900 1800} extent {0 0 800 600}}
+}
+
+# Floorplans and the outlines worked out by hand
+# In nmos_tall_left the devices span 500 to 4770 before centring (b starts
+# at 3000 + 270), so the row moves by -2635.
+set arrangements {
+    nmos_tall_left {cell t rows {{{a tall_n N} {b short_n N}}}} {
+        a {outline {-2635 0 365 6000}}
+        b {outline {635 0 3135 3000}}
+    }
+    nmos_tall_right {cell t rows {{{b short_n N} {a tall_n N}}}} {
+        b {outline {-2885 0 -385 3000}}
+        a {outline {-115 0 2885 6000}}
+    }
+    nmos_pmos_tall_left {cell t rows {{{a tall_n N} {p short_p N}}}} {
+        a {outline {-2515 0 485 6000}}
+        p {outline {615 0 3115 3000}}
+    }
+    nmos_pmos_tall_right {cell t rows {{{p short_p N} {a tall_n N}}}} {
+        p {outline {-2865 0 -365 3000}}
+        a {outline {-235 0 2765 6000}}
+    }
+    rows_stacked {cell t rows {{{a tall_n N} {b short_n N}} {{c short_n N}} {{p tall_p N}} {{q short_p N}}}} {
+        a {outline {-2635 0 365 6000}}
+        b {outline {635 0 3135 3000}}
+        c {outline {-1000 6270 1500 9270}}
+        p {outline {-1500 9400 1500 15400}}
+        q {outline {-1000 15400 1500 18400}}
+    }
+    nmos_over_pmos {cell t rows {{{p short_p N}} {{a tall_n N}}}} {
+        p {outline {-1000 0 1500 3000}}
+        a {outline {-1500 3130 1500 9130}}
+    }
+    flipped {cell t rows {{{b short_n FN}}}} {
+        b {outline {-1500 0 1000 3000}}
+    }
+    framed {cell t frame 1 rows {{{a tall_n N} {b short_n N}} {{p tall_p N}}}} {
+        a {outline {-2635 0 365 6000}}
+        b {outline {635 0 3135 3000}}
+        p {outline {-1500 6810 1500 12810}}
+        frame {outline {-3315 -680 3815 12810} ring {-2905 -270 3405 6270} well {-3315 6810 3815 12810}}
+    }
+}
+
+# Floorplans that must stop, with words the message must hold
+# The last two put an NMOS row outside the frame's NMOS band. The frame then
+# comes out over the PMOS row or short of the top NMOS row.
+set refusals {
+    orientation_unknown {cell t rows {{{a tall_n R90}}}} {a R90}
+    instance_twice {cell t rows {{{a tall_n N} {a short_n N}}}} {a twice}
+    row_empty {cell t rows {{{a tall_n N}} {}}} {{row 2} empty}
+    framed_row_mixed {cell t frame 1 rows {{{a tall_n N} {p short_p N}}}} {{row 1} mixes}
+    geometry_missing {cell t rows {{{a tall_n N} {x long_n N}}}} {long_n x}
+    framed_pmos_below {cell t frame 1 rows {{{p short_p N}} {{a tall_n N}}}} {place:}
+    framed_nmos_above {cell t frame 1 rows {{{a tall_n N}} {{p short_p N}} {{b short_n N}}}} {place:}
+}
