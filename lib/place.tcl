@@ -66,7 +66,9 @@ proc kemrak::place::read_cell {path} {
 
     # Nets of the metal1, via1 and metal2 pieces
     set pieces {}
-    foreach {layer planes} {metal1 {1} viali {1} via1 {1 2} metal2 {2} m2contact {1 2}} {
+    set contacts {ndiffc pdiffc psubdiffcont nsubdiffcont polycont}
+    foreach {layer planes} [list {*}[concat {*}[lmap layer $contacts {list $layer {0}}]] \
+            locali {0} viali {0 1} metal1 {1} via1 {1 2} metal2 {2}] {
         if {[dict exists $paint $layer]} {
             foreach box [dict get $paint $layer] {
                 lappend pieces [list $layer $planes $box]
@@ -103,6 +105,7 @@ proc kemrak::place::read_cell {path} {
     # Tracks and ring strips, as the wide bands of each net's metal
     set tracks {}
     set metal2 {}
+    set lower {}
     set ring {}
     set by_net [dict create]
     foreach piece $pieces group $groups {
@@ -112,8 +115,18 @@ proc kemrak::place::read_cell {path} {
             lappend metal2 [list $net $box]
             dict lappend by_net $net,2 $box
         }
-        if {1 in $planes && $layer ne "via1"} {
+        if {$layer in {metal1 viali}} {
             dict lappend by_net $net,1 $box
+        }
+
+        # Local interconnect and metal1 of each net, contacts included
+        if {$net ne {}} {
+            if {0 in $planes} {
+                lappend lower [list $net li $box]
+            }
+            if {1 in $planes} {
+                lappend lower [list $net metal1 $box]
+            }
         }
     }
     foreach net [lsort -unique [dict values $net_of]] {
@@ -133,7 +146,7 @@ proc kemrak::place::read_cell {path} {
     }
     set ports [lsort -unique [dict values $net_of]]
     return [dict create outline $outline kind $kind extent $extent tracks $tracks \
-        metal2 $metal2 ring $ring ports $ports]
+        metal2 $metal2 lower $lower ring $ring ports $ports]
 }
 
 # Horizontal bands of a set of boxes on one layer
@@ -426,6 +439,12 @@ proc kemrak::place::arrange {floorplan geometry} {
         if {$frame && "p" in $kinds && "n" in $kinds} {
             error "place: row $row_index mixes NMOS and PMOS cells, and a framed block needs them in bands"
         }
+        if {$frame && $row_index == 1 && $kinds ne {n}} {
+            error "place: row 1 of a framed block holds PMOS cells, and its NMOS band must come first"
+        }
+        if {$frame && $kinds eq {n} && [lsearch [lmap cell $below {lindex $cell 0}] p] >= 0} {
+            error "place: row $row_index holds NMOS cells above the PMOS band of a framed block"
+        }
         if {$frame && "m" in $kinds} {
             error "place: a framed block can't hold another framed block"
         }
@@ -608,6 +627,14 @@ proc kemrak::place::run {floorplan folder} {
             }
             dict set entry $key $moved
         }
+        set moved {}
+        if {[dict exists $cell_geometry lower]} {
+            foreach item [dict get $cell_geometry lower] {
+                lassign $item net layer box
+                lappend moved [list $net $layer [transform $box $outline $orientation $x $y]]
+            }
+        }
+        dict set entry lower $moved
         dict set entry ports [dict get $cell_geometry ports]
         dict set placed $instance $entry
     }

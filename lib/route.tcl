@@ -44,6 +44,10 @@ proc kemrak::route::plan {placed table connections ports {keepouts {}}} {
         }
     }
 
+    if {[dict exists $placed frame] && ![dict exists $net_of frame body]} {
+        error "route: no lane joins the frame's ring (frame body), so it has no net and no tie"
+    }
+
     # Lanes, their vias and stacks, net by net
     set shapes {}
     set labels {}
@@ -229,7 +233,7 @@ proc kemrak::route::plan {placed table connections ports {keepouts {}}} {
     foreach {name box} $keepouts {
         foreach shape $shapes {
             lassign $shape layer net shape_box what
-            if {$layer in {metal3 metal4 via2 via3} && [overlap $shape_box $box]} {
+            if {[overlap $shape_box $box]} {
                 error "route: $what enters the keep-out $name at [um_box $shape_box]"
             }
         }
@@ -249,8 +253,8 @@ proc kemrak::route::lanes_of {net routes} {
     dict for {name lane} $lanes {
         kemrak::check::keys "route: net $net lane $name" $lane {slot} {joins reach}
         set slot [dict get $lane slot]
-        if {![string is integer -strict $slot]} {
-            error "route: net $net lane $name: slot '$slot' is not a whole number"
+        if {![regexp {^-?(0|[1-9][0-9]{0,3})$} $slot]} {
+            error "route: net $net lane $name: slot '$slot' is not a whole number in plain decimal"
         }
         foreach key {joins reach} {
             if {![dict exists $lane $key]} {
@@ -287,7 +291,8 @@ proc kemrak::route::join_heights {placed net_of net lane instance pin} {
 proc kemrak::route::via_height {placed instance box} {
     lassign $box x1 y1 x2 y2
     if {$y2 - $y1 <= $x2 - $x1} {
-        return [expr {($y1 + $y2) / 2}]
+        set grid $kemrak::tech::grid
+        return [expr {(($y1 + $y2) / (2 * $grid)) * $grid}]
     }
     set reach [expr {[value via2] / 2 + 45}]
     lassign [dict get $placed $instance outline] ox1 oy1 ox2 oy2

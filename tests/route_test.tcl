@@ -68,11 +68,11 @@ lassign [lindex [shape $routed "via2 of lane a of outn on mp a"] 2] x1 y1 x2 y2
 set centre [expr {$x1 eq {} ? {} : [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]}]
 test::check "route clean via2 centre on the mp a track" [expr {$centre eq {-1890 5560}}] "centre '$centre'"
 check_box $routed "run of tail from lane a to lane b" metal4 {-1425 995 1425 1325}
-check_box $routed "outp port stub" metal2 {1725 7500 2055 9010}
-check_box $routed "vss port stub" metal2 {-3315 -1600 -2985 -90}
+check_box $routed "outp port stub" metal2 {1725 7500 2055 8710}
+check_box $routed "vss port stub" metal2 {-3315 -1380 -2985 -170}
 set labels [dict get $routed labels]
-test::check "route clean outp label past the top" [expr {[list outp {1725 8010 2055 9010}] in $labels}] $labels
-test::check "route clean vss label past the bottom" [expr {[list vss {-3315 -1600 -2985 -600}] in $labels}] $labels
+test::check "route clean outp label past the top" [expr {[list outp {1725 8010 2055 8710}] in $labels}] $labels
+test::check "route clean vss label past the bottom" [expr {[list vss {-3315 -1380 -2985 -680}] in $labels}] $labels
 
 # Check every ring carries a stack
 foreach {instance net} {mn1 vss mn2 vss mp vdd frame vss} {
@@ -96,7 +96,7 @@ set stops {
     schematic_port_unrouted {outn mp a}
     block_port_unrouted     {inn port}
     ring_unstacked          {vss mn2 ring}
-    frame_untied            {vss frame ring}
+    frame_untied            {frame ring}
     keepout_entered         {outp shield}
     stub_keepout            {vss pad}
     join_other_net          {inp inn mn2 g}

@@ -50,6 +50,12 @@ foreach {instance pins} $connections {
         lassign $track pin box
         dict lappend nets [dict get $pins $pin] [list metal2 $box]
     }
+    foreach piece [dict get $placed $instance lower] {
+        lassign $piece pin layer box
+        if {[dict exists $pins $pin]} {
+            dict lappend nets [dict get $pins $pin] [list $layer $box]
+        }
+    }
 }
 set cells [dict create]
 dict for {instance entry} $placed {

@@ -1,0 +1,215 @@
+# First stage layout: repeat, extraction and n1 wiring
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+cd $test::root
+source design/irnmc/allowances.tcl
+
+foreach path {build/mag/irnmc_core.mag build/irnmc/irnmc_core.layout build/spice/irnmc_core.spice build/irnmc/sizes.tcl} {
+    if {![file isfile $path]} {
+        test::check "built $path" 0 "run make first"
+        test::summary
+        exit 1
+    }
+}
+
+# Lines of a saved cell without its timestamps
+proc cell_lines {path} {
+    lmap line [split [test::slurp $path] \n] {
+        if {[string match "timestamp *" $line]} continue
+        set line
+    }
+}
+
+# Run the layout twice in a scratch folder
+puts "core layout: two runs in a row"
+set work build/tests/core_repeat
+file delete -force $work
+file mkdir [file join $work mag] [file join $work irnmc]
+source design/irnmc/floorplan_core.tcl
+foreach row [dict get $floorplan rows] {
+    foreach entry $row {
+        file copy -force [file join build mag [lindex $entry 1].mag] [file join $work mag]
+    }
+}
+set saved {}
+foreach pass {1 2} {
+    lassign [test::run lib/magic.sh design/irnmc/layout.tcl $work build/irnmc/sizes.tcl build/spice/irnmc_core.spice] status output
+    test::check "layout run $pass" [expr {$status == 0}] $output
+    set path [file join $work mag irnmc_core.mag]
+    lappend saved [expr {[file isfile $path] ? [cell_lines $path] : {}}]
+}
+lassign $saved first second
+test::check "second run gives the same cell" [expr {$first ne {} && $first eq $second}]
+set uses [llength [lsearch -all $second "use *"]]
+test::check "second run places each instance once" [expr {$uses == 8}] "$uses instances"
+
+# Extract the core and read each net's devices, rc pieces joined
+puts "core layout: signoff extract signoff/irnmc.toml irnmc_core"
+lassign [test::run signoff extract signoff/irnmc.toml irnmc_core] status output
+test::check "core extracts" [expr {$status == 0 && [file isfile build/extracted/irnmc_core.spice]}] $output
+
+# Union of nodes through wire resistors
+proc find {parents node} {
+    upvar $parents parent
+    if {![info exists parent($node)]} {
+        set parent($node) $node
+    }
+    while {$parent($node) ne $node} {
+        set node $parent($node)
+    }
+    return $node
+}
+
+# Kit devices of each net: model, terminal (g, b, or sd for either diffusion), w and l
+proc net_devices {lines ports} {
+    array set parent {}
+    set devices {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set kind [string tolower [string index [lindex $words 0] 0]]
+        if {$kind eq "r"} {
+            set a [find parent [lindex $words 1]]
+            set b [find parent [lindex $words 2]]
+            set parent($a) $b
+        } elseif {$kind eq "x" && [string match sky130_fd_pr__* [lindex $words 5]]} {
+            set size {}
+            foreach word [lrange $words 6 end] {
+                if {[regexp -nocase {^([wl])=([0-9.e+-]+)$} $word -> key value]} {
+                    lappend size [string tolower $key] [expr {double($value)}]
+                }
+            }
+            lappend devices [list [lrange $words 1 4] [lindex $words 5] [dict get $size w] [dict get $size l]]
+        }
+    }
+    set result {}
+    foreach device $devices {
+        lassign $device nodes model w l
+        foreach node $nodes terminal {sd g sd b} {
+            set root [find parent $node]
+            dict lappend result $root [list $model $terminal $w $l]
+        }
+    }
+    set named {}
+    foreach port $ports {
+        set root [find parent $port]
+        set list [expr {[dict exists $result $root] ? [dict get $result $root] : {}}]
+        dict set named $port [lsort $list]
+    }
+    return $named
+}
+
+# The schematic's devices of each net, through the role cells
+proc schematic_devices {text ports} {
+    set blocks [compose::blocks $text]
+    lassign [compose::block $blocks irnmc_core schematic] core_ports core_lines
+    set lines {}
+    foreach line [lrange $core_lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![regexp -nocase {^x} [lindex $words 0]]} continue
+        lassign [compose::block $blocks [lindex $words end] schematic] cell_ports cell_lines
+        set map {}
+        foreach pin $cell_ports net [lrange $words 1 end-1] {
+            dict set map $pin $net
+        }
+        foreach cell_line [lrange $cell_lines 1 end] {
+            set parts [regexp -all -inline {\S+} $cell_line]
+            if {![regexp -nocase {^x} [lindex $parts 0]]} continue
+            set nets [lmap net [lrange $parts 1 4] {dict get $map $net}]
+            set size [lmap word [lrange $parts 6 end] {
+                if {![regexp -nocase {^([wl])=} $word]} continue
+                string tolower $word
+            }]
+            lappend lines "X $nets [lindex $parts 5] $size"
+        }
+    }
+    return [net_devices $lines $ports]
+}
+
+set nets {n1 inp inn tail vss vdd}
+if {[catch {
+    set extracted_text [test::slurp build/extracted/irnmc_core.spice]
+    lassign [compose::block [compose::blocks $extracted_text] irnmc_core "the extraction"] -> extracted_lines
+    set extracted [net_devices $extracted_lines $nets]
+    set expected [schematic_devices [test::slurp build/spice/irnmc_core.spice] $nets]
+} message]} {
+    test::check "extracted and schematic nets read" 0 $message
+    set extracted {}
+    set expected {}
+}
+foreach net $nets {
+    set got [expr {[dict exists $extracted $net] ? [dict get $extracted $net] : {}}]
+    set want [expr {[dict exists $expected $net] ? [dict get $expected $net] : {}}]
+    test::check "extracted $net joins its ports and nothing else" [expr {$want ne {} && $got eq $want}] \
+        "[llength $got] terminals extracted, [llength $want] in the schematic"
+}
+
+# Area and perimeter of the union of boxes, nm2 and nm
+proc union_figures {boxes} {
+    set xs [lsort -integer -unique [concat {*}[lmap box $boxes {list [lindex $box 0] [lindex $box 2]}]]]
+    set ys [lsort -integer -unique [concat {*}[lmap box $boxes {list [lindex $box 1] [lindex $box 3]}]]]
+    set columns [expr {[llength $xs] - 1}]
+    set rows [expr {[llength $ys] - 1}]
+    array set covered {}
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        for {set i [lsearch -exact $xs $x1]} {[lindex $xs $i] < $x2} {incr i} {
+            for {set j [lsearch -exact $ys $y1]} {[lindex $ys $j] < $y2} {incr j} {
+                set covered($i,$j) 1
+            }
+        }
+    }
+    set area 0
+    set perimeter 0
+    foreach key [array names covered] {
+        lassign [split $key ,] i j
+        set width [expr {[lindex $xs [expr {$i + 1}]] - [lindex $xs $i]}]
+        set height [expr {[lindex $ys [expr {$j + 1}]] - [lindex $ys $j]}]
+        incr area [expr {$width * $height}]
+        foreach {di dj side} [list -1 0 $height 1 0 $height 0 -1 $width 0 1 $width] {
+            if {![info exists covered([expr {$i + $di}],[expr {$j + $dj}])]} {
+                incr perimeter $side
+            }
+        }
+    }
+    return [list $area $perimeter]
+}
+
+# n1 wiring capacitance by hand from the drawn lengths
+# Area and fringe capacitance to substrate of each layer, aF/um2 and aF/um,
+# as the kit's Magic technology file gives them (defaultareacap and
+# defaultperimeter); couplings to other nets are taken as to ground. The
+# cells' drain columns count too, as local interconnect and metal1.
+set kit {li {36.99 40.70} metal1 {25.78 40.57} metal2 {17.5 37.76} metal3 {12.37 40.99} metal4 {8.42 36.68}}
+set summary [test::slurp build/irnmc/irnmc_core.layout]
+set layers {}
+foreach shape [dict get $summary nets n1] {
+    lassign $shape layer box
+    dict lappend layers $layer $box
+}
+set hand 0.0
+foreach layer [dict keys $kit] {
+    if {![dict exists $layers $layer]} {
+        test::check "n1 has $layer in the layout summary" 0
+        continue
+    }
+    lassign [union_figures [dict get $layers $layer]] area perimeter
+    lassign [dict get $kit $layer] per_area per_length
+    set part [expr {$per_area * $area / 1e6 + $per_length * $perimeter / 1e3}]
+    puts [format "core layout: n1 %-6s %8.2f um2 %8.2f um %6.2f fF" $layer [expr {$area / 1e6}] [expr {$perimeter / 1e3}] [expr {$part / 1e3}]]
+    set hand [expr {$hand + $part}]
+}
+set hand [expr {$hand * 1e-18}]
+set read 0.0
+foreach line $extracted_lines {
+    set parts [regexp -all -inline {\S+} $line]
+    if {![regexp -nocase {^c} [lindex $parts 0]]} continue
+    set ends [lmap piece [lrange $parts 1 2] {allowances::base $piece}]
+    if {[llength [lsearch -all $ends n1]] == 1} {
+        set read [expr {$read + [allowances::farads [lindex $parts 3]]}]
+    }
+}
+puts [format "core layout: n1 wiring %.2f fF by hand, %.2f fF extracted" [expr {$hand * 1e15}] [expr {$read * 1e15}]]
+test::check "n1 wiring within a factor of 1.5 of the hand sum" \
+    [expr {$hand > 0 && $read > 0 && $read / $hand < 1.5 && $hand / $read < 1.5}] \
+    [format "hand %.2f fF, extracted %.2f fF" [expr {$hand * 1e15}] [expr {$read * 1e15}]]
+test::summary
