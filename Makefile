@@ -23,7 +23,7 @@ endif
 ROLE_VIEWS := $(foreach cell,$(ROLES),build/mag/$(cell).mag build/xschem/$(cell).sym build/xschem/$(cell).sch)
 
 .PHONY: all test tests signoff check-structure figures sizes tables mc-full clean
-all: $(LAYOUTS) $(NETLISTS) $(STREAMS) build/irnmc/sizes.tcl build/spice/irnmc.spice
+all: $(LAYOUTS) $(NETLISTS) $(STREAMS) build/irnmc/sizes.tcl build/spice/irnmc.spice build/spice/irnmc_core.spice
 
 # Draw one cell and its symbol and schematic
 # Old views go first, so a refused parameter leaves none behind.
@@ -42,16 +42,17 @@ build/mag/irnmc_%.mag build/xschem/irnmc_%.sym build/xschem/irnmc_%.sch &: build
 	@lib/magic.sh design/irnmc/build_roles.tcl build build/irnmc/sizes.tcl irnmc_$* >build/logs/irnmc_$*.magic.log 2>&1 \
 	    || { grep -A8 '^error' build/logs/irnmc_$*.magic.log >&2; exit 1; }
 
-# Amplifier top schematic and symbol, beside the role cells' views
-build/xschem/irnmc.sch: design/irnmc/irnmc.sch
+# Amplifier and first-stage schematics and symbols, beside the role cells' views
+build/xschem/irnmc.sch build/xschem/irnmc_core.sch: build/xschem/%.sch: design/irnmc/%.sch
 	@mkdir -p build/xschem
 	@cp $< $@
 
-build/xschem/irnmc.sym: design/irnmc/irnmc.sym
+build/xschem/irnmc.sym build/xschem/irnmc_core.sym: build/xschem/%.sym: design/irnmc/%.sym
 	@mkdir -p build/xschem
 	@cp $< $@
 
-build/spice/irnmc.spice: $(ROLE_VIEWS)
+build/spice/irnmc_core.spice: $(ROLE_VIEWS)
+build/spice/irnmc.spice: $(ROLE_VIEWS) build/xschem/irnmc_core.sch build/xschem/irnmc_core.sym
 
 # Stream one layout to GDS
 build/gds/%.gds: build/mag/%.mag

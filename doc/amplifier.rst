@@ -311,10 +311,29 @@ The schematic holds every device of the amplifier in a library cell, one cell fo
      - ``caps``
      - The MiM array: Cm1 from ``out`` to ``n1`` (97 units), Cm2 from ``out`` to ``n2`` (6 units) and its dummy ring
 
-The top schematic, ``design/irnmc/irnmc.sch``, places one symbol of each role cell and names every pin's net with a label. It is written by ``design/irnmc/schematic.tcl``, which is committed beside it, and its ports are ``vdd vss inp inn out ibias``. There is no ideal element in the amplifier: every element of ``build/spice/irnmc.spice`` is a kit device in a role cell, which the amplifier's test checks. The picture below is xschem's own export of the schematic (``make figures``, through ``doc/figures/export_schematic.sh``).
+The schematic has two levels. The first stage (the input pair, both recycling mirrors, both cascodes and the sinks) is a subcircuit of its own, ``irnmc_core`` in ``design/irnmc/irnmc_core.sch``, which holds the role cells ``xinput``, ``xm7m8``, ``xm10m9``, ``xm11``, ``xm12``, ``xm13``, ``xm14`` and ``xm15m16``. It is laid out and signed off as a cell of its own before the rest of the block. The top schematic, ``design/irnmc/irnmc.sch``, places it once as ``xcore`` beside the other nine role cells, and its ports are ``vdd vss inp inn out ibias``. Every pin's net is named with a label. Both schematics and their symbols are written by ``design/irnmc/schematic.tcl``, which is committed beside them and refuses a first-stage net that a cell outside the stage uses unless that net is a port of ``irnmc_core``. ``make`` netlists the core on its own as ``build/spice/irnmc_core.spice``, the schematic of the cell ``irnmc_core`` in sign-off, and ``build/spice/irnmc.spice`` holds it as a subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - ``irnmc_core`` port
+     - Net
+   * - ``vdd``, ``vss``
+     - Supplies, and the bodies of the PMOS and NMOS cells
+   * - ``inp``, ``inn``
+     - The amplifier's inputs
+   * - ``tail``
+     - The tail current from ``irnmc_bias_n``
+   * - ``n1``
+     - The first stage's output, Cm1's top plate and the gate of ``m17``
+   * - ``pcas``, ``ncas``
+     - The PMOS and NMOS cascode gates
+
+The folding nodes ``x1`` and ``x2``, the mirror diodes ``d1`` and ``d2``, the sink gate ``y1`` and the sink drains ``z1`` and ``z2`` stay inside the core. A probe on one of them reads ``v(xamp.xcore.y1)``, and the devices of the first stage are named ``xamp.xcore.CELL.FINGER``, one field deeper than those of the other role cells. There is no ideal element in the amplifier: every element of ``build/spice/irnmc.spice`` is a kit device in a role cell, which the amplifier's test checks. The picture below is xschem's own export of the top schematic (``make figures``, through ``doc/figures/export_schematic.sh``).
 
 .. image:: figures/irnmc_schematic.svg
-   :alt: The IRNMC top schematic: seventeen role-cell symbols, each pin named by its net
+   :alt: The IRNMC top schematic: the first stage and nine role-cell symbols, each pin named by its net
 
 The table below gives every device group at tt with the inputs at half the supply in unity-gain feedback, one finger of each group. Vdsat is the kit model's own; gm/Id above 20 marks weak inversion, where Vds less Vdsat understates the headroom. The dummies carry no current.
 
@@ -337,7 +356,7 @@ Benches
 
 ``psrr`` (``benches/irnmc/psrr.sp``) holds the follower at half the supply with an AC source of 1 V on ``vdd`` alone and prints ``psrr_10k_db``, the output's attenuation at 10 kHz in dB. As the follower's own gain is 1, that is the supply rejection referred to the input.
 
-``noise`` (``benches/irnmc/noise.sp``) runs ngspice's noise analysis of the follower at 1 kHz with the input source as the reference and prints ``vn_1k_nv``, the input-referred density in nV/rtHz. It writes every device's contribution to ``noise_1k.txt``, and its post step, ``benches/irnmc/noise_groups.tcl``, sums them by device group in power and refers each group to the input through the follower's gain. It prints ``noise_GROUP_nv`` and ``devices_GROUP`` for the input a-halves, the input b-halves, the recycling mirror diodes, the recycling mirror outputs, the cascodes, the sinks, the second stage (``m17`` to ``m20``), the output stage (``m21``, ``m22``), the bias devices (the tail ``m0`` among them) and the dummies. The groups are found by role cell and finger name, so a device that falls in no group stops the step, and the run has no figure. The names are those of the schematic; the extracted netlist renumbers its devices, so the groups will need another key after extraction.
+``noise`` (``benches/irnmc/noise.sp``) runs ngspice's noise analysis of the follower at 1 kHz with the input source as the reference and prints ``vn_1k_nv``, the input-referred density in nV/rtHz. It writes every device's contribution to ``noise_1k.txt``, and its post step, ``benches/irnmc/noise_groups.tcl``, sums them by device group in power and refers each group to the input through the follower's gain. It prints ``noise_GROUP_nv`` and ``devices_GROUP`` for the input a-halves, the input b-halves, the recycling mirror diodes, the recycling mirror outputs, the cascodes, the sinks, the second stage (``m17`` to ``m20``), the output stage (``m21``, ``m22``), the bias devices (the tail ``m0`` among them) and the dummies. The groups are found by instance path and finger name, ``xcore.xinput.xmap_3`` for a device of the first stage and ``xm17.xmm17_1`` for one at the top, so a device that falls in no group stops the step, and the run has no figure. ngspice lists the sources of each device (``id``, ``1overf``, the gate currents and the resistances) one name field after its total, and the step tells a total from a source by the model field (``msky130_fd_pr__...``) that ends a total, not by counting fields, because the core's level adds one. A name without that field, or with an unknown source after it, stops the step. The names are those of the schematic; the extracted netlist renumbers its devices, so the groups will need another key after extraction.
 
 The window that ``dc`` reads is wider than the one ``make sizes`` predicts. The prediction keeps every input half saturated; the follower keeps tracking within 1 mV well beyond that, because the loop gain stays high with the inputs in weak inversion or with the tail or the folding nodes squeezed. Read the predicted window for where the input stage works at its full speed, and the measured one for where the follower still follows at DC.
 
@@ -443,7 +462,7 @@ How the benches are held
 * the ``slew`` bench on two stand-ins in ``tests/cases/`` with known slopes of 1 and 2 V/us, one with the rise and one with the fall the slower, so that the choice of the slower edge is tried in both orders;
 * the noise groups as above;
 * ``psrr_10k_db`` against a transient with a 100 mV, 10 kHz sine on ``vdd`` (``tests/cases/irnmc_psrr_tran.sp``), whose output's 10 kHz part is read over one period: 88.10 dB against 88.09 dB at tt;
-* every reader on a garbled line, a missing figure and a missing file, and the noise groups' post step on planted outputs in ``tests/cases/noise_groups/`` with hand sums.
+* every reader on a garbled line, a missing figure and a missing file, and the noise groups' post step on planted outputs in ``tests/cases/noise_groups/``: hand sums and device counts of a file that holds devices of the core and of the top with sources listed under both, and a failure with its message on a garbled number, a device in no group, a first-stage device without the core's level, an unknown source, a name without its model and a missing spectrum.
 
 Offset and yield by Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -654,9 +673,9 @@ Raising gm3 is the lever that works. A larger factor_cm1 asks for more gm3 at th
 Wiring allowances
 ~~~~~~~~~~~~~~~~~
 
-The loop model's allowances in ``design/irnmc/choices.tcl`` are read from the extracted role cells by ``design/irnmc/allowances.tcl``, which the study runs. For each net of the top schematic it sums every capacitor of every extracted cell instance on that net, reading an rc piece ``NET__N`` as ``NET``. A capacitor to a net of the cell that is no port (its untied substrate) counts as ground. The node allowance is a net's capacitance to ground and to every other net, the couplings that the model holds apart excepted: ``cm1`` is the coupling from ``n1`` to ``out`` and ``cm2`` that from ``n2`` to ``out``, beside Cm1 and Cm2. A coupling to a net that the model doesn't hold counts as capacitance to ground, which is how the 134 fF from ``n1`` to ``n2`` inside the MiM array is counted on both nodes. The choices add 30 fF to each node allowance for the top-level wiring, ``out`` excepted. Junction capacitance is a device parameter, not a capacitor, so the allowances leave it out.
+The loop model's allowances in ``design/irnmc/choices.tcl`` are read from the extracted role cells by ``design/irnmc/allowances.tcl``, which the study runs. For each net it sums every capacitor of every extracted cell instance on that net, at either level, reading an rc piece ``NET__N`` as ``NET``. A net inside the first stage is named from the top, as ``xcore.d1``, and a port of the core takes the name of the top-level net that it joins. A capacitor to a net of the cell that is no port (its untied substrate) counts as ground. The node allowance is a net's capacitance to ground and to every other net, the couplings that the model holds apart excepted: ``cm1`` is the coupling from ``n1`` to ``out`` and ``cm2`` that from ``n2`` to ``out``, beside Cm1 and Cm2. A coupling to a net that the model doesn't hold counts as capacitance to ground, which is how the 134 fF from ``n1`` to ``n2`` inside the MiM array is counted on both nodes. The choices add 30 fF to each node allowance for the top-level wiring, ``out`` excepted. Junction capacitance is a device parameter, not a capacitor, so the allowances leave it out.
 
-``tests/compose_test.tcl`` holds the reader to hand sums of a planted extracted netlist (rc pieces, a coupling to another node, a capacitor to the untied substrate), and ``tests/cells_rc_test.tcl`` extracts the role cells, checks that the allowances in the choices are current, and holds ``make sizes`` to the ``loop`` bench on the cell-extracted netlist with 30 fF more on every inner node at tt and ff_1v80_125. A run of that test on the tree of commit 6a85b79 printed:
+``tests/compose_test.tcl`` holds the reader to hand sums of a planted extracted netlist (rc pieces, a coupling to another node, a capacitor to the untied substrate) and of the same cells placed on two levels, with the inner level's own name for its ground, and ``tests/cells_rc_test.tcl`` extracts the role cells, checks that the allowances in the choices are current, and holds ``make sizes`` to the ``loop`` bench on the cell-extracted netlist with 30 fF more on every inner node at tt and ff_1v80_125. A run of that test on the tree of commit 6a85b79 printed:
 
 .. code-block:: console
 

@@ -164,30 +164,35 @@ foreach {order rise fall} {rise 1.0 2.0 fall 2.0 1.0} {
 }
 
 # Noise groups on planted outputs: hand sums with a gain of 2 from the
-# input to the output, 30 and 40 nV in input_a and 20 nV elsewhere
-set expected {input_a 25 input_b 10 mirror_diode 10 mirror_out 10 cascode 10 sink 10 second 10 output 10
-    bias 10 dummy 0}
-lassign [test::run env SIGNOFF_DIR=tests/cases/noise_groups/clean tclsh benches/irnmc/noise_groups.tcl] status output
-set groups {}
-foreach {group value} $expected {
-    if {[regexp -line "^noise_${group}_nv = (\\S+)$" $output -> got]} {
-        dict set groups $group $got
-    }
+# input to the output, the first stage's devices in xcore and the rest at the
+# top. Each group holds 20 nV at the output but input_a (30 and 40 nV),
+# cascode (12 and 16 nV), second (12 and 16 nV) and bias (24 and 32 nV); the
+# sources listed under a device must not count.
+set expected {
+    input_a 25 2  input_b 10 1  mirror_diode 10 1  mirror_out 10 1  cascode 10 2
+    sink 10 1  second 10 2  output 10 1  bias 20 2  dummy 0 2
 }
-test::check "noise groups of the planted output against the hand sums" \
-    [expr {$status == 0 && [dict size $groups] == 10
-        && [apply {{groups expected} {
-            foreach {group value} $expected {
-                if {abs([dict get $groups $group] - $value) > 1e-6} {return 0}
-            }
-            return 1
-        }} $groups $expected]}] $output
+puts "irnmc benches: noise groups of the planted outputs"
+lassign [test::run env SIGNOFF_DIR=tests/cases/noise_groups/clean tclsh benches/irnmc/noise_groups.tcl] status output
+test::check "noise groups of the planted output run" [expr {$status == 0}] $output
+foreach {group value count} $expected {
+    set found [regexp -line "^noise_${group}_nv = (\\S+)$" $output -> got]
+    test::check "planted noise of $group is $value nV" [expr {$found && abs($got - $value) < 1e-6}] $output
+    set found [regexp -line "^devices_${group} = (\\S+)$" $output -> got]
+    test::check "planted $group holds $count devices" [expr {$found && $got == $count}] $output
+}
 file mkdir [file join $work empty]
-foreach {case label} [list garbled "a garbled line" unplaced "a device in no group" \
-        no_spectrum "no output spectrum" [file join $work empty] "no file"] {
+foreach {case label pattern} [list \
+        garbled "a garbled line" "*line 14: can't read*" \
+        unplaced "a device in no group" "*device xm99.xmm99_1 is in no group*" \
+        old_level "a first-stage device outside xcore" "*device xinput.xmap_1 is in no group*" \
+        unknown_source "an unknown source under a device" "*flicker is no noise source*" \
+        no_model "a name without its model" "*can't place 'onoise.m.xamp.xcore.xm7m8.xmin_1'*" \
+        no_spectrum "no output spectrum" "*no positive onoise_spectrum*" \
+        [file join $work empty] "no file" "*no *noise_1k.txt*"] {
     set folder [expr {[file isdirectory tests/cases/noise_groups/$case] ? "tests/cases/noise_groups/$case" : $case}]
     lassign [test::run env SIGNOFF_DIR=$folder tclsh benches/irnmc/noise_groups.tcl] status output
-    test::check "noise groups fail on $label" [expr {$status != 0}] $output
+    test::check "noise groups fail on $label" [expr {$status != 0 && [string match $pattern $output]}] $output
 }
 
 # Benches on the schematic ----------------------------------------------

@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 cd $test::root
 source design/irnmc/predict.tcl
 source design/irnmc/roles.tcl
+source benches/studies/compose.tcl
 
 set work [test::scratch irnmc]
 set sizes [irnmc::read_sizes build/irnmc/sizes.tcl]
@@ -20,6 +21,34 @@ foreach role $roles {
 test::check "top cell ports vdd vss inp inn out ibias" \
     [regexp -line {^\.subckt irnmc vdd vss inp inn out ibias$} $netlist] "no such .subckt line"
 
+# First stage: its own netlist, and one instance of it in the top
+puts "irnmc: first stage irnmc_core"
+set core_line {.subckt irnmc_core vdd vss inp inn tail n1 pcas ncas}
+set core_netlist [expr {[file isfile build/spice/irnmc_core.spice] ? [test::slurp build/spice/irnmc_core.spice] : {}}]
+test::check "irnmc_core netlisted on its own with ports vdd vss inp inn tail n1 pcas ncas" \
+    [expr {$core_line in [split $core_netlist \n]}] "no such .subckt line in build/spice/irnmc_core.spice"
+test::check "irnmc.spice holds irnmc_core" [expr {$core_line in [split $netlist \n]}] "no such .subckt line"
+set top_instances {}
+set inside {}
+foreach text [list $netlist $core_netlist] {
+    set blocks [compose::blocks $text]
+    set core_lines [expr {[dict exists $blocks irnmc_core] ? [lindex [dict get $blocks irnmc_core] 1] : {}}]
+    lappend inside [lsort [lmap line [lsearch -all -inline -regexp $core_lines {^x}] {lindex $line 0}]]
+    if {[dict exists $blocks irnmc]} {
+        set top_instances [lsearch -all -inline -regexp [lindex [dict get $blocks irnmc] 1] {^x}]
+    }
+}
+test::check "top places irnmc_core once, as xcore" \
+    [expr {[lsearch -all -inline -glob $top_instances {* irnmc_core}]
+        eq [list {xcore vdd vss inp inn tail n1 pcas ncas irnmc_core}]}] $top_instances
+set first {xinput xm10m9 xm11 xm12 xm13 xm14 xm15m16 xm7m8}
+test::check "irnmc_core holds the first stage's eight role cells in both netlists" \
+    [expr {[lindex $inside 0] eq $first && [lindex $inside 1] eq $first}] $inside
+foreach instance $first {
+    test::check "$instance is no instance of the top" \
+        [expr {[lsearch -glob $top_instances "$instance *"] < 0}] $top_instances
+}
+
 # No ideal element: every element line is an instance of a role cell or a
 # kit device
 set ideal [regexp -all -inline -line {^[^*.+xX\s].*$} $netlist]
@@ -33,7 +62,7 @@ test::check "MOS instances equal the sizes' count [dict get $sizes instances]" \
 # The committed schematic is the writer's output
 puts "irnmc: design/irnmc/schematic.tcl into $work"
 lassign [test::run tclsh design/irnmc/schematic.tcl build/xschem $work] status output
-foreach file {irnmc.sch irnmc.sym} {
+foreach file {irnmc.sch irnmc.sym irnmc_core.sch irnmc_core.sym} {
     set fresh [file join $work $file]
     test::check "committed $file is current" \
         [expr {$status == 0 && [file isfile $fresh] && [test::slurp $fresh] eq [test::slurp design/irnmc/$file]}] \

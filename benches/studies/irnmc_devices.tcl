@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 cd $root
 source design/irnmc/predict.tcl
 source benches/studies/rst_table.tcl
+source benches/studies/compose.tcl
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh benches/studies/irnmc_devices.tcl OUT_RST"
     exit 1
@@ -16,35 +17,27 @@ if {![file isfile $netlist_path]} {
 }
 set netlist [irnmc::read_file $netlist_path]
 
-# Element lines of each subcircuit
-set subckts {}
-set current {}
-foreach line [split $netlist \n] {
-    if {[regexp {^\.subckt (\S+)} $line -> name]} {
-        set current $name
-        dict set subckts $name {}
-    } elseif {[regexp {^\.ends} $line]} {
-        set current {}
-    } elseif {$current ne {} && [regexp {^[xX]} $line]} {
-        dict lappend subckts $current $line
-    }
-}
-if {![dict exists $subckts irnmc]} {
-    puts stderr "irnmc_devices: no .subckt irnmc in $netlist_path"
+# Subcircuit instances at every level, the first stage's under xcore
+if {[catch {
+    set blocks [compose::blocks $netlist]
+    compose::block $blocks irnmc $netlist_path
+    set hierarchy [compose::hierarchy $blocks irnmc]
+} message]} {
+    puts stderr "irnmc_devices: $message"
     exit 1
 }
 
 # Groups of equal fingers in each role cell, by instance name less its number
+# A line whose last word names a subcircuit is an instance, which the
+# hierarchy holds already; every other element line is a kit device.
 set groups {}
-foreach line [dict get $subckts irnmc] {
-    set words [regexp -all -inline {\S+} $line]
-    set instance [lindex $words 0]
-    set cell [lindex $words end]
-    if {![dict exists $subckts $cell]} {
-        puts stderr "irnmc_devices: no .subckt $cell"
-        exit 1
-    }
-    foreach element [dict get $subckts $cell] {
+foreach placed [dict get $hierarchy instances] {
+    lassign $placed instance cell
+    foreach element [lrange [lindex [dict get $blocks $cell] 1] 1 end] {
+        set words [regexp -all -inline {\S+} $element]
+        if {![regexp {^[xX]} $element] || [dict exists $blocks [lindex $words end]]} {
+            continue
+        }
         if {![regexp {^(\S+) .* (sky130_fd_pr__\S+) (.*)$} $element -> finger model parameters]} {
             puts stderr "irnmc_devices: can't read '$element'"
             exit 1

@@ -5,8 +5,8 @@ source [file join [file dirname [file normalize [info script]]] .. .. benches st
 namespace eval allowances {
     # Model node of each allowance, and the net across a coupling allowance
     variable nodes {
-        diode  {d1}
-        sink   {y1}
+        diode  {xcore.d1}
+        sink   {xcore.y1}
         first  {n1}
         mirror {m}
         second {n2}
@@ -16,7 +16,8 @@ namespace eval allowances {
     }
 
     # Inner nodes that the top-level wiring loads, and by how much (F)
-    variable top_nodes {d1 d2 x1 x2 y1 m n1 n2 tail}
+    # The first stage's own nodes are named inside its instance, xcore.
+    variable top_nodes {xcore.d1 xcore.d2 xcore.x1 xcore.x2 xcore.y1 m n1 n2 tail}
     variable top_farads 30e-15
 }
 
@@ -66,30 +67,20 @@ proc allowances::farads {text} {
     error "allowances: capacitance '$text' can't be read"
 }
 
-# Capacitance of every top-level net from the capacitors of the extracted cells
-# Returns net -> {ground F couple {net F ...}}. A capacitor to a net of the
-# cell that is no port (its substrate) counts as ground.
+# Capacitance of every net from the capacitors of the extracted cells
+# Returns net -> {ground F couple {net F ...}}, nets named from the top as
+# compose::hierarchy names them. A capacitor to a net of the cell that is no
+# port (its substrate) counts as ground.
 proc allowances::read {top_text top cells folder} {
     set blocks [compose::blocks $top_text]
+    compose::block $blocks $top "the netlist"
     set result {}
-    set seen {}
-    foreach line [lrange [lindex [compose::block $blocks $top "the netlist"] 1] 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![regexp -nocase {^x} [lindex $words 0]]} {
-            continue
-        }
-        set cell [lindex $words end]
-        if {$cell ni $cells} {
-            continue
-        }
-        dict set seen $cell 1
+    foreach instance [compose::placed [compose::hierarchy $blocks $top] $top $cells] {
+        lassign $instance path cell nets
         set schematic_ports [lindex [compose::block $blocks $cell "the netlist"] 0]
         set lines [compose::extracted_cell [file join $folder $cell.spice] $cell $schematic_ports]
         set map {}
-        foreach port $schematic_ports net [lrange $words 1 end-1] {
-            if {$net eq {} || $port eq {}} {
-                error "allowances: instance [lindex $words 0] of $cell has the wrong number of nets"
-            }
+        foreach port $schematic_ports net $nets {
             dict set map $port $net
         }
 
@@ -123,11 +114,6 @@ proc allowances::read {top_text top cells folder} {
                     dict set result $here couple $there [expr {$old + $value}]
                 }
             }
-        }
-    }
-    foreach cell $cells {
-        if {![dict exists $seen $cell]} {
-            error "allowances: $top has no instance of $cell"
         }
     }
     return $result

@@ -25,83 +25,45 @@ C {lab_pin.sym} 720 0 0 0 {name=l8 lab=ncas}
 C {lab_pin.sym} 720 20 0 0 {name=l9 lab=pbias}
 C {lab_pin.sym} 720 40 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 720 60 0 0 {name=l11 lab=vdd}
-C {irnmc_m7m8.sym} 1200 0 0 0 {name=xm7m8}
-C {lab_pin.sym} 1120 0 0 0 {name=l12 lab=d1}
-C {lab_pin.sym} 1120 20 0 0 {name=l13 lab=x1}
-C {lab_pin.sym} 1120 40 0 0 {name=l14 lab=vdd}
-C {lab_pin.sym} 1120 60 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1120 80 0 0 {name=l16 lab=d1}
-C {irnmc_m10m9.sym} 1600 0 0 0 {name=xm10m9}
-C {lab_pin.sym} 1520 0 0 0 {name=l17 lab=d2}
-C {lab_pin.sym} 1520 20 0 0 {name=l18 lab=x2}
-C {lab_pin.sym} 1520 40 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 1520 60 0 0 {name=l20 lab=vdd}
-C {lab_pin.sym} 1520 80 0 0 {name=l21 lab=d2}
 C {irnmc_m18m19.sym} 2000 0 0 0 {name=xm18m19}
-C {lab_pin.sym} 1920 0 0 0 {name=l22 lab=m}
-C {lab_pin.sym} 1920 20 0 0 {name=l23 lab=n2}
-C {lab_pin.sym} 1920 40 0 0 {name=l24 lab=vdd}
-C {lab_pin.sym} 1920 60 0 0 {name=l25 lab=vdd}
-C {irnmc_m11.sym} 1200 320 0 0 {name=xm11}
-C {lab_pin.sym} 1120 320 0 0 {name=l26 lab=y1}
-C {lab_pin.sym} 1120 340 0 0 {name=l27 lab=pcas}
-C {lab_pin.sym} 1120 360 0 0 {name=l28 lab=x1}
-C {lab_pin.sym} 1120 380 0 0 {name=l29 lab=vdd}
-C {irnmc_m12.sym} 1600 320 0 0 {name=xm12}
-C {lab_pin.sym} 1520 320 0 0 {name=l30 lab=n1}
-C {lab_pin.sym} 1520 340 0 0 {name=l31 lab=pcas}
-C {lab_pin.sym} 1520 360 0 0 {name=l32 lab=x2}
-C {lab_pin.sym} 1520 380 0 0 {name=l33 lab=vdd}
-C {irnmc_input.sym} 800 320 0 0 {name=xinput}
-C {lab_pin.sym} 720 320 0 0 {name=l34 lab=inp}
-C {lab_pin.sym} 720 340 0 0 {name=l35 lab=inn}
-C {lab_pin.sym} 720 360 0 0 {name=l36 lab=x2}
-C {lab_pin.sym} 720 380 0 0 {name=l37 lab=x1}
-C {lab_pin.sym} 720 400 0 0 {name=l38 lab=d1}
-C {lab_pin.sym} 720 420 0 0 {name=l39 lab=d2}
-C {lab_pin.sym} 720 440 0 0 {name=l40 lab=tail}
-C {lab_pin.sym} 720 460 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 1920 0 0 0 {name=l12 lab=m}
+C {lab_pin.sym} 1920 20 0 0 {name=l13 lab=n2}
+C {lab_pin.sym} 1920 40 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 1920 60 0 0 {name=l15 lab=vdd}
+C {irnmc_core.sym} 1200 320 0 0 {name=xcore}
+C {lab_pin.sym} 1120 320 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} 1120 340 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 1120 360 0 0 {name=l18 lab=inp}
+C {lab_pin.sym} 1120 380 0 0 {name=l19 lab=inn}
+C {lab_pin.sym} 1120 400 0 0 {name=l20 lab=tail}
+C {lab_pin.sym} 1120 420 0 0 {name=l21 lab=n1}
+C {lab_pin.sym} 1120 440 0 0 {name=l22 lab=pcas}
+C {lab_pin.sym} 1120 460 0 0 {name=l23 lab=ncas}
 C {irnmc_m17.sym} 2000 320 0 0 {name=xm17}
-C {lab_pin.sym} 1920 320 0 0 {name=l42 lab=m}
-C {lab_pin.sym} 1920 340 0 0 {name=l43 lab=n1}
-C {lab_pin.sym} 1920 360 0 0 {name=l44 lab=vss}
-C {lab_pin.sym} 1920 380 0 0 {name=l45 lab=vss}
-C {irnmc_m13.sym} 1200 640 0 0 {name=xm13}
-C {lab_pin.sym} 1120 640 0 0 {name=l46 lab=y1}
-C {lab_pin.sym} 1120 660 0 0 {name=l47 lab=ncas}
-C {lab_pin.sym} 1120 680 0 0 {name=l48 lab=z1}
-C {lab_pin.sym} 1120 700 0 0 {name=l49 lab=vss}
-C {irnmc_m14.sym} 1600 640 0 0 {name=xm14}
-C {lab_pin.sym} 1520 640 0 0 {name=l50 lab=n1}
-C {lab_pin.sym} 1520 660 0 0 {name=l51 lab=ncas}
-C {lab_pin.sym} 1520 680 0 0 {name=l52 lab=z2}
-C {lab_pin.sym} 1520 700 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 1920 320 0 0 {name=l24 lab=m}
+C {lab_pin.sym} 1920 340 0 0 {name=l25 lab=n1}
+C {lab_pin.sym} 1920 360 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 1920 380 0 0 {name=l27 lab=vss}
 C {irnmc_m21.sym} 2000 640 0 0 {name=xm21}
-C {lab_pin.sym} 1920 640 0 0 {name=l54 lab=out}
-C {lab_pin.sym} 1920 660 0 0 {name=l55 lab=n2}
-C {lab_pin.sym} 1920 680 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 1920 700 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 1920 640 0 0 {name=l28 lab=out}
+C {lab_pin.sym} 1920 660 0 0 {name=l29 lab=n2}
+C {lab_pin.sym} 1920 680 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 1920 700 0 0 {name=l31 lab=vss}
 C {irnmc_caps.sym} 2400 320 0 0 {name=xcaps}
-C {lab_pin.sym} 2320 320 0 0 {name=l58 lab=n1}
-C {lab_pin.sym} 2320 340 0 0 {name=l59 lab=out}
-C {lab_pin.sym} 2320 360 0 0 {name=l60 lab=n2}
-C {lab_pin.sym} 2320 380 0 0 {name=l61 lab=out}
-C {lab_pin.sym} 2320 400 0 0 {name=l62 lab=vss}
-C {irnmc_m15m16.sym} 1200 960 0 0 {name=xm15m16}
-C {lab_pin.sym} 1120 960 0 0 {name=l63 lab=z1}
-C {lab_pin.sym} 1120 980 0 0 {name=l64 lab=z2}
-C {lab_pin.sym} 1120 1000 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 1120 1020 0 0 {name=l66 lab=vss}
-C {lab_pin.sym} 1120 1040 0 0 {name=l67 lab=y1}
+C {lab_pin.sym} 2320 320 0 0 {name=l32 lab=n1}
+C {lab_pin.sym} 2320 340 0 0 {name=l33 lab=out}
+C {lab_pin.sym} 2320 360 0 0 {name=l34 lab=n2}
+C {lab_pin.sym} 2320 380 0 0 {name=l35 lab=out}
+C {lab_pin.sym} 2320 400 0 0 {name=l36 lab=vss}
 C {irnmc_bias_n.sym} 0 960 0 0 {name=xbias_n}
-C {lab_pin.sym} -80 960 0 0 {name=l68 lab=ibias}
-C {lab_pin.sym} -80 980 0 0 {name=l69 lab=tail}
-C {lab_pin.sym} -80 1000 0 0 {name=l70 lab=n2}
-C {lab_pin.sym} -80 1020 0 0 {name=l71 lab=pbias}
-C {lab_pin.sym} -80 1040 0 0 {name=l72 lab=pcas}
-C {lab_pin.sym} -80 1060 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} -80 1080 0 0 {name=l74 lab=vss}
+C {lab_pin.sym} -80 960 0 0 {name=l37 lab=ibias}
+C {lab_pin.sym} -80 980 0 0 {name=l38 lab=tail}
+C {lab_pin.sym} -80 1000 0 0 {name=l39 lab=n2}
+C {lab_pin.sym} -80 1020 0 0 {name=l40 lab=pbias}
+C {lab_pin.sym} -80 1040 0 0 {name=l41 lab=pcas}
+C {lab_pin.sym} -80 1060 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} -80 1080 0 0 {name=l43 lab=vss}
 C {irnmc_mb6.sym} 400 960 0 0 {name=xmb6}
-C {lab_pin.sym} 320 960 0 0 {name=l75 lab=ncas}
-C {lab_pin.sym} 320 980 0 0 {name=l76 lab=vss}
-C {lab_pin.sym} 320 1000 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} 320 960 0 0 {name=l44 lab=ncas}
+C {lab_pin.sym} 320 980 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 320 1000 0 0 {name=l46 lab=vss}
