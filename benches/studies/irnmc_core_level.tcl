@@ -74,10 +74,11 @@ foreach {bench name log title unit format} $figures {
 puts "irnmc_core_level: [expr {[llength $figures] / 6}] figures read at [llength $corners] corners"
 
 # Largest difference of each figure
-set summary [list {Figure Unit "Largest difference" "At corner" "Corners that differ"}]
+set summary [list {Figure Unit "Largest difference" "Relative" "At corner" "Corners that differ"}]
 set tables {}
 foreach {bench name log title unit format} $figures {
     set largest 0.0
+    set relative 0.0
     set where -
     set differ 0
     set rows [list [list Corner Before After Difference]]
@@ -92,9 +93,13 @@ foreach {bench name log title unit format} $figures {
             set largest $change
             set where $corner
         }
+        if {$change != 0} {
+            set relative [expr {max($relative, abs($change / $old))}]
+        }
         lappend rows [list $corner [format $format $old] [format $format $new] [format %.3g $change]]
     }
-    lappend summary [list "``$bench.$name``" [expr {$unit eq {} ? "-" : $unit}] [format %.3g $largest] $where $differ]
+    lappend summary [list "``$bench.$name``" [expr {$unit eq {} ? "-" : $unit}] [format %.3g $largest] \
+        [format %.2g $relative] $where $differ]
     if {$log eq "run.log"} {
         lappend tables "$title (``$bench.$name``[expr {$unit eq {} ? {} : ", $unit"}])" $rows
     }
@@ -107,8 +112,10 @@ set offset_spec [dict get $specs input_offset]
 set samples [dict get $offset_spec samples]
 set error_share [expr {1 / sqrt(2 * ($samples - 1))}]
 set offset_rows [list {Corner "Mean before (mV)" "Mean after (mV)" "Sigma before (mV)" "Sigma after (mV)" \
-    "3 sigma before (mV)" "3 sigma after (mV)" "Sigma change over its error" "Samples that moved"}]
+    "3-sigma bounds before (mV)" "3-sigma bounds after (mV)" "Mean change over its error" \
+    "Sigma change over its error" "Samples that moved"}]
 set largest_z 0.0
+set largest_mean_z 0.0
 foreach corner [dict get $offset_spec corners] {
     set stats {}
     set draws {}
@@ -133,13 +140,19 @@ foreach corner [dict get $offset_spec corners] {
         }
     }
 
-    # Each sigma has the relative error 1/sqrt(2(N-1)); the draws are
-    # independent, so the change's error is the two in quadrature.
+    # Each sigma has the relative error 1/sqrt(2(N-1)) and each mean the
+    # error sigma/sqrt(N); the draws are independent, so a change's error is
+    # the two in quadrature.
     set old [dict get $stats before sigma]
     set new [dict get $stats after sigma]
     set z [expr {($new - $old) / ($error_share * sqrt($old ** 2 + $new ** 2))}]
+    set mean_z [expr {([dict get $stats after mean] - [dict get $stats before mean])
+        / sqrt(($old ** 2 + $new ** 2) / $samples)}]
     if {abs($z) > abs($largest_z)} {
         set largest_z $z
+    }
+    if {abs($mean_z) > abs($largest_mean_z)} {
+        set largest_mean_z $mean_z
     }
     set row [list $corner]
     foreach key {mean sigma} {
@@ -148,11 +161,12 @@ foreach corner [dict get $offset_spec corners] {
         }
     }
     foreach side {before after} {
-        lappend row [format %.3f [expr {abs([dict get $stats $side mean]) + 3 * [dict get $stats $side sigma]}]]
+        lappend row "[format %.3f [dict get $stats $side low]] to [format %.3f [dict get $stats $side high]]"
     }
-    lappend offset_rows [list {*}$row [format %+.2f $z] "$moved of $samples"]
+    lappend offset_rows [list {*}$row [format %+.2f $mean_z] [format %+.2f $z] "$moved of $samples"]
 }
-puts "irnmc_core_level: offset at [expr {[llength $offset_rows] - 1}] corners, largest sigma change [format %+.2f $largest_z] of its error"
+puts [format "irnmc_core_level: offset at %d corners, largest change of the mean %+.2f and of sigma %+.2f of its error" \
+    [expr {[llength $offset_rows] - 1}] $largest_mean_z $largest_z]
 
 # Yield at every corner of its row
 set yield_spec [dict get $specs yield_1v62]
@@ -184,8 +198,8 @@ foreach {title rows} $tables {
     lappend text "$title:" "" {*}[rst_table $rows] ""
 }
 lappend text [format "Offset over %d samples at each corner. The sampling error of sigma is %.0f%% of sigma\
-    for %d samples, and the change is given in units of the two errors in quadrature." \
-    $samples [expr {100 * $error_share}] $samples] "" {*}[rst_table $offset_rows] "" \
+    for %d samples, that of the mean is sigma over %.2f, and each change is given in units of the two errors\
+    in quadrature." $samples [expr {100 * $error_share}] $samples [expr {sqrt($samples)}]] "" {*}[rst_table $offset_rows] "" \
     "Yield at 1.62 V:" "" {*}[rst_table $yield_rows]
 irnmc::write_file $out [join $text \n]\n
 puts "irnmc_core_level: written to $out"
