@@ -513,6 +513,29 @@ How the Monte Carlo benches are held
 * the ``offset`` bench's 3 sigma at tt over 30 samples against the sizing prediction within 25% (design review R3): 5.272 mV against 5.602 mV, -5.9%, at commit a9cdd6f;
 * the ``mirror_ratio`` fault's offset at tt on the schematic against the hand value within 30% (`Planted faults on the schematic`_).
 
+Rows across the first-stage level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Putting the first stage into ``irnmc_core`` changes no device, size or net, so every deterministic row must read as before and the Monte Carlo rows must agree within their sampling error. The level does change the order in which ngspice expands the devices, and the mismatch draw that a device gets at a seed follows that order (design review R14). ``benches/studies/irnmc_core_level.tcl`` reads two run folders of
+
+.. code-block:: console
+
+   signoff sim signoff/irnmc.toml loop dc slew psrr noise offset yield --schematic -j 4 --out FOLDER
+
+one made on the tree of the commit before the level and one on the commit that adds it, and writes the report below with
+
+.. code-block:: console
+
+   tclsh benches/studies/irnmc_core_level.tcl BEFORE_COMMIT BEFORE_FOLDER AFTER_COMMIT AFTER_FOLDER doc/reports/irnmc_core_level.rst
+
+.. include:: reports/irnmc_core_level.rst
+
+Every figure of ``loop``, ``dc`` and ``slew`` and eight of the ten noise groups read the same to the last printed digit at all 21 corners. ``psrr_10k_db`` moves by at most 3e-9 dB (3.4e-11 of its value) at 9 corners and ``vn_1k_nv`` by at most 1e-9 nV/rtHz at 6 corners. The two smallest noise groups move by up to 1e-5 of their value (``bias``, 0.1 nV/rtHz) and 1.2e-4 (``dummy``, 1e-6 nV/rtHz), which is the last digit that signoff prints for ``noise_bias_nv`` at ff_1v80_125.
+
+These moves come from the order of the devices and not from the level. A third run on the netlist of commit 0e5f253, with its top-level instance lines put in the order that the level gives them and no level added, read every ``psrr`` and ``noise`` figure of the new netlist to the last digit, and all 630 of its ``offset`` samples as well. Another order of the devices gives the linear solve another pivot order and so other rounding, which shows where a figure is a small difference of large terms: the supply rejection is an output 88 dB below its input, the bias devices' noise reaches the output at about a thousandth of the total, and the dummies are off with drain and source at one potential. In the noise file the ``rd`` and ``rs`` sources of the dummies in ``irnmc_m11`` and ``irnmc_m12`` trade values between the runs, as the model takes such a device's orientation from the sign of a rounding error.
+
+Every offset sample moved, as design review R14 expects. The sigma is 7 to 11% lower at every corner, at most 0.61 of the sampling error of the change, and the mean moves by at most 0.75 of its error. The corners draw the same 30 seeds, so their changes are not independent: the table shows one comparison of two sets of draws at 21 corners. The offset row reads at most 4.98 mV (sf_1v62_125) against 5.44 mV before, and every ``yield`` sample passes before and after at the ten 1.62 V corners.
+
 Planted faults on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -223,7 +223,7 @@ The fifth turn put placing and routing in the library, switched the amplifier's 
      - High
      - Groups are keyed on the gate net and the unordered pair of diffusion nets, with ``NET__N`` read as ``NET``, and the wire resistors form a wiring group inside the sum. The deterministic rows are held identical across the core level and the Monte Carlo rows within their sampling error.
      - The noise post step on a planted extracted netlist, and the 21-corner table before and after the core level.
-     - Open. Comes with the first stage's layout.
+     - Started. The schematic has the core level, and the noise groups' reader tells a device's total from its sources by the model field, not by the field count, on planted outputs of both levels. The deterministic rows read the same at 21 corners but for rounding at the last printed digit of ``psrr_10k_db`` and the noise figures, which the old netlist shows too once its devices take the new order, and the offset's sigma moved by at most 0.61 of its sampling error (`the core level report <reports/irnmc_core_level.rst>`__, ``doc/amplifier.rst``). The keys for the extracted netlist come with the first stage's layout.
    * - R15
      - At ff_1v80_125 the model already predicted 57.8 deg against 54.0 deg on the schematic. Allowances of tens of fF can't close that gap, so a test held within 3 deg after extraction would fail or make the allowances hide the model's error, and the reader's node list also missed the model's Cm1 and Cm2 couplings.
      - Medium
