@@ -79,6 +79,14 @@ proc check_core {core_ports core_instances instances} {
     }
     foreach {instance cell column row pins} $instances {
         if {$cell eq "irnmc_core"} {
+            foreach port $core_ports {
+                if {![dict exists $pins $port]} {
+                    error "$instance leaves core port $port open"
+                }
+                if {[dict get $pins $port] ne $port} {
+                    error "$instance joins core port $port to [dict get $pins $port], not to the top net of its name"
+                }
+            }
             continue
         }
         dict for {pin net} $pins {
