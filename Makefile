@@ -24,7 +24,7 @@ endif
 ROLE_VIEWS := $(foreach cell,$(ROLES),build/mag/$(cell).mag build/xschem/$(cell).sym build/xschem/$(cell).sch)
 
 .PHONY: all test tests signoff check-structure figures sizes tables mc-full clean
-all: $(LAYOUTS) $(NETLISTS) $(STREAMS) build/irnmc/sizes.tcl build/spice/irnmc.spice \
+all: $(LAYOUTS) $(NETLISTS) $(STREAMS) build/irnmc/sizes.tcl build/spice/irnmc.spice build/spice/irnmc_core.spice \
     build/mag/irnmc_core.mag build/gds/irnmc_core.gds
 
 # Draw one cell and its symbol and schematic
@@ -44,16 +44,17 @@ build/mag/irnmc_%.mag build/xschem/irnmc_%.sym build/xschem/irnmc_%.sch &: build
 	@lib/magic.sh design/irnmc/build_roles.tcl build build/irnmc/sizes.tcl irnmc_$* >build/logs/irnmc_$*.magic.log 2>&1 \
 	    || { grep -A8 '^error' build/logs/irnmc_$*.magic.log >&2; exit 1; }
 
-# Amplifier top schematic and symbol, beside the role cells' views
-build/xschem/irnmc.sch: design/irnmc/irnmc.sch
+# Amplifier and first-stage schematics and symbols, beside the role cells' views
+build/xschem/irnmc.sch build/xschem/irnmc_core.sch: build/xschem/%.sch: design/irnmc/%.sch
 	@mkdir -p build/xschem
 	@cp $< $@
 
-build/xschem/irnmc.sym: design/irnmc/irnmc.sym
+build/xschem/irnmc.sym build/xschem/irnmc_core.sym: build/xschem/%.sym: design/irnmc/%.sym
 	@mkdir -p build/xschem
 	@cp $< $@
 
-build/spice/irnmc.spice: $(ROLE_VIEWS)
+build/spice/irnmc_core.spice: $(ROLE_VIEWS)
+build/spice/irnmc.spice: $(ROLE_VIEWS) build/xschem/irnmc_core.sch build/xschem/irnmc_core.sym
 
 # First stage placed and routed from its floorplan and routing table
 # The script deletes the old cell itself before it places anything.
