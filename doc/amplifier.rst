@@ -708,3 +708,70 @@ The loop model's allowances in ``design/irnmc/choices.tcl`` are read from the ex
    cells_rc: ff_1v80_125 pm_deg bench 57.002, predicted 62.833, +10.2%
 
 Both lie inside the 15% that the test holds, as the schematic test does. The model reads the margin 4 to 6 deg high on the extracted cells, about 2 deg more than on the schematic with the first sizing's allowances, because the junctions and the folding nodes ``x1`` and ``x2`` are not in it (see `What the prediction leaves out`_). Read ``make sizes`` as an upper bound on the margin by that much.
+
+Layout
+~~~~~~
+
+The first stage is laid out as its own cell, ``irnmc_core``, before the rest of the block is drawn, because it is the densest and most symmetric part. ``design/irnmc/layout.tcl`` builds ``build/mag/irnmc_core.mag`` with the library's placer and router (`Placing and routing a block <blocks.rst>`__) from two data files, ``design/irnmc/floorplan_core.tcl`` and ``design/irnmc/routes_core.tcl``, and from the role cells that ``make`` draws from ``build/irnmc/sizes.tcl``. Its Make target depends on the sizes, the role cells, the schematic netlist, the two data files and the library, so a change of any of them places and routes the core afresh.
+
+.. figure:: figures/irnmc_core.png
+   :width: 100%
+
+   ``irnmc_core`` as KLayout draws it. Made by ``make figures``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Row
+     - Cells, left to right
+     - Orientation
+   * - 1
+     - ``xm13`` (NMOS cascode), ``xm15m16`` (sinks), ``xm14`` (NMOS cascode)
+     - ``S``, ``N``, ``FS``: the cascodes are mirror images, turned over
+   * - 2
+     - ``xinput`` (split input pair)
+     - ``N``, its diffusion strips on the axis
+   * - 3
+     - ``xm11``, ``xm12`` (PMOS cascodes)
+     - ``N``, ``FN``
+   * - 4
+     - ``xm7m8``, ``xm10m9`` (recycling mirrors)
+     - ``N``, ``FN``
+
+The axis of symmetry runs through the input pair's diffusion strips, not through its outline, which the pair's straps widen by 1.4 um on the right (design review P1). The recycling mirrors, the PMOS cascodes and the NMOS cascodes are mirror images about it, and the sinks, one common-centroid cell, are centred on it. The NMOS cascodes sit beside the sinks and are turned over, so their drain tracks (``y1`` and ``n1``) lie at their bottom, away from the pair (P6), and the input lanes pass down over the sinks alone. ``n1`` and ``y1`` go round the pair on lanes in slots 28 and -28, outside its outline, with metal4 runs above the PMOS cascodes and at the NMOS cascodes' drain tracks, because the architecture keeps ``n1`` from running over or beside the input pair. ``inp`` and ``inn`` run in the slots either side of ``tail``, from the pair's first-row gate tracks down to the bottom edge. Their tracks lie 0.46 um apart in height, so ``inn``'s lane reaches up to ``inp``'s height and both lanes are 8.54 um long, with the same neighbours.
+
+The core is framed like a role cell, so the top level can place it like one (design review R12). A p-tap ring around the NMOS rows and n-well over the PMOS rows reach the same straight left and right edges, the bottom edge is tap and the top edge n-well. Each port leaves the outline as a metal2 stub 0.7 um long:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Port
+     - Side
+     - Slot from the axis
+   * - ``vss``, ``ncas``, ``inp``, ``tail``, ``inn``
+     - bottom
+     - -6, -23, -1, 0, 1
+   * - ``vdd``, ``pcas``
+     - top
+     - -9, -7
+   * - ``n1``
+     - right
+     - 28, at the height of ``xm14``'s ``n1`` track
+
+Every guard ring is tied by a via stack from a lane of its supply, the frame's ring to ``vss``. ``signoff/irnmc.toml`` lists ``irnmc_core`` as a cell of its own with its layout, ``build/spice/irnmc_core.spice`` as its schematic and ``parasitics = "rc"``, so ``signoff run`` reports its DRC, LVS and extraction, while the amplifier's rows stay on the schematic (``ROW/schematic``) until the whole block is laid out. The structure check (``make check-structure``) finds 9 closed rings around 80 gates and off dummies at both ends of all 9 strips.
+
+The report below is written by ``benches/studies/irnmc_core_layout.sh doc/reports/irnmc_core_layout.rst``, which extracts the core and each of its eight cells alone with ``signoff extract`` and reads ``build/irnmc/irnmc_core.layout``, the summary that the layout script writes. "Cells alone" is a node's capacitance in the eight role cells extracted one by one, and "Added by the core" is what the core's own wiring adds to it.
+
+.. include:: reports/irnmc_core_layout.rst
+
+The core adds 4 to 8 fF to every inner node, well under the 30 fF of top-level wiring that the sizing assumes on each (`Wiring allowances`_), and ``d1`` and ``y1`` stay 26 and 22 fF under their allowances. ``n1``'s allowance is set by the MiM array and the second stage, which the core doesn't hold. The largest couplings are the recycling mirrors' own, ``d1`` to ``x1`` and ``d2`` to ``x2`` (13.3 fF each, between neighbouring tracks of one cell), and ``tail`` to ``inp`` in the pair (7.2 fF), all in the cells alone as well. The core is 86.46 um wide, set by the two recycling mirrors side by side, and its role cells cover 35% of its outline; the rest is the frame's empty NMOS band beside the pair, which the top floorplan can't use, since the core's outline is a keep-out.
+
+The extracted core holds 80 devices, 1,205 resistors and 331 capacitors. Its run cost, with the amplifier's other cells on the schematic, is in ``doc/budget.rst``.
+
+How the layout is held:
+
+* ``tests/core_layout_test.tcl`` runs the layout twice in a row in a scratch folder and gets the same cell, timestamps apart, with each instance placed once (design review P5). It extracts the core with ``signoff extract`` and checks that ``n1``, ``inp``, ``inn``, ``tail``, ``vss`` and ``vdd`` each join exactly the schematic's device terminals (model, terminal, width and length, the diffusion terminals read as one kind, rc pieces joined through their resistors). It holds the extracted ``n1`` wiring to a hand sum of its drawn layers, area and perimeter of each times the kit's area and fringe capacitance: 11.47 fF by hand against 14.23 fF extracted at commit c0a0e88, within the test's factor of 1.5.
+* ``tests/core_frame_test.tcl`` places the core between an NMOS and a PMOS stand-in cell, runs a lane to each of its ports, with its outline as a keep-out, and passes signoff's DRC and LVS (R12).
+* ``tests/place_test.tcl`` and ``tests/route_test.tcl`` hold the library's placer and router (`Placing and routing a block <blocks.rst>`__).

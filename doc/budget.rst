@@ -116,6 +116,38 @@ KLU halves the cost of every extracted run and reads the same figures as the def
 
 Against the schematic on the same run, the extracted cells with grouped contacts and KLU cost 3.46 times as much for ``offset``, 3.71 times for ``loop`` and 2.52 times for ``dc``. The noise runs stay on the Sparse solver, at about 6.6 times (the ratio of ``offset`` with Sparse).
 
+Run cost with the first stage extracted
+---------------------------------------
+
+The first stage is the first block laid out, with the KLU solver and the grouped tap contacts settled above. ``signoff extract`` of ``irnmc_core`` gives 80 devices, 1,205 resistors and 331 capacitors. ``benches/studies/irnmc_core_cost.sh`` composes the amplifier's schematic with that extraction in place of the core's subcircuit, the other role cells left on the schematic, and times ``offset`` (30 samples), ``loop`` and ``dc`` at tt with KLU on one core (core 7), each run twice and the second timed, beside the schematic on the same run (commit 0d6381d):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Netlist
+     - ``offset``, 30 samples (s)
+     - ``loop`` (s)
+     - ``dc`` (s)
+   * - Schematic
+     - 18.24
+     - 1.57
+     - 4.53
+   * - First stage extracted, the rest on the schematic
+     - 45.63
+     - 3.24
+     - 11.37
+   * - Ratio to the schematic
+     - 2.50
+     - 2.06
+     - 2.51
+   * - Every role cell extracted, from the section above, for comparison
+     - 3.46
+     - 3.71
+     - 2.52
+
+The first stage alone, 1,205 resistors against the 2,902 of every cell extracted, already costs ``offset`` and ``dc`` 2.5 times the schematic, about as much as the seventeen cells together cost ``dc`` and two thirds of what they cost ``offset``. Its eight cells alone hold 982 of those resistors, so the core's own wiring adds 223. The cost is not in proportion to the resistors, and the schematic's own times on this run (18.24, 1.57 and 4.53 s) lie within the spread of the two earlier runs, so the machine ran as before. Read the projection below as a lower end: the whole block adds its top-level wiring and the MiM array's to what the cells alone hold, and its first two-core run will show by how much.
+
 Projection for the extracted amplifier
 --------------------------------------
 

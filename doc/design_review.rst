@@ -3,7 +3,7 @@ Design review
 
 The kemrak architecture went through a design review before any design work began. Each finding comes with a concrete case worked through the architecture at a real load, corner or budget, and the architecture was corrected for every one of them without easing a requirement or a limit of the specification. Findings are lettered by the kind of fault that was hunted: O in ordinary operation, L at limits, errors and mode changes, and B against the budgets. An ID that lists several letters covers one fault that was found from several sides. Its later changes went through the same review (R). The cases S1 to S4 were raised afterwards by reading the architecture against the specification, and S5 while the amplifier was sized.
 
-A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed. With the amplifier's schematic and its ``loop`` and ``dc`` benches, O2, L2 and B4 and R5 are closed, and so is the window part of O3, L1 and B1. The ``slew``, ``psrr`` and ``noise`` benches close R8 and show R6 on the schematic. The ``offset`` and ``yield`` benches and the amplifier faults do the schematic part of L3 and B3, L5 and R3. The schematic part of R4 and S1 is done too, and each of those waits for the layout, as its status says, as do R1, R2, R9 and R10. R13 and R16 are answered before the layout, as far as the role cells allow. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
+A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed. With the amplifier's schematic and its ``loop`` and ``dc`` benches, O2, L2 and B4 and R5 are closed, and so is the window part of O3, L1 and B1. The ``slew``, ``psrr`` and ``noise`` benches close R8 and show R6 on the schematic. The ``offset`` and ``yield`` benches and the amplifier faults do the schematic part of L3 and B3, L5 and R3. The schematic part of R4 and S1 is done too, and each of those waits for the layout, as its status says, as do R1, R2 and R10. R13 and R16 are answered before the layout, as far as the role cells allow. The first stage's layout closes R9 for the router, R12, P1, P5 and P6, and starts P3 and P4. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
 
 Review of the architecture
 --------------------------
@@ -177,13 +177,65 @@ The fourth turn added a layout section for the amplifier, a paragraph on the sle
      - High
      - ``vdd`` and ``vss`` are metal3 lanes like every other net, reaching the rings through via stacks. Metal4 carries only crossing runs and ports, and the routing script stops on any overlap of two nets on metal3 or metal4, the MiM outline included.
      - The routing script's own tests with an overlapping run and a run over the array.
-     - Open. Comes with the amplifier's layout and its routing script.
+     - Closed for the router and the first stage; the whole block passes the MiM array's outline as a keep-out. ``kemrak::route`` draws every net, the supplies included, as metal3 lanes with via stacks to the rings, and metal4 only as runs between lanes. It stops on any two shapes of different nets that overlap or come closer than the spacing on metal2, metal3 or metal4, and on any shape inside a keep-out. ``tests/route_test.tcl`` holds overlapping lanes, lanes and runs too close, a stub too close and a lane and a stub over a keep-out pad, each stopping with a message that names its nets. ``irnmc_core`` is routed this way and passes DRC and LVS in ``signoff run signoff/irnmc.toml``.
    * - R10
      - The caps cell labels ``dummy`` only on metal3 over its corner dummy unit, inside its own port strips, and nothing may be wired over the array, so the routing finds no way in, or the dummy plates float.
      - High
      - The caps primitive brings ``dummy`` out past its edge on a tab, and the routing table ties it to ``vss``.
      - The caps primitive's layout test, and LVS of the amplifier.
      - Open. Comes with the amplifier's layout. The caps primitive still labels ``dummy`` over its corner unit only.
+
+Placement prototype
+-------------------
+
+A placement prototype of the role cells at the same sizes (all 17 cells placed, three nets routed, Magic's full DRC and extraction) found six more faults after that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 7 27 18 13
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - NMOS cells abutted give 162 errors (met1.2, li.3) and 0.13 um gives tap-to-tap errors, PMOS cells 0.5 um apart give nwell.2a, the pair's outline is 1.40 um wider on one side than its strips, and its ``inp`` and ``inn`` tracks lie 0.46 um apart in height.
+     - High
+     - Spacing from ``tech/``: 0.27 um NMOS to NMOS, 0.13 um NMOS to PMOS, PMOS abutted. The axis runs through the strips, and the two input lanes are equal in length and neighbours rather than mirror images.
+     - The placed block clean in DRC; the design notes' lane lengths.
+     - Closed. The spacings are in ``tech/sky130.tcl`` with their rules, and ``kemrak::place`` centres each row on the device extents of its outer cells. ``irnmc_core`` passes DRC, and ``tests/place_test.tcl`` shows two NMOS cells 5 nm under the spacing failing Magic's DRC (5 diff/tap.3 errors) and clean at it. The ``inp`` and ``inn`` lanes are 8.54 um each (Layout section of the amplifier notes).
+   * - P2
+     - The MiM array's top-plate buses run on opposite edges, 117 um apart, and nothing may cross the array, so ``n1`` or ``n2`` must go round it.
+     - Medium
+     - The array is rotated, or its buses are drawn on the sides the amplifier asks for.
+     - The routed block, with the ``n1`` and ``n2`` lengths in the notes.
+     - Open. Comes with the whole block's layout.
+   * - P3
+     - A lane across the array gave no DRC error, and extraction merged c1bot, c2bot and ``dummy`` into one net; metal3 within 1.34 um of the MiM layer fails capm.11.
+     - High
+     - Nothing crosses the array. Plate buses are reached by metal2 stubs out past its outline, and the routing script stops on any shape over the array's outline.
+     - The routing script's test with a lane over the array.
+     - Started. ``kemrak::route`` stops on any shape, on any layer, inside a keep-out box, and ``tests/route_test.tcl`` holds a lane and a port stub over one. The array's outline becomes the keep-out with the whole block, and the caps primitive's stubs come with it.
+   * - P4
+     - Every p-tap ring reaches ``vss`` through the substrate, so a ring with no metal tie still extracts on ``vss``.
+     - High
+     - The structure check gains a rule: every guard ring of the amplifier is tied by metal to its supply port.
+     - The structure check on a copy with one ring's tie removed.
+     - Started. ``kemrak::route`` stops when a ring, the frame's included, gets no via stack from a lane of its net (``tests/route_test.tcl``, ``ring_unstacked`` and ``frame_untied``), so every ring of ``irnmc_core`` is tied. The structure check's rule comes with the whole block.
+   * - P5
+     - ``load`` reads the saved top cell from the search path and ``getcell`` adds a second set of instances: 0 errors in one run, 8,948 in the next.
+     - Medium
+     - The layout script deletes the old top ``.mag`` first.
+     - Running the layout twice in a row gives the same cell.
+     - Closed. ``kemrak::place::run`` deletes the saved cell before it loads anything and stops if Magic still finds a saved copy with instances. ``tests/core_layout_test.tcl`` runs the layout twice in a row and gets the same cell, timestamps apart, with each of the 8 instances once.
+   * - P6
+     - The NMOS cascode's ``n1`` drain track is 0.95 um under the pair's outline.
+     - Medium
+     - The NMOS cascodes are oriented with ``n1`` away from the pair.
+     - The design notes' spacing of ``n1`` from the input tracks.
+     - Closed. The NMOS cascodes sit beside the sinks, turned over, with their drain tracks at the bottom, and ``n1`` goes round the pair. The design notes give ``n1``'s nearest approach: 3.50 um to ``inp`` or ``inn`` and 2.04 um to the pair's outline, in plan view (`the first stage layout report <reports/irnmc_core_layout.rst>`__).
 
 Review of the fifth turn's changes
 ----------------------------------
@@ -211,7 +263,7 @@ The fifth turn put placing and routing in the library, switched the amplifier's 
      - High
      - The core is framed like a role cell: ports as metal2 stubs past its outline on the sides that the top floorplan needs, its outline a keep-out on metal3 and metal4, and its n-well and taps brought to a straight edge on each side.
      - The core placed between an NMOS and a PMOS stand-in with a lane to each port, clean in DRC and LVS.
-     - Open. Comes with the first stage's layout.
+     - Closed. ``kemrak::place`` draws a frame around a block (a p-tap ring around its NMOS rows, n-well over its PMOS rows, both to one straight edge on each side), and ``irnmc_core`` leaves each port as a metal2 stub 0.7 um past its outline, ``tail``, ``ncas`` and ``vss`` at the bottom, ``pcas`` and ``vdd`` at the top and ``n1`` on the right. The block's geometry file lets the level above place it like a cell, and a lane of that level lands on a stub's far end. ``tests/core_frame_test.tcl`` places the core between an NMOS and a PMOS stand-in, runs a lane to every port with the core's outline as a keep-out, and passes signoff's DRC and LVS.
    * - R13
      - The cost of a run was priced in MOS instances, one layout too late. An rc extraction of a 400-instance row held 10,281 of its 13,174 resistors on the guard ring's strap, and the offset deck is one operating point whose cost is netlist setup, so the ``mirror_ratio_offset`` fault's 630 runs on one core could take 20 to 25 minutes.
      - Medium
@@ -223,7 +275,7 @@ The fifth turn put placing and routing in the library, switched the amplifier's 
      - High
      - Groups are keyed on the gate net and the unordered pair of diffusion nets, with ``NET__N`` read as ``NET``, and the wire resistors form a wiring group inside the sum. The deterministic rows are held identical across the core level and the Monte Carlo rows within their sampling error.
      - The noise post step on a planted extracted netlist, and the 21-corner table before and after the core level.
-     - Started. The schematic has the core level, and the noise groups' reader tells a device's total from its sources by the model field, not by the field count, on planted outputs of both levels. The deterministic rows read the same at 21 corners but for rounding at the last printed digit of ``psrr_10k_db`` and the noise figures, which the old netlist shows too once its devices take the new order, and the offset's sigma moved by at most 0.61 of its sampling error (`the core level report <reports/irnmc_core_level.rst>`__, ``doc/amplifier.rst``). The keys for the extracted netlist come with the first stage's layout.
+     - Started. The schematic has the core level, and the noise groups' reader tells a device's total from its sources by the model field, not by the field count, on planted outputs of both levels. The deterministic rows read the same at 21 corners but for rounding at the last printed digit of ``psrr_10k_db`` and the noise figures, which the old netlist shows too once its devices take the new order, and the offset's sigma moved by at most 0.61 of its sampling error (`the core level report <reports/irnmc_core_level.rst>`__, ``doc/amplifier.rst``). The keys for the extracted netlist come with the whole block's layout, the first stage's cell being signed off on its own while the rows stay on the schematic.
    * - R15
      - At ff_1v80_125 the model already predicted 57.8 deg against 54.0 deg on the schematic. Allowances of tens of fF can't close that gap, so a test held within 3 deg after extraction would fail or make the allowances hide the model's error, and the reader's node list also missed the model's Cm1 and Cm2 couplings.
      - Medium
