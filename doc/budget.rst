@@ -8,7 +8,40 @@ Renew this page whenever a bench, a row, a cell or a fault is added.
 Two-core run
 ------------
 
-The latest two-core run is that of commit 6583acf, which re-sizes the amplifier against its role cells' own extraction, groups the guard rings' tap contacts and sets the KLU solver in both sign-off configurations. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine, while the cell extraction study, ``make figures`` and ``make mc-full`` ran on six of its other cores. The whole run took 1053.9 s of wall time and 1791.5 s of CPU time (1563.8 s user, 227.7 s system), and passed with 1255 test cases. The amplifier still runs on its schematic. Its spec check took 431.1 s against 715.9 s at commit 843af1f, and its faults check 378.8 s against 552.3 s, so KLU took about 40% and 31% off them. The primitives' checks took 23.5 s (drc), 16.0 s (lvs), 20.1 s (pex), 32.7 s (spec) and 47.3 s (faults), as ``report.json`` gives them. The terms of that run were not timed apart.
+The latest two-core run is that of commit 6406093, which adds the library's placer and router, the first stage's schematic level and its layout, ``irnmc_core``, signed off as a cell of its own, and the tests of all four. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine, with nothing else of this project running. The whole run took 1104.8 s of wall time and 1861.5 s of CPU time (1629.4 s user, 232.1 s system), and passed with 1399 test cases. The amplifier's rows still run on its schematic. ``report.json`` of that run gives each check's seconds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Check
+     - ``irnmc`` (s)
+     - ``primitives`` (s)
+     - At commit 6583acf, ``irnmc`` (s)
+   * - drc
+     - 8.9 (the first stage alone)
+     - 22.6
+     - none
+   * - lvs
+     - 5.4 (the first stage alone)
+     - 20.9
+     - none
+   * - pex
+     - 12.9 (the first stage alone)
+     - 22.9
+     - none
+   * - spec
+     - 447.3
+     - 32.1
+     - 431.1
+   * - faults
+     - 396.7
+     - 50.6
+     - 378.8
+
+The first stage's DRC, LVS and extraction add about 27 s. The run took 51 s more than at commit 6583acf, which is within this machine's spread from one run to the next.
+
+The run of commit 6583acf, which re-sizes the amplifier against its role cells' own extraction, groups the guard rings' tap contacts and sets the KLU solver in both sign-off configurations. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine, while the cell extraction study, ``make figures`` and ``make mc-full`` ran on six of its other cores. The whole run took 1053.9 s of wall time and 1791.5 s of CPU time (1563.8 s user, 227.7 s system), and passed with 1255 test cases. The amplifier still runs on its schematic. Its spec check took 431.1 s against 715.9 s at commit 843af1f, and its faults check 378.8 s against 552.3 s, so KLU took about 40% and 31% off them. The primitives' checks took 23.5 s (drc), 16.0 s (lvs), 20.1 s (pex), 32.7 s (spec) and 47.3 s (faults), as ``report.json`` gives them. The terms of that run were not timed apart.
 
 Commit 843af1f
 --------------
