@@ -143,38 +143,31 @@ proc kemrak::tech::rule {name} {
     error "tech: no rule named $name"
 }
 
-# Spacing between two placed cells' rings, by kind (n or p)
-proc kemrak::tech::spacing {name} {
-    variable spacing
-    if {![dict exists $spacing $name]} {
-        error "tech: no cell spacing named $name"
+# Entry of one kit table by name, or a message naming what was asked
+proc kemrak::tech::lookup {table what name} {
+    variable $table
+    if {![dict exists [set $table] $name]} {
+        error "tech: no $what named $name"
     }
-    return [dict get $spacing $name]
+    return [dict get [set $table] $name]
+}
+
+# Spacing between two placed cells' edges, by kind (n, p or m)
+proc kemrak::tech::spacing {name} {
+    return [lookup spacing "cell spacing" $name]
 }
 
 # Block wiring value by name
 proc kemrak::tech::wiring {name} {
-    variable wiring
-    if {![dict exists $wiring $name]} {
-        error "tech: no wiring value named $name"
-    }
-    return [dict get $wiring $name]
+    return [lookup wiring "wiring value" $name]
 }
 
 # MiM value by name
 proc kemrak::tech::mim {name} {
-    variable mim
-    if {![dict exists $mim $name]} {
-        error "tech: no MiM value named $name"
-    }
-    return [dict get $mim $name]
+    return [lookup mim "MiM value" $name]
 }
 
 # Device entry by model name
 proc kemrak::tech::device {model} {
-    variable devices
-    if {![dict exists $devices $model]} {
-        error "tech: no device named $model"
-    }
-    return [dict get $devices $model]
+    return [lookup devices device $model]
 }
