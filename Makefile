@@ -25,7 +25,7 @@ ROLE_VIEWS := $(foreach cell,$(ROLES),build/mag/$(cell).mag build/xschem/$(cell)
 
 .PHONY: all test tests signoff check-structure figures sizes tables mc-full clean
 all: $(LAYOUTS) $(NETLISTS) $(STREAMS) build/irnmc/sizes.tcl build/spice/irnmc.spice build/spice/irnmc_core.spice \
-    build/mag/irnmc_core.mag build/gds/irnmc_core.gds
+    build/mag/irnmc_core.mag build/gds/irnmc_core.gds build/mag/irnmc.mag build/gds/irnmc.gds
 
 # Draw one cell and its symbol and schematic
 # Old views go first, so a refused parameter leaves none behind.
@@ -68,8 +68,22 @@ build/mag/irnmc_core.mag build/mag/irnmc_core.block build/irnmc/irnmc_core.layou
 	@mkdir -p build/logs build/irnmc
 	@rm -f build/irnmc/irnmc_core.layout
 	@echo "magic: irnmc_core"
-	@lib/magic.sh design/irnmc/layout.tcl build build/irnmc/sizes.tcl build/spice/irnmc_core.spice >build/logs/irnmc_core.magic.log 2>&1 \
+	@lib/magic.sh design/irnmc/layout.tcl build build/irnmc/sizes.tcl build/spice/irnmc_core.spice design/irnmc/floorplan_core.tcl design/irnmc/routes_core.tcl >build/logs/irnmc_core.magic.log 2>&1 \
 	    || { grep -A8 '^error' build/logs/irnmc_core.magic.log >&2; exit 1; }
+
+# Whole amplifier placed and routed around the first stage
+TOP_CELLS := $(shell echo 'source design/irnmc/floorplan.tcl; foreach entry [concat {*}[dict get $$floorplan rows] [list [dict get $$floorplan beside]]] {puts [lindex $$entry 1]}' | tclsh)
+ifeq ($(strip $(TOP_CELLS)),)
+$(error design/irnmc/floorplan.tcl places no cell)
+endif
+TOP_INPUTS := $(TOP_CELLS:%=build/mag/%.mag) build/mag/irnmc_core.block build/spice/irnmc.spice build/irnmc/sizes.tcl \
+    design/irnmc/layout.tcl design/irnmc/floorplan.tcl design/irnmc/routes.tcl $(SOURCES)
+build/mag/irnmc.mag build/irnmc/irnmc.layout &: $(TOP_INPUTS)
+	@mkdir -p build/logs build/irnmc
+	@rm -f build/irnmc/irnmc.layout
+	@echo "magic: irnmc"
+	@lib/magic.sh design/irnmc/layout.tcl build build/irnmc/sizes.tcl build/spice/irnmc.spice design/irnmc/floorplan.tcl design/irnmc/routes.tcl >build/logs/irnmc.magic.log 2>&1 \
+	    || { grep -A8 '^error' build/logs/irnmc.magic.log >&2; exit 1; }
 
 # Stream one layout to GDS
 build/gds/%.gds: build/mag/%.mag
@@ -102,11 +116,11 @@ tables:
 MC_SAMPLES ?= 500
 MC_CORNERS ?= tt,ss_1v62_125,ss_1v62_m40,ff_1v62_125
 MC_JOBS ?= 2
-mc-full: build/spice/irnmc.spice
+mc-full: build/spice/irnmc.spice build/mag/irnmc.mag
 	@rm -rf build/mc_full
 	@mkdir -p build/mc_full
 	@set -o pipefail; status=0; commit=$$(git describe --always --dirty) || exit 1; \
-	run="signoff sim signoff/irnmc.toml offset yield --schematic --samples $(MC_SAMPLES) --corner $(MC_CORNERS) -j $(MC_JOBS) --out build/mc_full/run"; \
+	run="signoff sim signoff/irnmc.toml offset yield --samples $(MC_SAMPLES) --corner $(MC_CORNERS) -j $(MC_JOBS) --out build/mc_full/run"; \
 	echo "$$run"; \
 	$$run | tee build/mc_full/sim.txt || status=$$?; \
 	tclsh benches/irnmc/mc_full.tcl build/mc_full/sim.txt doc/reports/irnmc_mc_full.rst $$commit $$run || exit 1; \
@@ -135,11 +149,11 @@ signoff: all
 	exit $$status
 
 # Guard rings and dummies of every cell, read from its GDS
-check-structure: $(STREAMS) build/gds/irnmc_core.gds
-	@$(PYTHON_EXE) check/structure.py $(STREAMS) build/gds/irnmc_core.gds
+check-structure: $(STREAMS) build/gds/irnmc_core.gds build/gds/irnmc.gds
+	@$(PYTHON_EXE) check/structure.py $(STREAMS) build/gds/irnmc_core.gds build/gds/irnmc.gds
 
 # Pictures for the user guide
-FIGURES := mirror_medium pair_medium row_large caps_medium irnmc_core
+FIGURES := mirror_medium pair_medium row_large caps_medium irnmc_core irnmc
 figures: $(FIGURES:%=build/gds/%.gds) build/spice/irnmc.spice
 	@for cell in $(FIGURES); do \
 	    $(PYTHON_EXE) doc/figures/render_cell.py build/gds/$$cell.gds doc/figures/$$cell.png || exit 1; \

@@ -207,7 +207,7 @@ proc kemrak::place::block_geometry {placed routed} {
     set half [expr {max(-$ex1, $ex2)}]
     set tracks {}
     foreach label [dict get $routed labels] {
-        lappend tracks $label
+        lappend tracks [lrange $label 0 1]
     }
     set metal2 {}
     foreach shape [dict get $routed shapes] {
@@ -217,9 +217,24 @@ proc kemrak::place::block_geometry {placed routed} {
         }
     }
     set bbox [bounds [concat [list $outline] [lmap piece $metal2 {lindex $piece 1}]]]
+
+    # Metal3 and metal4 of the block, which must lie inside its outline
+    set wiring {}
+    lassign $outline ox1 oy1 ox2 oy2
+    foreach shape [dict get $routed shapes] {
+        lassign $shape layer net box what
+        if {$layer ni {metal3 metal4 via2 via3} || [string match "* port stub" $what]} {
+            continue
+        }
+        lassign $box x1 y1 x2 y2
+        if {$x1 < $ox1 || $y1 < $oy1 || $x2 > $ox2 || $y2 > $oy2} {
+            error "place: $what leaves the block's outline"
+        }
+        lappend wiring [list $layer $net $box]
+    }
     return [dict create outline $outline bbox $bbox kind m edges {left m right m bottom n top p} \
         extent [list [expr {-$half}] $ey1 $half $ey2] tracks $tracks metal2 $metal2 ring {} \
-        ports [lsort -unique [lmap track $tracks {lindex $track 0}]]]
+        ports [lsort -unique [lmap track $tracks {lindex $track 0}]] wiring $wiring]
 }
 
 # Write and read a block's geometry beside its layout
@@ -339,7 +354,7 @@ proc kemrak::place::transform {box outline orientation x y} {
 # Check a floorplan: a cell name and rows of {instance cell orientation}
 proc kemrak::place::check_floorplan {floorplan} {
     variable orientations
-    kemrak::check::keys place $floorplan {cell rows} {frame}
+    kemrak::check::keys place $floorplan {cell rows} {frame axis beside}
     kemrak::check::cell place cell [dict get $floorplan cell]
     set rows [dict get $floorplan rows]
     if {[llength $rows] == 0} {
@@ -356,12 +371,8 @@ proc kemrak::place::check_floorplan {floorplan} {
             if {[llength $entry] != 3} {
                 error "place: row $index: '$entry' is not an instance, a cell and an orientation"
             }
-            lassign $entry instance cell orientation
-            kemrak::check::name place instance $instance
-            kemrak::check::cell place "cell of $instance" $cell
-            if {![dict exists $orientations $orientation]} {
-                error "place: row $index: $instance has orientation '$orientation', none of [dict keys $orientations]"
-            }
+            check_entry "row $index" $entry
+            lassign $entry instance
             if {$instance in $seen} {
                 error "place: instance $instance is placed twice"
             }
@@ -370,6 +381,40 @@ proc kemrak::place::check_floorplan {floorplan} {
     }
     if {[dict exists $floorplan frame] && [dict get $floorplan frame] ni {0 1}} {
         error "place: frame '[dict get $floorplan frame]' is neither 0 nor 1"
+    }
+    set frame [expr {[dict exists $floorplan frame] && [dict get $floorplan frame]}]
+
+    # Axis instance and the cell beside the rows
+    if {[dict exists $floorplan axis] && [dict get $floorplan axis] ni $seen} {
+        error "place: the axis instance '[dict get $floorplan axis]' is placed in no row"
+    }
+    if {[dict exists $floorplan beside]} {
+        set beside [dict get $floorplan beside]
+        if {$frame} {
+            error "place: a framed block takes no cell beside its rows"
+        }
+        if {[llength $beside] != 4} {
+            error "place: beside '$beside' is not an instance, a cell, an orientation and a side"
+        }
+        check_entry beside [lrange $beside 0 2]
+        lassign $beside instance - - side
+        if {$instance in $seen} {
+            error "place: instance $instance is placed twice"
+        }
+        if {$side ni {left right}} {
+            error "place: beside: side '$side' is neither left nor right"
+        }
+    }
+}
+
+# Check one placed entry: instance, cell and orientation
+proc kemrak::place::check_entry {where entry} {
+    variable orientations
+    lassign $entry instance cell orientation
+    kemrak::check::name place instance $instance
+    kemrak::check::cell place "cell of $instance" $cell
+    if {![dict exists $orientations $orientation]} {
+        error "place: $where: $instance has orientation '$orientation', none of [dict keys $orientations]"
     }
 }
 
@@ -413,9 +458,16 @@ proc kemrak::place::arrange {floorplan geometry} {
             set previous_instance $instance
         }
 
-        # Centre the devices on the axis, on the drawing grid
+        # Centre the devices on the axis, on the drawing grid, or those of
+        # the axis instance where the row holds it
         set left [lindex $entries 0 5 0]
         set right [lindex $entries end 5 2]
+        foreach entry $entries {
+            if {[dict exists $floorplan axis] && [lindex $entry 0] eq [dict get $floorplan axis]} {
+                set left [lindex $entry 5 0]
+                set right [lindex $entry 5 2]
+            }
+        }
         set shift [expr {-($left + $right) / 2}]
         set grid $kemrak::tech::grid
         set shift [expr {int(floor(double($shift) / $grid)) * $grid}]
@@ -463,6 +515,71 @@ proc kemrak::place::arrange {floorplan geometry} {
     if {$frame} {
         set placed [frame_band $placed $band_top]
     }
+    if {[dict exists $floorplan beside]} {
+        set placed [place_beside $placed [dict get $floorplan beside] $geometry $below]
+    }
+    return $placed
+}
+
+# A cell beside every row, its bottom level with the lowest row's
+# It keeps the spacing of its kind from each row's outer cell, counted from
+# its stubs' box, so its stubs run in the gap and reach no row cell.
+proc kemrak::place::place_beside {placed beside geometry below} {
+    lassign $beside instance cell orientation side
+    if {![dict exists $geometry $cell]} {
+        error "place: no geometry for cell $cell of $instance"
+    }
+    set cell_geometry [dict get $geometry $cell]
+    set edges [edges $cell_geometry $orientation]
+    set outline [dict get $cell_geometry outline]
+    set bbox [expr {[dict exists $cell_geometry bbox] ? [dict get $cell_geometry bbox] : $outline}]
+    lassign $outline ox1 oy1 ox2 oy2
+    set width [expr {$ox2 - $ox1}]
+    set height [expr {$oy2 - $oy1}]
+
+    # Stubs' reach past the outline on each side, as oriented
+    set placed_box [transform $bbox $outline $orientation 0 0]
+    set reach_left [expr {-[lindex $placed_box 0]}]
+    set reach_right [expr {[lindex $placed_box 2] - $width}]
+
+    # Outer edge of every row on that side, with its kind
+    set facing [expr {$side eq "right" ? "left" : "right"}]
+    set edge {}
+    set bottom {}
+    dict for {name entry} $placed {
+        lassign [dict get $entry outline] x1 y1 x2 y2
+        set bottom [expr {$bottom eq {} ? $y1 : min($bottom, $y1)}]
+    }
+    foreach row [lsort -unique [lmap name [dict keys $placed] {dict get $placed $name row}]] {
+        set outer {}
+        dict for {name entry} $placed {
+            if {[dict get $entry row] != $row} continue
+            lassign [dict get $entry outline] x1 y1 x2 y2
+            if {$outer eq {} || ($side eq "right" ? $x2 > [lindex $outer 1] : $x1 < [lindex $outer 1])} {
+                set outer [list $name [expr {$side eq "right" ? $x2 : $x1}]]
+            }
+        }
+        lassign $outer name x
+        set entry [dict get $placed $name]
+        set kinds [edges [dict get $geometry [dict get $entry cell]] [dict get $entry orientation]]
+        set space [between [dict get $kinds $side] [dict get $edges $facing] "$name and $instance"]
+        set limit [expr {$side eq "right" ? $x + $space : $x - $space}]
+        if {$edge eq {} || ($side eq "right" ? $limit > $edge : $limit < $edge)} {
+            set edge $limit
+        }
+    }
+    set grid $kemrak::tech::grid
+    if {$side eq "right"} {
+        set x [expr {$edge + $reach_left}]
+        set x [expr {int(ceil(double($x) / $grid)) * $grid}]
+    } else {
+        set x [expr {$edge - $reach_right - $width}]
+        set x [expr {int(floor(double($x) / $grid)) * $grid}]
+    }
+    set extent [transform [dict get $cell_geometry extent] $outline $orientation $x $bottom]
+    dict set placed $instance [dict create cell $cell orientation $orientation \
+        kind [dict get $cell_geometry kind] outline [list $x $bottom [expr {$x + $width}] [expr {$bottom + $height}]] \
+        extent $extent row 0]
     return $placed
 }
 
@@ -554,16 +671,18 @@ proc kemrak::place::run {floorplan folder} {
 
     # Read each cell once
     set geometry [dict create]
-    foreach row [dict get $floorplan rows] {
-        foreach entry $row {
-            set cell [lindex $entry 1]
-            if {![dict exists $geometry $cell]} {
-                set block [file join $folder $cell.block]
-                if {[file isfile $block]} {
-                    dict set geometry $cell [read_block $block]
-                } else {
-                    dict set geometry $cell [read_cell [file join $folder $cell.mag]]
-                }
+    set entries [concat {*}[dict get $floorplan rows]]
+    if {[dict exists $floorplan beside]} {
+        lappend entries [dict get $floorplan beside]
+    }
+    foreach entry $entries {
+        set cell [lindex $entry 1]
+        if {![dict exists $geometry $cell]} {
+            set block [file join $folder $cell.block]
+            if {[file isfile $block]} {
+                dict set geometry $cell [read_block $block]
+            } else {
+                dict set geometry $cell [read_cell [file join $folder $cell.mag]]
             }
         }
     }
@@ -636,6 +755,17 @@ proc kemrak::place::run {floorplan folder} {
         }
         dict set entry lower $moved
         dict set entry ports [dict get $cell_geometry ports]
+        if {[dict exists $cell_geometry bbox]} {
+            dict set entry block 1
+        }
+        set moved {}
+        if {[dict exists $cell_geometry wiring]} {
+            foreach item [dict get $cell_geometry wiring] {
+                lassign $item layer net box
+                lappend moved [list $layer $net [transform $box $outline $orientation $x $y]]
+            }
+        }
+        dict set entry wiring $moved
         dict set placed $instance $entry
     }
     return $placed

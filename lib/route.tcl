@@ -77,7 +77,13 @@ proc kemrak::route::plan {placed table connections ports {keepouts {}}} {
         set port {}
         if {[dict exists $routes port]} {
             set port [dict get $routes port]
-            kemrak::check::keys "route: net $net port" $port {side lane} {at}
+            kemrak::check::keys "route: net $net port" $port {side lane} {at layer}
+            if {![dict exists $port layer]} {
+                dict set port layer metal2
+            }
+            if {[dict get $port layer] ni {metal2 metal4}} {
+                error "route: net $net: port layer '[dict get $port layer]' is neither metal2 nor metal4"
+            }
             if {$net ni $ports} {
                 error "route: net $net has a port in the table but is no port of the block"
             }
@@ -167,13 +173,16 @@ proc kemrak::route::plan {placed table connections ports {keepouts {}}} {
             }
         }
 
-        # Port stub past the block's outline
+        # Port stub past the block's outline, on metal2 below the lane or
+        # on metal4 above it
         if {$port ne {}} {
             set x [expr {[dict get $lanes [dict get $port lane] slot] * $pitch}]
             lassign [port_stub $port $x] stub label
-            lappend shapes [list via2 $net [square $x [dict get $port y] [value via2]] "via2 of the $net port"]
-            lappend shapes [list metal2 $net $stub "$net port stub"]
-            lappend labels [list $net $label]
+            set layer [dict get $port layer]
+            set via [expr {$layer eq "metal2" ? "via2" : "via3"}]
+            lappend shapes [list $via $net [square $x [dict get $port y] [value $via]] "$via of the $net port"]
+            lappend shapes [list $layer $net $stub "$net port stub"]
+            lappend labels [list $net $label $layer]
         }
     }
 
@@ -229,7 +238,7 @@ proc kemrak::route::plan {placed table connections ports {keepouts {}}} {
     }
 
     # Spacing and keep-outs
-    check_spacing $shapes $metal2
+    check_spacing $shapes $metal2 [block_wiring $placed]
     foreach {name box} $keepouts {
         foreach shape $shapes {
             lassign $shape layer net shape_box what
@@ -318,8 +327,21 @@ proc kemrak::route::reach_heights {placed net lane instance pin} {
     return [lmap box $boxes {expr {([lindex $box 1] + [lindex $box 3]) / 2}}]
 }
 
-# Height of a named track, of any net, for a run or a side port
+# Height of a named track, of any net, for a run or a side port, or a
+# whole number of lane pitches above an instance's top or below its bottom
 proc kemrak::route::track_height {placed net_of net at} {
+    if {[llength $at] == 3} {
+        lassign $at instance edge count
+        if {![dict exists $placed $instance]} {
+            error "route: net $net: '$at' names $instance, which is not placed"
+        }
+        if {$edge ni {top bottom} || ![regexp {^[1-9][0-9]{0,2}$} $count]} {
+            error "route: net $net: '$at' is not an instance, top or bottom, and a count of lane pitches"
+        }
+        lassign [dict get $placed $instance outline] x1 y1 x2 y2
+        set pitch [value lane_pitch]
+        return [expr {$edge eq "top" ? $y2 + $count * $pitch : $y1 - $count * $pitch}]
+    }
     if {[llength $at] != 2} {
         error "route: net $net: '$at' is not an instance and a port"
     }
@@ -460,8 +482,35 @@ proc kemrak::route::crowded {pad net metal2 shapes} {
     return 0
 }
 
+# Outline of every placed block, as keep-outs for the level above
+proc kemrak::route::block_keepouts {placed} {
+    set result {}
+    dict for {instance entry} $placed {
+        if {[dict exists $entry block]} {
+            lappend result "the outline of $instance" [dict get $entry outline]
+        }
+    }
+    return $result
+}
+
+# Metal3 and metal4 inside placed blocks, each net named by its block
+proc kemrak::route::block_wiring {placed} {
+    set result {}
+    dict for {instance entry} $placed {
+        if {![dict exists $entry wiring]} {
+            continue
+        }
+        foreach item [dict get $entry wiring] {
+            lassign $item layer net box
+            lappend result [list $layer $instance/$net $box "$layer of $net inside $instance"]
+        }
+    }
+    return $result
+}
+
 # Stop on shapes of two nets that overlap or come closer than the spacing
-proc kemrak::route::check_spacing {shapes metal2} {
+# Wiring inside placed blocks counts as other nets on metal3 and metal4.
+proc kemrak::route::check_spacing {shapes metal2 {inner {}}} {
     set rules [list metal2 [value m2_space] metal3 [value m3_space] metal4 [value m4_space]]
     set layers {metal2 {metal2 via1 via2} metal3 {metal3 via2 via3} metal4 {metal4 via3}}
     set count [llength $shapes]
@@ -471,6 +520,8 @@ proc kemrak::route::check_spacing {shapes metal2} {
         set others $own
         if {$layer eq "metal2"} {
             set others [concat $own $metal2]
+        } else {
+            set others [concat $own [lmap shape $inner {expr {[lindex $shape 0] in $members ? $shape : [continue]}}]]
         }
         # Pieces of one net that touch, directly or through others
         set count [llength $own]
@@ -598,9 +649,12 @@ proc kemrak::route::draw {routed ports} {
     foreach port $ports {
         set found 0
         foreach label [dict get $routed labels] {
-            lassign $label net box
+            lassign $label net box layer
+            if {$layer eq {}} {
+                set layer metal2
+            }
             if {$net eq $port} {
-                kemrak::draw::port $net metal2 {*}$box
+                kemrak::draw::port $net $layer {*}$box
                 set found 1
                 break
             }

@@ -33,7 +33,7 @@ foreach row [dict get $floorplan rows] {
 }
 set saved {}
 foreach pass {1 2} {
-    lassign [test::run lib/magic.sh design/irnmc/layout.tcl $work build/irnmc/sizes.tcl build/spice/irnmc_core.spice] status output
+    lassign [test::run lib/magic.sh design/irnmc/layout.tcl $work build/irnmc/sizes.tcl build/spice/irnmc_core.spice design/irnmc/floorplan_core.tcl design/irnmc/routes_core.tcl] status output
     test::check "layout run $pass" [expr {$status == 0}] $output
     set path [file join $work mag irnmc_core.mag]
     lappend saved [expr {[file isfile $path] ? [cell_lines $path] : {}}]

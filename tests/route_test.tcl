@@ -71,8 +71,8 @@ check_box $routed "run of tail from lane a to lane b" metal4 {-1425 995 1425 132
 check_box $routed "outp port stub" metal2 {1725 7500 2055 8710}
 check_box $routed "vss port stub" metal2 {-3315 -1380 -2985 -170}
 set labels [dict get $routed labels]
-test::check "route clean outp label past the top" [expr {[list outp {1725 8010 2055 8710}] in $labels}] $labels
-test::check "route clean vss label past the bottom" [expr {[list vss {-3315 -1380 -2985 -680}] in $labels}] $labels
+test::check "route clean outp label past the top" [expr {[list outp {1725 8010 2055 8710} metal2] in $labels}] $labels
+test::check "route clean vss label past the bottom" [expr {[list vss {-3315 -1380 -2985 -680} metal2] in $labels}] $labels
 
 # Check every ring carries a stack
 foreach {instance net} {mn1 vss mn2 vss mp vdd frame vss} {
@@ -98,6 +98,10 @@ set stops {
     ring_unstacked          {vss mn2 ring}
     frame_untied            {frame ring}
     keepout_entered         {outp shield}
+    array_crossed           {outp xcaps outline}
+    block_wiring_close      {inp x1 xsub metal3 0.205}
+    run_above_zero          {tail mn1 top pitches}
+    port_layer_odd          {outp metal3}
     stub_keepout            {vss pad}
     join_other_net          {inp inn mn2 g}
     table_odd               {table}
@@ -128,6 +132,23 @@ foreach {name words} $stops {
     }
     test::check "route $name" [expr {[string match "route: *" $result] && [llength $missing] == 0}] \
         "'$result' does not name [join $missing {, }]"
+}
+
+# Plan beside a block that is not crossed
+puts "route: clean table beside a MiM array"
+test::check "route array_beside" [expr {![catch {plan_case array_beside} result]}] $result
+
+# Run above a cell, and a port on metal4
+# mn1's top lies at 3.6 um, so two pitches above it is 4.86 um.
+puts "route: run above a cell, port on metal4"
+if {[catch {plan_case run_above} routed]} {
+    test::check "route run_above plans" 0 $routed
+} else {
+    check_box $routed "run of tail from lane a to lane b" metal4 {-1425 4695 1425 5025}
+    check_box $routed "via3 of the outp port" via3 {1730 7525 2050 7845}
+    check_box $routed "outp port stub" metal4 {1725 7500 2055 8710}
+    set labels [dict get $routed labels]
+    test::check "route run_above outp label on metal4" [expr {[list outp {1725 8010 2055 8710} metal4] in $labels}] $labels
 }
 
 # Plan over a track of odd height

@@ -1,40 +1,47 @@
 # Amplifier layout
 
 source [file join $kemrak::root design irnmc predict.tcl]
-lassign $::argv outdir sizes_path netlist_path
-if {$outdir eq {} || $sizes_path eq {} || $netlist_path eq {}} {
-    error "layout: usage: layout.tcl OUTDIR SIZES NETLIST"
+lassign $::argv outdir sizes_path netlist_path floorplan_path routes_path
+if {$outdir eq {} || $sizes_path eq {} || $netlist_path eq {} || $floorplan_path eq {} || $routes_path eq {}} {
+    error "layout: usage: layout.tcl OUTDIR SIZES NETLIST FLOORPLAN ROUTES"
 }
-source [file join $kemrak::root design irnmc floorplan_core.tcl]
-source [file join $kemrak::root design irnmc routes_core.tcl]
+source $floorplan_path
+source $routes_path
 
-# Every placed cell must be one that the sizes plan
+# Every placed cell must be one that the sizes plan, or a block built here
 if {[catch {dict get [irnmc::read_sizes $sizes_path] cells} planned]} {
     error "layout: $planned"
 }
-foreach row [dict get $floorplan rows] {
-    foreach entry $row {
-        lassign $entry instance cell
-        if {![dict exists $planned $cell]} {
-            error "layout: $sizes_path plans no cell $cell for $instance"
-        }
+set folder [file join $outdir mag]
+set entries [concat {*}[dict get $floorplan rows]]
+if {[dict exists $floorplan beside]} {
+    lappend entries [dict get $floorplan beside]
+}
+foreach entry $entries {
+    lassign $entry instance cell
+    if {![dict exists $planned $cell] && ![file isfile [file join $folder $cell.block]]} {
+        error "layout: $sizes_path plans no cell $cell for $instance, and no block $cell is built"
     }
 }
 
-# Place, route and save the first stage
+# Place the cells, then keep the router off every block's outline
 set cell [dict get $floorplan cell]
-set folder [file join $outdir mag]
 puts "layout: placing $cell"
 set placed [kemrak::place::run $floorplan $folder]
+set keepouts [kemrak::route::block_keepouts $placed]
+
+# Route, draw and save
 lassign [kemrak::route::connections $netlist_path $cell] ports connections
 puts "layout: routing $cell ([dict size $routes] nets)"
-set routed [kemrak::route::plan $placed $routes $connections $ports]
+set routed [kemrak::route::plan $placed $routes $connections $ports $keepouts]
 kemrak::route::draw $routed $ports
 kemrak::draw::save_to $cell [file join $folder $cell.mag]
 if {$kemrak::draw::ports ne $ports} {
     error "layout: labelled ports '$kemrak::draw::ports' differ from the schematic's '$ports'"
 }
-kemrak::place::write_block [file join $folder $cell.block] [kemrak::place::block_geometry $placed $routed]
+if {[dict exists $placed frame]} {
+    kemrak::place::write_block [file join $folder $cell.block] [kemrak::place::block_geometry $placed $routed]
+}
 puts "layout: wrote $cell"
 
 # Outlines and every net's wiring, for the design notes and the tests

@@ -8,11 +8,14 @@ set geometry {
     short_n {kind n outline {-500 -1000 2000 2000} extent {0 0 1000 1000}}
     tall_p  {kind p outline {-600 -1200 2400 4800} extent {0 0 1800 3600}}
     short_p {kind p outline {-600 -1200 1900 1800} extent {0 0 800 600}}
+    stub_n  {kind n outline {0 0 2000 2000} bbox {-800 0 2000 2000} extent {0 0 2000 2000}}
 }
 
 # Floorplans and the outlines worked out by hand
 # In nmos_tall_left the devices span 500 to 4770 before centring (b starts
-# at 3000 + 270), so the row moves by -2635.
+# at 3000 + 270), so the row moves by -2635; with b as the axis, by -4270.
+# A cell beside the rows keeps n_n (0.27 um) from tall_n and p_n (0.13 um)
+# from short_p, and its stubs' 0.8 um more.
 set arrangements {
     nmos_tall_left {cell t rows {{{a tall_n N} {b short_n N}}}} {
         a {outline {-2635 0 365 6000}}
@@ -44,6 +47,25 @@ set arrangements {
     flipped {cell t rows {{{b short_n FN}}}} {
         b {outline {-1500 0 1000 3000}}
     }
+    axis_on_second {cell t axis b rows {{{a tall_n N} {b short_n N}}}} {
+        a {outline {-4270 0 -1270 6000}}
+        b {outline {-1000 0 1500 3000}}
+    }
+    beside_right {cell t rows {{{a tall_n N}} {{p short_p N}}} beside {m short_n N right}} {
+        a {outline {-1500 0 1500 6000}}
+        p {outline {-1000 6130 1500 9130}}
+        m {outline {1770 0 4270 3000}}
+    }
+    beside_stubs_right {cell t rows {{{a tall_n N}} {{p short_p N}}} beside {m stub_n N right}} {
+        a {outline {-1500 0 1500 6000}}
+        p {outline {-1000 6130 1500 9130}}
+        m {outline {2570 0 4570 2000}}
+    }
+    beside_stubs_left {cell t rows {{{a tall_n N}} {{p short_p N}}} beside {m stub_n FN left}} {
+        a {outline {-1500 0 1500 6000}}
+        p {outline {-1000 6130 1500 9130}}
+        m {outline {-4570 0 -2570 2000}}
+    }
     framed {cell t frame 1 rows {{{a tall_n N} {b short_n N}} {{p tall_p N}}}} {
         a {outline {-2635 0 365 6000}}
         b {outline {635 0 3135 3000}}
@@ -63,4 +85,9 @@ set refusals {
     geometry_missing {cell t rows {{{a tall_n N} {x long_n N}}}} {long_n x}
     framed_pmos_below {cell t frame 1 rows {{{p short_p N}} {{a tall_n N}}}} {place:}
     framed_nmos_above {cell t frame 1 rows {{{a tall_n N}} {{p short_p N}} {{b short_n N}}}} {place:}
+    axis_unplaced {cell t axis z rows {{{a tall_n N}}}} {z axis}
+    beside_framed {cell t frame 1 rows {{{a tall_n N}}} beside {m short_n N right}} {framed beside}
+    beside_side_top {cell t rows {{{a tall_n N}}} beside {m short_n N top}} {top}
+    beside_twice {cell t rows {{{a tall_n N}}} beside {a short_n N right}} {a twice}
+    beside_short {cell t rows {{{a tall_n N}}} beside {m short_n right}} {beside}
 }

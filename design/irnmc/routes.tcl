@@ -1,0 +1,117 @@
+# Amplifier routing table
+
+# For each net: lanes in slots of one lane pitch from the axis (negative to
+# the left), the instance ports each lane joins, the metal4 runs between
+# lanes at the height of a named track or a few pitches above a cell, and
+# the block's port on metal4. Nothing crosses the first stage, so nets that
+# join cells above and below it climb on lanes at its right, and runs that
+# cross the upper row lie in a channel above it, one pitch apart. The supply
+# lane under the first stage's vss port ties no ring: the ring's upper side
+# would draw it within the metal3 spacing of the stage's own lane.
+set routes {
+    inp {
+        lanes {a {slot -1 joins {xcore inp}}}
+        port {side bottom lane a layer metal4}
+    }
+    inn {
+        lanes {a {slot 1 joins {xcore inn}}}
+        port {side bottom lane a layer metal4}
+    }
+    tail {
+        lanes {a {slot 0 joins {xcore tail xbias_n out1}}}
+    }
+    ibias {
+        lanes {a {slot -30 joins {xbias_n in}}}
+        port {side bottom lane a layer metal4}
+    }
+    n1 {
+        lanes {
+            a {slot 69 joins {xcore n1}}
+            b {slot 73 joins {xm17 n1}}
+        }
+        runs {{from a to b at {xm17 n1}}}
+    }
+    m {
+        lanes {
+            a {slot 76 joins {xm17 m}}
+            b {slot 45 joins {xm18m19 in}}
+        }
+        runs {{from a to b at {xbias_p top 1}}}
+    }
+    pcas {
+        lanes {
+            a {slot 78 joins {xbias_n out4}}
+            b {slot -7 joins {xcore pcas}}
+            c {slot -46 joins {xmb4 pcas}}
+        }
+        runs {
+            {from a to b at {xbias_p top 2}}
+            {from b to c at {xbias_p top 2}}
+        }
+    }
+    pbias {
+        lanes {
+            a {slot 80 joins {xbias_n out3}}
+            b {slot -20 joins {xbias_p in}}
+            c {slot -31 joins {xmb5 pbias}}
+        }
+        runs {
+            {from a to b at {xbias_p top 3}}
+            {from b to c at {xbias_p top 3}}
+        }
+    }
+    n2 {
+        lanes {
+            a {slot 85 joins {xbias_n out2 xm21 n2}}
+            b {slot 40 joins {xm18m19 out}}
+        }
+        runs {{from a to b at {xbias_p top 4}}}
+    }
+    out {
+        lanes {
+            a {slot 88 joins {xm21 out}}
+            b {slot 20 joins {xbias_p out}}
+        }
+        runs {{from a to b at {xbias_p top 5}}}
+        port {side bottom lane a layer metal4}
+    }
+    ncas {
+        lanes {
+            a {slot -23 joins {xcore ncas}}
+            b {slot -70 joins {xmb6 ncas}}
+            c {slot -28 joins {xmb5 ncas}}
+        }
+        runs {
+            {from a to b at {xbias_n out2}}
+            {from b to c at {xmb5 ncas}}
+        }
+    }
+    vdd {
+        lanes {
+            a {slot -9 joins {xcore vdd xbias_p body xbias_p source}}
+            b {slot -42 joins {xmb4 body xmb4 vdd}}
+            c {slot -34 joins {xmb5 body xmb5 vdd}}
+            d {slot 33 joins {xm18m19 body xm18m19 source}}
+        }
+        runs {
+            {from b to c at {xmb4 vdd}}
+            {from c to a at {xmb4 vdd}}
+            {from a to d at {xmb4 vdd}}
+        }
+        port {side top lane a layer metal4}
+    }
+    vss {
+        lanes {
+            a {slot -6 joins {xcore vss xbias_n source}}
+            b {slot -60 joins {xmb6 body xmb6 vss}}
+            c {slot 71 joins {xm17 body xm17 vss xbias_n body}}
+            d {slot 82 joins {xm21 body xm21 vss}}
+        }
+        runs {
+            {from a to b at {xbias_n source}}
+            {from a to c at {xbias_n source}}
+            {from c to d at {xbias_n source}}
+        }
+        port {side bottom lane a layer metal4}
+    }
+}
