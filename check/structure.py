@@ -31,6 +31,21 @@ LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "me
 # Centres closer than this share a row or column of MiM units, nm
 GRID_TOLERANCE = 10
 
+# Conductors from a tap up to metal5, with the via between each pair
+METAL_STACK = (
+    ("tap", "licon", "li1"),
+    ("li1", "mcon", "met1"),
+    ("met1", "via", "met2"),
+    ("met2", "via2", "met3"),
+    ("met3", "via3_plain", "met4"),
+    ("capm", "via3_top", "met4"),
+    ("met4", "via4", "met5"),
+)
+METAL_LAYERS = ("tap", "li1", "met1", "met2", "met3", "capm", "met4", "met5")
+
+# Supply port that each kind of guard ring must reach
+SUPPLIES = {"p-tap": "vss", "n-tap": "vdd"}
+
 
 class Unplaced(Exception):
     """A shape that fits no strip, ring or array."""
@@ -48,9 +63,16 @@ def count(number, noun):
     return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
 
 
+def at(point):
+    return f"({um(point.x)}, {um(point.y)}) um"
+
+
 def where(box):
-    centre = box.center()
-    return f"({um(centre.x)}, {um(centre.y)}) um"
+    return at(box.center())
+
+
+def span(box):
+    return f"({um(box.left)}, {um(box.bottom)}) to ({um(box.right)}, {um(box.top)}) um"
 
 
 def inner_point(polygon):
@@ -147,6 +169,27 @@ class Layout:
 
     def net_of(self, name, polygon):
         return self.net(name, inner_point(polygon))
+
+    # Every label, as its text, the cell that holds it, its layer and its place in the top cell
+    def labels(self):
+        found = []
+        for name, (layer, datatype) in LABELS.items():
+            index = self.layout.find_layer(layer, datatype)
+            if index is None:
+                continue
+            shapes = self.top.begin_shapes_rec(index)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_text():
+                    text = shape.text.transformed(shapes.trans())
+                    found.append({
+                        "text": text.string,
+                        "cell": self.layout.cell(shapes.cell_index()).name,
+                        "layer": name,
+                        "point": db.Point(text.x, text.y),
+                    })
+                shapes.next()
+        return found
 
 
 def same(first, second):
@@ -315,7 +358,112 @@ def check_mim(cell):
                    f"on {len(rows)} x {len(columns)} places")
 
 
-RULES = (("ring", check_ring), ("mos-dummies", check_dummies), ("mim-dummies", check_mim))
+class MetalNets:
+    """Flat nets of one cell through taps, contacts, metal and vias alone."""
+
+    def __init__(self, cell, labels):
+        layers = {name: cell.shapes[name].dup() for name in ("tap", "licon", "li1", "mcon", "met1", "via", "met2",
+                                                             "via2", "met3", "capm", "met4", "via4", "met5")}
+        layers["via3_top"] = cell.shapes["via3"] & cell.shapes["capm"]
+        layers["via3_plain"] = cell.shapes["via3"] - cell.shapes["capm"]
+        l2n = db.LayoutToNetlist(cell.name, cell.layout.dbu)
+        for name, region in layers.items():
+            l2n.register(region, name)
+        for name in METAL_LAYERS:
+            l2n.connect(layers[name])
+        for lower, via, upper in METAL_STACK:
+            l2n.connect(layers[lower], layers[via])
+            l2n.connect(layers[via], layers[upper])
+        l2n.extract_netlist()
+        self.l2n = l2n
+        self.layers = layers
+        self.labels = labels
+
+    def net(self, name, point):
+        return self.l2n.probe_net(self.layers[name], point)
+
+    def names_on(self, net, top):
+        names = set()
+        for label in self.labels:
+            if same(net, self.net(label["layer"], label["point"])):
+                names.add(label["text"] if label["cell"] == top else f"{label['text']} in {label['cell']}")
+        return sorted(names)
+
+    # Highest conductor of a net, by its place in the stack
+    def highest(self, net):
+        reached = "tap"
+        for name in ("li1", "met1", "met2", "met3", "met4", "met5"):
+            if not self.l2n.shapes_of_net(net, self.layers[name], True).is_empty():
+                reached = name
+        return reached
+
+
+def ring_kind(cell, ring):
+    body = db.Region(ring)
+    if (body & cell.shapes["nwell"]).is_empty():
+        return "p-tap"
+    if (body - cell.shapes["nwell"]).is_empty():
+        return "n-tap"
+    return None
+
+
+# Ring ties: every guard ring of a block reaches its supply port through metal
+def check_ties(cell):
+    labels = cell.labels()
+    ports = {name: [label for label in labels if label["cell"] == cell.name and label["text"] == name]
+             for name in ("vdd", "vss")}
+    if not ports["vdd"] and not ports["vss"]:
+        return "N/A", "no vdd or vss label at the top level"
+    placed = list(cell.top.each_inst())
+    for name, other in (("vdd", "vss"), ("vss", "vdd")):
+        if ports[name] and not ports[other]:
+            # Rows may name a source net vdd, so a flat cell with one label is taken as a primitive
+            if not placed:
+                return "N/A", f"a {name} label but no {other} label, in a cell that places no other cell"
+            return "FAIL", f"a {name} label but no {other} label at the top level"
+        if len(ports[name]) > 1:
+            return "FAIL", f"{len(ports[name])} {name} labels at the top level, where one is expected"
+
+    # Supply nets at the port labels
+    nets = MetalNets(cell, labels)
+    supply = {}
+    for name, (port,) in ports.items():
+        supply[name] = nets.net(port["layer"], port["point"])
+        if supply[name] is None:
+            return "FAIL", f"the {name} label at {at(port['point'])} lies on no {port['layer']} shape"
+    if same(supply["vdd"], supply["vss"]):
+        return "FAIL", "the vdd and vss labels lie on one net"
+
+    rings = sorted((tap for tap in cell.shapes["tap"].each() if tap.holes() > 0),
+                   key=lambda ring: (ring.bbox().bottom, ring.bbox().left))
+    if not rings:
+        return "FAIL", "no guard ring in a cell with vdd and vss labels"
+
+    # Each ring's own net against its supply
+    counts = {kind: 0 for kind in SUPPLIES}
+    problems = []
+    for ring in rings:
+        kind = ring_kind(cell, ring)
+        if kind is None:
+            problems.append(f"the tap ring at {span(ring.bbox())} lies across an n-well edge")
+            continue
+        counts[kind] += 1
+        port = SUPPLIES[kind]
+        net = nets.net("tap", inner_point(ring))
+        if net is None:
+            raise Unplaced(f"the tap ring at {span(ring.bbox())} has no net")
+        if same(net, supply[port]):
+            continue
+        reached = ", ".join(nets.names_on(net, cell.name)) or "no label"
+        problems.append(f"the {kind} ring at {span(ring.bbox())} is not tied by metal to {port}, "
+                      f"its metal reaches {reached}, up to {nets.highest(net)}")
+    if problems:
+        return "FAIL", problems
+    return "PASS", " and ".join(f"{count(counts[kind], kind + ' ring')} on {SUPPLIES[kind]}" for kind in SUPPLIES)
+
+
+RULES = (("ring", check_ring), ("mos-dummies", check_dummies), ("mim-dummies", check_mim),
+         ("ring-ties", check_ties))
 
 
 def check_file(path):
@@ -340,7 +488,8 @@ def check_file(path):
             applied += 1
         if verdict == "FAIL":
             passed = False
-        print(f"{verdict} {cell.name} {rule}: {detail}", flush=True)
+        for line in [detail] if isinstance(detail, str) else detail:
+            print(f"{verdict} {cell.name} {rule}: {line}", flush=True)
     if applied == 0:
         print(f"FAIL {cell.name}: no rule applies, nothing to check")
         passed = False
