@@ -41,7 +41,11 @@ dict for {cell entry} $table {
     foreach rule [dict get $rules $family] {
         test::check "$cell $rule passes" [regexp -line -- "^PASS $cell $rule: " $output] "no PASS line"
     }
+    test::check "$cell is no block" [regexp -line -- "^N/A $cell ring-ties: " $output] "no N/A line for ring-ties"
 }
+test::check "a row with a vdd net and no vss is no block" \
+    [regexp -line -- {^N/A extreme_row_cascode ring-ties: a vdd label but no vss label, in a cell that places no other cell$} $output] \
+    "no such N/A line"
 
 # Counts against the cells' own parameters
 # mirror_small: 4 input and 12 output fingers; pair_large: four halves of 8;
@@ -56,6 +60,100 @@ foreach cell {caps_small caps_medium caps_large extreme_caps_spare} {
     set expected [expr {[dict get $params units1] + [dict get $params units2]}]
     set found [regexp -line -- "^PASS $cell mim-dummies: \\d+ dummy units ring (\\d+) active units" $output -> count]
     test::check "$cell holds $expected active units" [expr {$found && $count == $expected}] "read '[expr {$found ? $count : {no line}}]'"
+}
+
+# The first stage: a p-tap ring for each NMOS cell and the frame, an n-tap ring for each PMOS cell
+puts "structure: irnmc_core ring ties"
+set reader [interp create]
+$reader eval {source build/irnmc/sizes.tcl; source design/irnmc/floorplan_core.tcl}
+set sizes [$reader eval {set sizes}]
+set floorplan [$reader eval {set floorplan}]
+interp delete $reader
+set expected [dict create p-tap [expr {[dict get $floorplan frame] ? 1 : 0}] n-tap 0]
+foreach row [dict get $floorplan rows] {
+    foreach entry $row {
+        set device [dict get [lindex [dict get $sizes cells [lindex $entry 1]] 1] device]
+        dict incr expected [expr {[string match nfet* $device] ? "p-tap" : "n-tap"}]
+    }
+}
+lassign [structure build/gds/irnmc_core.gds] status output
+test::check "irnmc_core passes" [expr {$status == 0}] "status $status: [join [regexp -all -inline -line {^FAIL .*$} $output] {; }]"
+set found [regexp -line -- {^PASS irnmc_core ring-ties: (\d+) p-tap rings? on vss and (\d+) n-tap rings? on vdd$} $output -> ptap ntap]
+test::check "irnmc_core ties [dict get $expected p-tap] p-tap and [dict get $expected n-tap] n-tap rings" \
+    [expr {$found && $ptap == [dict get $expected p-tap] && $ntap == [dict get $expected n-tap]}] \
+    "read '[expr {$found ? "$ptap and $ntap" : {no line}}]'"
+
+# The first stage with the vias over one ring lifted
+set copy [file join $work irnmc_core-ring-untied.gds]
+lassign [test::run $python tests/cases/plant_structure.py build/gds/irnmc_core.gds $copy ring-untied] status output
+if {$status != 0 || ![regexp -line {^plant: vias lifted from the ring at (.*)$} $output -> box]} {
+    test::check "ring-untied in irnmc_core planted" 0 $output
+} else {
+    lassign [structure $copy] status output
+    set lines [regexp -all -inline -line {^FAIL irnmc_core ring-ties: .*$} $output]
+    test::check "ring-untied in irnmc_core fails on that ring alone" \
+        [expr {$status != 0 && [llength $lines] == 1 && [string first "ring at $box is not tied by metal to" [lindex $lines 0]] >= 0}] \
+        "status $status, ring $box, lines '[join $lines {; }]'"
+}
+
+# Drawn blocks of rings: case, expected ring-ties line
+set blocks {
+    both-tied    {^PASS tie_block ring-ties: 2 p-tap rings on vss and 0 n-tap rings on vdd$}
+    ntap-tied    {^PASS tie_block ring-ties: 1 p-tap ring on vss and 1 n-tap ring on vdd$}
+    well-beside  {^PASS tie_block ring-ties: 2 p-tap rings on vss and 0 n-tap rings on vdd$}
+    across-well  {^FAIL tie_block ring-ties: the tap ring at \(6.000, 0.000\) to \(13.000, 5.000\) um lies across an n-well edge$}
+    no-ring      {^FAIL tie_block ring-ties: no guard ring in a cell with vdd and vss labels$}
+    no-vdd       {^FAIL tie_block ring-ties: a vss label but no vdd label at the top level$}
+    no-vss       {^FAIL tie_block ring-ties: a vdd label but no vss label at the top level$}
+    two-vss      {^FAIL tie_block ring-ties: 2 vss labels at the top level, where one is expected$}
+    label-off    {^FAIL tie_block ring-ties: the vss label at .* lies on no met3 shape$}
+    one-net      {^FAIL tie_block ring-ties: the vdd and vss labels lie on one net$}
+}
+foreach {case pattern} $blocks {
+    puts "structure: $case in tie_block"
+    set copy [file join $work tie_block-$case.gds]
+    lassign [test::run $python tests/cases/ring_ties.py $copy $case] status output
+    if {$status != 0} {
+        test::check "$case in tie_block drawn" 0 $output
+        continue
+    }
+    lassign [structure $copy] status output
+    if {[string match {^PASS*} $pattern]} {
+        set line [lindex [regexp -inline -line {^\S+ tie_block ring-ties: .*$} $output] 0]
+        test::check "$case in tie_block passes" [expr {$status == 0 && [regexp -line -- $pattern $output]}] \
+            "status $status, ring-ties line '$line'"
+    } else {
+        expect_fail "$case in tie_block fails" $status $output $pattern
+    }
+}
+
+# Blocks with untied rings, each named and no other
+foreach case {untied-first tied-first both-untied ntap-on-vss well-only} {
+    puts "structure: $case in tie_block"
+    set copy [file join $work tie_block-$case.gds]
+    lassign [test::run $python tests/cases/ring_ties.py $copy $case] status drawn
+    set untied [regexp -all -inline -line {^plant: (?:p-tap ring at .* untied|n-tap ring at .* untied|n-tap ring at .* tied to vss)$} $drawn]
+    if {$status != 0 || [llength $untied] == 0} {
+        test::check "$case in tie_block drawn" 0 $drawn
+        continue
+    }
+    lassign [structure $copy] status output
+    set lines [regexp -all -inline -line {^FAIL tie_block ring-ties: .*$} $output]
+    set named 0
+    set boxes {}
+    foreach ring $untied {
+        regexp {^plant: ((?:p|n)-tap) ring at (.*) um } $ring -> kind box
+        set supply [expr {$kind eq "p-tap" ? "vss" : "vdd"}]
+        lappend boxes $box
+        foreach line $lines {
+            if {[string first "the $kind ring at $box um is not tied by metal to $supply," $line] >= 0} {
+                incr named
+            }
+        }
+    }
+    test::check "$case in tie_block fails on [join $boxes { and }] alone" \
+        [expr {$status != 0 && [llength $lines] == [llength $untied] && $named == [llength $untied]}] \
+        "status $status, lines '[join $lines {; }]'"
 }
 
 # Planted copies of built cells: case, source cell, expected line

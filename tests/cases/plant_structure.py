@@ -13,7 +13,7 @@ import structure  # noqa: E402
 LAYERS = {**structure.LAYERS, "nsdm": (93, 44)}
 RING_LAYERS = ("tap", "licon", "li1", "mcon", "met1")
 CASES = ("ring-left", "ring-right", "ring-bottom", "ring-top", "ring-corner", "ring-pieces",
-         "gate-outside", "dummy-left", "dummy-right", "mim-unit", "mim-tie", "empty", "metal-only")
+         "gate-outside", "dummy-left", "dummy-right", "mim-unit", "mim-tie", "ring-untied", "empty", "metal-only")
 
 
 def region(cell, layout, name):
@@ -52,6 +52,20 @@ def plant_ring(cell, layout, case):
     }
     for box in sides[case]:
         cut(cell, layout, RING_LAYERS, box)
+
+
+# Vias over the first closed ring, which lift its metal1 to the lanes above
+def plant_untied(cell, layout):
+    rings = [tap for tap in region(cell, layout, "tap").each() if tap.holes() == 1]
+    if not rings:
+        raise SystemExit("plant: no closed tap ring")
+    footprint = db.Region(rings[0])
+    print(f"plant: vias lifted from the ring at {structure.span(rings[0].bbox())}")
+    for name in ("via", "via2"):
+        index = layout.layer(*LAYERS[name])
+        vias = db.Region(cell.shapes(index))
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(vias - vias.interacting(footprint))
 
 
 # A small n-channel gate beside the ring, outside it
@@ -101,7 +115,9 @@ def main(arguments):
     cell.flatten(-1, True)
     print(f"plant: {case} in {cell.name}")
 
-    if case.startswith("ring-"):
+    if case == "ring-untied":
+        plant_untied(cell, layout)
+    elif case.startswith("ring-"):
         plant_ring(cell, layout, case)
     elif case == "gate-outside":
         plant_outside(cell, layout)
