@@ -389,7 +389,7 @@ For the p-tap at the typical values, each way is 11.6 x 197 + 585 / 2 = 2,572 oh
 Structure check
 ---------------
 
-Sign-off's DRC and LVS cannot see two faults that matter for matching. A guard ring with one side missing still joins through the substrate or the well, and a row without an end dummy is still legal and still matches its schematic once netgen has dropped the shorted dummies. ``check/structure.py`` finds both. It reads only the GDS that Magic writes from a cell, never the parameters it was built from, and extracts the nets with KLayout's netlist extractor. Three rules are held:
+Sign-off's DRC and LVS cannot see some faults that matter for matching and noise. A guard ring with one side missing still joins through the substrate or the well, and a row without an end dummy is still legal and still matches its schematic once netgen has dropped the shorted dummies. In a block, a p-tap ring whose metal tie is missing still extracts on ``vss`` through the substrate. ``check/structure.py`` finds all three. It reads only the GDS that Magic writes from a cell, never the parameters it was built from, and extracts the nets with KLayout's netlist extractor. Four rules are held:
 
 .. list-table::
    :header-rows: 1
@@ -403,6 +403,8 @@ Sign-off's DRC and LVS cannot see two faults that matter for matching. A guard r
      - In every diffusion strip, the gate at each end belongs to an off finger, and at least one finger of the strip is active. A finger is off only when its gate is on the body net (any p-tap for an n-channel strip, the n-well for a p-channel strip), or when its gate and both of its diffusions are on one net. A diode-connected finger is active, whichever diffusion the extraction calls its source.
    * - ``mim-dummies``
      - The MiM units are all of one size and lie on an evenly spaced grid with no empty place, every unit on the grid's outer ring has both plates on one net, and at least one unit inside the ring has its plates on two nets.
+   * - ``ring-ties``
+     - In a block, every p-tap ring (outside every n-well) reaches the net of the ``vss`` label through metal alone, and every n-tap ring (inside an n-well) the net of the ``vdd`` label. The block holds at least one ring, and its top level carries exactly one ``vdd`` and one ``vss`` label, each on a metal shape, on two different nets.
 
 Run it on every built cell with ``make check-structure``, which streams each cell to ``build/gds/CELL.gds`` with ``lib/write_gds.tcl`` first. ``make test`` runs it after the project's tests. It prints one line for each cell and rule:
 
@@ -412,6 +414,7 @@ Run it on every built cell with ``make check-structure``, which streams each cel
    PASS mirror_small ring: 1 closed ring around 18 gates
    PASS mirror_small mos-dummies: off dummies at both ends of 1 strip
    N/A mirror_small mim-dummies: no MiM unit
+   N/A mirror_small ring-ties: no vdd or vss label at the top level
 
 A rule that finds nothing of its kind prints ``N/A``. The check exits with status 1 on a broken rule, and also on a missing or unreadable file, a cell where no rule applies, a shape that it cannot place (a gate without two diffusion sides, a diffusion without a gate, a MiM unit off the grid or of another size), and any error inside the check itself. To check a cell of your own, stream it and run the check on the file with a Python that has the ``klayout`` module (``$PYTHON_EXE`` on the project's machine):
 
@@ -420,16 +423,54 @@ A rule that finds nothing of its kind prints ``N/A``. The check exits with statu
    lib/magic.sh lib/write_gds.tcl build/mag/bias_mirror.mag build/gds/bias_mirror.gds
    $PYTHON_EXE check/structure.py build/gds/bias_mirror.gds
 
-The nets come from the kit's layer stack: diffusion, taps and poly through licon to li1, then mcon, metal1 and the vias up to metal5. A via3 over the MiM top plate joins the top plate to metal4, and a via3 elsewhere joins metal3 to metal4. An n-tap is joined to its n-well. Labels on li1 and metal name the nets in the messages.
+The nets come from the kit's layer stack: diffusion, taps and poly through licon to li1, then mcon, metal1 and the vias up to metal5. A via3 over the MiM top plate joins the top plate to metal4, and a via3 elsewhere joins metal3 to metal4. An n-tap is joined to its n-well. Labels on li1 and metal name the nets in the messages. The ``ring-ties`` rule builds nets of its own, described below.
 
 ``tests/structure_test.tcl`` plants faults in copies of built cells with ``tests/cases/plant_structure.py``, and each copy must fail with the expected line. The planted cases are each of the four sides of a ring, one corner, a ring cut into two pieces, a gate outside the ring, the left and the right end dummy, one dummy MiM unit, the via that ties one dummy unit's top plate to its bottom plate, an empty cell, a cell with metal only, and a missing, a truncated and a text file. It also builds a 1:1 row in the order dummy, diode-connected input, output, dummy, deletes the input-side dummy and expects the check to fail, because an end finger with its gate on its drain is not a dummy. In sign-off, the faults ``ring_side`` and ``dummy_missing`` patch a copy of the library so that every ring is drawn without its left side, or every strip without its left end dummy, and ``make check-structure`` must fail on the copy.
 
 The check sees only the shapes named above, so some faults pass it:
 
-* The tap type is not compared with the devices inside, and the ring's metal strap and its tie to the ``body`` port are not checked. LVS and ``check/ring_nets.tcl`` see the nets. Note that a p-tap ring cut into two pieces still extracts as one net in Magic, because the pieces join through the substrate, so ``check/ring_nets.tcl`` passes it and only the structure check fails it.
+* The tap type is not compared with the devices inside, and in a primitive the ring's metal strap and its tie to the ``body`` port are not checked. LVS and ``check/ring_nets.tcl`` see the nets. Note that a p-tap ring cut into two pieces still extracts as one net in Magic, because the pieces join through the substrate, so ``check/ring_nets.tcl`` passes it and only the structure check fails it.
 * A dummy's width and length are not compared with the active fingers, so a narrower dummy at the end of a strip passes.
 * A dummy MiM unit whose two plates are shorted but tied to no port passes. LVS compares it with the schematic, where every dummy unit is on ``dummy``.
 * The resistor's dummy segments are not checked yet, because the resistor primitive has not been built.
+
+Ring ties
+~~~~~~~~~
+
+The ``ring-ties`` rule applies to a cell whose top level carries the labels ``vdd`` and ``vss``, which are the supply ports of a laid-out block such as ``irnmc_core``. A guard ring is any closed tap shape with a hole, and a block holds one for each placed cell and one more for its frame. The rule builds nets on a flat copy of the block from the tap, licon, li1, mcon and the metals and vias alone, so a ring is never joined to a net through the substrate, the n-well, poly or diffusion. On ``irnmc_core`` it prints:
+
+.. code-block:: text
+
+   PASS irnmc_core ring-ties: 5 p-tap rings on vss and 4 n-tap rings on vdd
+
+These are the four NMOS cells and the frame, and the four PMOS cells, of the first stage's floorplan. Each ring that misses its supply fails on a line of its own, which gives the ring's box and the labels and the highest layer that its metal does reach:
+
+.. code-block:: text
+
+   FAIL irnmc_core ring-ties: the p-tap ring at (-16.565, 0.000) to (-12.545, 5.755) um is not tied by metal to vss, its metal reaches body in irnmc_m13, up to met1
+
+The rule also fails a block that carries one of the two labels without the other, two labels of one name, a label on no metal, the two labels on one net, a block with no ring, and a tap ring that lies across an n-well edge. A cell that places no other cell and carries only one of the two labels prints ``N/A``, because a row may name one of its nets ``vdd`` (``extreme_row_cascode`` does).
+
+In ``tests/structure_test.tcl``, the built ``irnmc_core`` must pass with as many rings of each kind as its floorplan and the sizes give, and a copy with the vias over one ring lifted must fail on that ring alone. ``tests/cases/ring_ties.py`` draws small blocks of two rings of different sizes, with a ``vss`` rail on metal3 and a ``vdd`` rail on metal2:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 20
+
+   * - Block
+     - Result
+   * - Both p-tap rings tied to ``vss``, a p-tap and an n-tap ring each tied to its supply, or an n-well that meets a tied p-tap ring's outer edge
+     - pass
+   * - The small ring untied and drawn first, the large ring untied and drawn second, or both untied
+     - fail on each untied ring and no other
+   * - An n-tap ring tied to ``vss``, or an untied n-tap ring that shares its n-well with a tied one
+     - fail on that ring
+   * - An n-well 5 nm over a p-tap ring
+     - fail, the ring lies across an n-well edge
+   * - No ring, no ``vdd`` label, no ``vss`` label, two ``vss`` labels, a ``vss`` label off its rail, or the two rails joined
+     - fail
+
+The rule asks only that a metal path exists, so the number of vias in a ring's stack and the resistance of its tie are not checked. The labels must be spelled ``vdd`` and ``vss`` in lower case. A block that carries neither label prints ``N/A``, and so does a flattened block that carries only one.
 
 Schematic views
 ---------------
