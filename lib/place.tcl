@@ -758,14 +758,14 @@ proc kemrak::place::run {floorplan folder} {
         if {[dict exists $cell_geometry bbox]} {
             dict set entry block 1
         }
-        set moved {}
         if {[dict exists $cell_geometry wiring]} {
+            set moved {}
             foreach item [dict get $cell_geometry wiring] {
                 lassign $item layer net box
                 lappend moved [list $layer $net [transform $box $outline $orientation $x $y]]
             }
+            dict set entry wiring $moved
         }
-        dict set entry wiring $moved
         dict set placed $instance $entry
     }
     return $placed

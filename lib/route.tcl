@@ -494,10 +494,18 @@ proc kemrak::route::block_keepouts {placed} {
 }
 
 # Metal3 and metal4 inside placed blocks, each net named by its block
+# A block that lists no wiring of its own, such as the MiM array, may hold
+# metal3 and metal4 right up to its outline, so its outline stands for both.
 proc kemrak::route::block_wiring {placed} {
     set result {}
     dict for {instance entry} $placed {
+        if {![dict exists $entry block]} {
+            continue
+        }
         if {![dict exists $entry wiring]} {
+            foreach layer {metal3 metal4} {
+                lappend result [list $layer $instance/inside [dict get $entry outline] "the outline of $instance"]
+            }
             continue
         }
         foreach item [dict get $entry wiring] {

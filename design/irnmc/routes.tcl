@@ -5,7 +5,9 @@
 # lanes at the height of a named track or a few pitches above a cell, and
 # the block's port on metal4. Nothing crosses the first stage, so nets that
 # join cells above and below it climb on lanes at its right, and runs that
-# cross the upper row lie in a channel above it, one pitch apart. The supply
+# cross the upper row lie in a channel above it, one pitch apart. The MiM
+# array's ports are reached by lanes in the gap beside it, over its stubs.
+# The supply
 # lane under the first stage's vss port ties no ring: the ring's upper side
 # would draw it within the metal3 spacing of the stage's own lane.
 set routes {
@@ -28,8 +30,12 @@ set routes {
         lanes {
             a {slot 69 joins {xcore n1}}
             b {slot 73 joins {xm17 n1}}
+            c {slot 98 joins {xcaps c1top}}
         }
-        runs {{from a to b at {xm17 n1}}}
+        runs {
+            {from a to b at {xm17 n1}}
+            {from b to c at {xcaps c1top}}
+        }
     }
     m {
         lanes {
@@ -64,15 +70,23 @@ set routes {
         lanes {
             a {slot 85 joins {xbias_n out2 xm21 n2}}
             b {slot 40 joins {xm18m19 out}}
+            c {slot 96 joins {xcaps c2top}}
         }
-        runs {{from a to b at {xbias_p top 4}}}
+        runs {
+            {from a to b at {xbias_p top 4}}
+            {from a to c at {xcaps c2top}}
+        }
     }
     out {
         lanes {
             a {slot 88 joins {xm21 out}}
             b {slot 20 joins {xbias_p out}}
+            c {slot 94 joins {xcaps c1bot xcaps c2bot}}
         }
-        runs {{from a to b at {xbias_p top 5}}}
+        runs {
+            {from a to b at {xbias_p top 5}}
+            {from a to c at {xm21 out}}
+        }
         port {side bottom lane a layer metal4}
     }
     ncas {
@@ -106,11 +120,13 @@ set routes {
             b {slot -60 joins {xmb6 body xmb6 vss}}
             c {slot 71 joins {xm17 body xm17 vss xbias_n body}}
             d {slot 82 joins {xm21 body xm21 vss}}
+            e {slot 97 joins {xcaps dummy}}
         }
         runs {
             {from a to b at {xbias_n source}}
             {from a to c at {xbias_n source}}
             {from c to d at {xbias_n source}}
+            {from d to e at {xbias_n source}}
         }
         port {side bottom lane a layer metal4}
     }
