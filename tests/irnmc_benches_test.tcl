@@ -163,37 +163,155 @@ foreach {order rise fall} {rise 1.0 2.0 fall 2.0 1.0} {
     }
 }
 
-# Noise groups on planted outputs: hand sums with a gain of 2 from the
-# input to the output, the first stage's devices in xcore and the rest at the
-# top. Each group holds 20 nV at the output but input_a (30 and 40 nV),
-# cascode (12 and 16 nV), second (12 and 16 nV) and bias (24 and 32 nV); the
-# sources listed under a device must not count.
-set expected {
-    input_a 25 2  input_b 10 1  mirror_diode 10 1  mirror_out 10 1  cascode 10 2
-    sink 10 1  second 10 2  output 10 1  bias 20 2  dummy 0 2
+# Noise groups on planted outputs ---------------------------------------
+
+# Run the noise groups' post step on one run folder
+proc noise_groups {folder {script benches/irnmc/noise_groups.tcl}} {
+    return [test::run env SIGNOFF_DIR=$folder tclsh $script]
 }
+
+# Check the printed groups of one folder against hand values: each group's
+# density in nV/rtHz and its device count
+proc check_groups {label folder expected} {
+    lassign [noise_groups $folder] status output
+    test::check "noise groups of the $label run" [expr {$status == 0}] $output
+    if {$status != 0} {
+        return
+    }
+    foreach {group value count} $expected {
+        set found [regexp -line "^noise_${group}_nv = (\\S+)$" $output -> got]
+        test::check "$label noise of $group is $value nV" [expr {$found && abs($got - $value) < 1e-6}] $output
+        set found [regexp -line "^devices_${group} = (\\S+)$" $output -> got]
+        test::check "$label $group holds $count devices" [expr {$found && $got == $count}] $output
+    }
+}
+
+# Copy the planted extraction with texts replaced in either file
+# Each text must be found, so a variant can't pass by changing nothing.
+proc variant {work name netlist_map noise_map} {
+    set folder [file join $work $name]
+    foreach {file map} [list cells.spice $netlist_map noise_1k.txt $noise_map] {
+        set text [test::slurp [file join tests/cases/noise_groups/extracted $file]]
+        foreach {from to} $map {
+            if {[string first $from $text] < 0} {
+                error "variant $name: no '$from' in $file"
+            }
+        }
+        irnmc::write_file [file join $folder $file] [string map $map $text]
+    }
+    return $folder
+}
+
+# Planted schematic outputs with a gain of 2 from the input to the output,
+# the first stage's devices in xcore and the rest at the top. Each group
+# holds 20 nV at the output but input_a (30 and 40 nV), cascode (12 and
+# 16 nV), second (12 and 16 nV) and bias (24 and 32 nV); the sources listed
+# under a device must not count. The netlist is a real run's, of which the
+# noise file lists 15 devices.
 puts "irnmc benches: noise groups of the planted outputs"
-lassign [test::run env SIGNOFF_DIR=tests/cases/noise_groups/clean tclsh benches/irnmc/noise_groups.tcl] status output
-test::check "noise groups of the planted output run" [expr {$status == 0}] $output
-foreach {group value count} $expected {
-    set found [regexp -line "^noise_${group}_nv = (\\S+)$" $output -> got]
-    test::check "planted noise of $group is $value nV" [expr {$found && abs($got - $value) < 1e-6}] $output
-    set found [regexp -line "^devices_${group} = (\\S+)$" $output -> got]
-    test::check "planted $group holds $count devices" [expr {$found && $got == $count}] $output
+check_groups "planted clean" tests/cases/noise_groups/clean {
+    input_a 25 2  input_b 10 1  mirror_diode 10 1  mirror_out 10 1  cascode 10 2
+    sink 10 1  second 10 2  output 10 1  bias 20 2  dummy 0 2  wiring 0 0
 }
+
+# Planted flat extraction with a gain of 2: renumbered devices on rc
+# pieces, the recycling mirror diode x4 with drain and source swapped, a
+# MiM capacitor and three wire resistors. Output totals in nV: input_a 30
+# and 40, input_b 60 and 80, mirror_diode 48 and 14, mirror_out 20, cascode
+# 12 and 16, sink 36, second 5 and 12, output 8 and 6, bias 9 and 12, dummy
+# 0 and 2, wiring 3, 4 and 12, so 17763 nV^2 in all.
+check_groups "planted extracted" tests/cases/noise_groups/extracted {
+    input_a 25 2  input_b 50 2  mirror_diode 25 2  mirror_out 10 1  cascode 10 2
+    sink 18 1  second 6.5 2  output 5 2  bias 7.5 2  dummy 1 2  wiring 6.5 3
+}
+
+# A real run of the schematic at tt must print the figures that the step
+# printed when it grouped by instance path, with an empty wiring group
+set today {
+    input_a 14.6677 8  input_b 41.4994 8  mirror_diode 35.3321 8  mirror_out 20.3518 24
+    cascode 2.3839 6  sink 38.5927 8  second 0.130348 14  output 0.000269941 26
+    bias 0.0877559 43  dummy 9.19767e-07 34  wiring 0 0
+}
+lassign [noise_groups tests/cases/noise_groups/schematic] status output
+test::check "noise groups of the real schematic run" [expr {$status == 0}] $output
+foreach {group value count} $today {
+    test::check "real schematic run prints noise_${group}_nv = $value and $count devices" \
+        [expr {[regexp -line "^noise_${group}_nv = $value$" $output]
+            && [regexp -line "^devices_${group} = $count$" $output]}] $output
+}
+
+# Groups against the output total, just inside and just past 0.1% in power
+# either way
+foreach {ratio fails} {1.0009 0 0.9991 0 1.0011 1 0.9989 1} {
+    set spectrum [format %.10e [expr {sqrt(17763e-18 / $ratio)}]]
+    set folder [variant $work sum_$ratio {} [list "onoise_spectrum = 1.3327790515e-07" "onoise_spectrum = $spectrum"]]
+    lassign [noise_groups $folder] status output
+    set label [format "noise groups %s with the groups at %+.2f%% of the squared output total" \
+        [expr {$fails ? "fail" : "pass"}] [expr {100 * ($ratio - 1)}]]
+    test::check $label [expr {$fails ? $status != 0 && [string match "*from the squared output total*" $output]
+        : $status == 0}] $output
+}
+
+# Failures with their messages, on planted cases and on variants of the
+# planted extraction
 file mkdir [file join $work empty]
-foreach {case label pattern} [list \
-        garbled "a garbled line" "*line 14: can't read*" \
-        unplaced "a device in no group" "*device xm99.xmm99_1 is in no group*" \
-        old_level "a first-stage device outside xcore" "*device xinput.xmap_1 is in no group*" \
-        unknown_source "an unknown source under a device" "*flicker is no noise source*" \
-        no_model "a name without its model" "*can't place 'onoise.m.xamp.xcore.xm7m8.xmin_1'*" \
-        no_spectrum "no output spectrum" "*no positive onoise_spectrum*" \
-        [file join $work empty] "no file" "*no *noise_1k.txt*"] {
-    set folder [expr {[file isdirectory tests/cases/noise_groups/$case] ? "tests/cases/noise_groups/$case" : $case}]
-    lassign [test::run env SIGNOFF_DIR=$folder tclsh benches/irnmc/noise_groups.tcl] status output
+set cases [list \
+    tests/cases/noise_groups/garbled "a garbled line" "*line 14: can't read*" \
+    tests/cases/noise_groups/unplaced "a device in no group" \
+        "*device xm99.xmm99_1 is in no group: gate ncas, diffusions out and n2*" \
+    tests/cases/noise_groups/old_level "a first-stage device outside xcore" \
+        "*device xinput.xmap_1 is in no group: gate inp, diffusions x2 and tail*" \
+    tests/cases/noise_groups/unknown_source "an unknown source under a device" "*flicker is no noise source*" \
+    tests/cases/noise_groups/no_model "a name without its model" "*can't place 'onoise.m.xamp.xcore.xm7m8.xmin_1'*" \
+    tests/cases/noise_groups/no_spectrum "no output spectrum" "*no positive onoise_spectrum*" \
+    tests/cases/noise_groups/extracted_unplaced "an extracted device in no group" \
+        "*device x6 is in no group: gate xcore_d1, diffusions xcore_x2 and vdd*" \
+    [file join $work empty] "no netlist" "*no *cells.spice*"]
+set resistors {
+    "onoise_r.xamp.rw0 = 3.0000000000e-09\n" ""
+    "onoise_r.xamp.rw0_1overf = 0.0000000000e+00\n" ""
+    "onoise_r.xamp.rw0_thermal = 3.0000000000e-09\n" ""
+    "onoise_r.xamp.rw1 = 4.0000000000e-09\n" ""
+    "onoise_r.xamp.rw2 = 1.2000000000e-08\n" ""
+    "onoise_r.xamp.rw2_thermal = 1.2000000000e-08\n" ""
+}
+foreach {name label netlist_map noise_map pattern} [list \
+    no_device "a total that names no device" {} {x9.msky130 x99.msky130} \
+        "*'onoise.m.xamp.x99.msky130_fd_pr__nfet_01v8_lvt' names no MOS device*" \
+    no_resistor "a total that names no resistor" {} {"rw1 =" "rw7 ="} "*'onoise_r.xamp.rw7' names no resistor*" \
+    other_model "a total under another model" {} {"x14.msky130_fd_pr__nfet_01v8 =" "x14.msky130_fd_pr__nfet_01v8_lvt ="} \
+        "*names model sky130_fd_pr__nfet_01v8_lvt, where the netlist has sky130_fd_pr__nfet_01v8*" \
+    no_total "a device without its total" {} {"onoise.m.xamp.x5.msky130_fd_pr__pfet_01v8_lvt = 1.4000000000e-08\n" ""} \
+        "*no noise total for 1 devices*x5*" \
+    twice "a total listed twice" {} {"onoise_spectrum =" "onoise.m.xamp.x5.msky130_fd_pr__pfet_01v8_lvt = 0\nonoise_spectrum ="} \
+        "*x5.msky130_fd_pr__pfet_01v8_lvt is listed twice*" \
+    empty_group "a group without a device" {"\nX6 " "\n*X6 "} \
+        {"onoise.m.xamp.x6.msky130_fd_pr__pfet_01v8_lvt = 2.0000000000e-08\n" ""} "*no device in group mirror_out*" \
+    no_wiring "a flat extraction without wiring" {"\nRw" "\n*Rw"} $resistors "*no device in group wiring*" \
+    garbled_netlist "a garbled netlist line" {"\nX9 " "\nM9 "} {} "*cells.spice line 13: can't read 'M9 *" \
+    unknown_cell "an instance of an unknown cell" {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__res_xhigh_po} {} \
+        "*x18 is an instance of sky130_fd_pr__res_xhigh_po, which is no subcircuit*" \
+    no_ends "a subcircuit without its end" {".ends irnmc\n" ""} {} "*subcircuit irnmc has no .ends*" \
+    no_noise "no noise file" {} {} "*no *noise_1k.txt*"] {
+    if {[catch {variant $work $name $netlist_map $noise_map} folder]} {
+        test::check "noise groups variant $name built" 0 $folder
+        continue
+    }
+    lappend cases $folder $label $pattern
+}
+file delete [file join $work no_noise noise_1k.txt]
+foreach {folder label pattern} $cases {
+    lassign [noise_groups $folder] status output
     test::check "noise groups fail on $label" [expr {$status != 0 && [string match $pattern $output]}] $output
 }
+
+# A rule that puts a device in a second group, in a copy of the step
+set text [test::slurp benches/irnmc/noise_groups.tcl]
+set twice [string map [list "bias         \{" "bias         \{pcas {xcore_x1 xcore_y1}  "] $text]
+irnmc::write_file [file join $work noise_groups_twice.tcl] $twice
+lassign [noise_groups tests/cases/noise_groups/extracted [file join $work noise_groups_twice.tcl]] status output
+test::check "noise groups fail on a device in two groups" \
+    [expr {$twice ne $text && $status != 0 && [string match "*device x7 is in bias and cascode*" $output]}] $output
 
 # Benches on the schematic ----------------------------------------------
 
@@ -206,7 +324,8 @@ foreach corner $corners {
         slew {rise_vus fall_vus sr_vus}
         psrr {psrr_10k_db}
         noise {vn_1k_nv noise_input_a_nv noise_input_b_nv noise_mirror_diode_nv noise_mirror_out_nv
-            noise_cascode_nv noise_sink_nv noise_second_nv noise_output_nv noise_bias_nv noise_dummy_nv}
+            noise_cascode_nv noise_sink_nv noise_second_nv noise_output_nv noise_bias_nv noise_dummy_nv
+            noise_wiring_nv devices_wiring}
     } {
         if {[catch {test::read_figures $output $bench $corner $names} figures]} {
             test::check "$bench at $corner printed" 0 "$figures: [string range $output 0 600]"
@@ -303,6 +422,11 @@ foreach {group names} {
     set count [expr {$found ? [dict get $noise_figures devices_$group] : 0}]
     test::check "noise group $group holds the $expected fingers of [join $names {, }]" \
         [expr {$found && $count == $expected}] [expr {$found ? "$count devices" : "no count printed"}]
+}
+if {$noise_figures ne {}} {
+    test::check "noise group wiring is empty on the schematic" \
+        [expr {[dict get $noise_figures devices_wiring] == 0 && [dict get $noise_figures noise_wiring_nv] == 0}] \
+        "[dict get $noise_figures devices_wiring] resistors"
 }
 
 # Second simulation: one finger of the input, recycling mirror and sink at
