@@ -356,7 +356,121 @@ Benches
 
 ``psrr`` (``benches/irnmc/psrr.sp``) holds the follower at half the supply with an AC source of 1 V on ``vdd`` alone and prints ``psrr_10k_db``, the output's attenuation at 10 kHz in dB. As the follower's own gain is 1, that is the supply rejection referred to the input.
 
-``noise`` (``benches/irnmc/noise.sp``) runs ngspice's noise analysis of the follower at 1 kHz with the input source as the reference and prints ``vn_1k_nv``, the input-referred density in nV/rtHz. It writes every device's contribution to ``noise_1k.txt``, and its post step, ``benches/irnmc/noise_groups.tcl``, sums them by device group in power and refers each group to the input through the follower's gain. It prints ``noise_GROUP_nv`` and ``devices_GROUP`` for the input a-halves, the input b-halves, the recycling mirror diodes, the recycling mirror outputs, the cascodes, the sinks, the second stage (``m17`` to ``m20``), the output stage (``m21``, ``m22``), the bias devices (the tail ``m0`` among them) and the dummies. The groups are found by instance path and finger name, ``xcore.xinput.xmap_3`` for a device of the first stage and ``xm17.xmm17_1`` for one at the top, so a device that falls in no group stops the step, and the run has no figure. ngspice lists the sources of each device (``id``, ``1overf``, the gate currents and the resistances) one name field after its total, and the step tells a total from a source by the model field (``msky130_fd_pr__...``) that ends a total, not by counting fields, because the core's level adds one. A name without that field, or with an unknown source after it, stops the step. The names are those of the schematic; the extracted netlist renumbers its devices, so the groups will need another key after extraction.
+``noise`` (``benches/irnmc/noise.sp``) runs ngspice's noise analysis of the follower at 1 kHz with the input source as the reference and prints ``vn_1k_nv``, the input-referred density in nV/rtHz. It writes every device's contribution to ``noise_1k.txt``, and its post step, ``benches/irnmc/noise_groups.tcl``, sums them by device group in power and refers each group to the input through the follower's gain. It prints ``noise_GROUP_nv`` and ``devices_GROUP`` for each group of the table below.
+
+The step finds each device's group from its nets in ``cells.spice``, the netlist that the run used, so the same rules serve the schematic and the extracted amplifier, whose devices are renumbered. A MOS device is placed by its gate net and the unordered pair of its diffusion nets, because Magic lists a finger's drain and source in no fixed order. Every resistor goes to ``wiring``. In the table, ``x1``, ``x2``, ``d1``, ``d2``, ``y1``, ``z1`` and ``z2`` are the first stage's own nets, which the step names from the top as ``xcore_x1`` and so on. The other nets are the amplifier's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 15 45
+
+   * - Group
+     - Devices
+     - Gate
+     - Diffusions
+   * - ``input_a``
+     - m1
+     - ``inp``
+     - ``tail`` and ``x2``
+   * - ``input_a``
+     - m2
+     - ``inn``
+     - ``tail`` and ``x1``
+   * - ``input_b``
+     - m3
+     - ``inp``
+     - ``tail`` and ``d1``
+   * - ``input_b``
+     - m4
+     - ``inn``
+     - ``tail`` and ``d2``
+   * - ``mirror_diode``
+     - m8
+     - ``d1``
+     - ``vdd`` and ``d1``
+   * - ``mirror_diode``
+     - m9
+     - ``d2``
+     - ``vdd`` and ``d2``
+   * - ``mirror_out``
+     - m7
+     - ``d1``
+     - ``vdd`` and ``x1``
+   * - ``mirror_out``
+     - m10
+     - ``d2``
+     - ``vdd`` and ``x2``
+   * - ``cascode``
+     - m11, m12
+     - ``pcas``
+     - ``x1`` and ``y1``, ``x2`` and ``n1``
+   * - ``cascode``
+     - m13, m14
+     - ``ncas``
+     - ``y1`` and ``z1``, ``n1`` and ``z2``
+   * - ``sink``
+     - m15, m16
+     - ``y1``
+     - ``z1`` and ``vss``, ``z2`` and ``vss``
+   * - ``second``
+     - m17
+     - ``n1``
+     - ``m`` and ``vss``
+   * - ``second``
+     - m18, m19
+     - ``m``
+     - ``vdd`` and ``m``, ``vdd`` and ``n2``
+   * - ``second``
+     - m20
+     - ``ibias``
+     - ``n2`` and ``vss``
+   * - ``output``
+     - m21
+     - ``n2``
+     - ``out`` and ``vss``
+   * - ``output``
+     - m22
+     - ``pbias``
+     - ``out`` and ``vdd``
+   * - ``bias``
+     - mb0, m0, mb1, mb3
+     - ``ibias``
+     - ``vss`` with ``ibias``, ``tail``, ``pbias`` or ``pcas``
+   * - ``bias``
+     - mb2, mb5
+     - ``pbias``
+     - ``vdd`` with ``pbias`` or ``ncas``
+   * - ``bias``
+     - mb4
+     - ``pcas``
+     - ``pcas`` and ``vdd``
+   * - ``bias``
+     - mb6
+     - ``ncas``
+     - ``ncas`` and ``vss``
+   * - ``dummy``
+     - every dummy
+     - any net
+     - both on the gate's net
+   * - ``wiring``
+     - every resistor
+     -
+     -
+
+The step reads either netlist that signoff can give it. On the schematic, ``cells.spice`` holds ``irnmc`` and the role cells under it down to the kit's devices, and the step flattens it from ``irnmc``, naming each device by its instance path (``xcore.xinput.xmap_3``) and each inner net of ``xcore`` as ``xcore_x1``, which is how signoff names a net of a flattened extraction. The extracted amplifier will come as one flat ``irnmc`` of renumbered devices (``x0``, ``x1`` and so on), wire resistors and capacitors, whose nets are split into rc pieces. A piece ``NET__ANYTHING`` is read as ``NET``, on either netlist. A MiM capacitor is no noise source, so it is left out.
+
+ngspice names a MOS total ``onoise.m.xamp.PATH.msky130_fd_pr__MODEL`` and lists its sources (``id``, ``1overf``, the gate currents and the resistances) one name field after it. The step tells a total from a source by the model field that ends a total, not by counting fields, because the schematic's levels add fields. A resistor's total reads ``onoise_r.xamp.PATH``, and ngspice 45 names its two sources ``PATH_thermal`` and ``PATH_1overf``.
+
+The step stops, and the run then has no noise figures, on any of these:
+
+* a missing file, or a line of either file that it can't read;
+* a device in no group or in two, named with its nets and its line in ``cells.spice``;
+* a total that names no device of the netlist, or a device under another model, and a device of the netlist without a total;
+* a name listed twice, a name without its model field, or an unknown source after it;
+* a group without a device, where only ``wiring`` may be empty, and only on a netlist that is a hierarchy of cells, as the schematic is (a flat netlist without wire resistors was not extracted with ``rc``);
+* groups whose power differs from the square of ``onoise_spectrum`` by more than 0.1%.
+
+On the schematic ``wiring`` holds no device and prints 0, and at tt every other group reads what the step printed when it grouped by instance path and finger name, to the last printed digit. Each of the 179 devices of the schematic falls in exactly one group. The first stage's rc extraction (``signoff extract signoff/irnmc.toml irnmc_core``, 80 devices and 1,205 resistors) was also run in place of its schematic at tt, on the tree of commit 1e9b254, once as a level under ``irnmc`` and once flattened into one ``irnmc`` cell with renumbered devices. Both runs read the same figures. The core's devices fall in the same groups in the same numbers, its wiring gives 1.56 nV/rtHz, the five first-stage groups that carry the noise move by at most 0.11%, and the total reads 71.35 nV/rtHz against 71.38 on the schematic.
 
 The window that ``dc`` reads is wider than the one ``make sizes`` predicts. The prediction keeps every input half saturated; the follower keeps tracking within 1 mV well beyond that, because the loop gain stays high with the inputs in weak inversion or with the tail or the folding nodes squeezed. Read the predicted window for where the input stage works at its full speed, and the measured one for where the follower still follows at DC.
 
@@ -462,7 +576,8 @@ How the benches are held
 * the ``slew`` bench on two stand-ins in ``tests/cases/`` with known slopes of 1 and 2 V/us, one with the rise and one with the fall the slower, so that the choice of the slower edge is tried in both orders;
 * the noise groups as above;
 * ``psrr_10k_db`` against a transient with a 100 mV, 10 kHz sine on ``vdd`` (``tests/cases/irnmc_psrr_tran.sp``), whose output's 10 kHz part is read over one period: 88.10 dB against 88.09 dB at tt;
-* every reader on a garbled line, a missing figure and a missing file, and the noise groups' post step on planted outputs in ``tests/cases/noise_groups/``: hand sums and device counts of a file that holds devices of the core and of the top with sources listed under both, and a failure with its message on a garbled number, a device in no group, a first-stage device without the core's level, an unknown source, a name without its model and a missing spectrum.
+* every reader on a garbled line, a missing figure and a missing file;
+* the noise groups' post step on run folders in ``tests/cases/noise_groups/``. A planted flat extraction (renumbered devices on rc pieces, a recycling mirror diode with drain and source swapped, a MiM capacitor, three wire resistors and sources listed under devices and resistors) is held to hand sums and device counts of every group, ``wiring`` among them. A real run of the schematic at tt must print the figures that the step printed before it read the nets. The groups just inside 0.1% of the output total pass and just past it fail, either way. Every reason to stop that `Benches`_ lists is planted once and must stop the step with its message, a device in no group both on the schematic and on the extraction. The old planted case of 15 schematic devices stays in as a listed miss, because its output total was never the root sum of its devices' totals.
 
 Offset and yield by Monte Carlo
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
