@@ -31,7 +31,7 @@ all: $(LAYOUTS) $(NETLISTS) $(STREAMS) build/irnmc/sizes.tcl build/spice/irnmc.s
 # Old views go first, so a refused parameter leaves none behind.
 build/mag/%.mag build/xschem/%.sym build/xschem/%.sch &: $(SOURCES)
 	@mkdir -p build/logs
-	@rm -f build/mag/$*.mag build/xschem/$*.sym build/xschem/$*.sch
+	@rm -f build/mag/$*.mag build/mag/$*.block build/xschem/$*.sym build/xschem/$*.sch
 	@echo "magic: $*"
 	@lib/magic.sh cells/build.tcl build $* >build/logs/$*.magic.log 2>&1 \
 	    || { grep -A8 '^error' build/logs/$*.magic.log >&2; exit 1; }
@@ -39,7 +39,7 @@ build/mag/%.mag build/xschem/%.sym build/xschem/%.sch &: $(SOURCES)
 # Draw one amplifier role cell from the sizes
 build/mag/irnmc_%.mag build/xschem/irnmc_%.sym build/xschem/irnmc_%.sch &: build/irnmc/sizes.tcl $(SOURCES) design/irnmc/roles.tcl design/irnmc/build_roles.tcl
 	@mkdir -p build/logs
-	@rm -f build/mag/irnmc_$*.mag build/xschem/irnmc_$*.sym build/xschem/irnmc_$*.sch
+	@rm -f build/mag/irnmc_$*.mag build/mag/irnmc_$*.block build/xschem/irnmc_$*.sym build/xschem/irnmc_$*.sch
 	@echo "magic: irnmc_$*"
 	@lib/magic.sh design/irnmc/build_roles.tcl build build/irnmc/sizes.tcl irnmc_$* >build/logs/irnmc_$*.magic.log 2>&1 \
 	    || { grep -A8 '^error' build/logs/irnmc_$*.magic.log >&2; exit 1; }

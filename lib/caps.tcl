@@ -98,7 +98,7 @@ proc kemrak::caps::place {columns rows units1 units2} {
 # Check the parameters and plan the array
 proc kemrak::caps::plan {params} {
     set family caps
-    kemrak::check::keys $family $params {name w l units1 units2} {}
+    kemrak::check::keys $family $params {name w l units1 units2} {buses stubs}
     set name [kemrak::check::cell $family name [dict get $params name]]
     set smallest [kemrak::tech::mim plate_min]
     set largest [kemrak::tech::mim plate_max]
@@ -116,6 +116,14 @@ proc kemrak::caps::plan {params} {
     if {$units1 % 2 && $units2 % 2} {
         error "$family: parameter units2: $units1 and $units2 units are both odd, so only one can hold the centre and the two can't share a centroid"
     }
+    set buses {left right}
+    if {[dict exists $params buses]} {
+        set buses [sides $family [dict get $params buses]]
+    }
+    set stubs 0
+    if {[dict exists $params stubs]} {
+        set stubs [kemrak::check::length $family stubs [dict get $params stubs] 0]
+    }
     set odd [expr {($units1 + $units2) % 2}]
     lassign [grid [expr {$units1 + $units2}] $odd] columns rows
 
@@ -127,7 +135,21 @@ proc kemrak::caps::plan {params} {
     }
     lappend roles $ring
     return [dict create name $name w $w l $l units1 $units1 units2 $units2 \
-        columns $columns rows $rows roles $roles ports {c1top c1bot c2top c2bot dummy}]
+        columns $columns rows $rows roles $roles buses $buses stubs $stubs \
+        ports {c1top c1bot c2top c2bot dummy}]
+}
+
+# Sides of the c1top and c2top buses
+proc kemrak::caps::sides {family value} {
+    if {[catch {llength $value} count] || $count != 2} {
+        error "$family: parameter buses: '$value' is not two sides, one for c1top and one for c2top"
+    }
+    foreach side $value {
+        if {$side ni {left right}} {
+            error "$family: parameter buses: '$side' is neither left nor right"
+        }
+    }
+    return [list {*}$value]
 }
 
 # Spacing between unit plates, nm
@@ -173,6 +195,7 @@ proc kemrak::caps::draw {plan} {
     set lane [$mim lane]
     set half_stub [expr {[$mim stub] / 2}]
     set half_via3 [expr {[$mim via3] / 2 + [$mim top_over_contact]}]
+    set grid $kemrak::tech::grid
 
     # Place lanes in the gaps, metal4 along the rows and metal2 along the columns
     set lane_near [expr {-$pad_inset + [$mim m4_wide_space]}]
@@ -222,25 +245,72 @@ proc kemrak::caps::draw {plan} {
         }
     }
 
-    # Draw the buses outside the ring
+    # Draw the bottom-plate buses outside the ring
     set clearance [$mim bus_clearance]
     set bus [$mim bus]
     set right [expr {($columns - 1) * $pitch_x + $w}]
     set top [expr {($rows - 1) * $pitch_y + $l}]
-    set left_bus [list [expr {-$clearance - $bus}] [expr {-$clearance - $bus}] [expr {-$clearance}] [expr {$top + $clearance + $bus}]]
-    set right_bus [list [expr {$right + $clearance}] [expr {-$clearance - $bus}] [expr {$right + $clearance + $bus}] [expr {$top + $clearance + $bus}]]
-    set bottom_bus [list [expr {-$clearance}] [expr {-$clearance - $bus}] [expr {$right + $clearance}] [expr {-$clearance}]]
-    set top_bus [list [expr {-$clearance}] [expr {$top + $clearance}] [expr {$right + $clearance}] [expr {$top + $clearance + $bus}]]
-    $rect metal4 {*}$left_bus
-    $rect metal4 {*}$right_bus
+    set low [expr {-$clearance - $bus}]
+    set high [expr {$top + $clearance + $bus}]
+    set bottom_bus [list [expr {-$clearance}] $low [expr {$right + $clearance}] [expr {-$clearance}]]
+    set top_bus [list [expr {-$clearance}] [expr {$top + $clearance}] [expr {$right + $clearance}] $high]
     $rect metal2 {*}$bottom_bus
     $rect metal2 {*}$top_bus
 
-    # Draw the top-plate lanes of every active row
+    # Draw the top-plate buses, each on its own side or both on one
+    # Of two buses on one side the inner one is metal3, kept the
+    # unrelated-metal3 distance from the MiM layer (capm.11), so the lanes of
+    # the outer metal4 bus pass over it.
+    lassign [dict get $plan buses] side1 side2
+    set inner [$mim unrelated_m3]
+    set via3_at [expr {$inner + $bus / 4}]
+    set via2_at [expr {$inner + 3 * $bus / 4}]
+    if {$side1 ne $side2} {
+        set tops [dict create c1top [list $side1 metal4 $clearance] c2top [list $side2 metal4 $clearance]]
+    } else {
+        set outer [expr {$inner + $bus + [$mim m4_wide_space]}]
+        set tops [dict create c1top [list $side1 metal3 $inner] c2top [list $side2 metal4 $outer]]
+    }
+    set buses [dict create c1bot [list metal2 $bottom_bus] c2bot [list metal2 $top_bus]]
+    set reach [dict create left $clearance right $clearance]
+    dict for {port entry} $tops {
+        lassign $entry side layer near
+        lassign [across $side $right $near [expr {$near + $bus}]] x1 x2
+        set box [list $x1 $low $x2 $high]
+        dict set buses $port [list $layer $box]
+        $rect $layer {*}$box
+        dict set reach $side [expr {max([dict get $reach $side], $near + $bus)}]
+    }
+
+    # Draw the top-plate lanes of every active row, each to its own bus
+    set lane_ends [dict create]
+    dict for {port entry} $tops {
+        lassign $entry side layer near
+        set far [expr {$layer eq "metal3" ? $via3_at + $half_via3 : $near + $bus}]
+        if {$side eq "left"} {
+            dict set lane_ends $port [list [expr {-$far}] [expr {($columns - 1) * $pitch_x}]]
+        } else {
+            dict set lane_ends $port [list $w [expr {$right + $far}]]
+        }
+    }
+    set inner_vias {}
     for {set row 1} {$row < $rows - 1} {incr row} {
         set y [expr {$row * $pitch_y}]
-        $rect metal4 [lindex $left_bus 0] [expr {$y + $l + $lane_near}] [expr {($columns - 1) * $pitch_x}] [expr {$y + $l + $lane_near + $lane}]
-        $rect metal4 $w [expr {$y - $lane_near - $lane}] [lindex $right_bus 2] [expr {$y - $lane_near}]
+        set lanes [dict create \
+            c1top [list [expr {$y + $l + $lane_near}] [expr {$y + $l + $lane_near + $lane}]] \
+            c2top [list [expr {$y - $lane_near - $lane}] [expr {$y - $lane_near}]]]
+        dict for {port span} $lanes {
+            lassign $span y1 y2
+            lassign [dict get $lane_ends $port] x1 x2
+            $rect metal4 $x1 $y1 $x2 $y2
+            lassign [dict get $tops $port] side layer
+            if {$layer eq "metal3"} {
+                set x [lindex [across $side $right $via3_at $via3_at] 0]
+                set middle [expr {($y1 + $y2) / 2}]
+                $rect metal4 [expr {$x - $half_via3}] [expr {$middle - $half_via3}] [expr {$x + $half_via3}] [expr {$middle + $half_via3}]
+                lappend inner_vias [list $x $middle]
+            }
+        }
     }
 
     # Draw the bottom-plate lanes of every active column
@@ -248,6 +318,70 @@ proc kemrak::caps::draw {plan} {
         set x [expr {$column * $pitch_x}]
         $rect metal2 [expr {$x - $via_near - $lane}] [lindex $bottom_bus 1] [expr {$x - $via_near}] [expr {($rows - 1) * $pitch_y}]
         $rect metal2 [expr {$x + $w + $via_near}] $l [expr {$x + $w + $via_near + $lane}] [lindex $top_bus 3]
+    }
+
+    # Outline of the array, which the stubs cross
+    set outline [list [expr {-[dict get $reach left]}] $low [expr {$right + [dict get $reach right]}] $high]
+
+    # Draw the metal2 stubs, each at a height of its own
+    # The dummy tab leaves through a via2 on the joined bottom plates of the
+    # first two ring units of the outer column on the c1top side.
+    set stub_half [expr {[kemrak::tech::wiring stub_width] / 2}]
+    set track_end [kemrak::tech::wiring via2_track_end]
+    set stubs [dict get $plan stubs]
+    set inward [dict create left 1 right -1]
+    lassign [unit $plan 0 [expr {$side1 eq "left" ? 0 : $columns - 1}]] - - centre
+    set dummy_y [expr {$l + $gap / 2}]
+    set drops [list [list $centre $dummy_y]]
+    set pads {}
+    set exits [list dummy $side1 $dummy_y [expr {$centre + [dict get $inward $side1] * $track_end}]]
+    if {$stubs > 0} {
+        set bus_end [expr {$side1 eq "left" ? -$clearance : $right + $clearance}]
+        lappend exits \
+            c1bot $side1 [expr {$low + $stub_half}] $bus_end \
+            c2bot $side1 [expr {$high - $stub_half}] $bus_end
+        set heights [dict create \
+            c1top [expr {$pitch_y + $l + $lane_near + $lane / 2}] \
+            c2top [expr {$pitch_y - $lane_near - $lane / 2}]]
+        dict for {port entry} $tops {
+            lassign $entry side layer near
+            set y [dict get $heights $port]
+            if {$layer eq "metal3"} {
+                set x [lindex [across $side $right $via2_at $via2_at] 0]
+            } else {
+                lassign [across $side $right [expr {max($near, $inner)}] [expr {$near + $bus}]] x1 x2
+                set x [expr {$grid * (($x1 + $x2) / (2 * $grid))}]
+                lappend pads [list $x1 $x2 $x $y]
+            }
+            lappend drops [list $x $y]
+            lappend exits $port $side $y [expr {$x + [dict get $inward $side] * $track_end}]
+        }
+    }
+    set drawn {}
+    foreach {port side y start} $exits {
+        set length [expr {$stubs > 0 ? $stubs : [kemrak::tech::wiring stub_out]}]
+        set y1 [expr {$y - $stub_half}]
+        set y2 [expr {$y + $stub_half}]
+        if {$side eq "left"} {
+            set edge [lindex $outline 0]
+            set tip [expr {$edge - $length}]
+            set piece [list $tip $y1 $start $y2]
+            set track [list $tip $y1 $edge $y2]
+        } else {
+            set edge [lindex $outline 2]
+            set tip [expr {$edge + $length}]
+            set piece [list $start $y1 $tip $y2]
+            set track [list $edge $y1 $tip $y2]
+        }
+        $rect metal2 {*}$piece
+        lappend drawn [list $port $piece $track]
+    }
+
+    # Draw the metal3 pads under the metal4 buses, via2 below and via3 above
+    set via3_rise [expr {[$mim via2] / 2 + $via_near + [$mim via3] / 2}]
+    foreach pad $pads {
+        lassign $pad x1 x2 - y
+        $rect metal3 $x1 [expr {$y - [$mim via2] / 2 - [$mim m3_via2]}] $x2 [expr {$y + $via3_rise + [$mim via3] / 2 + [$mim m3_via3]}]
     }
 
     # Place the contacts last, over the metal they join
@@ -270,13 +404,61 @@ proc kemrak::caps::draw {plan} {
             }
         }
     }
+    foreach point $inner_vias {
+        lassign $point x y
+        $rect via3 [expr {$x - $via3 / 2}] [expr {$y - $via3 / 2}] [expr {$x + $via3 / 2}] [expr {$y + $via3 / 2}]
+    }
+    foreach point $drops {
+        lassign $point x y
+        $rect via2 [expr {$x - $via2 / 2}] [expr {$y - $via2 / 2}] [expr {$x + $via2 / 2}] [expr {$y + $via2 / 2}]
+    }
+    foreach pad $pads {
+        lassign $pad - - x y
+        set y [expr {$y + $via3_rise}]
+        $rect via3 [expr {$x - $via3 / 2}] [expr {$y - $via3 / 2}] [expr {$x + $via3 / 2}] [expr {$y + $via3 / 2}]
+    }
 
-    # Label the ports
-    kemrak::draw::port c1top metal4 {*}$left_bus
-    kemrak::draw::port c1bot metal2 {*}$bottom_bus
-    kemrak::draw::port c2top metal4 {*}$right_bus
-    kemrak::draw::port c2bot metal2 {*}$top_bus
-    kemrak::draw::port dummy metal3 [expr {-$surround}] [expr {-$surround}] [expr {$w + $surround}] [expr {$l + $surround}]
+    # Label the ports, on the stubs when there are any
+    set tracks [dict create]
+    foreach stub $drawn {
+        lassign $stub port piece track
+        dict set tracks $port $track
+    }
+    foreach port [dict get $plan ports] {
+        if {[dict exists $tracks $port]} {
+            kemrak::draw::port $port metal2 {*}[dict get $tracks $port]
+        } else {
+            lassign [dict get $buses $port] layer box
+            kemrak::draw::port $port $layer {*}$box
+        }
+    }
+    set bbox [kemrak::place::bounds [concat [list $outline] [lmap stub $drawn {lindex $stub 1}]]]
+    return [dict create outline $outline bbox $bbox stubs $drawn]
+}
+
+# Band from near to far beyond the array's side, as x1 x2, nm
+proc kemrak::caps::across {side right near far} {
+    if {$side eq "left"} {
+        return [list [expr {-$far}] [expr {-$near}]]
+    }
+    return [list [expr {$right + $near}] [expr {$right + $far}]]
+}
+
+# Geometry for placing the array like a block
+# The outline leaves out the stubs, so the router keeps out of the array
+# and reaches every port on its stub's part past the outline.
+proc kemrak::caps::block {plan drawn} {
+    set tracks {}
+    set metal2 {}
+    foreach stub [dict get $drawn stubs] {
+        lassign $stub port piece track
+        lappend tracks [list $port $track]
+        lappend metal2 [list $port $piece]
+    }
+    set outline [dict get $drawn outline]
+    return [dict create outline $outline bbox [dict get $drawn bbox] kind n \
+        edges {left n right n bottom n top n} extent $outline tracks $tracks \
+        metal2 $metal2 ring {} ports [lsort [dict get $plan ports]]]
 }
 
 # Schematic units, in rows from the bottom, dummies included
@@ -303,6 +485,10 @@ proc kemrak::caps::build {params outdir} {
     set plan [plan $params]
     set cell [dict get $plan name]
     kemrak::draw::start $cell
-    draw $plan
-    kemrak::write_views $cell $outdir [dict get $plan ports] [schematic_devices $plan]
+    set drawn [draw $plan]
+    set block {}
+    if {[dict get $plan stubs] > 0} {
+        set block [block $plan $drawn]
+    }
+    kemrak::write_views $cell $outdir [dict get $plan ports] [schematic_devices $plan] $block
 }

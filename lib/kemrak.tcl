@@ -12,9 +12,11 @@ foreach part {check views draw ring row mirror pair caps place route} {
 package provide kemrak 0.1
 
 # Write the three views under temporary names, then rename them together
-proc kemrak::write_views {cell outdir ports devices} {
+# A cell placed like a block also gets its geometry beside the layout, and a
+# stale one goes first, so the placer never reads it for a cell without.
+proc kemrak::write_views {cell outdir ports devices {block {}}} {
     set parts [file join $outdir parts $cell]
-    file delete -force $parts
+    file delete -force $parts [file join $outdir mag $cell.block]
     file mkdir $parts
     set symbol [kemrak::views::symbol $cell $ports]
     set schematic [kemrak::views::schematic $cell $ports $devices]
@@ -23,6 +25,9 @@ proc kemrak::write_views {cell outdir ports devices} {
         set channel [open [file join $parts $name] w]
         puts -nonewline $channel $text
         close $channel
+    }
+    if {$block ne {}} {
+        kemrak::place::write_block [file join $parts $cell.block] $block
     }
 
     # Port order of the layout must be the symbol's
@@ -33,6 +38,9 @@ proc kemrak::write_views {cell outdir ports devices} {
     file rename -force [file join $parts $cell.mag] [file join $outdir mag $cell.mag]
     file rename -force [file join $parts $cell.sym] [file join $outdir xschem $cell.sym]
     file rename -force [file join $parts $cell.sch] [file join $outdir xschem $cell.sch]
+    if {$block ne {}} {
+        file rename -force [file join $parts $cell.block] [file join $outdir mag $cell.block]
+    }
     file delete -force $parts
     puts "kemrak: wrote $cell"
 }
