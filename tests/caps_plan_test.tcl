@@ -161,6 +161,35 @@ foreach {label w l} {"smallest plate" 2 2 "largest plate" 30 30} {
     test::check "plans the $label" [expr {![catch {plan_of 2 1 $w $l} message]}] $message
 }
 
+# Bus sides and stubs, refused by name before anything is drawn
+puts "caps_plan: bus sides and stubs"
+set good {name case_caps w 2 l 2 units1 2 units2 1}
+foreach {label key value} {
+    "a side that is neither"   buses {left up}
+    "a side in capitals"       buses {Left right}
+    "one side"                 buses left
+    "three sides"              buses {left right left}
+    "no side"                  buses {}
+    "a garbled side list"      buses "\{left right"
+    "negative stubs"           stubs -2
+    "stubs just below zero"    stubs -0.005
+    "stubs as text"            stubs long
+    "stubs in hex"             stubs 0x10
+    "stubs off the grid"       stubs 0.002
+    "stubs of Inf"             stubs Inf
+} {
+    set refused [catch {kemrak::caps::plan [dict replace $good $key $value]} message]
+    test::check "refuses $label" [expr {$refused && [string first "caps: parameter $key" $message] >= 0}] $message
+}
+set plan [kemrak::caps::plan $good]
+test::check "buses default to c1top left and c2top right, with no stubs" \
+    [expr {[dict get $plan buses] eq {left right} && [dict get $plan stubs] == 0}] "buses [dict get $plan buses], stubs [dict get $plan stubs]"
+foreach {buses stubs nm} {{left left} 4 4000 {right right} 0.005 5 {right left} 0 0 {left right} 0.5 500} {
+    set failed [catch {kemrak::caps::plan [dict replace $good buses $buses stubs $stubs]} plan]
+    test::check "plans buses $buses with stubs of $stubs um" \
+        [expr {!$failed && [dict get $plan buses] eq $buses && [dict get $plan stubs] == $nm}] $plan
+}
+
 # The check itself must see planted faults
 puts "caps_plan: planted grids"
 set good [dict get [plan_of 12 4] roles]

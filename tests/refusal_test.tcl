@@ -7,7 +7,7 @@ source tests/cases/refusals.tcl
 # Views anywhere under a folder
 proc views_in {folder} {
     set found {}
-    foreach pattern {*.mag *.sym *.sch} {
+    foreach pattern {*.mag *.sym *.sch *.block} {
         foreach sub {{} mag xschem parts} {
             lappend found {*}[glob -nocomplain -directory [file join $folder $sub] $pattern]
         }
@@ -34,7 +34,8 @@ foreach {name family params} $controls {
     set folder [test::scratch $name]
     lassign [test::run lib/magic.sh tests/cases/refuse.tcl $folder $name] status output
     test::check "$name status" [expr {$status == 0}] "exit status $status: [lindex [regexp -inline -line {^error: .*$} $output] 0]"
-    test::check "$name views" [expr {[llength [views_in $folder]] == 3}] "found [views_in $folder]"
+    set count [expr {[dict exists $params stubs] && [dict get $params stubs] > 0 ? 4 : 3}]
+    test::check "$name views" [expr {[llength [views_in $folder]] == $count}] "found [views_in $folder]"
     file delete -force $folder
 }
 test::summary

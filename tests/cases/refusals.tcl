@@ -72,6 +72,11 @@ set refusals [list \
     caps_hex_units       caps   [dict replace $good_caps units1 0x2]           {parameter units1} \
     caps_both_odd        caps   [dict replace $good_caps units1 3]             {parameter units2} \
     caps_both_odd_reversed caps [dict replace $good_caps units1 1 units2 3]    {parameter units2} \
+    caps_bus_side        caps   [dict replace $good_caps buses {left up}]      {caps: parameter buses} \
+    caps_bus_count       caps   [dict replace $good_caps buses left]           {caps: parameter buses} \
+    caps_bus_garbled     caps   [dict replace $good_caps buses "\{left right"] {caps: parameter buses} \
+    caps_negative_stubs  caps   [dict replace $good_caps buses {left left} stubs -1] {caps: parameter stubs} \
+    caps_text_stubs      caps   [dict replace $good_caps stubs four]           {caps: parameter stubs} \
     ring_missing_key     ring   [dict remove $good_ring height]                {missing parameter height} \
     ring_unknown_key     ring   [dict replace $good_ring layer m1]             {unknown parameter layer} \
     ring_text_width      ring   [dict replace $good_ring width wide]           {parameter width} \
@@ -100,6 +105,7 @@ set controls [list \
     ring_longest   ring   [dict replace $good_ring width 10000] \
     caps_control   caps   $good_caps \
     caps_largest   caps   [dict replace $good_caps w 30 l 30 units1 1 units2 2] \
+    caps_facing    caps   [dict replace $good_caps buses {left left} stubs 1] \
     pair_prefix_inside pair [dict replace $good_pair name my_sky130_pair] \
     pair_prefix_no_underscore pair [dict replace $good_pair name sky130pair] \
 ]
