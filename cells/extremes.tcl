@@ -4,8 +4,9 @@
 # kit's shortest gates (staggered gate contacts), the narrowest fingers,
 # low-threshold devices, a cascode, several outputs, an external gate, a
 # pair at the smallest finger, a pfet pair with three units of each half in
-# a row, and MiM arrays of the kit's smallest and longest plates, one of them
-# with spare places and one whose first capacitor holds the centre alone.
+# a row, MiM arrays of the kit's smallest and longest plates, one of them
+# with spare places and one whose first capacitor holds the centre alone, and
+# a MiM array with both top-plate buses and every port stub on its left.
 # They are signed off with the showcase cells so a change to
 # the generators is drawn at its limits too.
 set extremes {
@@ -20,4 +21,5 @@ set extremes {
     extreme_caps_min    {caps {name extreme_caps_min w 2 l 2 units1 2 units2 1}}
     extreme_caps_spare  {caps {name extreme_caps_spare w 2 l 30 units1 8 units2 2}}
     extreme_caps_wide   {caps {name extreme_caps_wide w 30 l 2 units1 1 units2 4}}
+    extreme_caps_facing {caps {name extreme_caps_facing w 3 l 3 units1 6 units2 3 buses {left left} stubs 2}}
 }
