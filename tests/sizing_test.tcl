@@ -283,6 +283,10 @@ foreach {label old new message} {
     "missing ceiling" {^set ceiling .*$} {} "*sets no ceiling*"
     "fractional K" {^set k .*$} {set k 2.5} "*k = 2.5 is not a whole number*"
     "stale MiM table" {^set mim .*$} {set mim {w 8 l 7}} "*the unit is 7 x 7 um, the choices ask for 8 x 7 um; run make tables*"
+    "garbled MiM stubs" {^set mim .*$} {set mim {w 7 l 7 stubs 4x}} "*mim stubs = '4x' is not a number*"
+    "unknown MiM key" {^set mim .*$} {set mim {w 7 l 7 colour red}} "*choices: mim: unknown colour*"
+    "MiM bus side" {^set mim .*$} {set mim {w 7 l 7 buses {left up}}} "*cell irnmc_caps: caps: parameter buses*"
+    "negative MiM stubs" {^set mim .*$} {set mim {w 7 l 7 stubs -1}} "*cell irnmc_caps: caps: parameter stubs*"
 } {
     set copy [copy_design $work [string map {" " _ / _} $label]]
     plant [file join $copy design irnmc choices.tcl] $old $new

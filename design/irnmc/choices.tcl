@@ -42,8 +42,9 @@ set roles {
     output        {device nfet_01v8     l 0.5 w 16}
 }
 
-# MiM unit of the caps primitive (um)
-set mim {w 7 l 7}
+# MiM unit of the caps primitive (um), with both top-plate buses and every
+# port stub facing the MOS cells on the left
+set mim {w 7 l 7 buses {left left} stubs 4}
 
 # Wiring allowance on each node of the loop model (F): the node's capacitance
 # in the extracted role cells, read by benches/studies/irnmc_cells_rc.tcl, and
@@ -52,9 +53,9 @@ set mim {w 7 l 7}
 set wiring {
     diode  72e-15
     sink   46e-15
-    first  256e-15
+    first  265e-15
     mirror 41e-15
-    second 272e-15
+    second 277e-15
     out    361e-15
     cm1    476e-15
     cm2    70e-15

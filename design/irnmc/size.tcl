@@ -33,7 +33,8 @@ proc irnmc::sizes {choices tables_folder} {
     set cells [cells $devices]
 
     # The MiM array must place the counts as they stand
-    set array [list name irnmc_caps w [dict get $choices mim w] l [dict get $choices mim l] units1 $units1 units2 $units2]
+    set array [list name irnmc_caps w [dict get $choices mim w] l [dict get $choices mim l] units1 $units1 units2 $units2 \
+        {*}[dict remove [dict get $choices mim] w l]]
     if {[catch {kemrak::caps::plan $array} message]} {
         error "cell irnmc_caps: $message"
     }

@@ -54,6 +54,9 @@ proc irnmc::load_choices {path} {
     foreach name {w l} {
         number choices "mim $name" [get choices [dict get $choices mim] $name]
     }
+    if {[dict exists $choices mim stubs]} {
+        number choices "mim stubs" [dict get $choices mim stubs]
+    }
     foreach role $roles {
         set entry [get choices [dict get $choices roles] $role]
         get "choices: role $role" $entry device
@@ -61,7 +64,7 @@ proc irnmc::load_choices {path} {
             number choices "role $role $key" [get "choices: role $role" $entry $key]
         }
     }
-    foreach {name known} [list currents $currents wiring $wiring_nodes roles $roles mim {w l}] {
+    foreach {name known} [list currents $currents wiring $wiring_nodes roles $roles mim {w l buses stubs}] {
         unknown "choices: $name" [dict get $choices $name] $known
     }
     if {[dict get $choices k] != int([dict get $choices k]) || [dict get $choices k] < 2} {
