@@ -139,7 +139,7 @@ check-structure: $(STREAMS) build/gds/irnmc_core.gds
 	@$(PYTHON_EXE) check/structure.py $(STREAMS) build/gds/irnmc_core.gds
 
 # Pictures for the user guide
-FIGURES := mirror_medium pair_medium row_large caps_medium irnmc_core
+FIGURES := mirror_medium pair_medium row_large caps_medium extreme_caps_facing irnmc_core
 figures: $(FIGURES:%=build/gds/%.gds) build/spice/irnmc.spice
 	@for cell in $(FIGURES); do \
 	    $(PYTHON_EXE) doc/figures/render_cell.py build/gds/$$cell.gds doc/figures/$$cell.png || exit 1; \

@@ -309,7 +309,7 @@ The schematic holds every device of the amplifier in a library cell, one cell fo
      - The ``pcas`` diode, the PMOS source of the ``ncas`` branch and the ``ncas`` diode
    * - ``irnmc_caps``
      - ``caps``
-     - The MiM array: Cm1 from ``out`` to ``n1`` (97 units), Cm2 from ``out`` to ``n2`` (6 units) and its dummy ring
+     - The MiM array: Cm1 from ``out`` to ``n1`` (97 units), Cm2 from ``out`` to ``n2`` (6 units) and its dummy ring, with both top-plate buses and a 4 um stub of every port at its left, where the MOS cells stand
 
 The schematic has two levels. The first stage (the input pair, both recycling mirrors, both cascodes and the sinks) is a subcircuit of its own, ``irnmc_core`` in ``design/irnmc/irnmc_core.sch``, which holds the role cells ``xinput``, ``xm7m8``, ``xm10m9``, ``xm11``, ``xm12``, ``xm13``, ``xm14`` and ``xm15m16``. It is laid out and signed off as a cell of its own before the rest of the block. The top schematic, ``design/irnmc/irnmc.sch``, places it once as ``xcore`` beside the other nine role cells, and its ports are ``vdd vss inp inn out ibias``. Every pin's net is named with a label. Both schematics and their symbols are written by ``design/irnmc/schematic.tcl``, which is committed beside them and refuses a first-stage net that a cell outside the stage uses unless that net is a port of ``irnmc_core``. ``make`` netlists the core on its own as ``build/spice/irnmc_core.spice``, the schematic of the cell ``irnmc_core`` in sign-off, and ``build/spice/irnmc.spice`` holds it as a subcircuit.
 
@@ -696,7 +696,7 @@ Raising gm3 is the lever that works. A larger factor_cm1 asks for more gm3 at th
 Wiring allowances
 ~~~~~~~~~~~~~~~~~
 
-The loop model's allowances in ``design/irnmc/choices.tcl`` are read from the extracted role cells by ``design/irnmc/allowances.tcl``, which the study runs. For each net it sums every capacitor of every extracted cell instance on that net, at either level, reading an rc piece ``NET__N`` as ``NET``. A net inside the first stage is named from the top, as ``xcore.d1``, and a port of the core takes the name of the top-level net that it joins. A capacitor to a net of the cell that is no port (its untied substrate) counts as ground. The node allowance is a net's capacitance to ground and to every other net, the couplings that the model holds apart excepted: ``cm1`` is the coupling from ``n1`` to ``out`` and ``cm2`` that from ``n2`` to ``out``, beside Cm1 and Cm2. A coupling to a net that the model doesn't hold counts as capacitance to ground, which is how the 134 fF from ``n1`` to ``n2`` inside the MiM array is counted on both nodes. The choices add 30 fF to each node allowance for the top-level wiring, ``out`` excepted. Junction capacitance is a device parameter, not a capacitor, so the allowances leave it out.
+The loop model's allowances in ``design/irnmc/choices.tcl`` are read from the extracted role cells by ``design/irnmc/allowances.tcl``, which the study runs. For each net it sums every capacitor of every extracted cell instance on that net, at either level, reading an rc piece ``NET__N`` as ``NET``. A net inside the first stage is named from the top, as ``xcore.d1``, and a port of the core takes the name of the top-level net that it joins. A capacitor to a net of the cell that is no port (its untied substrate) counts as ground. The node allowance is a net's capacitance to ground and to every other net, the couplings that the model holds apart excepted: ``cm1`` is the coupling from ``n1`` to ``out`` and ``cm2`` that from ``n2`` to ``out``, beside Cm1 and Cm2. A coupling to a net that the model doesn't hold counts as capacitance to ground, which is how the 151 fF from ``n1`` to ``n2`` inside the MiM array is counted on both nodes. The choices add 30 fF to each node allowance for the top-level wiring, ``out`` excepted. Junction capacitance is a device parameter, not a capacitor, so the allowances leave it out.
 
 ``tests/compose_test.tcl`` holds the reader to hand sums of a planted extracted netlist (rc pieces, a coupling to another node, a capacitor to the untied substrate) and of the same cells placed on two levels, with the inner level's own name for its ground, and ``tests/cells_rc_test.tcl`` extracts the role cells, checks that the allowances in the choices are current, and holds ``make sizes`` to the ``loop`` bench on the cell-extracted netlist with 30 fF more on every inner node at tt and ff_1v80_125. A run of that test on the tree of commit 6a85b79 printed:
 

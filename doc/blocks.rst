@@ -128,6 +128,8 @@ Placing a block at the next level
 
 A framed block is placed like a cell. Its layout script writes ``kemrak::place::write_block`` beside the ``.mag`` (``build/mag/irnmc_core.block``): the outline, the kind of each edge, the device extent centred on the block's axis, and the port stubs' outer parts as its tracks. ``kemrak::place::run`` reads that file in place of the ``.mag`` whenever it exists. A block alone in its row then lands with its axis on the level's axis, so the level's slots meet its stubs. A lane of the level above lands its via2 at the stub's far end, which keeps it 0.3 um from the block's own lanes, and passes the block's outline as a keep-out, so nothing of the level above is drawn inside it. ``tests/core_frame_test.tcl`` places ``irnmc_core`` between an NMOS and a PMOS stand-in cell, runs a lane to every port and passes signoff's DRC and LVS.
 
+A MiM array built with ``stubs`` is placed the same way. Its build writes ``CELL.block`` beside the layout, with the array without its stubs as the outline, n-kind edges and each port's stub past the outline as its track (see the user guide to the primitives, section "Buses and stubs"). Its stubs are horizontal, so a lane of the level above lands its via2 at the stub's height, anywhere along the stub but 0.185 um from its ends.
+
 How the library is held
 -----------------------
 

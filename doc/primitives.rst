@@ -130,35 +130,41 @@ MiM unit-capacitor array
      - units of the first capacitor (Cm1), at least 1
    * - ``units2``
      - units of the second capacitor (Cm2), at least 1
+   * - ``buses``
+     - optional, the sides of the ``c1top`` bus and of the ``c2top`` bus, each ``left`` or ``right`` (default ``left right``)
+   * - ``stubs``
+     - optional, the length in um by which a metal2 stub of every port reaches past the outline, 0 or more (default 0, no stubs)
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 15 50
+   :widths: 15 20 45
 
    * - Port
-     - Layer
+     - Layer without stubs
      - Net
    * - ``c1top``
-     - metal4
-     - top plates of the first capacitor, on the bus at the left
+     - metal4, or metal3 when both top-plate buses share a side
+     - top plates of the first capacitor, on their bus
    * - ``c1bot``
      - metal2
      - bottom plates of the first capacitor, on the bus below
    * - ``c2top``
      - metal4
-     - top plates of the second capacitor, on the bus at the right
+     - top plates of the second capacitor, on their bus
    * - ``c2bot``
      - metal2
      - bottom plates of the second capacitor, on the bus above
    * - ``dummy``
-     - metal3
-     - both plates of every dummy unit, on the ring of bottom plates
+     - metal2
+     - both plates of every dummy unit, on a tab past the outline on the side of the ``c1top`` bus
 
-The bottom plate carries more capacitance to ground than the top plate, up to three times as much in ``caps_large`` (see the table of showcase cells), so connect it to the node of lower impedance. In the amplifier, ``c1bot`` and ``c2bot`` both go to the output, ``c1top`` to the first-stage output and ``c2top`` to the second-stage output, and ``dummy`` goes to ground. To build the array that the amplifier needs:
+With ``stubs`` above 0, every port is labelled on metal2 instead, on the part of its stub past the outline.
+
+The bottom plate carries more capacitance to ground than the top plate, up to three times as much in ``caps_large`` (see the table of showcase cells), so connect it to the node of lower impedance. In the amplifier, ``c1bot`` and ``c2bot`` both go to the output, ``c1top`` to the first-stage output and ``c2top`` to the second-stage output, and ``dummy`` goes to ground. The amplifier's array, ``irnmc_caps``, takes its unit size, ``buses`` and ``stubs`` from ``set mim`` in ``design/irnmc/choices.tcl`` and its unit counts from the sizing script. To build an array like it by hand:
 
 .. code-block:: tcl
 
-   kemrak::build caps {name irnmc_caps w 6.76 l 6.76 units1 53 units2 10} build
+   kemrak::build caps {name irnmc_caps w 7 l 7 units1 97 units2 6 buses {left left} stubs 4} build
 
 .. figure:: figures/caps_medium.png
    :width: 100%
@@ -172,7 +178,42 @@ The active units fill the most nearly square grid that holds ``units1 + units2``
 
 The units of the second capacitor are spread over the grid. Its first pair goes next to the centre, and each further pair goes to the free place farthest from the units already placed. On the 4 by 4 grid of ``caps_medium`` the second capacitor lies on a broken diagonal, and on the 9 by 7 grid of ``caps_large`` no two of its ten units touch.
 
-Every unit of one capacitor is wired alike. Its top plate runs up (Cm1) or down (Cm2) on a metal4 stub to a lane between the rows, and its bottom plate reaches a metal2 lane between the columns through a via2 on a metal3 tab at its left (Cm1) or right (Cm2) side. The lanes of the first capacitor leave the array at the left and at the bottom, and those of the second at the right and at the top. Each dummy unit joins its top plate to its own bottom plate through a via3 on a tab at its right side. The units are spaced 1.84 um apart: the kit's 1.34 um between the MiM layer and metal3 of another net, plus the 0.5 um tab.
+Every unit of one capacitor is wired alike. Its top plate runs up (Cm1) or down (Cm2) on a metal4 stub to a lane between the rows, and its bottom plate reaches a metal2 lane between the columns through a via2 on a metal3 tab at its left (Cm1) or right (Cm2) side. The metal4 lanes run across the array to the top-plate bus of their capacitor, and the metal2 lanes of the first capacitor leave the array at the bottom and those of the second at the top. Each dummy unit joins its top plate to its own bottom plate through a via3 on a tab at its right side. The units are spaced 1.84 um apart: the kit's 1.34 um between the MiM layer and metal3 of another net, plus the 0.5 um tab.
+
+Buses and stubs
+~~~~~~~~~~~~~~~
+
+The buses run 0.9 um outside the ring. By default the ``c1top`` bus is at the left and the ``c2top`` bus at the right, both 1 um wide on metal4, and ``buses`` moves either one to the other side. The ``c1bot`` bus below the array and the ``c2bot`` bus above it are metal2 and do not move.
+
+``dummy`` leaves the array on a tab of its own, on the side of the ``c1top`` bus. A via2 on the metal3 that joins the two lowest ring units of the outer column takes it down to a metal2 strip 0.33 um wide, which runs under the top-plate bus and ends 0.7 um past the outline, where it is labelled. The tab is drawn in every array. The rest of an array with the default ``buses`` and no ``stubs`` is drawn exactly as before the tab.
+
+Both top-plate buses can share one side (``buses {left left}`` or ``buses {right right}``), so that every port faces the cells beside the array. The inner bus then carries ``c1top`` on metal3, 1.34 um from the MiM layer of the outer column (capm.11), and each ``c1top`` lane steps down onto it through a via3. The outer bus carries ``c2top`` on metal4 another 0.4 um further out, and its metal4 lanes pass over the inner bus. A second metal4 bus would have forced the outer lanes onto another layer to cross the inner one, with two more vias on every lane, while a metal3 bus needs one via3 for each ``c1top`` lane and only the distance that the kit already asks of metal3. The crossings add capacitance between the two top plates. In the amplifier's array of 7 x 7 um units, ``c1top`` to ``c2top`` reads 150.6 fF extracted with ``buses {left left}`` against 137.6 fF with the default buses (``signoff extract`` of both layouts, with 97 and 6 units).
+
+.. figure:: figures/extreme_caps_facing.png
+   :width: 100%
+
+   ``extreme_caps_facing`` as KLayout draws it: ``buses {left left}`` and ``stubs 2``. The ``c1top`` bus is the inner metal3 strip, the ``c2top`` bus the outer metal4 strip, and the five metal2 stubs leave at the left. Made by ``make figures``.
+
+With ``stubs`` above 0, every port also leaves the array as a horizontal metal2 stub 0.33 um wide, which runs ``stubs`` um past the outline and carries the port's label on that part. ``c1top`` and ``c2top`` leave on the side of their own bus, and ``c1bot``, ``c2bot`` and ``dummy`` on the side of the ``c1top`` bus, where the ``dummy`` tab takes the stub's length. A metal4 bus reaches its stub through a metal3 pad under it, 1.34 um or more from the MiM layer, with a via2 at the stub and a via3 above it. The metal3 bus needs the via2 alone. Every stub lies at a height of its own, at least 0.14 um from any other, so a vertical lane beside the array can land a via2 on any one stub and cross the others:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 65
+
+   * - Stub
+     - Height
+   * - ``c1bot``
+     - along the lower edge of the bottom bus
+   * - ``dummy``
+     - midway between the two lowest units of the outer column
+   * - ``c2top``
+     - at the ``c2top`` lane below the first active row
+   * - ``c1top``
+     - at the ``c1top`` lane above the first active row
+   * - ``c2bot``
+     - along the upper edge of the top bus
+
+An array with stubs is placed like a block. Its build writes ``CELL.block`` beside ``CELL.mag`` with ``kemrak::place::write_block``, together with the views, and ``kemrak::place::run`` reads it in place of the layout (see the block guide, section "Placing a block at the next level"). Its outline is the array without the stubs and serves the router as a keep-out, its ``bbox`` includes the stubs, every edge is of kind ``n``, and its tracks are the stubs' parts past the outline, in nm in the cell's own coordinates. A build without stubs deletes a stale ``.block``. Nothing of the level above may be drawn over the array, because a metal3 lane there would join its bottom plates, and metal3 of the level above must keep 1.34 um from the MiM layer. The outline lies 1.9 um or more from the MiM layer on the sides of the top-plate buses and at the bottom and top, but only 0.9 um on a side that holds no top-plate bus, so keep a lane there 0.44 um clear of the outline.
 
 The ``caps`` bench
 ~~~~~~~~~~~~~~~~~~
@@ -184,6 +225,8 @@ The ``caps`` bench
    tclsh benches/primitives/caps_deck.tcl > benches/primitives/caps.sp
 
 ``tests/caps_test.tcl`` checks the bench at the typical corner in three ways. Each capacitor of each size must lie within 5% of the hand value from the kit's model card, 2.00 fF/um2 of area and 0.19 fF/um of perimeter for each unit, times the unit count, so a factor of two or a lost row of units shows up. Each bottom plate must have more capacitance to ground than its top plate, so swapped plates show up. And for ``caps_medium``, all six figures must agree within 0.2% with sums taken straight from the extracted netlist: the model value of every unit between the two nets, plus every extracted wiring capacitor between them. ``tests/caps_plan_test.tcl`` plans every pair of counts from 1 to 24 and checks the counts, the common centroid, the full ring and that no spare place is cut off from the ring. ``tests/caps_layout_test.tcl`` extracts every array cell with Magic and checks the drawn layout itself: one unit size, a full grid whose outer ring is all dummy units with both plates on ``dummy``, and both capacitors at the centre of the grid. Copies of the medium array's extraction with one unit moved to the other capacitor, one dummy deleted, or a dummy's top plate on ``c1top`` must fail it.
+
+The same test reads every array cell's paint, together with three arrays that it builds itself from ``tests/cases/caps_sides.tcl`` (``buses {right right}``, ``{right left}`` and ``{left left}``). In each, the ``dummy`` label must lie on metal2 past every other layer on the side of the ``c1top`` bus, both top-plate labels beyond every MiM unit on their own sides, and no metal3 within 1.34 um of a MiM unit whose bottom plate it is not part of. An array with stubs must have every port past the outline, and its ``.block`` must read back with the array's outline, a ``bbox`` equal to the bounds of its paint, one track per port on its own drawn metal2 and at least 0.14 um from every other track in height. An array without stubs must have no ``.block``. ``extreme_caps_min`` and ``caps_small`` are compared with their drawings saved before the tab (``tests/cases/caps_saved/``): every layer must be the same but for one metal2 tab and one via2 on ``dummy``. Planted cases fail each of these checks, among them metal3 at 1.335 um, two tracks 0.135 um apart in both orders, and a ``.block`` with one track moved 5 nm into the outline. ``tests/caps_plan_test.tcl`` refuses a side other than ``left`` and ``right``, a wrong number of sides, a garbled list, and a negative, non-numeric or off-grid ``stubs``.
 
 MOS row
 -------
@@ -584,7 +627,7 @@ The rows show the general form with devices on different gate nets. No bench mea
 
 The rings enclose boxes of 4 x 4, 10 x 10 and 40 x 40 um. The p-tap rings cover 25.7, 122.5 and 1686.7 um2, and the n-tap rings 26.8, 125.0 and 1695.8 um2.
 
-The cells in ``cells/extremes.tcl`` are signed off beside the showcase cells, so that every change to the generators is also drawn at their limits: the kit's shortest gate (0.15 um, where the gate contacts are staggered), the narrowest finger (0.42 um), a low-threshold pfet, a PMOS cascode pair, a mirror with two outputs, one with an external gate, a pair at the shortest gate and the narrowest finger, a low-threshold pfet pair with three units of each half in each row, and three MiM arrays: 2 x 2 um units in a line of three, 2 x 30 um units with two spare places, and 30 x 2 um units whose first capacitor is one unit at the centre.
+The cells in ``cells/extremes.tcl`` are signed off beside the showcase cells, so that every change to the generators is also drawn at their limits: the kit's shortest gate (0.15 um, where the gate contacts are staggered), the narrowest finger (0.42 um), a low-threshold pfet, a PMOS cascode pair, a mirror with two outputs, one with an external gate, a pair at the shortest gate and the narrowest finger, a low-threshold pfet pair with three units of each half in each row, and four MiM arrays: 2 x 2 um units in a line of three, 2 x 30 um units with two spare places, 30 x 2 um units whose first capacitor is one unit at the centre, and 3 x 3 um units with both top-plate buses and 2 um stubs on every port at the left.
 
 Kit notes
 ---------
