@@ -58,7 +58,7 @@ build/spice/irnmc.spice: $(ROLE_VIEWS) build/xschem/irnmc_core.sch build/xschem/
 
 # First stage placed and routed from its floorplan and routing table
 # The script deletes the old cell itself before it places anything.
-CORE_CELLS := $(shell echo 'source design/irnmc/floorplan_core.tcl; foreach row [dict get $$floorplan rows] {foreach entry $$row {puts [lindex $$entry 1]}}' | tclsh)
+CORE_CELLS := $(shell echo 'source design/irnmc/floorplan_core.tcl; foreach entry [concat {*}[dict get $$floorplan rows]] {if {$$entry ne "|"} {puts [lindex $$entry 1]}}' | tclsh)
 ifeq ($(strip $(CORE_CELLS)),)
 $(error design/irnmc/floorplan_core.tcl places no cell)
 endif
@@ -72,7 +72,7 @@ build/mag/irnmc_core.mag build/mag/irnmc_core.block build/irnmc/irnmc_core.layou
 	    || { grep -A8 '^error' build/logs/irnmc_core.magic.log >&2; exit 1; }
 
 # Whole amplifier placed and routed around the first stage
-TOP_CELLS := $(shell echo 'source design/irnmc/floorplan.tcl; foreach entry [concat {*}[dict get $$floorplan rows] [list [dict get $$floorplan beside]]] {puts [lindex $$entry 1]}' | tclsh)
+TOP_CELLS := $(shell echo 'source design/irnmc/floorplan.tcl; foreach entry [concat {*}[dict get $$floorplan rows] [list [dict get $$floorplan beside]]] {if {$$entry ne "|"} {puts [lindex $$entry 1]}}' | tclsh)
 ifeq ($(strip $(TOP_CELLS)),)
 $(error design/irnmc/floorplan.tcl places no cell)
 endif

@@ -367,7 +367,14 @@ proc kemrak::place::check_floorplan {floorplan} {
         if {[llength $row] == 0} {
             error "place: row $index is empty"
         }
+        set bars [lsearch -all -exact $row |]
+        if {[llength $bars] > 1 || ([llength $bars] == 1 && [lindex $bars 0] in [list 0 [expr {[llength $row] - 1}]])} {
+            error "place: row $index: a bar must stand once, between two cells"
+        }
         foreach entry $row {
+            if {$entry eq "|"} {
+                continue
+            }
             if {[llength $entry] != 3} {
                 error "place: row $index: '$entry' is not an instance, a cell and an orientation"
             }
@@ -407,6 +414,22 @@ proc kemrak::place::check_floorplan {floorplan} {
     }
 }
 
+# Every placed entry of a floorplan, rows first, then the cell beside them
+proc kemrak::place::entries {floorplan} {
+    set result {}
+    foreach row [dict get $floorplan rows] {
+        foreach entry $row {
+            if {$entry ne "|"} {
+                lappend result $entry
+            }
+        }
+    }
+    if {[dict exists $floorplan beside]} {
+        lappend result [lrange [dict get $floorplan beside] 0 2]
+    }
+    return $result
+}
+
 # Check one placed entry: instance, cell and orientation
 proc kemrak::place::check_entry {where entry} {
     variable orientations
@@ -438,7 +461,12 @@ proc kemrak::place::arrange {floorplan geometry} {
         set x 0
         set previous {}
         set entries {}
+        set split {}
         foreach entry $row {
+            if {$entry eq "|"} {
+                set split [llength $entries]
+                continue
+            }
             lassign $entry instance cell orientation
             if {![dict exists $geometry $cell]} {
                 error "place: no geometry for cell $cell of $instance"
@@ -467,6 +495,14 @@ proc kemrak::place::arrange {floorplan geometry} {
                 set left [lindex $entry 5 0]
                 set right [lindex $entry 5 2]
             }
+        }
+
+        # A bar between two cells puts the middle of their gap on the axis,
+        # so mirror images stay in place when one of them is resized
+        if {$split ne {}} {
+            set before [lindex $entries $split-1]
+            set left [expr {[lindex $before 3] + [lindex $before 6]}]
+            set right [lindex $entries $split 3]
         }
         set shift [expr {-($left + $right) / 2}]
         set grid $kemrak::tech::grid
@@ -671,11 +707,7 @@ proc kemrak::place::run {floorplan folder} {
 
     # Read each cell once
     set geometry [dict create]
-    set entries [concat {*}[dict get $floorplan rows]]
-    if {[dict exists $floorplan beside]} {
-        lappend entries [dict get $floorplan beside]
-    }
-    foreach entry $entries {
+    foreach entry [entries $floorplan] {
         set cell [lindex $entry 1]
         if {![dict exists $geometry $cell]} {
             set block [file join $folder $cell.block]

@@ -35,7 +35,7 @@ proc kemrak::route::plan {placed table connections ports {keepouts {}}} {
 
     # Nets of the frame's ring, from the lanes that join it
     dict for {net routes} $table {
-        dict for {name lane} [lanes_of $net $routes] {
+        dict for {name lane} [lanes_of $placed $net $routes] {
             foreach {instance pin} [dict get $lane joins] {
                 if {$instance eq "frame"} {
                     dict set net_of frame body $net
@@ -55,7 +55,7 @@ proc kemrak::route::plan {placed table connections ports {keepouts {}}} {
     set joined [dict create]
     dict for {net routes} $table {
         kemrak::check::keys "route: net $net" $routes {lanes} {runs port}
-        set lanes [lanes_of $net $routes]
+        set lanes [lanes_of $placed $net $routes]
 
         # Heights that runs and the port fix on each lane
         set fixed [dict create]
@@ -251,7 +251,10 @@ proc kemrak::route::plan {placed table connections ports {keepouts {}}} {
 }
 
 # Lanes of a net, checked, keyed by name
-proc kemrak::route::lanes_of {net routes} {
+# A slot is a whole number of pitches from the axis, or from the slot
+# nearest one edge of a placed cell ({instance left|right count}), so a lane
+# over a cell or beside a block follows it when the cell is resized.
+proc kemrak::route::lanes_of {placed net routes} {
     if {![dict exists $routes lanes]} {
         error "route: net $net has no lanes"
     }
@@ -262,7 +265,20 @@ proc kemrak::route::lanes_of {net routes} {
     dict for {name lane} $lanes {
         kemrak::check::keys "route: net $net lane $name" $lane {slot} {joins reach}
         set slot [dict get $lane slot]
-        if {![regexp {^-?(0|[1-9][0-9]{0,3})$} $slot]} {
+        if {[llength $slot] == 3} {
+            lassign $slot instance edge count
+            if {![dict exists $placed $instance]} {
+                error "route: net $net lane $name: slot '$slot' names $instance, which is not placed"
+            }
+            if {$edge ni {left right} || ![regexp {^-?(0|[1-9][0-9]{0,3})$} $count]} {
+                error "route: net $net lane $name: slot '$slot' is not an instance, left or right, and a whole number"
+            }
+            lassign [dict get $placed $instance outline] x1 y1 x2 y2
+            set x [expr {$edge eq "left" ? $x1 : $x2}]
+            set pitch [value lane_pitch]
+            set slot [expr {int(round(double($x) / $pitch)) + $count}]
+            dict set lanes $name slot $slot
+        } elseif {![regexp {^-?(0|[1-9][0-9]{0,3})$} $slot]} {
             error "route: net $net lane $name: slot '$slot' is not a whole number in plain decimal"
         }
         foreach key {joins reach} {

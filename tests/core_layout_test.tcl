@@ -26,10 +26,8 @@ set work build/tests/core_repeat
 file delete -force $work
 file mkdir [file join $work mag] [file join $work irnmc]
 source design/irnmc/floorplan_core.tcl
-foreach row [dict get $floorplan rows] {
-    foreach entry $row {
-        file copy -force [file join build mag [lindex $entry 1].mag] [file join $work mag]
-    }
+foreach entry [lsearch -all -inline -not -exact [concat {*}[dict get $floorplan rows]] |] {
+    file copy -force [file join build mag [lindex $entry 1].mag] [file join $work mag]
 }
 set saved {}
 foreach pass {1 2} {

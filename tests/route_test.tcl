@@ -102,6 +102,7 @@ set stops {
     block_wiring_close      {inp x1 xsub metal3 0.205}
     run_above_zero          {tail mn1 top pitches}
     port_layer_odd          {outp metal3}
+    slot_edge_odd           {outp middle}
     stub_keepout            {vss pad}
     join_other_net          {inp inn mn2 g}
     table_odd               {table}
@@ -149,6 +150,16 @@ if {[catch {plan_case run_above} routed]} {
     check_box $routed "outp port stub" metal4 {1725 7500 2055 8710}
     set labels [dict get $routed labels]
     test::check "route run_above outp label on metal4" [expr {[list outp {1725 8010 2055 8710} metal4] in $labels}] $labels
+}
+
+# A slot from a cell's edge: mn2's right edge at 3.4 um is nearest slot 5,
+# so three slots left of it is slot 2, at 1.26 um
+puts "route: slot from a cell's edge"
+if {[catch {plan_case slot_from_edge} routed]} {
+    test::check "route slot_from_edge plans" 0 $routed
+} else {
+    set box [dict get $routed lanes outp a]
+    test::check "route slot_from_edge lane at 1.26 um" [expr {([lindex $box 0] + [lindex $box 2]) / 2 == 1260}] $box
 }
 
 # Plan over a track of odd height

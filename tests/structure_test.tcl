@@ -71,7 +71,7 @@ set floorplan [$reader eval {set floorplan}]
 interp delete $reader
 set expected [dict create p-tap [expr {[dict get $floorplan frame] ? 1 : 0}] n-tap 0]
 foreach row [dict get $floorplan rows] {
-    foreach entry $row {
+    foreach entry [lsearch -all -inline -not -exact $row |] {
         set device [dict get [lindex [dict get $sizes cells [lindex $entry 1]] 1] device]
         dict incr expected [expr {[string match nfet* $device] ? "p-tap" : "n-tap"}]
     }

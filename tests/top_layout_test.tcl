@@ -26,7 +26,7 @@ set work build/tests/top_repeat
 file delete -force $work
 file mkdir [file join $work mag] [file join $work irnmc]
 source design/irnmc/floorplan.tcl
-set entries [concat {*}[dict get $floorplan rows] [list [dict get $floorplan beside]]]
+set entries [lsearch -all -inline -not -exact [concat {*}[dict get $floorplan rows] [list [lrange [dict get $floorplan beside] 0 2]]] |]
 foreach entry $entries {
     set cell [lindex $entry 1]
     foreach suffix {mag block} {

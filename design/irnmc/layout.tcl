@@ -13,11 +13,7 @@ if {[catch {dict get [irnmc::read_sizes $sizes_path] cells} planned]} {
     error "layout: $planned"
 }
 set folder [file join $outdir mag]
-set entries [concat {*}[dict get $floorplan rows]]
-if {[dict exists $floorplan beside]} {
-    lappend entries [dict get $floorplan beside]
-}
-foreach entry $entries {
+foreach entry [kemrak::place::entries $floorplan] {
     lassign $entry instance cell
     if {![dict exists $planned $cell] && ![file isfile [file join $folder $cell.block]]} {
         error "layout: $sizes_path plans no cell $cell for $instance, and no block $cell is built"

@@ -1,12 +1,14 @@
 # Amplifier routing table
 
 # For each net: lanes in slots of one lane pitch from the axis (negative to
-# the left), the instance ports each lane joins, the metal4 runs between
+# the left) or from a cell's edge, the instance ports each lane joins, the metal4 runs between
 # lanes at the height of a named track or a few pitches above a cell, and
 # the block's port on metal4. Nothing crosses the first stage, so nets that
 # join cells above and below it climb on lanes at its right, and runs that
 # cross the upper row lie in a channel above it, one pitch apart. The MiM
 # array's ports are reached by lanes in the gap beside it, over its stubs.
+# Lanes over the second and output stages and beside the array count from
+# those cells' edges, so they follow them when a fault resizes one.
 # The supply
 # lane under the first stage's vss port ties no ring: the ring's upper side
 # would draw it within the metal3 spacing of the stage's own lane.
@@ -28,9 +30,9 @@ set routes {
     }
     n1 {
         lanes {
-            a {slot 69 joins {xcore n1}}
-            b {slot 73 joins {xm17 n1}}
-            c {slot 98 joins {xcaps c1top}}
+            a {slot {xcore right 0} joins {xcore n1}}
+            b {slot {xm17 left 4} joins {xm17 n1}}
+            c {slot {xcaps left -2} joins {xcaps c1top}}
         }
         runs {
             {from a to b at {xm17 n1}}
@@ -39,14 +41,14 @@ set routes {
     }
     m {
         lanes {
-            a {slot 76 joins {xm17 m}}
+            a {slot {xm17 left 7} joins {xm17 m}}
             b {slot 45 joins {xm18m19 in}}
         }
         runs {{from a to b at {xbias_p top 1}}}
     }
     pcas {
         lanes {
-            a {slot 78 joins {xbias_n out4}}
+            a {slot {xm17 left 9} joins {xbias_n out4}}
             b {slot -7 joins {xcore pcas}}
             c {slot -46 joins {xmb4 pcas}}
         }
@@ -57,7 +59,7 @@ set routes {
     }
     pbias {
         lanes {
-            a {slot 80 joins {xbias_n out3}}
+            a {slot {xm17 left 11} joins {xbias_n out3}}
             b {slot -20 joins {xbias_p in}}
             c {slot -31 joins {xmb5 pbias}}
         }
@@ -68,9 +70,9 @@ set routes {
     }
     n2 {
         lanes {
-            a {slot 85 joins {xbias_n out2 xm21 n2}}
+            a {slot {xm21 left 5} joins {xbias_n out2 xm21 n2}}
             b {slot 40 joins {xm18m19 out}}
-            c {slot 96 joins {xcaps c2top}}
+            c {slot {xcaps left -4} joins {xcaps c2top}}
         }
         runs {
             {from a to b at {xbias_p top 4}}
@@ -79,9 +81,9 @@ set routes {
     }
     out {
         lanes {
-            a {slot 88 joins {xm21 out}}
+            a {slot {xm21 left 7} joins {xm21 out}}
             b {slot 20 joins {xbias_p out}}
-            c {slot 94 joins {xcaps c1bot xcaps c2bot}}
+            c {slot {xcaps left -5} joins {xcaps c1bot xcaps c2bot}}
         }
         runs {
             {from a to b at {xbias_p top 5}}
@@ -118,9 +120,9 @@ set routes {
         lanes {
             a {slot -6 joins {xcore vss xbias_n source}}
             b {slot -60 joins {xmb6 body xmb6 vss}}
-            c {slot 71 joins {xm17 body xm17 vss xbias_n body}}
-            d {slot 82 joins {xm21 body xm21 vss}}
-            e {slot 97 joins {xcaps dummy}}
+            c {slot {xm17 left 2} joins {xm17 body xm17 vss xbias_n body}}
+            d {slot {xm21 left 3} joins {xm21 body xm21 vss}}
+            e {slot {xcaps left -3} joins {xcaps dummy}}
         }
         runs {
             {from a to b at {xbias_n source}}

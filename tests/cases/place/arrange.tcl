@@ -14,7 +14,8 @@ set geometry {
 # Floorplans and the outlines worked out by hand
 # In nmos_tall_left the devices span 500 to 4770 before centring (b starts
 # at 3000 + 270), so the row moves by -2635; with b as the axis, by -4270.
-# A cell beside the rows keeps n_n (0.27 um) from tall_n and p_n (0.13 um)
+# A bar between a and b puts the middle of their 0.27 um gap (3000 to 3270)
+# on the axis. A cell beside the rows keeps n_n (0.27 um) from tall_n and p_n (0.13 um)
 # from short_p, and its stubs' 0.8 um more.
 set arrangements {
     nmos_tall_left {cell t rows {{{a tall_n N} {b short_n N}}}} {
@@ -46,6 +47,10 @@ set arrangements {
     }
     flipped {cell t rows {{{b short_n FN}}}} {
         b {outline {-1500 0 1000 3000}}
+    }
+    bar_between {cell t rows {{{a tall_n N} | {b short_n N}}}} {
+        a {outline {-3135 0 -135 6000}}
+        b {outline {135 0 2635 3000}}
     }
     axis_on_second {cell t axis b rows {{{a tall_n N} {b short_n N}}}} {
         a {outline {-4270 0 -1270 6000}}
@@ -86,6 +91,8 @@ set refusals {
     framed_pmos_below {cell t frame 1 rows {{{p short_p N}} {{a tall_n N}}}} {place:}
     framed_nmos_above {cell t frame 1 rows {{{a tall_n N}} {{p short_p N}} {{b short_n N}}}} {place:}
     axis_unplaced {cell t axis z rows {{{a tall_n N}}}} {z axis}
+    bar_first {cell t rows {{| {a tall_n N} {b short_n N}}}} {{row 1} bar}
+    bar_twice {cell t rows {{{a tall_n N} | {b short_n N} | {c short_n N}}}} {{row 1} bar}
     beside_framed {cell t frame 1 rows {{{a tall_n N}}} beside {m short_n N right}} {framed beside}
     beside_side_top {cell t rows {{{a tall_n N}}} beside {m short_n N top}} {top}
     beside_twice {cell t rows {{{a tall_n N}}} beside {a short_n N right}} {a twice}

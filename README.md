@@ -25,7 +25,7 @@ make          # every cell, symbol, schematic, netlist and GDS, under build/
 make test     # make, then the project's tests, the structure check and every sign-off
 ```
 
-`make` also streams every cell to GDS under `build/gds/`, writes the amplifier's sizes to `build/irnmc/sizes.tcl`, draws the amplifier's role cells from them, netlists its schematic to `build/spice/irnmc.spice` and its first stage to `build/spice/irnmc_core.spice`, and places and routes the first stage as `build/mag/irnmc_core.mag`. `make test` prints `N passed, N failed` for the project's own tests, then runs the structure check (`make check-structure`), then `signoff run signoff/primitives.toml` and `signoff run signoff/irnmc.toml`, then prints `signoff/pending`. It fails when a test fails, when the structure check fails or when a sign-off verdict is FAIL. `.ci/run` does the same with an empty `HOME`, which is how CI calls it.
+`make` also streams every cell to GDS under `build/gds/`, writes the amplifier's sizes to `build/irnmc/sizes.tcl`, draws the amplifier's role cells from them, netlists its schematic to `build/spice/irnmc.spice` and its first stage to `build/spice/irnmc_core.spice`, places and routes the first stage as `build/mag/irnmc_core.mag`, and then the whole amplifier around it as `build/mag/irnmc.mag`. `make test` prints `N passed, N failed` for the project's own tests, then runs the structure check (`make check-structure`), then `signoff run signoff/primitives.toml` and `signoff run signoff/irnmc.toml`, then prints `signoff/pending`. It fails when a test fails, when the structure check fails or when a sign-off verdict is FAIL. `.ci/run` does the same with an empty `HOME`, which is how CI calls it.
 
 ## Sign-off
 
@@ -37,14 +37,14 @@ Both configurations set ngspice's KLU solver, which halves the time of an extrac
 
 The guard rings' LVS items stay open as a `tool:` row, because signoff's LVS stops on a cell without a device, and `check/ring_nets.tcl` stands in for them (see the guard ring section of `doc/primitives.rst`).
 
-The amplifier is not laid out whole yet. Its first stage, `irnmc_core`, is a cell of its own in `signoff/irnmc.toml`, signed off in DRC, LVS and extraction. The amplifier itself names no layout, so signoff holds the schematic netlist to each row of the specification as the item `ROW/schematic` at every corner, while the row itself stays open under its row in `signoff/pending` until the extracted amplifier meets it.
+The amplifier is laid out whole, and `signoff/irnmc.toml` names its layout with wire resistance, so every row of the specification runs on the extracted amplifier at every corner and every planted fault on an extracted copy. Its first stage, `irnmc_core`, is also a cell of its own there, signed off in DRC, LVS and extraction.
 
 Three more targets serve the amplifier's design:
 
 ```
 make sizes    # the amplifier's figures predicted at all 21 corners; exits 1 on a predicted miss
 make tables   # the gm/Id, mismatch and MiM tables under design/irnmc/tables/, with ngspice
-make mc-full  # 500 offset and yield samples at four corners, reported in doc/reports/irnmc_mc_full.rst
+make mc-full  # 500 offset and yield samples of the extracted amplifier at four corners, reported in doc/reports/irnmc_mc_full.rst
 ```
 
 The first stage's layout report (`doc/reports/irnmc_core_layout.rst`) is written by `benches/studies/irnmc_core_layout.sh`, and `benches/studies/irnmc_core_cost.sh` times the amplifier with its first stage extracted. The amplifier's margin for the layout is studied outside CI by `tclsh benches/studies/irnmc_cells_rc.tcl doc/reports/irnmc_cells_rc.rst`, which extracts every role cell, composes them into the schematic and runs the benches on it, and `benches/studies/irnmc_cells_cost.sh` times those runs (see the amplifier notes, section "Margin for the layout").
@@ -71,7 +71,7 @@ The user guide to the primitives is `doc/primitives.rst`. It shows how to build 
 | `lib/` | the library, the Magic entry point and the netlist script |
 | `tech/` | layer names, rule values and device names of the kit |
 | `cells/` | showcase parameter tables and the script that builds them |
-| `design/irnmc/` | the amplifier's design choices, sizing script, tables, role cells, schematics, and the first stage's floorplan, routing table and layout script |
+| `design/irnmc/` | the amplifier's design choices, sizing script, tables, role cells, schematics, the floorplans and routing tables of the first stage and of the whole amplifier, and the layout script |
 | `benches/` | ngspice decks, one folder for each design, and `studies/` for runs outside CI |
 | `signoff/` | sign-off configurations, the copied specification and `pending` |
 | `check/` | the project's own checks: the structure check and the guard ring net check |
