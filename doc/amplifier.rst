@@ -875,7 +875,7 @@ The core is framed like a role cell, so the top level can place it like one (des
      - right
      - 28, at the height of ``xm14``'s ``n1`` track
 
-Every guard ring is tied by a via stack from a lane of its supply, the frame's ring to ``vss``. ``signoff/irnmc.toml`` lists ``irnmc_core`` as a cell of its own with its layout, ``build/spice/irnmc_core.spice`` as its schematic and ``parasitics = "rc"``, so ``signoff run`` reports its DRC, LVS and extraction, while the amplifier's rows stay on the schematic (``ROW/schematic``) until the whole block is laid out. The structure check (``make check-structure``) finds 9 closed rings around 80 gates and off dummies at both ends of all 9 strips.
+Every guard ring is tied by a via stack from a lane of its supply, the frame's ring to ``vss``. ``signoff/irnmc.toml`` lists ``irnmc_core`` as a cell of its own with its layout, ``build/spice/irnmc_core.spice`` as its schematic and ``parasitics = "rc"``, so ``signoff run`` reports its DRC, LVS and extraction apart from the whole amplifier's. The structure check (``make check-structure``) finds 9 closed rings around 80 gates and off dummies at both ends of all 9 strips.
 
 The report below is written by ``benches/studies/irnmc_core_layout.sh doc/reports/irnmc_core_layout.rst``, which extracts the core and each of its eight cells alone with ``signoff extract`` and reads ``build/irnmc/irnmc_core.layout``, the summary that the layout script writes. "Cells alone" is a node's capacitance in the eight role cells extracted one by one, and "Added by the core" is what the core's own wiring adds to it.
 
@@ -890,3 +890,96 @@ How the layout is held:
 * ``tests/core_layout_test.tcl`` runs the layout twice in a row in a scratch folder and gets the same cell, timestamps apart, with each instance placed once (design review P5). It extracts the core with ``signoff extract`` and checks that ``n1``, ``inp``, ``inn``, ``tail``, ``vss`` and ``vdd`` each join exactly the schematic's device terminals (model, terminal, width and length, the diffusion terminals read as one kind, rc pieces joined through their resistors). It holds the extracted ``n1`` wiring to a hand sum of its drawn layers, area and perimeter of each times the kit's area and fringe capacitance: 11.47 fF by hand against 14.23 fF extracted at commit c0a0e88, within the test's factor of 1.5.
 * ``tests/core_frame_test.tcl`` places the core between an NMOS and a PMOS stand-in cell, runs a lane to each of its ports, with its outline as a keep-out, and passes signoff's DRC and LVS (R12).
 * ``tests/place_test.tcl`` and ``tests/route_test.tcl`` hold the library's placer and router (`Placing and routing a block <blocks.rst>`__).
+
+Whole amplifier
+~~~~~~~~~~~~~~~
+
+The same script lays out the whole amplifier, ``build/mag/irnmc.mag``, from ``design/irnmc/floorplan.tcl`` and ``design/irnmc/routes.tcl``, and places ``irnmc_core`` like a role cell from the geometry file that its own run writes (``build/mag/irnmc_core.block``). Its Make target depends on every placed cell's view, the core's geometry, the schematic netlist, the sizes, both data files and the library, and every amplifier fault in ``signoff/irnmc.toml`` builds ``build/mag/irnmc.mag``, ``build/gds/irnmc.gds`` and ``build/spice/irnmc.spice``, so a sizing fault's copy is placed and routed afresh (design review R11).
+
+.. figure:: figures/irnmc.png
+   :width: 100%
+
+   The whole amplifier as KLayout draws it, the MiM array on the right. Made by ``make figures``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 60 28
+
+   * - Row
+     - Cells, left to right
+     - Placement
+   * - 1
+     - ``xmb6`` (NMOS cascode bias), ``xbias_n`` (NMOS bias mirror)
+     - centred on the axis
+   * - 2
+     - ``xcore`` (the first stage), ``xm17`` (second-stage input), ``xm21`` (output device)
+     - the first stage on the axis
+   * - 3
+     - ``xmb4``, ``xmb5`` (cascode bias), ``xbias_p`` (PMOS bias and output current source), ``xm18m19`` (second-stage mirror)
+     - centred on the axis
+   * - beside
+     - ``xcaps`` (the MiM array)
+     - right of every row, its bottom level with row 1
+
+The second and output stages stand at the first stage's right, away from the input pair, and the MiM array beside them, so ``n1``, ``n2`` and ``out`` never run over or beside the input lanes, which go straight down from the core's stubs to the block's bottom edge at slots -1 and 1. Nothing crosses the first stage, which is a keep-out on every layer for the top router with its own metal3 and metal4 held at the spacing, so nets that join cells above and below it (``pcas``, ``pbias``, ``n2``, ``m``, ``out``) climb on lanes at its right, and their metal4 runs cross the upper row in a channel one pitch apart above it. The lanes over ``xm17`` and ``xm21`` and beside the array count their slots from those cells' edges, and the recycling mirrors in the core's floorplan are placed with the gap between them on the axis, so a fault that resizes a mirror or the output device keeps its routes (``mirror_ratio`` and ``output_halved`` below).
+
+The MiM array is drawn with both top-plate buses on its left, facing the rest of the block (``buses {left left}``, design review P2), and every port leaves its left edge on a metal2 stub 4 um long (``stubs 4``), the ``dummy`` port on a tab of its own (R10), which the routing table ties to ``vss``. Its outline is a keep-out: the router stops on any shape over it, and holds metal3 and metal4 at their spacing from it (P3). Four lanes in the gap between the stacked rows and the array join the stubs: ``out`` (both bottom plates), ``n2``, ``vss`` and ``n1``. The block's ports (``vdd`` at the top, ``vss inp inn out ibias`` at the bottom) are labelled on metal4 at its edge.
+
+The tables below are written by ``tclsh benches/studies/irnmc_area.tcl build/irnmc/irnmc.layout RUN_NAME doc/reports/irnmc_area.rst``, from the summary that the layout script writes.
+
+.. include:: reports/irnmc_area.rst
+
+The array alone takes half of the block, and its height sets the block's: the stacked rows reach 78 um of its 117 um, which leaves the block's upper left corner empty. The parts cover 73% of the outline. ``n1`` joins the array on 12.6 um of lane, and ``n2`` and ``out`` climb past the upper row to reach ``xm18m19`` and ``xbias_p``, which gives them the longer lanes.
+
+The whole amplifier passes DRC, LVS and extraction in ``signoff run signoff/irnmc.toml``, and the structure check finds 17 closed rings around 179 gates, off dummies at both ends of all 17 strips, 66 dummy MiM units around 103 active ones, and 9 p-tap rings tied by metal to ``vss`` and 8 n-tap rings to ``vdd`` (design review P4). The extracted amplifier holds 179 MOS devices, 169 MiM units, 4,431 resistors and 576 capacitors at commit 5d889d9. Of the resistors, 2,033 lie on ``vss`` and 978 on ``vdd``, and 1,631 of those end on a device's body terminal: Magic ties each device's body to the taps of its substrate or well through resistors, and at the top level the substrate spans the whole block. The role cells extracted one by one hold 3,149 in all.
+
+How the whole layout is held:
+
+* ``tests/top_layout_test.tcl`` runs the layout twice in a scratch folder and gets the same cell, each instance placed once, equal to the built one. It extracts the amplifier with ``signoff extract`` and checks that ``out``, ``n1``, ``n2``, ``vdd``, ``vss``, ``ibias``, ``inp`` and ``inn`` each join exactly the device terminals that the schematic gives them through both levels, MiM plates included.
+* ``tests/route_test.tcl`` holds a lane over a MiM array placed as a block (``array_crossed``), which must stop, and the same table beside it at the spacing (``array_beside``), which must plan.
+* The ``output_short`` fault patches the layout script to paint one metal3 shape from the ``n2`` lane to the nearest lane of another net after the router's checks, and LVS must fail on it. The ``ring_tie`` fault leaves out the via stacks of ``xm21``'s ring, and the structure check must fail on that ring alone.
+* Each sizing fault's copy, placed and routed afresh, passes DRC and LVS: ``tests/faults/cm2_quarter.layout``, ``mirror_ratio.layout`` and ``output_halved.layout``, written by ``tclsh tests/faults/layout.tcl FAULT WORK OUT`` on commit 5d889d9.
+
+Rows after extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+Every row of the specification now runs on the extracted amplifier at every corner. The tables below set the schematic and the extraction side by side. They are written by ``tclsh benches/studies/irnmc_extracted.tcl SCHEMATIC EXTRACTED SCHEMATIC_RUN EXTRACTED_RUN doc/reports/irnmc_extracted.rst`` from the run folders of ``signoff sim signoff/irnmc.toml loop dc slew psrr noise offset yield --schematic`` and of the spec check of ``signoff run signoff/irnmc.toml``, both on commit 5d889d9.
+
+.. include:: reports/irnmc_extracted.rst
+
+Every binding row holds after extraction at all 21 corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - Row
+     - Schematic
+     - Extracted
+     - Limit
+   * - DC gain, least
+     - 151.12 dB (ff_1v62_125)
+     - 135.85 dB (fs_1v62_125)
+     - at least 95 dB
+   * - Crossing, least
+     - 2.471 MHz (ss_1v62_125)
+     - 2.376 MHz (ss_1v62_125)
+     - at least 2 MHz
+   * - Phase margin, least
+     - 62.09 deg (ff_1v80_125)
+     - 57.83 deg (ff_1v80_125)
+     - at least 50 deg
+   * - Supply current, greatest
+     - 283.2 uA (ff_1v80_125)
+     - 283.5 uA (ff_1v80_125)
+     - at most 350 uA
+   * - Offset, mean plus or minus 3 sigma, greatest
+     - 4.979 mV (sf_1v62_125)
+     - 7.115 mV (sf_1v62_125)
+     - at most 8 mV
+
+The margin loses 4.3 deg at its least corner and the crossing 3.8%, about what the role cells' own parasitics and the 30 fF allowances led the sizing to expect (`Margin for the layout`_). The DC gain falls by 15 to 23 dB to 136 to 138 dB at every corner; the loop gain at 1 mHz falls with it, so the two benches still agree. The offset grows most: its mean moves from 0.11 to -0.65 mV at tt, a systematic part that the layout adds, and its sigma from 1.49 to 1.98 mV. Extraction renumbers the devices, so each seed draws its mismatch onto other devices, and a sigma over 30 samples has a sampling error of 13%; the growth is 2.5 times that, and this run does not tell the two causes apart. The offset keeps 0.89 mV of room at sf_1v62_125.
+
+Of the stretch rows, supply rejection (least 84.94 dB), noise (greatest 86.65 nV/rtHz) and yield (30 of 30 at every 1.62 V corner) hold. The slew rate misses its 2 V/us at the four ss corners, 1.938 V/us least at ss_1v62_125 against 2.106 on the schematic. The cause is not separated yet. The crossing is 3.8% lower there, and the slope at ss_1v62_125 is mostly linear settling (`Slew, supply rejection and noise`_), so a slower loop lowers it, but the 8% drop is larger than that alone. It stands in ``signoff/pending`` as an open stretch row.
+
+The noise groups are found from the extracted netlist's nets (`Benches`_); the wire resistors add 1.64 nV/rtHz at tt as their own group, and the input-referred total moves by less than 0.1%.

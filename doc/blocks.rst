@@ -69,6 +69,20 @@ The floorplan names the new cell and lists rows from bottom to top, each a list 
 
 A row rises clear of every cell below it. Each row is centred on the block's axis, x = 0, by the device extents of its outermost cells, not by their outlines, so a single cell such as the input pair puts its diffusion strips on the axis even though its straps widen it on one side. Two mirror images in one row (``S`` and ``FS`` of the same cell, say) then lie symmetric about the axis.
 
+Three more keys shape a floorplan. ``axis INSTANCE`` centres the row that holds that instance on the instance's own devices, so the amplifier keeps its first stage on the axis with the second and output stages beside it. A bar (``|``) between two cells of a row puts the middle of the gap between them on the axis; the first stage's mirror images use it, so a mirror resized by a fault leaves its twin in place. ``beside {INSTANCE CELL ORIENTATION left|right}`` places one cell beside every row, its bottom level with the lowest row's, at the spacing of its kind from each row's outer cell counted from its stubs, so the stubs lie in the gap; the amplifier's MiM array stands there.
+
+.. code-block:: tcl
+
+   set floorplan {
+       cell irnmc
+       axis xcore
+       rows {
+           {{xmb6 irnmc_mb6 N} {xbias_n irnmc_bias_n N}}
+           {{xcore irnmc_core N} {xm17 irnmc_m17 N} {xm21 irnmc_m21 N}}
+       }
+       beside {xcaps irnmc_caps N right}
+   }
+
 ``frame 1`` draws a p-tap ring around the NMOS rows and paints n-well over the PMOS rows, both out to the block's widest row. The NMOS rows must come first and the PMOS rows after them. The frame gives the block straight edges: the taps at the bottom and up the NMOS part of each side, the n-well at the top and up the PMOS part, so a cell placed beside it keeps the spacing of its own kind. The frame's ring needs a lane of its own net, like any other ring.
 
 Routing table
@@ -104,15 +118,15 @@ Every net is drawn as vertical metal3 lanes, 0.33 um wide, in slots of 0.63 um c
    * - Key
      - Meaning
    * - ``slot``
-     - the lane's place, a whole number in plain decimal
+     - the lane's place, a whole number in plain decimal, or ``{INSTANCE left|right COUNT}``: COUNT slots from the slot nearest that edge of a placed cell, so a lane over a cell or beside a block follows it when the cell is resized
    * - ``joins``
      - instance and port pairs. A lane joins a metal2 track of the port with a via2 at its centre line; the via's centre keeps 0.185 um from the track's ends. ``body`` means the instance's guard ring, and ``frame body`` the frame's
    * - ``reach``
      - instance and port pairs whose height the lane reaches without joining, to make two lanes equal in length
    * - ``runs``
-     - a metal4 run between two lanes of the net at the height of any named track, with a via3 at each end
+     - a metal4 run between two lanes of the net at the height of any named track, or ``{INSTANCE top|bottom COUNT}``, COUNT pitches above a cell's top or below its bottom, with a via3 at each end
    * - ``port``
-     - the block port's stub: ``bottom`` or ``top`` at the end of its lane, ``left`` or ``right`` at the height of a named track
+     - the block port's stub: ``bottom`` or ``top`` at the end of its lane, ``left`` or ``right`` at the height of a named track; ``layer metal4`` draws it on metal4 over a via3, as the amplifier's ports are
 
 A lane spans the heights it must reach plus 0.2 um, and a short lane grows to the metal3 minimum area. Every lane of a supply net puts a via1 and via2 stack on each ring of its net that it crosses, unless the stack's metal2 would come within 0.14 um of another net's metal2. Each port stub is metal2, 0.33 um wide, and runs 0.7 um past the outline; the port's label lies on that outer part.
 
@@ -121,12 +135,13 @@ The router stops with a message that names the nets and the place when:
 * two shapes of different nets overlap or come closer than the spacing on metal2, metal3 or metal4 (0.14, 0.3 and 0.3 um), or two shapes of one net come that close without touching;
 * a lane misses the track it joins, or joins a port that the schematic puts on another net;
 * a port of the schematic, or a ring, has no route, or a port of the block has no stub;
-* any shape enters a keep-out box passed to ``kemrak::route::plan`` (a MiM array's outline, or a placed block's).
+* any shape enters a keep-out box passed to ``kemrak::route::plan`` (``kemrak::route::block_keepouts`` gives every placed block's outline, a MiM array's among them);
+* a shape on metal3 or metal4 comes within the spacing of a placed block's own wiring, which the block's geometry file lists, or of the outline of a block that lists none.
 
 Placing a block at the next level
 ---------------------------------
 
-A framed block is placed like a cell. Its layout script writes ``kemrak::place::write_block`` beside the ``.mag`` (``build/mag/irnmc_core.block``): the outline, the kind of each edge, the device extent centred on the block's axis, and the port stubs' outer parts as its tracks. ``kemrak::place::run`` reads that file in place of the ``.mag`` whenever it exists. A block alone in its row then lands with its axis on the level's axis, so the level's slots meet its stubs. A lane of the level above lands its via2 at the stub's far end, which keeps it 0.3 um from the block's own lanes, and passes the block's outline as a keep-out, so nothing of the level above is drawn inside it. ``tests/core_frame_test.tcl`` places ``irnmc_core`` between an NMOS and a PMOS stand-in cell, runs a lane to every port and passes signoff's DRC and LVS.
+A framed block is placed like a cell. Its layout script writes ``kemrak::place::write_block`` beside the ``.mag`` (``build/mag/irnmc_core.block``): the outline, the kind of each edge, the device extent centred on the block's axis, the port stubs' outer parts as its tracks, and its own metal3 and metal4 shapes, which must lie inside the outline. ``kemrak::place::run`` reads that file in place of the ``.mag`` whenever it exists. A block alone in its row then lands with its axis on the level's axis, so the level's slots meet its stubs. A lane of the level above lands its via2 at the stub's far end, which keeps it 0.3 um from the block's own lanes, and passes the block's outline as a keep-out, so nothing of the level above is drawn inside it. ``tests/core_frame_test.tcl`` places ``irnmc_core`` between an NMOS and a PMOS stand-in cell, runs a lane to every port and passes signoff's DRC and LVS.
 
 A MiM array built with ``stubs`` is placed the same way. Its build writes ``CELL.block`` beside the layout, with the array without its stubs as the outline, n-kind edges and each port's stub past the outline as its track (see the user guide to the primitives, section "Buses and stubs"). Its stubs are horizontal, so a lane of the level above lands its via2 at the stub's height, anywhere along the stub but 0.185 um from its ends.
 
@@ -147,3 +162,5 @@ How the library is held
      - two runs of the amplifier's layout give the same cell; the extracted first stage joins each net's ports and nothing else; the extracted ``n1`` wiring against a hand sum
    * - ``tests/core_frame_test.tcl``
      - the framed block between two stand-ins, clean in DRC and LVS
+   * - ``tests/top_layout_test.tcl``
+     - two runs of the whole amplifier's layout give the same cell; the extracted amplifier joins each port net's devices and nothing else

@@ -3,7 +3,7 @@ Design review
 
 The kemrak architecture went through a design review before any design work began. Each finding comes with a concrete case worked through the architecture at a real load, corner or budget, and the architecture was corrected for every one of them without easing a requirement or a limit of the specification. Findings are lettered by the kind of fault that was hunted: O in ordinary operation, L at limits, errors and mode changes, and B against the budgets. An ID that lists several letters covers one fault that was found from several sides. Its later changes went through the same review (R). The cases S1 to S4 were raised afterwards by reading the architecture against the specification, and S5 while the amplifier was sized.
 
-A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed. With the amplifier's schematic and its ``loop`` and ``dc`` benches, O2, L2 and B4 and R5 are closed, and so is the window part of O3, L1 and B1. The ``slew``, ``psrr`` and ``noise`` benches close R8 and show R6 on the schematic. The ``offset`` and ``yield`` benches and the amplifier faults do the schematic part of L3 and B3, L5 and R3. The schematic part of R4 and S1 is done too, and each of those waits for the layout, as its status says, as do R1, R2 and R10. R13 and R16 are answered before the layout, as far as the role cells allow. The first stage's layout closes R9 for the router, R12, P1, P5 and P6, and starts P3 and P4. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
+A finding is closed only when the test or run in its row exists and passes in ``make test``. With the gm/Id tables and the sizing script in place, R7 is closed. With the amplifier's schematic and its ``loop`` and ``dc`` benches, O2, L2 and B4 and R5 are closed, and so is the window part of O3, L1 and B1. The ``slew``, ``psrr`` and ``noise`` benches close R8 and show R6 on the schematic. The ``offset`` and ``yield`` benches and the amplifier faults do the schematic part of L3 and B3, L5 and R3. The schematic part of R4 and S1 is done too, and each of those waits for the layout, as its status says, as do R1, R2 and R10. R13 and R16 are answered before the layout, as far as the role cells allow. The first stage's layout closes R9 for the router, R12, P1, P5 and P6, and the whole amplifier's layout closes R10, R11, R14, P2, P3 and P4. Severity is high where a binding row, an acceptance check or a sign-off check would be missed or passed wrongly, medium where a stretch row, the CI time or a test of the project's own code would come out wrong, and low where only the way the work is split is affected.
 
 Review of the architecture
 --------------------------
@@ -183,7 +183,7 @@ The fourth turn added a layout section for the amplifier, a paragraph on the sle
      - High
      - The caps primitive brings ``dummy`` out past its edge on a tab, and the routing table ties it to ``vss``.
      - The caps primitive's layout test, and LVS of the amplifier.
-     - Open. Comes with the amplifier's layout. The caps primitive still labels ``dummy`` over its corner unit only.
+     - Closed. The caps primitive brings ``dummy`` out past the array's outline on a metal2 tab of its own, on the side of the ``c1top`` bus, for every caps cell; ``tests/caps_layout_test.tcl`` holds the tab past the outline. In the amplifier the routing table ties it to ``vss`` by a lane beside the array, and LVS of the whole amplifier passes in ``signoff run signoff/irnmc.toml`` (commit 5d889d9, `amplifier notes <amplifier.rst>`__, section "Whole amplifier").
 
 Placement prototype
 -------------------
@@ -211,19 +211,19 @@ A placement prototype of the role cells at the same sizes (all 17 cells placed, 
      - Medium
      - The array is rotated, or its buses are drawn on the sides the amplifier asks for.
      - The routed block, with the ``n1`` and ``n2`` lengths in the notes.
-     - Open. Comes with the whole block's layout.
+     - Closed. The caps primitive takes a ``buses`` parameter that names each top-plate bus's side; with ``buses {left left}`` the ``c1top`` bus is drawn on metal3 1.34 um from the MiM layer and the ``c2top`` bus on metal4 outside it, and every port leaves on a metal2 stub (``tests/caps_layout_test.tcl``, ``extreme_caps_facing`` in ``signoff/primitives.toml``). In the routed amplifier ``n1`` joins the array on 12.6 um of lane and 18.9 um of run, and ``n2`` on 95.4 um and 35.9 um, most of it to reach the upper row (`amplifier notes <amplifier.rst>`__, section "Whole amplifier", commit 5d889d9).
    * - P3
      - A lane across the array gave no DRC error, and extraction merged c1bot, c2bot and ``dummy`` into one net; metal3 within 1.34 um of the MiM layer fails capm.11.
      - High
      - Nothing crosses the array. Plate buses are reached by metal2 stubs out past its outline, and the routing script stops on any shape over the array's outline.
      - The routing script's test with a lane over the array.
-     - Started. ``kemrak::route`` stops on any shape, on any layer, inside a keep-out box, and ``tests/route_test.tcl`` holds a lane and a port stub over one. The array's outline becomes the keep-out with the whole block, and the caps primitive's stubs come with it.
+     - Closed. The amplifier's layout script makes every placed block's outline a keep-out, the MiM array's among them, and the router also holds metal3 and metal4 at their spacing from a block that lists no wiring of its own. ``tests/route_test.tcl`` stops on a lane over a MiM array placed as a block (``array_crossed``) and plans the same table beside it at the spacing (``array_beside``). The array's ports are reached by lanes over its metal2 stubs, in the gap beside it.
    * - P4
      - Every p-tap ring reaches ``vss`` through the substrate, so a ring with no metal tie still extracts on ``vss``.
      - High
      - The structure check gains a rule: every guard ring of the amplifier is tied by metal to its supply port.
      - The structure check on a copy with one ring's tie removed.
-     - Started. ``kemrak::route`` stops when a ring, the frame's included, gets no via stack from a lane of its net (``tests/route_test.tcl``, ``ring_unstacked`` and ``frame_untied``), so every ring of ``irnmc_core`` is tied. The structure check's rule comes with the whole block.
+     - Closed. ``kemrak::route`` stops when a ring gets no via stack from a lane of its net, and the structure check's ``ring-ties`` rule follows every ring of a block through metal alone to its supply label: 9 p-tap rings on ``vss`` and 8 n-tap rings on ``vdd`` in the amplifier. ``tests/structure_test.tcl`` fails two unequal rings, one tied and one not, in both orders, and ``irnmc_core`` with one ring's vias lifted; the ``ring_tie`` fault in ``signoff/irnmc.toml`` leaves out the stacks of the output device's ring in a copy of the amplifier, and ``make check-structure`` must fail on that ring.
    * - P5
      - ``load`` reads the saved top cell from the search path and ``getcell`` adds a second set of instances: 0 errors in one run, 8,948 in the next.
      - Medium
@@ -257,7 +257,7 @@ The fifth turn put placing and routing in the library, switched the amplifier's 
      - High
      - The layout's Make target depends on the sizes, the role cells' views, the floorplans and the routing tables, and every fault's build remakes the layout, its GDS and the netlist. Each sizing fault's copy is shown once to pass DRC and LVS. ``output_short`` patches the layout script to paint its shape after the routes are checked.
      - signoff's faults check, and one recorded DRC and LVS run of each sizing fault's copy.
-     - Open. Comes with the amplifier's layout.
+     - Closed. The layout's Make target depends on every placed cell's views, the first stage's geometry, the sizes, the netlist, both floorplans and routing tables and the library, and every amplifier fault builds ``build/mag/irnmc.mag``, ``build/gds/irnmc.gds`` and ``build/spice/irnmc.spice``. The first recorded runs showed the point of it: the ``mirror_ratio`` copy failed to route, its narrower recycling mirror shifting its row, and the ``output_halved`` copy too, its narrower output device moving the array. The core's floorplan now puts the gap between the mirror images on the axis, and the lanes over the second and output stages and beside the array count from those cells' edges, after which each sizing fault's copy passes DRC and LVS (``tests/faults/*.layout``, commit 5d889d9). ``output_short`` patches the layout script to paint its shape after the routes are checked.
    * - R12
      - ``irnmc_core`` as first planned ends in its own lanes and stepped rings, so the top level's lanes find no track or run over its metal3 and metal4, and a PMOS cell beside its stepped n-well lands 0 to 1.27 um away (nwell.2a).
      - High
@@ -275,7 +275,7 @@ The fifth turn put placing and routing in the library, switched the amplifier's 
      - High
      - Groups are keyed on the gate net and the unordered pair of diffusion nets, with ``NET__N`` read as ``NET``, and the wire resistors form a wiring group inside the sum. The deterministic rows are held identical across the core level and the Monte Carlo rows within their sampling error.
      - The noise post step on a planted extracted netlist, and the 21-corner table before and after the core level.
-     - Started. The schematic has the core level, and the noise groups' reader tells a device's total from its sources by the model field, not by the field count, on planted outputs of both levels. The deterministic rows read the same at 21 corners but for rounding at the last printed digit of ``psrr_10k_db`` and the noise figures, which the old netlist shows too once its devices take the new order, and the offset's sigma moved by at most 0.61 of its sampling error (`the core level report <reports/irnmc_core_level.rst>`__, ``doc/amplifier.rst``). The keys for the extracted netlist come with the whole block's layout, the first stage's cell being signed off on its own while the rows stay on the schematic.
+     - Closed. The schematic has the core level, and the noise groups' reader tells a device's total from its sources by the model field, not by the field count, on planted outputs of both levels. The deterministic rows read the same at 21 corners but for rounding at the last printed digit of ``psrr_10k_db`` and the noise figures, which the old netlist shows too once its devices take the new order, and the offset's sigma moved by at most 0.61 of its sampling error (`the core level report <reports/irnmc_core_level.rst>`__, ``doc/amplifier.rst``). The post step now keys each device on its gate net and the unordered pair of its diffusion nets in the run's own netlist, reads ``NET__N`` as ``NET``, puts the wire resistors in a ``wiring`` group and stops when the groups miss the output total by 0.1% or a device falls in no group; ``tests/irnmc_benches_test.tcl`` holds it on a planted flat extraction with a swapped diode finger and wire resistors against hand sums. On the extracted amplifier every device falls in its group at all 21 corners, and the wiring group reads 1.64 nV/rtHz at tt (commit 5d889d9).
    * - R15
      - At ff_1v80_125 the model already predicted 57.8 deg against 54.0 deg on the schematic. Allowances of tens of fF can't close that gap, so a test held within 3 deg after extraction would fail or make the allowances hide the model's error, and the reader's node list also missed the model's Cm1 and Cm2 couplings.
      - Medium
