@@ -147,12 +147,7 @@ class Layout:
             ("ntap", "licon", "li1"),
             ("ptap", "licon", "li1"),
             ("poly", "licon", "li1"),
-            ("li1", "mcon", "met1"),
-            ("met1", "via", "met2"),
-            ("met2", "via2", "met3"),
-            ("met3", "via3_plain", "met4"),
-            ("capm", "via3_top", "met4"),
-            ("met4", "via4", "met5"),
+            *METAL_STACK[1:],
         ):
             l2n.connect(layer[lower], layer[via])
             l2n.connect(layer[via], layer[upper])

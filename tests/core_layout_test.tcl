@@ -3,20 +3,13 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 cd $test::root
 source design/irnmc/allowances.tcl
+source tests/nets.tcl
 
 foreach path {build/mag/irnmc_core.mag build/irnmc/irnmc_core.layout build/spice/irnmc_core.spice build/irnmc/sizes.tcl} {
     if {![file isfile $path]} {
         test::check "built $path" 0 "run make first"
         test::summary
         exit 1
-    }
-}
-
-# Lines of a saved cell without its timestamps
-proc cell_lines {path} {
-    lmap line [split [test::slurp $path] \n] {
-        if {[string match "timestamp *" $line]} continue
-        set line
     }
 }
 
@@ -46,89 +39,12 @@ puts "core layout: signoff extract signoff/irnmc.toml irnmc_core"
 lassign [test::run signoff extract signoff/irnmc.toml irnmc_core] status output
 test::check "core extracts" [expr {$status == 0 && [file isfile build/extracted/irnmc_core.spice]}] $output
 
-# Union of nodes through wire resistors
-proc find {parents node} {
-    upvar $parents parent
-    if {![info exists parent($node)]} {
-        set parent($node) $node
-    }
-    while {$parent($node) ne $node} {
-        set node $parent($node)
-    }
-    return $node
-}
-
-# Kit devices of each net: model, terminal (g, b, or sd for either diffusion), w and l
-proc net_devices {lines ports} {
-    array set parent {}
-    set devices {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set kind [string tolower [string index [lindex $words 0] 0]]
-        if {$kind eq "r"} {
-            set a [find parent [lindex $words 1]]
-            set b [find parent [lindex $words 2]]
-            set parent($a) $b
-        } elseif {$kind eq "x" && [string match sky130_fd_pr__* [lindex $words 5]]} {
-            set size {}
-            foreach word [lrange $words 6 end] {
-                if {[regexp -nocase {^([wl])=([0-9.e+-]+)$} $word -> key value]} {
-                    lappend size [string tolower $key] [expr {double($value)}]
-                }
-            }
-            lappend devices [list [lrange $words 1 4] [lindex $words 5] [dict get $size w] [dict get $size l]]
-        }
-    }
-    set result {}
-    foreach device $devices {
-        lassign $device nodes model w l
-        foreach node $nodes terminal {sd g sd b} {
-            set root [find parent $node]
-            dict lappend result $root [list $model $terminal $w $l]
-        }
-    }
-    set named {}
-    foreach port $ports {
-        set root [find parent $port]
-        set list [expr {[dict exists $result $root] ? [dict get $result $root] : {}}]
-        dict set named $port [lsort $list]
-    }
-    return $named
-}
-
-# The schematic's devices of each net, through the role cells
-proc schematic_devices {text ports} {
-    set blocks [compose::blocks $text]
-    lassign [compose::block $blocks irnmc_core schematic] core_ports core_lines
-    set lines {}
-    foreach line [lrange $core_lines 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![regexp -nocase {^x} [lindex $words 0]]} continue
-        lassign [compose::block $blocks [lindex $words end] schematic] cell_ports cell_lines
-        set map {}
-        foreach pin $cell_ports net [lrange $words 1 end-1] {
-            dict set map $pin $net
-        }
-        foreach cell_line [lrange $cell_lines 1 end] {
-            set parts [regexp -all -inline {\S+} $cell_line]
-            if {![regexp -nocase {^x} [lindex $parts 0]]} continue
-            set nets [lmap net [lrange $parts 1 4] {dict get $map $net}]
-            set size [lmap word [lrange $parts 6 end] {
-                if {![regexp -nocase {^([wl])=} $word]} continue
-                string tolower $word
-            }]
-            lappend lines "X $nets [lindex $parts 5] $size"
-        }
-    }
-    return [net_devices $lines $ports]
-}
-
 set nets {n1 inp inn tail vss vdd}
 if {[catch {
     set extracted_text [test::slurp build/extracted/irnmc_core.spice]
     lassign [compose::block [compose::blocks $extracted_text] irnmc_core "the extraction"] -> extracted_lines
     set extracted [net_devices $extracted_lines $nets]
-    set expected [schematic_devices [test::slurp build/spice/irnmc_core.spice] $nets]
+    set expected [net_devices [flatten [compose::blocks [test::slurp build/spice/irnmc_core.spice]] irnmc_core] $nets]
 } message]} {
     test::check "extracted and schematic nets read" 0 $message
     set extracted {}

@@ -6,19 +6,8 @@ if {[llength $argv] != 3} {
     exit 1
 }
 lassign $argv fault work out
-set patch [file join $root tests faults $fault.patch]
-if {![file isfile $patch]} {
-    puts stderr "$fault: no patch $patch"
-    exit 1
-}
-set copy [file join $work copy]
-file delete -force $copy
-file mkdir $copy
-
-# Patched copy of the project's sources, without its build or history
-puts "$fault: copying the project to $copy"
-exec rsync -a --exclude /build --exclude /.git $root/ $copy/
-exec patch -s -d $copy -p1 -i $patch
+source [file join $root tests faults copy.tcl]
+set copy [fault_copy $root $fault $work]
 
 # Layout, GDS and netlist of the copy, placed and routed afresh
 puts "$fault: make build/mag/irnmc.mag build/gds/irnmc.gds build/spice/irnmc.spice in the copy"

@@ -15,20 +15,14 @@ if {$split < 0} {
     set benches [lrange $rest 0 $split-1]
     set options [lrange $rest $split+1 end]
 }
-set patch [file join $root tests faults $fault.patch]
-if {![file isfile $patch] || [llength $benches] == 0} {
-    puts stderr "$fault: no patch $patch, or no bench named"
+if {[llength $benches] == 0} {
+    puts stderr "$fault: no bench named"
     exit 1
 }
-set copy [file join $work copy]
+source [file join $root tests faults copy.tcl]
+set copy [fault_copy $root $fault $work]
 set sim [file join $work sim]
-file delete -force $copy $sim
-file mkdir $copy
-
-# Patched copy of the project's sources, without its build or history
-puts "$fault: copying the project to $copy"
-exec rsync -a --exclude /build --exclude /.git $root/ $copy/
-exec patch -s -d $copy -p1 -i $patch
+file delete -force $sim
 
 # Sizes, role cells and netlist of the copy
 puts "$fault: make build/spice/irnmc.spice in the copy"
