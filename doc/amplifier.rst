@@ -982,4 +982,6 @@ The margin loses 4.3 deg at its least corner and the crossing 3.8%, about what t
 
 Of the stretch rows, supply rejection (least 84.94 dB), noise (greatest 86.65 nV/rtHz) and yield (30 of 30 at every 1.62 V corner) hold. The slew rate misses its 2 V/us at the four ss corners, 1.938 V/us least at ss_1v62_125 against 2.106 on the schematic. The cause is not separated yet. The crossing is 3.8% lower there, and the slope at ss_1v62_125 is mostly linear settling (`Slew, supply rejection and noise`_), so a slower loop lowers it, but the 8% drop is larger than that alone. It stands in ``signoff/pending`` as an open stretch row.
 
+The extracted amplifier has a second operating point. With gmin stepping switched off, ngspice's source stepping took every ``yield`` sample at ff_1v62_m40 to a state with the output 809 mV above the input and 53 to 110 uA of supply current (``doc/budget.rst``, section "Two-core run"). The benches keep gmin stepping, which finds the intended point at every corner and seed, but a start-up study in a transient from a supply ramp is still to be made.
+
 The noise groups are found from the extracted netlist's nets (`Benches`_); the wire resistors add 1.64 nV/rtHz at tt as their own group, and the input-referred total moves by less than 0.1%.

@@ -8,7 +8,51 @@ Renew this page whenever a bench, a row, a cell or a fault is added.
 Two-core run
 ------------
 
-The latest two-core run is that of commit 6406093, which adds the library's placer and router, the first stage's schematic level and its layout, ``irnmc_core``, signed off as a cell of its own, and the tests of all four. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine, with nothing else of this project running. The whole run took 1104.8 s of wall time and 1861.5 s of CPU time (1629.4 s user, 232.1 s system), and passed with 1399 test cases. The amplifier's rows still run on its schematic. ``report.json`` of that run gives each check's seconds:
+The latest two-core run is that of commit ce24f81, the first with the whole amplifier laid out: every row of the specification runs on its rc extraction at all 21 corners, and every amplifier fault on an extracted copy that is placed and routed afresh. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine, while other work of this project (the layout tests and one fault copy's DRC and LVS) ran on its other cores for part of the time. The whole run took 3677 s (61 min 17 s) of wall time and 6978.7 s of CPU time (6696.4 s user, 282.3 s system), and passed with 1613 test cases. The checks' seconds, as each run printed them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Check
+     - ``irnmc`` (s)
+     - ``primitives`` (s)
+     - At commit 6406093, ``irnmc`` (s)
+   * - drc
+     - 10 (both cells)
+     - 29
+     - 8.9 (the first stage alone)
+   * - lvs
+     - 2
+     - 22
+     - 5.4
+   * - pex
+     - 7
+     - 24
+     - 12.9
+   * - spec
+     - 2217
+     - 36
+     - 447.3
+   * - faults
+     - 1131
+     - 64
+     - 396.7
+
+The run misses the 60 minutes of the architecture by 77 s. It stays well inside the 120 minutes after which CI doesn't land. Against the projection made before the layout (below), the whole run came in under both ends (64 and 78 minutes), the spec check above them (1614 to 2017 s projected) and the fault tail under them (1407 to 1730 s). The extracted amplifier holds 179 MOS devices, 169 MiM units, 4,431 resistors and 576 capacitors, 1,529 resistors more than the projection's composed role cells, 1,631 of them on device body terminals, because at the top level the substrate spans the whole block (amplifier notes, section "Whole amplifier"). The spec check's 1035 runs took 4.3 s of one core each on average.
+
+The ``offset`` deck spends most of its time in the operating point. One sample at tt on this netlist took 2525 Newton iterations, because the direct iteration fails and ngspice steps gmin down; with gmin stepping switched off (``gminsteps=0``) it falls to source stepping and takes 1205, at the same offset to 0.2 uV. The netlist's own setup, about 1.5 s of one core, stays. Both Monte Carlo decks were tried that way at every corner of their rows, 30 samples each, on the tree of commit ce24f81 (``signoff sim signoff/irnmc.toml offset yield``, 2750 s of CPU time for the 930 samples). The 630 ``offset`` samples read the same figures to 3.3 uV, but source stepping took every ``yield`` sample at ff_1v62_m40 to a second operating point, with the output 809 mV above the input and 53 to 110 uA of supply current, and two corners failed the yield row. The decks therefore keep gmin stepping, and that second operating point is a finding of its own for the amplifier's start-up, still to be studied.
+
+What can still bring the run under 60 minutes, none of it applied yet:
+
+* fewer nodes on the body terminals' substrate and well resistors, which the extraction draws from every device's body to the taps around it;
+* fewer nodes in the MiM array's extraction, 800 of the 4,431 resistors;
+* a ceiling on the extracted netlist's elements in place of the MOS instance count, renewed from this run, as design review R13 asks.
+
+Commit 6406093
+--------------
+
+The two-core run of commit 6406093, which adds the library's placer and router, the first stage's schematic level and its layout, ``irnmc_core``, signed off as a cell of its own, and the tests of all four. It was cloned afresh with the shared folder beside it and run as ``env -u HOME CI=true taskset -c 0,1 bash .ci/run`` under GNU ``time`` on this 8-core machine, with nothing else of this project running. The whole run took 1104.8 s of wall time and 1861.5 s of CPU time (1629.4 s user, 232.1 s system), and passed with 1399 test cases. The amplifier's rows still run on its schematic. ``report.json`` of that run gives each check's seconds:
 
 .. list-table::
    :header-rows: 1
