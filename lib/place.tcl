@@ -552,7 +552,7 @@ proc kemrak::place::arrange {floorplan geometry} {
         set placed [frame_band $placed $band_top]
     }
     if {[dict exists $floorplan beside]} {
-        set placed [place_beside $placed [dict get $floorplan beside] $geometry $below]
+        set placed [place_beside $placed [dict get $floorplan beside] $geometry]
     }
     return $placed
 }
@@ -560,7 +560,7 @@ proc kemrak::place::arrange {floorplan geometry} {
 # A cell beside every row, its bottom level with the lowest row's
 # It keeps the spacing of its kind from each row's outer cell, counted from
 # its stubs' box, so its stubs run in the gap and reach no row cell.
-proc kemrak::place::place_beside {placed beside geometry below} {
+proc kemrak::place::place_beside {placed beside geometry} {
     lassign $beside instance cell orientation side
     if {![dict exists $geometry $cell]} {
         error "place: no geometry for cell $cell of $instance"

@@ -674,9 +674,6 @@ proc kemrak::route::draw {routed ports} {
         set found 0
         foreach label [dict get $routed labels] {
             lassign $label net box layer
-            if {$layer eq {}} {
-                set layer metal2
-            }
             if {$net eq $port} {
                 kemrak::draw::port $net $layer {*}$box
                 set found 1
