@@ -15,24 +15,8 @@ foreach path {build/mag/irnmc_core.mag build/irnmc/irnmc_core.layout build/spice
 
 # Run the layout twice in a scratch folder
 puts "core layout: two runs in a row"
-set work build/tests/core_repeat
-file delete -force $work
-file mkdir [file join $work mag] [file join $work irnmc]
-source design/irnmc/floorplan_core.tcl
-foreach entry [lsearch -all -inline -not -exact [concat {*}[dict get $floorplan rows]] |] {
-    file copy -force [file join build mag [lindex $entry 1].mag] [file join $work mag]
-}
-set saved {}
-foreach pass {1 2} {
-    lassign [test::run lib/magic.sh design/irnmc/layout.tcl $work build/irnmc/sizes.tcl build/spice/irnmc_core.spice design/irnmc/floorplan_core.tcl design/irnmc/routes_core.tcl] status output
-    test::check "layout run $pass" [expr {$status == 0}] $output
-    set path [file join $work mag irnmc_core.mag]
-    lappend saved [expr {[file isfile $path] ? [cell_lines $path] : {}}]
-}
-lassign $saved first second
-test::check "second run gives the same cell" [expr {$first ne {} && $first eq $second}]
-set uses [llength [lsearch -all $second "use *"]]
-test::check "second run places each instance once" [expr {$uses == 8}] "$uses instances"
+layout_twice build/tests/core_repeat irnmc_core build/spice/irnmc_core.spice \
+    design/irnmc/floorplan_core.tcl design/irnmc/routes_core.tcl
 
 # Extract the core and read each net's devices, rc pieces joined
 puts "core layout: signoff extract signoff/irnmc.toml irnmc_core"

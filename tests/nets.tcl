@@ -1,4 +1,4 @@
-# Device terminals of each net, extracted and schematic
+# Layout test helpers: repeat runs and device terminals of each net
 
 # Lines of a saved cell without its timestamps
 proc cell_lines {path} {
@@ -6,6 +6,52 @@ proc cell_lines {path} {
         if {[string match "timestamp *" $line]} continue
         set line
     }
+}
+
+# Every placed cell of a floorplan file, the cell beside the rows included
+proc floorplan_cells {path} {
+    set reader [interp create]
+    $reader eval [list source $path]
+    set floorplan [$reader eval {set floorplan}]
+    interp delete $reader
+    set entries [concat {*}[dict get $floorplan rows]]
+    if {[dict exists $floorplan beside]} {
+        lappend entries [dict get $floorplan beside]
+    }
+    return [lmap entry $entries {expr {$entry eq "|" ? [continue] : [lindex $entry 1]}}]
+}
+
+# Run the layout script twice in a scratch folder, with copies of the built
+# cells that the floorplans place, and check the two saved cells
+# Returns the second run's lines, or nothing when a run failed.
+proc layout_twice {work target netlist floorplans routes} {
+    file delete -force $work
+    file mkdir [file join $work mag] [file join $work irnmc]
+    set cells {}
+    foreach path $floorplans {
+        lappend cells {*}[floorplan_cells $path]
+    }
+    foreach cell [lsort -unique $cells] {
+        foreach suffix {mag block} {
+            if {[file isfile build/mag/$cell.$suffix]} {
+                file copy -force build/mag/$cell.$suffix [file join $work mag]
+            }
+        }
+    }
+    set saved {}
+    foreach pass {1 2} {
+        lassign [test::run lib/magic.sh design/irnmc/layout.tcl $work build/irnmc/sizes.tcl $netlist \
+            [lindex $floorplans end] $routes] status output
+        test::check "layout run $pass" [expr {$status == 0}] $output
+        set path [file join $work mag $target.mag]
+        lappend saved [expr {[file isfile $path] ? [cell_lines $path] : {}}]
+    }
+    lassign $saved first second
+    test::check "second run gives the same cell" [expr {$first ne {} && $first eq $second}]
+    set uses [llength [lsearch -all $second "use *"]]
+    set placed [llength [floorplan_cells [lindex $floorplans end]]]
+    test::check "second run places each instance once" [expr {$uses == $placed}] "$uses instances, $placed placed"
+    return $second
 }
 
 # Union of nodes through wire resistors

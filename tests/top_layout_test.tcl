@@ -15,35 +15,9 @@ foreach path {build/mag/irnmc.mag build/mag/irnmc_core.block build/irnmc/irnmc.l
 
 # Run the layout twice in a scratch folder
 puts "top layout: two runs in a row"
-set work build/tests/top_repeat
-file delete -force $work
-file mkdir [file join $work mag] [file join $work irnmc]
-source design/irnmc/floorplan.tcl
-set entries [lsearch -all -inline -not -exact [concat {*}[dict get $floorplan rows] [list [lrange [dict get $floorplan beside] 0 2]]] |]
-foreach entry $entries {
-    set cell [lindex $entry 1]
-    foreach suffix {mag block} {
-        if {[file isfile build/mag/$cell.$suffix]} {
-            file copy -force build/mag/$cell.$suffix [file join $work mag]
-        }
-    }
-}
-foreach cell {irnmc_input irnmc_m7m8 irnmc_m10m9 irnmc_m11 irnmc_m12 irnmc_m13 irnmc_m14 irnmc_m15m16} {
-    file copy -force build/mag/$cell.mag [file join $work mag]
-}
-set saved {}
-foreach pass {1 2} {
-    lassign [test::run lib/magic.sh design/irnmc/layout.tcl $work build/irnmc/sizes.tcl build/spice/irnmc.spice \
-        design/irnmc/floorplan.tcl design/irnmc/routes.tcl] status output
-    test::check "layout run $pass" [expr {$status == 0}] $output
-    set path [file join $work mag irnmc.mag]
-    lappend saved [expr {[file isfile $path] ? [cell_lines $path] : {}}]
-}
-lassign $saved first second
-test::check "second run gives the same cell" [expr {$first ne {} && $first eq $second}]
-set uses [llength [lsearch -all $second "use *"]]
-test::check "second run places each instance once" [expr {$uses == [llength $entries]}] "$uses instances, [llength $entries] placed"
-test::check "the built cell is the same" [expr {$second eq [cell_lines build/mag/irnmc.mag]}]
+set second [layout_twice build/tests/top_repeat irnmc build/spice/irnmc.spice \
+    {design/irnmc/floorplan_core.tcl design/irnmc/floorplan.tcl} design/irnmc/routes.tcl]
+test::check "the built cell is the same" [expr {$second ne {} && $second eq [cell_lines build/mag/irnmc.mag]}]
 
 # Extract the amplifier
 puts "top layout: signoff extract signoff/irnmc.toml irnmc"
