@@ -349,7 +349,7 @@ Benches
 ``dc`` (``benches/irnmc/dc.sp``) holds three set-ups:
 
 * the supply current ``idd_ua`` from ``vdd`` at the operating point, with the 5 uA reference included;
-* the open-loop gain ``gain_db`` at 1 mHz between the two inputs, with the output held at mid-supply by a 1 GOhm, 1 MF servo from ``out`` to ``inn``, whose corner lies near 1e-16 Hz;
+* the open-loop gain ``gain_db`` at 1 mHz between the two inputs, with the output held at mid-supply by a 1 GOhm, 1 MF servo from ``out`` to ``inn``, whose corner lies near 1e-16 Hz. The figure carries the gain's sense: it is negative when the real part of v(out)/(v(inp) - v(inn)) is, so an amplifier whose ``inp`` inverts at DC misses the gain row however large its gain;
 * the input window ``cm_low_v`` to ``cm_high_v`` of a second amplifier on its own supply as a follower, its input ramped from 0 V to the supply over 10 ms: the window is the stretch around mid-supply where the follower's error stays within 1 mV of its error at mid-supply. A DC sweep would read nearly the same (a bottom of 0.20 V at tt against the ramp's 0.24 V, in a sweep run without hsa mode), but with the kit's models in ngspice's hsa mode, which signoff sets, every point of a DC sweep fell back to gmin stepping (27 s for 101 points of the follower alone, against 2 s without hsa mode), so the slow ramp stands in for it.
 
 ``slew`` (``benches/irnmc/slew.sp``) closes the amplifier as a unity-gain follower into 20 pF and steps its input by 500 mV, centred at 0.62 of the supply, up at 1 us and down at 5 us. It reads the output's settled level just before each edge and prints ``rise_vus`` and ``fall_vus``, the 10 to 90% slope of each output edge, and ``sr_vus``, the slower of the two, which the slew row judges. It also writes the input, the output and ``n1`` to ``slew_wave.txt`` in its run folder, which the bench test reads. A follower is used because an inverting stage (feedback factor one half) spends most of a 500 mV edge settling linearly and so measures the closed-loop bandwidth rather than the slew rate (design review R8, and `Follower and inverting stage`_ below).
@@ -530,6 +530,8 @@ Two planted copies of the bench, made by ``tests/faults/loop_first_margin.patch`
 
 The margin of the last stand-in is read 5% high because its tank's phase turns steeply between two points of the bench's 10-a-decade grid; the same loop gain sampled on that grid reads the same 36.6 deg, so the 10% band on the margin is the grid's and not the bench's arithmetic. A stand-in needs 1 fF on ``inn``: with an input of no admittance at all, the probe's current injection divides by zero.
 
+The sense of the DC gain is held in ``tests/dc_sense_test.tcl``, which runs ``dc`` and ``yield`` on stand-ins of one flat gain each. A gain of -56,500 must read -95.04 dB in both benches and miss the gain row, though its magnitude would meet it. Gains of +56,000 and +56,500 read 94.96 and 95.04 dB, within 0.01 dB of the hand value, and miss and meet the row. A garbled netlist leaves the row unmeasured.
+
 Slew, supply rejection and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -586,7 +588,7 @@ Two benches draw the kit's mismatch, 30 samples with signoff's fixed seeds 1 to 
 
 ``offset`` (``benches/irnmc/offset.sp``) is a unity-gain buffer at half the supply into 20 pF. It runs one operating point and prints ``vos_mv``, the output less the input. The row holds the mean plus and minus three sigma of the samples within 8 mV.
 
-``yield`` (``benches/irnmc/yield.sp``) measures every binding row of one sample from one operating point and one AC sweep, from 1 mHz to 1 GHz at 10 points a decade. The output reaches ``inn`` through a 1 GH inductor with 1 MF from ``inn`` to ground. At DC the inductor is a short, so the operating point is the ``offset`` bench's buffer, and it gives ``vos_mv`` and ``idd_ua``. Above 1 mHz the inductor and the capacitor leave ``inn`` nearly still, and v(out)/(v(inp) - v(inn)) is the follower's loop gain, because closing the loop loads ``out`` only by the gate of ``inn``. The bench reads ``gain_db`` at 1 mHz, ``ugf_mhz`` at the first unity crossing and ``pm_deg`` as the least margin over every crossing, as ``loop`` does, and prints ``pass = 1`` when every binding row holds: gain at least 95 dB, crossing at least 2 MHz, margin at least 50 deg, supply current at most 350 uA and offset within 8 mV. Every figure is preset to a failing value before the analyses (a crossing of 0, a margin of -1000 deg), so a sample whose loop never crosses unity prints ``pass = 0`` with its other figures, and its run is never voided (design review L5). The figures are also listed under ``may_fail`` in ``signoff/irnmc.toml``.
+``yield`` (``benches/irnmc/yield.sp``) measures every binding row of one sample from one operating point and one AC sweep, from 1 mHz to 1 GHz at 10 points a decade. The output reaches ``inn`` through a 1 GH inductor with 1 MF from ``inn`` to ground. At DC the inductor is a short, so the operating point is the ``offset`` bench's buffer, and it gives ``vos_mv`` and ``idd_ua``. Above 1 mHz the inductor and the capacitor leave ``inn`` nearly still, and v(out)/(v(inp) - v(inn)) is the follower's loop gain, because closing the loop loads ``out`` only by the gate of ``inn``. The bench reads ``gain_db`` at 1 mHz, negative where the gain is, as ``dc`` does, ``ugf_mhz`` at the first unity crossing and ``pm_deg`` as the least margin over every crossing, as ``loop`` does, and prints ``pass = 1`` when every binding row holds: gain at least 95 dB, crossing at least 2 MHz, margin at least 50 deg, supply current at most 350 uA and offset within 8 mV. Every figure is preset to a failing value before the analyses (a crossing of 0, a margin of -1000 deg), so a sample whose loop never crosses unity prints ``pass = 0`` with its other figures, and its run is never voided (design review L5). The figures are also listed under ``may_fail`` in ``signoff/irnmc.toml``.
 
 Convergence
 ^^^^^^^^^^^

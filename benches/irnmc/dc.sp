@@ -27,9 +27,15 @@ op
 let idd_ua = -i(vdd) * 1e6
 print idd_ua
 
-* Open-loop gain at 1 mHz, far below the dominant pole
+* Open-loop gain at 1 mHz, far below the dominant pole, negative in dB
+* when the gain itself is: db() alone drops the sense, and an amplifier
+* whose inp inverts at DC latches in any loop that holds it
 ac lin 1 1m 1m
-let gain_db = db(v(out) / (v(inp) - v(inn)))
+let gain = v(out) / (v(inp) - v(inn))
+let gain_db = db(gain)
+if real(gain) < 0
+  let gain_db = -gain_db
+end
 print gain_db
 
 * Window: where the follower's error stays within 1 mV of its error at

@@ -39,6 +39,9 @@ let f = real(frequency)
 let turns = floor(phase[0] / 360 + 0.5)
 let phase = phase - 360 * turns
 let gain_db = magnitude[0]
+if real(loop[0]) < 0
+  let gain_db = -gain_db
+end
 
 * Every unity crossing; the first sets ugf, the least margin sets pm
 let n = length(magnitude)
