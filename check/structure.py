@@ -122,11 +122,19 @@ class Layout:
             found = self.layout.layer(layer, datatype)
         return found
 
-    # Nets through every contact and via
+    # Nets through every contact and via, extracted flat: a hierarchical
+    # extraction numbers the nets of each placed cell on its own, so a net
+    # inside a block and another at the top can carry the same number
     def extract(self):
-        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
-        layer = {name: l2n.make_layer(self.index(name), name) for name in LAYERS}
-        text = {name: l2n.make_text_layer(self.index(name, LABELS), name + "_label") for name in LABELS}
+        l2n = db.LayoutToNetlist(self.name, self.layout.dbu)
+        layer = {}
+        for name in LAYERS:
+            layer[name] = self.shapes[name].dup()
+            l2n.register(layer[name], name)
+        text = {}
+        for name in LABELS:
+            text[name] = db.Texts(self.top.begin_shapes_rec(self.index(name, LABELS)))
+            l2n.register(text[name], name + "_label")
 
         # Devices split their diffusion, and the MiM top plate sits between metal3 and via3
         derived = {

@@ -96,17 +96,17 @@ Every ngspice run of the extracted amplifier costs time for each MOS instance, s
    * - ``irnmc_m7m8``, ``irnmc_m10m9``
      - 18 each
    * - ``irnmc_bias_n``, ``irnmc_bias_p``
-     - 38, 24
+     - 38, 26
    * - ``irnmc_m15m16``, ``irnmc_m18m19``
      - 10 each
    * - ``irnmc_m21``
      - 8
    * - ``irnmc_mb6``
      - 8
-   * - seven other single-device rows
-     - 25
+   * - six other single-device rows
+     - 21
    * - Total
-     - 179
+     - 177
 
 Choosing the devices
 ~~~~~~~~~~~~~~~~~~~~
@@ -302,16 +302,16 @@ The schematic holds every device of the amplifier in a library cell, one cell fo
      - ``mirror``
      - The NMOS bias mirror from ``ibias``: the tail (2:1), the sink on ``n2`` (1:1), the PMOS bias diode (4:1) and ``pcas`` (1:1)
    * - ``irnmc_bias_p``
-     - ``mirror``
-     - The PMOS bias mirror from ``pbias``, whose output is the output stage's current source (10:1)
-   * - ``irnmc_mb4``, ``irnmc_mb5``, ``irnmc_mb6``
      - ``row``
-     - The ``pcas`` diode, the PMOS source of the ``ncas`` branch and the ``ncas`` diode
+     - The PMOS bias on ``pbias``: the diode (mb2), the source of the ``ncas`` branch (mb5, 1:1) and the output stage's current source (m22, 10:1), on one strip with the diode and mb5 side by side in its middle
+   * - ``irnmc_mb4``, ``irnmc_mb6``
+     - ``row``
+     - The ``pcas`` diode and the ``ncas`` diode
    * - ``irnmc_caps``
      - ``caps``
      - The MiM array: Cm1 from ``out`` to ``n1`` (97 units), Cm2 from ``out`` to ``n2`` (6 units) and its dummy ring, with both top-plate buses and a 4 um stub of every port at its left, where the MOS cells stand
 
-The schematic has two levels. The first stage (the input pair, both recycling mirrors, both cascodes and the sinks) is a subcircuit of its own, ``irnmc_core`` in ``design/irnmc/irnmc_core.sch``, which holds the role cells ``xinput``, ``xm7m8``, ``xm10m9``, ``xm11``, ``xm12``, ``xm13``, ``xm14`` and ``xm15m16``. It is laid out and signed off as a cell of its own before the rest of the block. The top schematic, ``design/irnmc/irnmc.sch``, places it once as ``xcore`` beside the other nine role cells, and its ports are ``vdd vss inp inn out ibias``. Every pin's net is named with a label. Both schematics and their symbols are written by ``design/irnmc/schematic.tcl``, which is committed beside them and refuses a first-stage net that a cell outside the stage uses unless that net is a port of ``irnmc_core``. ``make`` netlists the core on its own as ``build/spice/irnmc_core.spice``, the schematic of the cell ``irnmc_core`` in sign-off, and ``build/spice/irnmc.spice`` holds it as a subcircuit.
+The schematic has two levels. The first stage (the input pair, both recycling mirrors, both cascodes and the sinks) is a subcircuit of its own, ``irnmc_core`` in ``design/irnmc/irnmc_core.sch``, which holds the role cells ``xinput``, ``xm7m8``, ``xm10m9``, ``xm11``, ``xm12``, ``xm13``, ``xm14`` and ``xm15m16``. It is laid out and signed off as a cell of its own before the rest of the block. The top schematic, ``design/irnmc/irnmc.sch``, places it once as ``xcore`` beside the other eight role cells, and its ports are ``vdd vss inp inn out ibias``. Every pin's net is named with a label. Both schematics and their symbols are written by ``design/irnmc/schematic.tcl``, which is committed beside them and refuses a first-stage net that a cell outside the stage uses unless that net is a port of ``irnmc_core``. ``make`` netlists the core on its own as ``build/spice/irnmc_core.spice``, the schematic of the cell ``irnmc_core`` in sign-off, and ``build/spice/irnmc.spice`` holds it as a subcircuit.
 
 .. list-table::
    :header-rows: 1
@@ -917,7 +917,7 @@ The same script lays out the whole amplifier, ``build/mag/irnmc.mag``, from ``de
      - ``xcore`` (the first stage), ``xm17`` (second-stage input), ``xm21`` (output device)
      - the first stage on the axis
    * - 3
-     - ``xmb4``, ``xmb5`` (cascode bias), ``xbias_p`` (PMOS bias and output current source), ``xm18m19`` (second-stage mirror)
+     - ``xmb4`` (cascode bias), ``xbias_p`` (PMOS bias and output current source), ``xm18m19`` (second-stage mirror)
      - centred on the axis
    * - beside
      - ``xcaps`` (the MiM array)
@@ -926,6 +926,8 @@ The same script lays out the whole amplifier, ``build/mag/irnmc.mag``, from ``de
 The second and output stages stand at the first stage's right, away from the input pair, and the MiM array beside them, so ``n1``, ``n2`` and ``out`` never run over or beside the input lanes, which go straight down from the core's stubs to the block's bottom edge at slots -1 and 1. Nothing crosses the first stage, which is a keep-out on every layer for the top router with its own metal3 and metal4 held at the spacing, so nets that join cells above and below it (``pcas``, ``pbias``, ``n2``, ``m``, ``out``) climb on lanes at its right, and their metal4 runs cross the upper row in a channel one pitch apart above it. The lanes over ``xm17`` and ``xm21`` and beside the array count their slots from those cells' edges, and the recycling mirrors in the core's floorplan are placed with the gap between them on the axis, so a fault that resizes a mirror or the output device keeps its routes (``mirror_ratio`` and ``output_halved`` below).
 
 The MiM array is drawn with both top-plate buses on its left, facing the rest of the block (``buses {left left}``, design review P2), and every port leaves its left edge on a metal2 stub 4 um long (``stubs 4``), the ``dummy`` port on a tab of its own (R10), which the routing table ties to ``vss``. Its outline is a keep-out: the router stops on any shape over it, and holds metal3 and metal4 at their spacing from it (P3). Four lanes in the gap between the stacked rows and the array join the stubs: ``out`` (both bottom plates), ``n2``, ``vss`` and ``n1``. The block's ports (``vdd`` at the top, ``vss inp inn out ibias`` at the bottom) are labelled on metal4 at its edge.
+
+The output stage's current returns to the supplies apart from the rest of the block. The sources of the output device (``xm21``) reach the ``vss`` port, and the source track of the PMOS bias row (``xbias_p``), which holds the output current source, reaches the ``vdd`` port, each on a lane and a run of their own that cross no ring. The rest of each supply, with every ring's taps, joins the port on a metal4 run at the height of the port's via, so only the port's short stub carries both currents. In the PMOS bias row the ``pbias`` diode and mb5, the source of the ``ncas`` branch, stand side by side in the middle of the strip, between the two halves of the output current source, and the return lane meets the source track there. Keep these arrangements when you change the floorplan or the routing table. An output-dependent drop along the taps moves the bodies of the sink mirror (m15 and m16) apart, and one between the diode's source and mb5's moves ``ncas``, the gate of the NMOS cascodes. Either drop feeds back positively round the amplifier, the second through the devices' mismatch, and after extraction each is strong enough to reverse the amplifier's sense at DC.
 
 The tables below are written by ``tclsh benches/studies/irnmc_area.tcl build/irnmc/irnmc.layout RUN_NAME doc/reports/irnmc_area.rst``, from the summary that the layout script writes.
 

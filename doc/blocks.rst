@@ -124,7 +124,7 @@ Every net is drawn as vertical metal3 lanes, 0.33 um wide, in slots of 0.63 um c
    * - ``reach``
      - instance and port pairs whose height the lane reaches without joining, to make two lanes equal in length
    * - ``runs``
-     - a metal4 run between two lanes of the net at the height of any named track, or ``{INSTANCE top|bottom COUNT}``, COUNT pitches above a cell's top or below its bottom, with a via3 at each end
+     - a metal4 run between two lanes of the net at the height of any named track, or ``{INSTANCE top|bottom COUNT}``, COUNT pitches above a cell's top or below its bottom, with a via3 at each end. ``at port`` puts the run at the height of the net's port via, where it meets a metal4 port stub with no via between them: two branches of a supply that must share nothing but the port join there
    * - ``port``
      - the block port's stub: ``bottom`` or ``top`` at the end of its lane, ``left`` or ``right`` at the height of a named track; ``layer metal4`` draws it on metal4 over a via3, as the amplifier's ports are
 
@@ -134,7 +134,7 @@ The router stops with a message that names the nets and the place when:
 
 * two shapes of different nets overlap or come closer than the spacing on metal2, metal3 or metal4 (0.14, 0.3 and 0.3 um), or two shapes of one net come that close without touching;
 * a lane misses the track it joins, or joins a port that the schematic puts on another net;
-* a port of the schematic, or a ring, has no route, or a port of the block has no stub;
+* a port of the schematic, or a ring, has no route, or a port of the block has no stub, or a run asks for the height of a port that its net doesn't have;
 * any shape enters a keep-out box passed to ``kemrak::route::plan`` (``kemrak::route::block_keepouts`` gives every placed block's outline, a MiM array's among them);
 * a shape on metal3 or metal4 comes within the spacing of a placed block's own wiring, which the block's geometry file lists, or of the outline of a block that lists none.
 
@@ -157,7 +157,7 @@ How the library is held
    * - ``tests/place_test.tcl``
      - outlines of unequal cells in both orders against hand values; refusals; a garbled ``.mag``; two NMOS cells 5 nm under the tech spacing fail Magic's DRC and pass at it
    * - ``tests/route_test.tcl``
-     - a clean table against hand boxes; every stop above on its own table in ``tests/cases/route/``, each naming its nets
+     - a clean table against hand boxes, a run at the port's height among them; every stop above on its own table in ``tests/cases/route/``, each naming its nets
    * - ``tests/core_layout_test.tcl``
      - two runs of the amplifier's layout give the same cell; the extracted first stage joins each net's ports and nothing else; the extracted ``n1`` wiring against a hand sum
    * - ``tests/core_frame_test.tcl``

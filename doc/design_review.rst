@@ -334,6 +334,12 @@ Each fix is written into the open row of its part in ``signoff/pending`` where t
      - M5 and M6 are left out, and ``pcas`` comes from one low-threshold diode at a high density, so the mirror outputs keep 0.23 V or more above their vdsat. A replica of the diode under a replica of the cascode was tried first and needs 1.61 V at sf_1v62_m40, which leaves its current source none. The mirror outputs' drain voltage then differs from the diode's, which moves both mirrors alike and reaches the sinks as common mode. ``make sizes`` predicts the headroom of every device in a stack and exits 1 below 50 mV.
      - ``make sizes`` on the clean choices (least headroom 60 mV, m15 at ff_1v62_m40), the stack levels against an ngspice operating point at ff_1v62_m40 and fs_1v62_125 within 20 mV in ``tests/sizing_sim_test.tcl``, and the transistor-level probe in ``doc/reports/sizing_probe.rst``.
      - Done for the sizing. The schematic's operating point comes with the schematic.
+   * - S6
+     - Output current through the taps and the ``pbias`` diode's source inverted the extracted amplifier at DC.
+     - High
+     - The output stage returns to each supply apart from both.
+     - Signed ``dc`` gain at 21 corners; ``tests/dc_sense_test.tcl``.
+     - Done.
 
 Changes already in place
 ------------------------

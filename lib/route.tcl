@@ -57,23 +57,8 @@ proc kemrak::route::plan {placed table connections ports {keepouts {}}} {
         kemrak::check::keys "route: net $net" $routes {lanes} {runs port}
         set lanes [lanes_of $placed $net $routes]
 
-        # Heights that runs and the port fix on each lane
+        # Heights that the port and runs fix on each lane
         set fixed [dict create]
-        set runs {}
-        if {[dict exists $routes runs]} {
-            foreach run [dict get $routes runs] {
-                kemrak::check::keys "route: net $net run" $run {from to at} {}
-                foreach end {from to} {
-                    if {![dict exists $lanes [dict get $run $end]]} {
-                        error "route: net $net: a run names lane [dict get $run $end], which the net does not have"
-                    }
-                }
-                set y [track_height $placed $net_of $net [dict get $run at]]
-                dict lappend fixed [dict get $run from] $y
-                dict lappend fixed [dict get $run to] $y
-                lappend runs [list [dict get $run from] [dict get $run to] $y]
-            }
-        }
         set port {}
         if {[dict exists $routes port]} {
             set port [dict get $routes port]
@@ -92,6 +77,31 @@ proc kemrak::route::plan {placed table connections ports {keepouts {}}} {
             }
             set port [dict merge $port [port_place $placed $net_of $net $port]]
             dict lappend fixed [dict get $port lane] [dict get $port y]
+        }
+
+        # A run at the port's height meets a metal4 port stub with no via
+        # between them, where two branches of a supply must join
+        set runs {}
+        if {[dict exists $routes runs]} {
+            foreach run [dict get $routes runs] {
+                kemrak::check::keys "route: net $net run" $run {from to at} {}
+                foreach end {from to} {
+                    if {![dict exists $lanes [dict get $run $end]]} {
+                        error "route: net $net: a run names lane [dict get $run $end], which the net does not have"
+                    }
+                }
+                if {[dict get $run at] eq "port"} {
+                    if {$port eq {}} {
+                        error "route: net $net: a run at the port's height, but the net has no port"
+                    }
+                    set y [dict get $port y]
+                } else {
+                    set y [track_height $placed $net_of $net [dict get $run at]]
+                }
+                dict lappend fixed [dict get $run from] $y
+                dict lappend fixed [dict get $run to] $y
+                lappend runs [list [dict get $run from] [dict get $run to] $y]
+            }
         }
 
         # Each lane over the joins that it must reach

@@ -113,6 +113,7 @@ set stops {
     slot_octal              {tail 010}
     run_unknown_lane        {tail c}
     run_at_odd              {tail mn1}
+    run_at_port_none        {outn port}
     port_side_unknown       {inp west}
 }
 puts "route: [expr {[llength $stops] / 2}] tables that must stop"
@@ -150,6 +151,16 @@ if {[catch {plan_case run_above} routed]} {
     check_box $routed "outp port stub" metal4 {1725 7500 2055 8710}
     set labels [dict get $routed labels]
     test::check "route run_above outp label on metal4" [expr {[list outp {1725 8010 2055 8710} metal4] in $labels}] $labels
+}
+
+# Run at the port's height: the block's bottom lies at -0.68 um and the
+# port's via 0.325 um above it, at -0.355 um, where the run meets the stub
+puts "route: run at the port's height"
+if {[catch {plan_case run_at_port} routed]} {
+    test::check "route run_at_port plans" 0 $routed
+} else {
+    check_box $routed "run of vss from lane a to lane b" metal4 {-3315 -520 3315 -190}
+    check_box $routed "vss port stub" metal4 {-3315 -1380 -2985 -170}
 }
 
 # A slot from a cell's edge: mn2's right edge at 3.4 um is nearest slot 5,

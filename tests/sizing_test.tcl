@@ -134,6 +134,18 @@ set uneven [dict replace $devices m7 [dict replace [dict get $devices m7] finger
 test::check "a mirror of 10 fingers over 4 is refused" \
     [expr {[catch {irnmc::cells $uneven} message] && [string match "*not a whole number*" $message]}] $message
 
+# The output current source flanks the pbias diode in two equal halves, so
+# an odd finger count is refused, and an even one puts the diode and mb5 in
+# the middle of the strip
+set odd [dict replace $devices m22 [dict replace [dict get $devices m22] fingers 19]]
+test::check "an output current source of 19 fingers is refused" \
+    [expr {[catch {irnmc::cells $odd} message] && [string match "*irnmc_bias_p*even*" $message]}] $message
+set order [dict get [lindex [dict get [irnmc::cells $devices] irnmc_bias_p] 1] order]
+set half [expr {[dict get $devices m22 fingers] / 2}]
+set middle [lrange $order $half [expr {$half + [dict get $devices mb2 fingers] + [dict get $devices mb5 fingers] - 1}]]
+test::check "the pbias diode and mb5 stand in the middle of their strip" \
+    [expr {[lsort -unique $middle] eq {mb2 mb5} && [lsort -unique [concat [lrange $order 0 [expr {$half - 1}]] [lrange $order end-[expr {$half - 1}] end]]] eq {m22}}] $order
+
 # Judging: just past and just inside every limit
 puts "sizing: judging"
 set binding [irnmc::binding [irnmc::read_limits $limits_path]]

@@ -27,6 +27,27 @@ foreach {- verdict name} [regexp -all -inline -line {^(pass|FAIL) (.*)$} $output
 test::check "rule cases ran" [expr {$status == 0 && [regexp -line {^structure_rules: 0 failed$} $output]}] \
     "status $status: [string range $output end-200 end]"
 
+# Nets of a placed cell against the top level's, with the check as it is
+# and with the planted level-by-level extraction, which must mistake them
+puts "structure: nets across levels"
+lassign [test::run $python tests/cases/structure_levels.py [file join $work levels.gds]] status output
+foreach {- verdict name} [regexp -all -inline -line {^(pass|FAIL) (.*)$} $output] {
+    test::check "levels: $name" [expr {$verdict eq "pass"}] "wrong decision"
+}
+test::check "levels cases ran" [expr {$status == 0 && [regexp -all -line {^pass } $output] == 3}] \
+    "status $status: [string range $output end-200 end]"
+file mkdir [file join $work planted check]
+file copy -force check/structure.py [file join $work planted check structure.py]
+lassign [test::run patch -s -d [file join $work planted] -p1 -i [file join $test::root tests faults structure_levels.patch]] status output
+if {$status != 0} {
+    test::check "structure_levels.patch applies" 0 $output
+} else {
+    lassign [test::run $python tests/cases/structure_levels.py [file join $work planted levels.gds] \
+        [file join $work planted check]] status output
+    test::check "levels: planted level-by-level extraction fails" \
+        [expr {$status != 0 && [regexp -line {^FAIL } $output]}] "status $status: [string range $output end-200 end]"
+}
+
 # Every built cell passes, with the rules of its family
 puts "structure: every built cell"
 set streams {}

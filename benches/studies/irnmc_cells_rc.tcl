@@ -28,7 +28,7 @@ set groups {
     "sinks"              {irnmc_m15m16}
     "second stage"       {irnmc_m17 irnmc_m18m19}
     "output stage"       {irnmc_m21 irnmc_bias_p}
-    "bias"               {irnmc_bias_n irnmc_mb4 irnmc_mb5 irnmc_mb6}
+    "bias"               {irnmc_bias_n irnmc_mb4 irnmc_mb6}
     "MiM array"          {irnmc_caps}
 }
 

@@ -56,7 +56,7 @@ set wiring {
     first  265e-15
     mirror 41e-15
     second 277e-15
-    out    361e-15
+    out    362e-15
     cm1    476e-15
     cm2    70e-15
 }

@@ -10,7 +10,7 @@ set floorplan {
     rows {
         {{xmb6 irnmc_mb6 N} {xbias_n irnmc_bias_n N}}
         {{xcore irnmc_core N} {xm17 irnmc_m17 N} {xm21 irnmc_m21 N}}
-        {{xmb4 irnmc_mb4 N} {xmb5 irnmc_mb5 N} {xbias_p irnmc_bias_p N} {xm18m19 irnmc_m18m19 N}}
+        {{xmb4 irnmc_mb4 N} {xbias_p irnmc_bias_p N} {xm18m19 irnmc_m18m19 N}}
     }
     beside {xcaps irnmc_caps N right}
 }

@@ -8,9 +8,8 @@ set core_ports {vdd vss inp inn tail n1 pcas ncas}
 # Instances: name, cell, column, row, then each pin with its net
 # Row 0 holds the PMOS cells, row 3 the NMOS bias and sinks.
 set instances {
-    xbias_p  irnmc_bias_p  0 0 {in pbias out out source vdd body vdd}
+    xbias_p  irnmc_bias_p  0 0 {out out pbias pbias vdd vdd ncas ncas body vdd}
     xmb4     irnmc_mb4     1 0 {pcas pcas vdd vdd body vdd}
-    xmb5     irnmc_mb5     2 0 {ncas ncas pbias pbias vdd vdd body vdd}
     xm18m19  irnmc_m18m19  5 0 {in m out n2 source vdd body vdd}
     xcore    irnmc_core    3 1 {vdd vdd vss vss inp inp inn inn tail tail n1 n1 pcas pcas ncas ncas}
     xm17     irnmc_m17     5 1 {m m n1 n1 vss vss body vss}

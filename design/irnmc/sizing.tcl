@@ -539,10 +539,19 @@ proc irnmc::cells {devices} {
     set unit [dict get $devices mb0 fingers]
     dict set cells irnmc_bias_n [list mirror [list name irnmc_bias_n {*}[apply $shape $devices mb0] \
         fingers $unit ratios [lmap name {m0 m20 mb1 mb3} {expr {[dict get $devices $name fingers] / $unit}}]]]
-    set unit [dict get $devices mb2 fingers]
-    dict set cells irnmc_bias_p [list mirror [list name irnmc_bias_p {*}[apply $shape $devices mb2] \
-        fingers $unit ratios [expr {[dict get $devices m22 fingers] / $unit}]]]
-    dict set cells irnmc_mb5 [apply $single $devices mb5 ncas pbias vdd]
+    # The output current source, its diode and the ncas branch's source share
+    # one strip, the diode and mb5 side by side in its middle, so both see
+    # the same drop along the source when the output current moves
+    set fingers [dict map {name device} [dict filter $devices key m22 mb2 mb5] {dict get $device fingers}]
+    if {[dict get $fingers m22] % 2} {
+        error "cell irnmc_bias_p: m22 has [dict get $fingers m22] fingers, not an even number to flank the diode"
+    }
+    set half [lrepeat [expr {[dict get $fingers m22] / 2}] m22]
+    dict set cells irnmc_bias_p [list row [list name irnmc_bias_p {*}[apply $shape $devices mb2] devices [list \
+        [list name m22 drain out gate pbias source vdd fingers [dict get $fingers m22]] \
+        [list name mb2 drain pbias gate pbias source vdd fingers [dict get $fingers mb2]] \
+        [list name mb5 drain ncas gate pbias source vdd fingers [dict get $fingers mb5]]] \
+        order [concat $half [lrepeat [dict get $fingers mb2] mb2] [lrepeat [dict get $fingers mb5] mb5] $half]]]
     dict set cells irnmc_mb4 [apply $single $devices mb4 pcas pcas vdd]
     dict set cells irnmc_mb6 [apply $single $devices mb6 ncas ncas vss]
 
