@@ -349,7 +349,7 @@ Benches
 ``dc`` (``benches/irnmc/dc.sp``) holds three set-ups:
 
 * the supply current ``idd_ua`` from ``vdd`` at the operating point, with the 5 uA reference included;
-* the open-loop gain ``gain_db`` at 1 mHz between the two inputs, with the output held at mid-supply by a 1 GOhm, 1 MF servo from ``out`` to ``inn``, whose corner lies near 1e-16 Hz. The figure carries the gain's sense: it is negative when the real part of v(out)/(v(inp) - v(inn)) is, so an amplifier whose ``inp`` inverts at DC misses the gain row however large its gain;
+* the open-loop gain ``gain_db`` at 1 mHz between the two inputs, with the output held at mid-supply by a 1 GOhm, 1 MF servo from ``out`` to ``inn``, whose corner lies near 1e-16 Hz. The figure carries the gain's sense: it is negative when the real part of v(out)/(v(inp) - v(inn)) is, so an amplifier whose ``inp`` inverts at DC misses the gain row however large its gain. At DC the servo makes a follower, so the bench takes an operating point whose output lies more than 50 mV from its input for a latched one, not the amplifier's own. It then searches again with dynamic gmin steps of 2 rather than 10, and if the output is still that far it prints no figure, so the gain and current rows go unmeasured;
 * the input window ``cm_low_v`` to ``cm_high_v`` of a second amplifier on its own supply as a follower, its input ramped from 0 V to the supply over 10 ms: the window is the stretch around mid-supply where the follower's error stays within 1 mV of its error at mid-supply. A DC sweep would read nearly the same (a bottom of 0.20 V at tt against the ramp's 0.24 V, in a sweep run without hsa mode), but with the kit's models in ngspice's hsa mode, which signoff sets, every point of a DC sweep fell back to gmin stepping (27 s for 101 points of the follower alone, against 2 s without hsa mode), so the slow ramp stands in for it.
 
 ``slew`` (``benches/irnmc/slew.sp``) closes the amplifier as a unity-gain follower into 20 pF and steps its input by 500 mV, centred at 0.62 of the supply, up at 1 us and down at 5 us. It reads the output's settled level just before each edge and prints ``rise_vus`` and ``fall_vus``, the 10 to 90% slope of each output edge, and ``sr_vus``, the slower of the two, which the slew row judges. It also writes the input, the output and ``n1`` to ``slew_wave.txt`` in its run folder, which the bench test reads. A follower is used because an inverting stage (feedback factor one half) spends most of a 500 mV edge settling linearly and so measures the closed-loop bandwidth rather than the slew rate (design review R8, and `Follower and inverting stage`_ below).
@@ -530,7 +530,7 @@ Two planted copies of the bench, made by ``tests/faults/loop_first_margin.patch`
 
 The margin of the last stand-in is read 5% high because its tank's phase turns steeply between two points of the bench's 10-a-decade grid; the same loop gain sampled on that grid reads the same 36.6 deg, so the 10% band on the margin is the grid's and not the bench's arithmetic. A stand-in needs 1 fF on ``inn``: with an input of no admittance at all, the probe's current injection divides by zero.
 
-The sense of the DC gain is held in ``tests/dc_sense_test.tcl``, which runs ``dc`` and ``yield`` on stand-ins of one flat gain each. A gain of -56,500 must read -95.04 dB in both benches and miss the gain row, though its magnitude would meet it. Gains of +56,000 and +56,500 read 94.96 and 95.04 dB, within 0.01 dB of the hand value, and miss and meet the row. A garbled netlist leaves the row unmeasured.
+The sense of the DC gain is held in ``tests/dc_sense_test.tcl``, which runs ``dc`` and ``yield`` on stand-ins of one flat gain each. A gain of -56,500 must read -95.04 dB in both benches and miss the gain row, though its magnitude would meet it. Gains of +56,000 and +56,500 read 94.96 and 95.04 dB, within 0.01 dB of the hand value, and miss and meet the row. A stand-in whose output sits 40 mV from its input still reads its gain, one at 60 mV leaves the row unmeasured, and so does a garbled netlist.
 
 Slew, supply rejection and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

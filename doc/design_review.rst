@@ -337,7 +337,7 @@ Each fix is written into the open row of its part in ``signoff/pending`` where t
    * - S6
      - Output current through the taps and the ``pbias`` diode's source inverted the extracted amplifier at DC.
      - High
-     - The output stage returns to each supply apart from both.
+     - It returns apart from the taps; mb5 shares the diode's source.
      - Signed ``dc`` gain at 21 corners; ``tests/dc_sense_test.tcl``.
      - Done.
 

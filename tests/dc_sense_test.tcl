@@ -33,6 +33,17 @@ foreach {case gain verdict} {
         [regexp -line "^row dc_gain, $verdict on the schematic: " $output] [string range $output 0 400]
 }
 
+# An output 40 mV from its input is the amplifier's own operating point;
+# 60 mV is taken for a latched one, which prints nothing
+lassign [benches dc_sense_near] status output
+test::check "near stand-in: dc gain printed" \
+    [expr {![catch {test::read_figures $output dc tt gain_db} figures] && abs([dict get $figures gain_db] - 95.041) < 0.01}] \
+    [string range $output 0 400]
+lassign [benches dc_sense_far] status output
+test::check "far stand-in: dc prints no figure" [expr {[test::figures $output dc] eq {}}] [string range $output 0 400]
+test::check "far stand-in leaves the gain row unmeasured" \
+    [regexp -line {^row dc_gain, not measured} $output] [string range $output 0 400]
+
 # A garbled netlist gives no gain and leaves the row unmeasured
 lassign [benches loop_garbled] status output
 test::check "garbled stand-in: dc prints no figure" [expr {[test::figures $output dc] eq {}}] \

@@ -22,8 +22,23 @@ Vin2 in2 0 pwl 0 0 10m {vdd}
 Xfollow vdd2 0 in2 out2 out2 ibias2 irnmc
 
 .control
-* Supply current at the operating point, bias reference included
+* Operating point: at DC the servo makes a follower, so an output far from
+* the input is a latched or second operating point, not the amplifier's own.
+* The default search finds that at some cold corners of the schematic, and
+* gmin steps of 2 find the right one there but not on every extraction, so
+* the smaller steps are tried second. Still far, nothing is printed.
 op
+if abs(v(out) - v(inp)) > 50m
+  echo "dc: output $&v(out) V for an input of $&v(inp) V; operating point again with gmin steps of 2"
+  option gminfactor=2
+  op
+end
+if abs(v(out) - v(inp)) > 50m
+  echo "dc: output $&v(out) V for an input of $&v(inp) V; no operating point of the amplifier's own"
+  quit 1
+end
+
+* Supply current at the operating point, bias reference included
 let idd_ua = -i(vdd) * 1e6
 print idd_ua
 

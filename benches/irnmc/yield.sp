@@ -7,6 +7,13 @@
 * follower (inn is a gate, so closing the loop loads out by nothing more).
 * A resistor servo, as in the dc bench, made 54 of 300 operating points at
 * -40 C fall back from dynamic to true gmin stepping.
+
+* Gmin stepping in ten fixed steps on the node diagonal, then source
+* stepping. With ngspice's default, some samples of the extracted amplifier
+* fall back to stepping the devices' own gmin, and that operating point
+* reads the supply current up to 170 uA wrong.
+.option gminsteps=10
+
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 5u
 Vcm cm 0 {vdd / 2}
@@ -25,8 +32,14 @@ let idd_ua = 1e6
 let vos_mv = 1e6
 let crossings = 0
 
-* Offset and supply current
+* Offset and supply current. Source stepping finds the second operating
+* point of some schematic samples, its output far from its input, and
+* ngspice's default search then finds the amplifier's own.
 op
+if abs(v(out) - v(inp)) > 50m
+  option gminsteps=1
+  op
+end
 let idd_ua = -i(vdd) * 1e6
 let vos_mv = (v(out) - v(inp)) * 1e3
 
