@@ -169,35 +169,35 @@ Predicted figures
 
 ``make sizes`` exits 1, naming the corner and the row, when a predicted figure misses its row in the specification, when the common mode of the benches (half the supply) or either level of the ``slew`` bench's step (0.62 of the supply, plus and minus 250 mV) lies within 50 mV of an edge of the window, or when a device has less than 50 mV of headroom. A predicted slope under the 2 V/us of the slew stretch row is printed as ``MISS (stretch)`` and doesn't make it exit 1. The step's centre and height are ``slew_cm`` and ``slew_step`` in the design choices, and ``benches/irnmc/slew.sp`` uses the same values.
 
-The figures below were printed by ``make sizes`` at commit 6a85b79:
+The figures below were printed by ``make sizes`` at commit 9f948ae:
 
 .. code-block:: console
 
    corner         gain_db  ugf_mhz  pm_deg  idd_ua cm_low_v cm_high_v   cm_v  vos_mv   headroom_v sr_limit  sr_vus  crossings_mhz
-   tt               155.2    3.463    64.6   280.0    0.623    1.784  0.900    5.60  0.081 m15      2.886   2.584  3.46
-   tt_1v62_m40      157.1    3.993    65.2   280.0    0.639    1.522  0.810    5.68  0.070 m15      2.886   2.680  3.99
-   tt_1v62_125      151.3    2.828    65.3   280.0    0.598    1.675  0.810    5.78  0.091 m15      2.886   2.411  2.83
-   tt_1v80_m40      157.1    3.993    65.2   280.0    0.639    1.725  0.900    5.68  0.070 m15      2.886   2.680  3.99
-   tt_1v80_125      151.3    2.828    65.3   280.0    0.598    1.878  0.900    5.78  0.091 m15      2.886   2.411  2.83
-   ss_1v62_m40      157.1    3.512    67.4   280.0    0.664    1.450  0.810    5.80  0.081 m15      2.536   2.355  3.51
+   tt               155.2    3.465    64.5   280.0    0.623    1.784  0.900    5.60  0.081 m15      2.886   2.584  3.46
+   tt_1v62_m40      157.1    3.995    65.1   280.0    0.639    1.522  0.810    5.68  0.070 m15      2.886   2.680  3.99
+   tt_1v62_125      151.3    2.829    65.3   280.0    0.598    1.675  0.810    5.78  0.091 m15      2.886   2.411  2.83
+   tt_1v80_m40      157.1    3.995    65.1   280.0    0.639    1.725  0.900    5.68  0.070 m15      2.886   2.680  3.99
+   tt_1v80_125      151.3    2.829    65.3   280.0    0.598    1.878  0.900    5.78  0.091 m15      2.886   2.411  2.83
+   ss_1v62_m40      157.1    3.513    67.4   280.0    0.664    1.450  0.810    5.80  0.081 m15      2.536   2.355  3.51
    ss_1v62_125      151.4    2.487    67.3   280.0    0.625    1.604  0.810    5.86  0.111 m15      2.536   2.119  2.49
-   ss_1v80_m40      157.1    3.512    67.4   280.0    0.664    1.653  0.900    5.80  0.081 m15      2.536   2.355  3.51
+   ss_1v80_m40      157.1    3.513    67.4   280.0    0.664    1.653  0.900    5.80  0.081 m15      2.536   2.355  3.51
    ss_1v80_125      151.4    2.487    67.3   280.0    0.625    1.806  0.900    5.86  0.111 m15      2.536   2.119  2.49
-   ff_1v62_m40      157.0    4.556    62.4   280.0    0.615    1.593  0.810    5.56  0.060 m15      3.308   3.068  4.56
-   ff_1v62_125      151.2    3.234    62.8   280.0    0.571    1.745  0.810    5.69  0.075 m15      3.308   2.760  3.23
-   ff_1v80_m40      157.0    4.556    62.4   280.0    0.615    1.795  0.900    5.56  0.060 m15      3.308   3.068  4.56
-   ff_1v80_125      151.2    3.234    62.8   280.0    0.571    1.947  0.900    5.69  0.075 m15      3.308   2.760  3.23
-   sf_1v62_m40      156.7    4.032    66.3   280.0    0.611    1.342  0.810    5.92  0.071 m15      2.886   2.686  4.03
-   sf_1v62_125      151.3    2.849    66.1   280.0    0.568    1.497  0.810    5.96  0.091 m15      2.886   2.418  2.85
-   sf_1v80_m40      156.7    4.032    66.3   280.0    0.611    1.546  0.900    5.92  0.071 m15      2.886   2.686  4.03
-   sf_1v80_125      151.3    2.849    66.1   280.0    0.568    1.700  0.900    5.96  0.091 m15      2.886   2.418  2.85
-   fs_1v62_m40      157.3    3.942    63.6   280.0    0.668    1.704  0.810    5.42  0.069 m15      2.886   2.672  3.94
-   fs_1v62_125      151.3    2.804    64.2   280.0    0.628    1.853  0.810    5.58  0.090 m8       2.886   2.402  2.80
-   fs_1v80_m40      157.3    3.942    63.6   280.0    0.668    1.905  0.900    5.42  0.069 m15      2.886   2.672  3.94
-   fs_1v80_125      151.3    2.804    64.2   280.0    0.628    2.054  0.900    5.58  0.090 m8       2.886   2.402  2.80
+   ff_1v62_m40      157.0    4.558    62.4   280.0    0.615    1.593  0.810    5.56  0.060 m15      3.308   3.068  4.56
+   ff_1v62_125      151.2    3.235    62.8   280.0    0.571    1.745  0.810    5.69  0.075 m15      3.308   2.760  3.23
+   ff_1v80_m40      157.0    4.558    62.4   280.0    0.615    1.795  0.900    5.56  0.060 m15      3.308   3.068  4.56
+   ff_1v80_125      151.2    3.235    62.8   280.0    0.571    1.947  0.900    5.69  0.075 m15      3.308   2.760  3.23
+   sf_1v62_m40      156.7    4.034    66.3   280.0    0.611    1.342  0.810    5.92  0.071 m15      2.886   2.686  4.03
+   sf_1v62_125      151.3    2.850    66.1   280.0    0.568    1.497  0.810    5.96  0.091 m15      2.886   2.418  2.85
+   sf_1v80_m40      156.7    4.034    66.3   280.0    0.611    1.546  0.900    5.92  0.071 m15      2.886   2.686  4.03
+   sf_1v80_125      151.3    2.850    66.1   280.0    0.568    1.700  0.900    5.96  0.091 m15      2.886   2.418  2.85
+   fs_1v62_m40      157.3    3.943    63.6   280.0    0.668    1.704  0.810    5.42  0.069 m15      2.886   2.672  3.94
+   fs_1v62_125      151.3    2.805    64.2   280.0    0.628    1.853  0.810    5.58  0.090 m8       2.886   2.403  2.80
+   fs_1v80_m40      157.3    3.943    63.6   280.0    0.668    1.905  0.900    5.42  0.069 m15      2.886   2.672  3.94
+   fs_1v80_125      151.3    2.805    64.2   280.0    0.628    2.054  0.900    5.58  0.090 m8       2.886   2.403  2.80
    worst dc_gain                   151.218 at ff_1v62_125   (min 95)
    worst unity_gain_frequency        2.487 at ss_1v62_125   (min 2)
-   worst phase_margin               62.382 at ff_1v62_m40   (min 50)
+   worst phase_margin               62.356 at ff_1v62_m40   (min 50)
    worst supply_current            280.000 at tt            (max 350)
    worst input_offset                5.965 at sf_1v62_125   (max 8)
    worst slew_rate                   2.119 at ss_1v62_125   (min 2)
@@ -207,7 +207,7 @@ The figures below were printed by ``make sizes`` at commit 6a85b79:
    least step distance from the bottom    0.087 at fs_1v62_m40   (at least 0.05)
    least step distance from the top       0.087 at sf_1v62_m40   (at least 0.05)
    offset shares at tt, mV at 3 sigma each: m8 2.43, m9 2.43, m3 2.16, m4 2.16, m15 1.62, m16 1.62, m7 1.40, m10 1.40, m1 0.72, m2 0.72
-   MOS instances: 179 of a ceiling of 200
+   MOS instances: 177 of a ceiling of 200
    sizes: every binding row, the window and the slew step predicted met at 21 corners
 
 ``make sizes`` also prints each device's share of the offset at tt, 3 sigma each, largest first. At commit a9cdd6f it printed:
@@ -593,7 +593,9 @@ Two benches draw the kit's mismatch, 30 samples with signoff's fixed seeds 1 to 
 Convergence
 ^^^^^^^^^^^
 
-Both decks use ngspice's own operating-point search with its default settings (Newton iteration, then dynamic gmin stepping, then true gmin stepping) and signoff's hsa mode. The settings were tried over all 30 seeds at every corner where the benches run, 630 ``offset`` and 300 ``yield`` samples, first with ``signoff sim signoff/irnmc.toml offset yield --schematic --samples 30`` in the work tree of commit 7ac8625 with the first version of the ``yield`` deck, whose servo was a resistor: no sample was voided. Every operating point needed gmin stepping. With a 1 GOhm resistor in place of the inductor, as in the ``dc`` bench, 54 of the 300 ``yield`` samples, all at -40 C, fell back from dynamic to true gmin stepping; more Newton iterations (``itl1=500``) and a ``.nodeset`` of ``out`` and ``inn`` at half the supply changed none of them. With the inductor the ``yield`` deck's operating point is that of ``offset``, and all 60 samples of ss_1v62_m40 and tt_1v62_m40 converged by dynamic gmin stepping alone with the same figures. The final decks then ran all 930 samples in the sign-off run of commit 843af1f below: none was voided, and every operating point converged by dynamic gmin stepping, with no fallback to true gmin stepping.
+On the schematic, ngspice's own operating-point search with its default settings (Newton iteration, then dynamic gmin stepping, then true gmin stepping) and signoff's hsa mode serves both decks. The settings were tried over all 30 seeds at every corner where the benches run, 630 ``offset`` and 300 ``yield`` samples, first with ``signoff sim signoff/irnmc.toml offset yield --schematic --samples 30`` in the work tree of commit 7ac8625 with the first version of the ``yield`` deck, whose servo was a resistor: no sample was voided. Every operating point needed gmin stepping. With a 1 GOhm resistor in place of the inductor, as in the ``dc`` bench, 54 of the 300 ``yield`` samples, all at -40 C, fell back from dynamic to true gmin stepping; more Newton iterations (``itl1=500``) and a ``.nodeset`` of ``out`` and ``inn`` at half the supply changed none of them. With the inductor the ``yield`` deck's operating point is that of ``offset``, and all 60 samples of ss_1v62_m40 and tt_1v62_m40 converged by dynamic gmin stepping alone with the same figures. The final decks then ran all 930 samples in the sign-off run of commit 843af1f below: none was voided, and every operating point converged by dynamic gmin stepping, with no fallback to true gmin stepping.
+
+The extracted amplifier is harder to solve. In ``signoff run signoff/irnmc.toml --only spec`` on commit 9f948ae, 362 of the 630 ``offset`` samples and 9 to 14 of the 21 corners of each of ``dc``, ``loop``, ``slew``, ``psrr`` and ``noise`` fell back from dynamic to true gmin stepping, which steps the devices' own gmin. In some ``yield`` samples the point that it leaves reads the supply current up to 170 uA wrong, where the output agrees within a microvolt with the point that source stepping finds. The ``yield`` deck therefore steps gmin in ten fixed steps on the node diagonal (``.option gminsteps=10``). That fails on the extraction, and source stepping then finds all 300 points, at 247 to 290 uA. On the schematic, source stepping finds the second operating point in some samples, so an output more than 50 mV from its input is searched again with ngspice's default, and all 300 schematic samples pass. The ``dc`` deck keeps the default search, whose supply current at two of its true-gmin corners (tt_1v62_m40 and ff_1v80_m40) lies within 0.4% of a source-stepped point. On the schematic that search ends in a latched transient operating point at ss_1v80_m40, ff_1v62_m40 and sf_1v80_m40, where the deck searches again with dynamic gmin steps of 2 and finds the amplifier's own point. Steps of 2 from the start, ten fixed steps, an inductor servo and a ``.nodeset`` of ``out`` and ``inn`` were each tried in the ``dc`` deck on both netlists at all 21 corners, and each took some corners of one of them to the second operating point or a latched one.
 
 Offset and yield at every corner
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -933,9 +935,9 @@ The tables below are written by ``tclsh benches/studies/irnmc_area.tcl build/irn
 
 .. include:: reports/irnmc_area.rst
 
-The array alone takes half of the block, and its height sets the block's: the stacked rows reach 78 um of its 117 um, which leaves the block's upper left corner empty. The parts cover 73% of the outline. ``n1`` joins the array on 12.6 um of lane, and ``n2`` and ``out`` climb past the upper row to reach ``xm18m19`` and ``xbias_p``, which gives them the longer lanes.
+The array alone takes half of the block, and its height sets the block's: the stacked rows reach 78 um of its 117 um, which leaves the block's upper left corner empty. The parts cover 72% of the outline. ``n1`` joins the array on 12.6 um of lane, and ``n2`` and ``out`` climb past the upper row to reach ``xm18m19`` and ``xbias_p``, which gives them the longer lanes.
 
-The whole amplifier passes DRC, LVS and extraction in ``signoff run signoff/irnmc.toml``, and the structure check finds 17 closed rings around 179 gates, off dummies at both ends of all 17 strips, 66 dummy MiM units around 103 active ones, and 9 p-tap rings tied by metal to ``vss`` and 8 n-tap rings to ``vdd`` (design review P4). The extracted amplifier holds 179 MOS devices, 169 MiM units, 4,431 resistors and 576 capacitors at commit 5d889d9. Of the resistors, 2,033 lie on ``vss`` and 978 on ``vdd``, and 1,631 of those end on a device's body terminal: Magic ties each device's body to the taps of its substrate or well through resistors, and at the top level the substrate spans the whole block. The role cells extracted one by one hold 3,149 in all.
+The whole amplifier passes DRC, LVS and extraction in ``signoff run signoff/irnmc.toml``, and the structure check finds 16 closed rings around 177 gates, off dummies at both ends of all 16 strips, 66 dummy MiM units around 103 active ones, and 9 p-tap rings tied by metal to ``vss`` and 7 n-tap rings to ``vdd`` (design review P4). The extracted amplifier holds 177 MOS devices, 169 MiM units, 4,302 resistors and 567 capacitors at commit 9f948ae. Of the resistors, 2,023 lie on ``vss`` and 852 on ``vdd``, and 1,549 of those end on a device's body terminal: Magic ties each device's body to the taps of its substrate or well through resistors, and at the top level the substrate spans the whole block.
 
 How the whole layout is held:
 
@@ -947,7 +949,7 @@ How the whole layout is held:
 Rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
-Every row of the specification now runs on the extracted amplifier at every corner. The tables below set the schematic and the extraction side by side. They are written by ``tclsh benches/studies/irnmc_extracted.tcl SCHEMATIC EXTRACTED SCHEMATIC_RUN EXTRACTED_RUN doc/reports/irnmc_extracted.rst`` from the run folders of ``signoff sim signoff/irnmc.toml loop dc slew psrr noise offset yield --schematic`` and of the spec check of ``signoff run signoff/irnmc.toml``, both on commit 5d889d9.
+Every row of the specification now runs on the extracted amplifier at every corner. The tables below set the schematic and the extraction side by side. They are written by ``tclsh benches/studies/irnmc_extracted.tcl SCHEMATIC EXTRACTED SCHEMATIC_RUN EXTRACTED_RUN doc/reports/irnmc_extracted.rst`` from the run folders of ``signoff sim signoff/irnmc.toml loop dc slew psrr noise offset yield --schematic`` and of ``signoff run signoff/irnmc.toml --only spec``, both on commit 9f948ae.
 
 .. include:: reports/irnmc_extracted.rst
 
@@ -963,29 +965,31 @@ Every binding row holds after extraction at all 21 corners:
      - Limit
    * - DC gain, least
      - 151.12 dB (ff_1v62_125)
-     - 135.85 dB (fs_1v62_125)
+     - 151.03 dB (ff_1v62_125)
      - at least 95 dB
    * - Crossing, least
      - 2.471 MHz (ss_1v62_125)
-     - 2.376 MHz (ss_1v62_125)
+     - 2.380 MHz (ss_1v62_125)
      - at least 2 MHz
    * - Phase margin, least
      - 62.09 deg (ff_1v80_125)
-     - 57.83 deg (ff_1v80_125)
+     - 58.27 deg (ff_1v80_125)
      - at least 50 deg
    * - Supply current, greatest
      - 283.2 uA (ff_1v80_125)
-     - 283.5 uA (ff_1v80_125)
+     - 282.5 uA (ff_1v80_125)
      - at most 350 uA
    * - Offset, mean plus or minus 3 sigma, greatest
-     - 4.979 mV (sf_1v62_125)
-     - 7.115 mV (sf_1v62_125)
+     - 4.937 mV (sf_1v62_125)
+     - 5.674 mV (sf_1v62_125)
      - at most 8 mV
 
-The margin loses 4.3 deg at its least corner and the crossing 3.8%, about what the role cells' own parasitics and the 30 fF allowances led the sizing to expect (`Margin for the layout`_). The DC gain falls by 15 to 23 dB to 136 to 138 dB at every corner; the loop gain at 1 mHz falls with it, so the two benches still agree. The offset grows most: its mean moves from 0.11 to -0.65 mV at tt, a systematic part that the layout adds, and its sigma from 1.49 to 1.98 mV. Extraction renumbers the devices, so each seed draws its mismatch onto other devices, and a sigma over 30 samples has a sampling error of 13%; the growth is 2.5 times that, and this run does not tell the two causes apart. The offset keeps 0.89 mV of room at sf_1v62_125.
+The DC gain, with its sense, stays within 0.3 dB of the schematic's at every corner, and the loop gain at 1 mHz agrees with it. The margin loses 3.8 deg at its least corner and the crossing 3.7%, about what the role cells' own parasitics and the 30 fF allowances led the sizing to expect (`Margin for the layout`_). At tt the offset's mean moves from 0.06 to -0.30 mV, within about one standard error of 30 samples (0.30 mV), so no systematic part is shown, and its sigma grows from 1.50 to 1.67 mV, within the 13% sampling error of a sigma over 30 samples. Extraction renumbers the devices, so each seed draws its mismatch onto other devices. The offset keeps 2.33 mV of room at sf_1v62_125.
 
-Of the stretch rows, supply rejection (least 84.94 dB), noise (greatest 86.65 nV/rtHz) and yield (30 of 30 at every 1.62 V corner) hold. The slew rate misses its 2 V/us at the four ss corners, 1.938 V/us least at ss_1v62_125 against 2.106 on the schematic. The cause is not separated yet. The crossing is 3.8% lower there, and the slope at ss_1v62_125 is mostly linear settling (`Slew, supply rejection and noise`_), so a slower loop lowers it, but the 8% drop is larger than that alone. It stands in ``signoff/pending`` as an open stretch row.
+With mismatch the extracted amplifier's gain spreads more than the schematic's. Over the ``yield`` samples its sigma is 1.4 to 5.0 dB at the 1.62 V corners against 0.3 to 0.6 dB, and the greatest sample reads 171.0 dB at ff_1v62_m40, where no schematic sample exceeds 158.1 dB. Some positive feedback through the supply wiring is left, and each sample's mismatch sets how much of it reaches ``n1``. The gain keeps its sense in all 300 samples, and its least is 146.6 dB (ff_1v62_125).
 
-The extracted amplifier has a second operating point. With gmin stepping switched off, ngspice's source stepping took every ``yield`` sample at ff_1v62_m40 to a state with the output 809 mV above the input and 53 to 110 uA of supply current (``doc/budget.rst``, section "Two-core run"). The benches keep gmin stepping, which finds the intended point at every corner and seed, but a start-up study in a transient from a supply ramp is still to be made.
+Of the stretch rows, supply rejection (least 84.79 dB), noise (greatest 86.64 nV/rtHz) and yield (30 of 30 at every 1.62 V corner) hold. The slew rate misses its 2 V/us at the four ss corners, 1.935 V/us least at ss_1v62_125 against 2.106 on the schematic. The cause is not separated yet. The crossing is 3.7% lower there, and the slope at ss_1v62_125 is mostly linear settling (`Slew, supply rejection and noise`_), so a slower loop lowers it, but the 8% drop is larger than that alone. It stands in ``signoff/pending`` as an open stretch row.
+
+The amplifier has a second operating point, with the output some 800 mV above the input and 50 to 110 uA of supply current. Source stepping finds it in some schematic samples of the ``yield`` deck and at some corners of the ``dc`` deck's extraction, and the decks look again when the output lies more than 50 mV from the input (`Benches`_, `Convergence`_). A start-up study in a transient from a supply ramp is still to be made.
 
 The noise groups are found from the extracted netlist's nets (`Benches`_); the wire resistors add 1.64 nV/rtHz at tt as their own group, and the input-referred total moves by less than 0.1%.

@@ -269,7 +269,7 @@ The projection misses the 60 minutes of the architecture on two cores at both en
 * fewer nodes in the MiM array's extraction, which holds 774 of the composed netlist's 2,902 resistors at these sizes;
 * a ceiling on the extracted netlist's elements in place of the MOS instance count, renewed from the whole block's first two-core run, as design review R13 asks.
 
-The ceiling stays at 200 MOS instances until then; the amplifier has 179.
+The ceiling stays at 200 MOS instances until then; the amplifier has 177.
 
 Commit 296ddce
 --------------
