@@ -6,7 +6,7 @@ The amplifier is a recycling nested Miller compensation (IRNMC) amplifier after 
 Circuit
 -------
 
-Each input transistor is split into an a-half, which drains into a folding node, and a b-half, which drains into the diode of a 1:K PMOS mirror whose output feeds the other folding node. The PMOS cascodes carry the folding-node currents down to an NMOS cascode mirror, which turns them into one output, ``n1``. The second stage is a common-source NMOS (``m17``) into a 1:1 PMOS mirror (``m18``, ``m19``) against an NMOS sink, so ``n2`` follows ``n1``. The output device ``m21`` is an NMOS common source with a PMOS current source. A reference current into ``ibias`` biases an NMOS mirror, which feeds the tail, the second-stage sink and the bias branches of the PMOS mirror and the cascode gates.
+Each input transistor is split into an a-half, which drains into a folding node, and a b-half, which drains into the diode of a 1:K PMOS mirror whose output feeds the other folding node. The PMOS cascodes carry the folding-node currents down to an NMOS cascode mirror, which turns them into one output, ``n1``. The second stage is a common-source NMOS (``m17``) into a 1:1 PMOS mirror (``m18``, ``m19``) against an NMOS sink, so ``n2`` follows ``n1``. The output device ``m21`` is an NMOS common source with a PMOS current source. A reference current into ``ibias`` biases an NMOS mirror, which feeds the tail, the second-stage sink and the bias branches of the PMOS mirror and the cascode gates. Every row is measured with 5 uA into ``ibias``, drawn from ``vdd``. A reference 20% low misses the crossing row at ss_1v62_125: with 4 uA the extracted amplifier's ``loop`` deck reads 1.944 MHz there against 2.380 MHz with 5 uA, and the schematic 2.019 against 2.471 MHz (the decks of the sign-off run of commit 9f948ae, run again with the reference changed).
 
 .. list-table::
    :header-rows: 1
@@ -984,7 +984,7 @@ Every binding row holds after extraction at all 21 corners:
      - 5.674 mV (sf_1v62_125)
      - at most 8 mV
 
-The DC gain, with its sense, stays within 0.3 dB of the schematic's at every corner, and the loop gain at 1 mHz agrees with it. The margin loses 3.8 deg at its least corner and the crossing 3.7%, about what the role cells' own parasitics and the 30 fF allowances led the sizing to expect (`Margin for the layout`_). At tt the offset's mean moves from 0.06 to -0.30 mV, within about one standard error of 30 samples (0.30 mV), so no systematic part is shown, and its sigma grows from 1.50 to 1.67 mV, within the 13% sampling error of a sigma over 30 samples. Extraction renumbers the devices, so each seed draws its mismatch onto other devices. The offset keeps 2.33 mV of room at sf_1v62_125.
+The DC gain, with its sense, stays within 0.3 dB of the schematic's at every corner, and the loop gain at 1 mHz agrees with it. The margin loses 3.8 deg at its least corner and the crossing 3.7%, about what the role cells' own parasitics and the 30 fF allowances led the sizing to expect (`Margin for the layout`_). At tt the offset's mean moves from 0.06 to -0.30 mV, within about one standard error of 30 samples (0.30 mV), so no systematic part is shown: without mismatch the extracted follower reads within 0.009 mV of its input at every corner (-0.004 mV at tt, the ``offset`` deck of the sign-off run of commit 9f948ae, run again with mismatch switched off). Its sigma grows from 1.50 to 1.67 mV, within the 13% sampling error of a sigma over 30 samples. Extraction renumbers the devices, so each seed draws its mismatch onto other devices. The offset keeps 2.33 mV of room at sf_1v62_125.
 
 With mismatch the extracted amplifier's gain spreads more than the schematic's. Over the ``yield`` samples its sigma is 1.4 to 5.0 dB at the 1.62 V corners against 0.3 to 0.6 dB, and the greatest sample reads 171.0 dB at ff_1v62_m40, where no schematic sample exceeds 158.1 dB. Some positive feedback through the supply wiring is left, and each sample's mismatch sets how much of it reaches ``n1``. The gain keeps its sense in all 300 samples, and its least is 146.6 dB (ff_1v62_125).
 
