@@ -990,6 +990,6 @@ With mismatch the extracted amplifier's gain spreads more than the schematic's. 
 
 Of the stretch rows, supply rejection (least 84.79 dB), noise (greatest 86.64 nV/rtHz) and yield (30 of 30 at every 1.62 V corner) hold. The slew rate misses its 2 V/us at the four ss corners, 1.935 V/us least at ss_1v62_125 against 2.106 on the schematic. The cause is not separated yet. The crossing is 3.7% lower there, and the slope at ss_1v62_125 is mostly linear settling (`Slew, supply rejection and noise`_), so a slower loop lowers it, but the 8% drop is larger than that alone. It stands in ``signoff/pending`` as an open stretch row.
 
-The amplifier has a second operating point, with the output some 800 mV above the input and 50 to 110 uA of supply current. Source stepping finds it in some schematic samples of the ``yield`` deck and at some corners of the ``dc`` deck's extraction, and the decks look again when the output lies more than 50 mV from the input (`Benches`_, `Convergence`_). A start-up study in a transient from a supply ramp is still to be made.
+The amplifier has a second operating point, with the output some 800 mV above the input and 50 to 110 uA of supply current. Source stepping finds it in some schematic samples of the ``yield`` deck, and dynamic gmin steps of 2, as a first search, at some corners of the extraction in the ``dc`` deck. Both decks look again when the output lies more than 50 mV from the input (`Benches`_, `Convergence`_). A start-up study in a transient from a supply ramp is still to be made.
 
 The noise groups are found from the extracted netlist's nets (`Benches`_); the wire resistors add 1.64 nV/rtHz at tt as their own group, and the input-referred total moves by less than 0.1%.
