@@ -349,7 +349,7 @@ Benches
 ``dc`` (``benches/irnmc/dc.sp``) holds three set-ups:
 
 * the supply current ``idd_ua`` from ``vdd`` at the operating point, with the 5 uA reference included;
-* the open-loop gain ``gain_db`` at 1 mHz between the two inputs, with the output held at mid-supply by a 1 GOhm, 1 MF servo from ``out`` to ``inn``, whose corner lies near 1e-16 Hz. The figure carries the gain's sense: it is negative when the real part of v(out)/(v(inp) - v(inn)) is, so an amplifier whose ``inp`` inverts at DC misses the gain row however large its gain. At DC the servo makes a follower, so the bench takes an operating point whose output lies more than 50 mV from its input for a latched one, not the amplifier's own. It then searches again with dynamic gmin steps of 2 rather than 10, and if the output is still that far it prints no figure, so the gain and current rows go unmeasured;
+* the open-loop gain ``gain_db`` at 1 mHz between the two inputs, with the output held at mid-supply by a 1 GOhm, 1 MF servo from ``out`` to ``inn``, whose corner lies near 1e-16 Hz. The figure carries the gain's sense: it is negative when the real part of v(out)/(v(inp) - v(inn)) is, so an amplifier whose ``inp`` inverts at DC misses the gain row however large its gain. At DC the servo makes a follower, whose output must follow its input, so the bench takes a point whose output lies more than 50 mV from its input for a failed search. It then searches again with dynamic gmin steps of 2 rather than 10, and if the output is still that far it prints no figure, so the gain and current rows go unmeasured;
 * the input window ``cm_low_v`` to ``cm_high_v`` of a second amplifier on its own supply as a follower, its input ramped from 0 V to the supply over 10 ms: the window is the stretch around mid-supply where the follower's error stays within 1 mV of its error at mid-supply. A DC sweep would read nearly the same (a bottom of 0.20 V at tt against the ramp's 0.24 V, in a sweep run without hsa mode), but with the kit's models in ngspice's hsa mode, which signoff sets, every point of a DC sweep fell back to gmin stepping (27 s for 101 points of the follower alone, against 2 s without hsa mode), so the slow ramp stands in for it.
 
 ``slew`` (``benches/irnmc/slew.sp``) closes the amplifier as a unity-gain follower into 20 pF and steps its input by 500 mV, centred at 0.62 of the supply, up at 1 us and down at 5 us. It reads the output's settled level just before each edge and prints ``rise_vus`` and ``fall_vus``, the 10 to 90% slope of each output edge, and ``sr_vus``, the slower of the two, which the slew row judges. It also writes the input, the output and ``n1`` to ``slew_wave.txt`` in its run folder, which the bench test reads. A follower is used because an inverting stage (feedback factor one half) spends most of a 500 mV edge settling linearly and so measures the closed-loop bandwidth rather than the slew rate (design review R8, and `Follower and inverting stage`_ below).
@@ -595,7 +595,7 @@ Convergence
 
 On the schematic, ngspice's own operating-point search with its default settings (Newton iteration, then dynamic gmin stepping, then true gmin stepping) and signoff's hsa mode serves both decks. The settings were tried over all 30 seeds at every corner where the benches run, 630 ``offset`` and 300 ``yield`` samples, first with ``signoff sim signoff/irnmc.toml offset yield --schematic --samples 30`` in the work tree of commit 7ac8625 with the first version of the ``yield`` deck, whose servo was a resistor: no sample was voided. Every operating point needed gmin stepping. With a 1 GOhm resistor in place of the inductor, as in the ``dc`` bench, 54 of the 300 ``yield`` samples, all at -40 C, fell back from dynamic to true gmin stepping; more Newton iterations (``itl1=500``) and a ``.nodeset`` of ``out`` and ``inn`` at half the supply changed none of them. With the inductor the ``yield`` deck's operating point is that of ``offset``, and all 60 samples of ss_1v62_m40 and tt_1v62_m40 converged by dynamic gmin stepping alone with the same figures. The final decks then ran all 930 samples in the sign-off run of commit 843af1f below: none was voided, and every operating point converged by dynamic gmin stepping, with no fallback to true gmin stepping.
 
-The extracted amplifier is harder to solve. In ``signoff run signoff/irnmc.toml --only spec`` on commit 9f948ae, 362 of the 630 ``offset`` samples and 9 to 14 of the 21 corners of each of ``dc``, ``loop``, ``slew``, ``psrr`` and ``noise`` fell back from dynamic to true gmin stepping, which steps the devices' own gmin. In some ``yield`` samples the point that it leaves reads the supply current up to 170 uA wrong, where the output agrees within a microvolt with the point that source stepping finds. The ``yield`` deck therefore steps gmin in ten fixed steps on the node diagonal (``.option gminsteps=10``). That fails on the extraction, and source stepping then finds all 300 points, at 247 to 290 uA. On the schematic, source stepping finds the second operating point in some samples, so an output more than 50 mV from its input is searched again with ngspice's default, and all 300 schematic samples pass. The ``dc`` deck keeps the default search, whose supply current at two of its true-gmin corners (tt_1v62_m40 and ff_1v80_m40) lies within 0.4% of a source-stepped point. On the schematic that search ends in a latched transient operating point at ss_1v80_m40, ff_1v62_m40 and sf_1v80_m40, where the deck searches again with dynamic gmin steps of 2 and finds the amplifier's own point. Steps of 2 from the start, ten fixed steps, an inductor servo and a ``.nodeset`` of ``out`` and ``inn`` were each tried in the ``dc`` deck on both netlists at all 21 corners, and each took some corners of one of them to the second operating point or a latched one.
+The extracted amplifier is harder to solve. In ``signoff run signoff/irnmc.toml --only spec`` on commit 9f948ae, 362 of the 630 ``offset`` samples and 9 to 14 of the 21 corners of each of ``dc``, ``loop``, ``slew``, ``psrr`` and ``noise`` fell back from dynamic to true gmin stepping, which steps the devices' own gmin. In some ``yield`` samples the point that it leaves reads the supply current up to 170 uA wrong, where the output agrees within a microvolt with the point that source stepping finds. The ``yield`` deck therefore steps gmin in ten fixed steps on the node diagonal (``.option gminsteps=10``). That fails on the extraction, and source stepping then finds all 300 points, at 247 to 290 uA. On the schematic, source stepping ends some samples in a failed search (`Rows after extraction`_), so an output more than 50 mV from its input is searched again with ngspice's default, and all 300 schematic samples pass. The ``dc`` deck keeps the default search, whose supply current at two of its true-gmin corners (tt_1v62_m40 and ff_1v80_m40) lies within 0.4% of a source-stepped point. On the schematic that search fails at ss_1v80_m40, ff_1v62_m40 and sf_1v80_m40, with the output far from the input, and the deck searches again with dynamic gmin steps of 2, which finds the operating point there. Steps of 2 from the start, ten fixed steps, an inductor servo and a ``.nodeset`` of ``out`` and ``inn`` were each tried in the ``dc`` deck on both netlists at all 21 corners, and each ended some corners of one of them in a failed search.
 
 Offset and yield at every corner
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -990,6 +990,6 @@ With mismatch the extracted amplifier's gain spreads more than the schematic's. 
 
 Of the stretch rows, supply rejection (least 84.79 dB), noise (greatest 86.64 nV/rtHz) and yield (30 of 30 at every 1.62 V corner) hold. The slew rate misses its 2 V/us at the four ss corners, 1.935 V/us least at ss_1v62_125 against 2.106 on the schematic. The cause is not separated yet. The crossing is 3.7% lower there, and the slope at ss_1v62_125 is mostly linear settling (`Slew, supply rejection and noise`_), so a slower loop lowers it, but the 8% drop is larger than that alone. It stands in ``signoff/pending`` as an open stretch row.
 
-The amplifier has a second operating point, with the output some 800 mV above the input and 50 to 110 uA of supply current. Source stepping finds it in some schematic samples of the ``yield`` deck, and dynamic gmin steps of 2, as a first search, at some corners of the extraction in the ``dc`` deck. Both decks look again when the output lies more than 50 mV from the input (`Benches`_, `Convergence`_). A start-up study in a transient from a supply ramp is still to be made.
+Some operating-point searches end with the output some 800 mV above the input and 50 to 110 uA of supply current: source stepping in some schematic samples of the ``yield`` deck, and dynamic gmin steps of 2, as a first search, at some corners of the extraction in the ``dc`` deck. At such a point ``inn`` has not followed ``out`` through the servo, whose inductor or resistor carries no current into a gate at DC, so it is no DC solution of the deck and not an operating point of the amplifier. Both decks search again when the output lies more than 50 mV from the input (`Benches`_, `Convergence`_). A start-up study in a transient from a supply ramp is still to be made.
 
 The noise groups are found from the extracted netlist's nets (`Benches`_); the wire resistors add 1.64 nV/rtHz at tt as their own group, and the input-referred total moves by less than 0.1%.

@@ -33,8 +33,8 @@ foreach {case gain verdict} {
         [regexp -line "^row dc_gain, $verdict on the schematic: " $output] [string range $output 0 400]
 }
 
-# An output 40 mV from its input is the amplifier's own operating point;
-# 60 mV is taken for a latched one, which prints nothing
+# An output 40 mV from its input is taken for an operating point;
+# 60 mV is taken for a failed search, which prints nothing
 lassign [benches dc_sense_near] status output
 test::check "near stand-in: dc gain printed" \
     [expr {![catch {test::read_figures $output dc tt gain_db} figures] && abs([dict get $figures gain_db] - 95.041) < 0.01}] \

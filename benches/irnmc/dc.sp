@@ -23,10 +23,10 @@ Xfollow vdd2 0 in2 out2 out2 ibias2 irnmc
 
 .control
 * Operating point: at DC the servo makes a follower, so an output far from
-* the input is a latched or second operating point, not the amplifier's own.
-* The default search finds that at some cold corners of the schematic, and
-* gmin steps of 2 find the right one there but not on every extraction, so
-* the smaller steps are tried second. Still far, nothing is printed.
+* the input marks a failed search, in which inn has not followed out. The
+* default search fails so at some cold corners of the schematic, and gmin
+* steps of 2 find the operating point there but fail on some extractions,
+* so the smaller steps are tried second. Still far, nothing is printed.
 op
 if abs(v(out) - v(inp)) > 50m
   echo "dc: output $&v(out) V for an input of $&v(inp) V; operating point again with gmin steps of 2"
@@ -34,7 +34,7 @@ if abs(v(out) - v(inp)) > 50m
   op
 end
 if abs(v(out) - v(inp)) > 50m
-  echo "dc: output $&v(out) V for an input of $&v(inp) V; no operating point of the amplifier's own"
+  echo "dc: output $&v(out) V for an input of $&v(inp) V; both searches failed"
   quit 1
 end
 

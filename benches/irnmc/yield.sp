@@ -32,9 +32,9 @@ let idd_ua = 1e6
 let vos_mv = 1e6
 let crossings = 0
 
-* Offset and supply current. Source stepping finds the second operating
-* point of some schematic samples, its output far from its input, and
-* ngspice's default search then finds the amplifier's own.
+* Offset and supply current. Source stepping fails in some schematic
+* samples, leaving the output far from the input, and ngspice's default
+* search then finds the operating point.
 op
 if abs(v(out) - v(inp)) > 50m
   option gminsteps=1
