@@ -41,7 +41,7 @@ The latest two-core run is that of commit ce24f81, the first with the whole ampl
 
 The run misses the 60 minutes of the architecture by 77 s. It stays well inside the 120 minutes after which CI doesn't land. Against the projection made before the layout (below), the whole run came in under both ends (64 and 78 minutes), the spec check above them (1614 to 2017 s projected) and the fault tail under them (1407 to 1730 s). The extracted amplifier holds 179 MOS devices, 169 MiM units, 4,431 resistors and 576 capacitors, 1,529 resistors more than the projection's composed role cells, 1,631 of them on device body terminals, because at the top level the substrate spans the whole block (amplifier notes, section "Whole amplifier"). The spec check's 1035 runs took 4.3 s of one core each on average.
 
-The ``offset`` deck spends most of its time in the operating point. One sample at tt on this netlist took 2525 Newton iterations, because the direct iteration fails and ngspice steps gmin down; with gmin stepping switched off (``gminsteps=0``) it falls to source stepping and takes 1205, at the same offset to 0.2 uV. The netlist's own setup, about 1.5 s of one core, stays. Both Monte Carlo decks were tried that way at every corner of their rows, 30 samples each, on the tree of commit ce24f81 (``signoff sim signoff/irnmc.toml offset yield``, 2750 s of CPU time for the 930 samples). The 630 ``offset`` samples read the same figures to 3.3 uV, but source stepping ended every ``yield`` sample at ff_1v62_m40 in a failed search, with the output 809 mV above the input and 53 to 110 uA of supply current, and two corners failed the yield row. The decks therefore keep gmin stepping. Such a point is not an operating point of the amplifier, as the `amplifier notes <amplifier.rst>`__ explain under rows after extraction.
+The ``offset`` deck spends most of its time in the operating point. One sample at tt on this netlist took 2525 Newton iterations, because the direct iteration fails and ngspice steps gmin down; with gmin stepping switched off (``gminsteps=0``) it falls to source stepping and takes 1205, at the same offset to 0.2 uV. The netlist's own setup, about 1.5 s of one core, stays. Both Monte Carlo decks were tried that way at every corner of their rows, 30 samples each, on the tree of commit ce24f81 (``signoff sim signoff/irnmc.toml offset yield``, 2750 s of CPU time for the 930 samples). The 630 ``offset`` samples read the same figures to 3.3 uV, but source stepping ended every ``yield`` sample at ff_1v62_m40 with the output 809 mV above the input and 53 to 110 uA of supply current, and two corners failed the yield row. The decks therefore keep gmin stepping. Points of that kind are discussed in the amplifier notes, section "Rows after extraction".
 
 What can still bring the run under 60 minutes, none of it applied yet:
 

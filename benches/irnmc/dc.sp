@@ -24,9 +24,10 @@ Xfollow vdd2 0 in2 out2 out2 ibias2 irnmc
 .control
 * Operating point: at DC the servo makes a follower, so an output far from
 * the input marks a failed search, in which inn has not followed out. The
-* default search fails so at some cold corners of the schematic, and gmin
-* steps of 2 find the operating point there but fail on some extractions,
-* so the smaller steps are tried second. Still far, nothing is printed.
+* default search fails that way at some cold corners of the schematic, and
+* gmin steps of 2 find the operating point there but fail on some
+* extractions, so the smaller steps are tried second. Still far, nothing is
+* printed.
 op
 if abs(v(out) - v(inp)) > 50m
   echo "dc: output $&v(out) V for an input of $&v(inp) V; operating point again with gmin steps of 2"
